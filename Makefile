@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CORNER ?= typical
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps test lane signoff check plots codes clean
+
+all: test
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+lane:
+	signoff sim signoff/medrx.toml lane --corner $(CORNER)
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+plots:
+	$(PYTHON) -m medrx.channel --plot doc/channel_loss.png
+
+codes:
+	signoff sim signoff/medrx.toml codes --corner typical
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+cml_to_cmos converter at data and clock levels
+.include circuits/cmos_stage1.spice
+.include circuits/cmos_clocks.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, each converter on its own meters
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vccdata vcc vccd 0
+vdddata vdd vddd 0
+vccclock vcc vccc 0
+vddclock vdd vddc 0
+
+* tail bias, 0.25 mA a unit
+ibias vcc vbt 250u
+xqref vbt vbt refemitter 0 npn13G2 Nx=1
+xrref refemitter 0 0 rppd w=1u l=1.28u
+
+* data levels, 1010 at 2 Gb/s
+vdatap sdp 0 pulse({vcc-0.25} {vcc} 0.2n 30p 30p 470p 1n)
+vdatan sdn 0 pulse({vcc} {vcc-0.25} 0.2n 30p 30p 470p 1n)
+rdatap sdp dp 50
+rdatan sdn dn 50
+xdata dp dn outd vbt vccd vddd 0 cml_to_cmos
+
+* clock levels, 1 GHz
+vclockp scp 0 pulse({vcc-1.0} {vcc-0.75} 0.2n 30p 30p 470p 1n)
+vclockn scn 0 pulse({vcc-0.75} {vcc-1.0} 0.2n 30p 30p 470p 1n)
+rclockp scp cp 50
+rclockn scn cn 50
+xclock cp cn outc vbt vccc vddc 0 cml_to_cmos
+
+* data levels with long runs, 0000000101111111010 repeated
+vrunp srp 0 pwl(0 {vcc-0.25} 3.5n {vcc-0.25} 3.53n {vcc} 4n {vcc} 4.03n {vcc-0.25} 4.5n {vcc-0.25} 4.53n {vcc}
++ 8n {vcc} 8.03n {vcc-0.25} 8.5n {vcc-0.25} 8.53n {vcc} 9n {vcc} 9.03n {vcc-0.25} 9.5n {vcc-0.25}) r=0
+vrunn srn 0 pwl(0 {vcc} 3.5n {vcc} 3.53n {vcc-0.25} 4n {vcc-0.25} 4.03n {vcc} 4.5n {vcc} 4.53n {vcc-0.25}
++ 8n {vcc-0.25} 8.03n {vcc} 8.5n {vcc} 8.53n {vcc-0.25} 9n {vcc-0.25} 9.03n {vcc} 9.5n {vcc}) r=0
+rrunp srp rp 50
+rrunn srn rn 50
+xrun rp rn outr vbt vcc vdd 0 cml_to_cmos
+
+* bias off, both inputs at vcc
+xidle vcc vcc outi 0 vcc vdd 0 cml_to_cmos
+
+* loads: the data converter drives a stage input, the clock converter its lane load
+xstage outd outc q0 q1 vdd 0 cmos_stage1
+xrunload outr outc r0 r1 vdd 0 cmos_stage1
+
+* six more lanes, each the clock input of a stage and what it drives
+xlane1 lane1 outc vdd 0 sg13g2_inv_1
+xlane2 lane2 outc vdd 0 sg13g2_inv_1
+xlane3 lane3 outc vdd 0 sg13g2_inv_1
+xlane4 lane4 outc vdd 0 sg13g2_inv_1
+xlane5 lane5 outc vdd 0 sg13g2_inv_1
+xlane6 lane6 outc vdd 0 sg13g2_inv_1
+xclane1 lane1 0 cparasitic c=12f
+xclane2 lane2 0 cparasitic c=12f
+xclane3 lane3 0 cparasitic c=12f
+xclane4 lane4 0 cparasitic c=12f
+xclane5 lane5 0 cparasitic c=12f
+xclane6 lane6 0 cparasitic c=12f
+xclocks outc ck500 ck250 vdd vdd 0 cmos_clocks
+xcwired outd 0 cparasitic c=10f
+xcwirec outc 0 cparasitic c=30f
+xcwirer outr 0 cparasitic c=10f
+
+* differential inputs for the measures
+bdata ddata 0 v=v(dp)-v(dn)
+bclock dclock 0 v=v(cp)-v(cn)
+brun drun 0 v=v(rp)-v(rn)
+
+.tran 2p 12n
+
+* delay from the input crossing to the output at vdd/2
+.meas tran data_rise trig v(ddata) val=0 rise=6 targ v(outd) val='vdd/2' rise=6
+.meas tran data_fall trig v(ddata) val=0 fall=6 targ v(outd) val='vdd/2' fall=6
+.meas tran clock_rise trig v(dclock) val=0 rise=6 targ v(outc) val='vdd/2' rise=6
+.meas tran clock_fall trig v(dclock) val=0 fall=6 targ v(outc) val='vdd/2' fall=6
+.meas tran data_delay_ps param='0.5e12*(data_rise+data_fall)'
+.meas tran clock_delay_ps param='0.5e12*(clock_rise+clock_fall)'
+.meas tran clock_skew_ps param='clock_delay_ps-data_delay_ps'
+
+* duty cycle at 1 GHz
+.meas tran data_up when v(outd)='vdd/2' rise=8
+.meas tran data_down when v(outd)='vdd/2' fall=8
+.meas tran data_next when v(outd)='vdd/2' rise=9
+.meas tran data_duty_pct param='100*(data_down-data_up)/(data_next-data_up)'
+.meas tran clock_up when v(outc)='vdd/2' rise=8
+.meas tran clock_down when v(outc)='vdd/2' fall=8
+.meas tran clock_next when v(outc)='vdd/2' rise=9
+.meas tran clock_duty_pct param='100*(clock_down-clock_up)/(clock_next-clock_up)'
+
+* pattern dependence: isolated bits against edges after seven equal bits
+.meas tran run_rise_long trig v(drun) val=0 rise=3 targ v(outr) val='vdd/2' rise=3
+.meas tran run_fall_short trig v(drun) val=0 fall=3 targ v(outr) val='vdd/2' fall=3
+.meas tran run_rise_short trig v(drun) val=0 rise=4 targ v(outr) val='vdd/2' rise=4
+.meas tran run_fall_long trig v(drun) val=0 fall=4 targ v(outr) val='vdd/2' fall=4
+.meas tran pattern_spread_ps param='1e12*(max(max(run_rise_long,run_fall_short),max(run_rise_short,run_fall_long))-min(min(run_rise_long,run_fall_short),min(run_rise_short,run_fall_long)))'
+
+* currents of one converter, averaged over whole periods
+.meas tran vcc_ua avg i(vccdata) from=4n to=12n
+.meas tran vdd_ua avg i(vdddata) from=4n to=12n
+.meas tran vcc_data_ua param='1e6*vcc_ua'
+.meas tran vdd_data_ua param='1e6*vdd_ua'
+.meas tran vdd_clock_avg avg i(vddclock) from=4n to=12n
+.meas tran vdd_clock_ua param='1e6*vdd_clock_avg'
+.meas tran power_data_uw param='1e6*(vcc_ua*vcc+vdd_ua*vdd)'
+
+* safe operating area
+.meas tran vce_input_data max v(xdata.colln,xdata.emitter)
+.meas tran vce_input_clock max v(xclock.colln,xclock.emitter)
+.meas tran vce_tail_data max v(xdata.tail,xdata.tailemitter)
+.meas tran vce_follower_clock max v(vccc,xclock.shiftn)
+.meas tran vbc_input_data max v(dp,xdata.colln)
+.meas tran vbc_tail_clock max v(vbt,xclock.tail)
+.meas tran gate_data max v(xdata.gatep)
+.meas tran gate_clock_min min v(xclock.gatep)
+.meas tran gate_idle max v(xidle.gatep)
+.end

@@ -1,0 +1,137 @@
+* dfe summer testbench: gain, bandwidth, tap dac transfer and sign, output common mode, tap settling
+
+* supplies
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+
+* tail bias replica
+* The servo holds 0.1 V on the 400 ohm emitter resistor, so the unit current follows 1/rppd as the
+* bias block makes it (0.25 mA at typical).
+Vref vref 0 0.1
+XQrep vcc vbt erep 0 npn13G2 Nx=1
+XRrep erep 0 0 rppd w=1u l=1.28u
+Evbt vbt 0 vref erep 1000
+.nodeset v(vbt)=0.9
+
+* differential input at the ctle common mode, 50 ohm a side
+Vdiff vdiff 0 dc 0 ac 1
+Binp inps 0 V = v(vcc) - 0.3 + v(vdiff)/2
+Binn inns 0 V = v(vcc) - 0.3 - v(vdiff)/2
+Rinp inps inp 50
+Rinn inns inn 50
+
+* tap drive at cml data levels, 15 ps edges through 50 ohm
+Vtapsel tapsel 0 pwl(0 1 100p 1 115p 0 300p 0 315p 1)
+Btapp tapps 0 V = v(vcc) - 0.25 + 0.25*v(tapsel)
+Btapn tapns 0 V = v(vcc) - 0.25*v(tapsel)
+Rtapp tapps tapp 50
+Rtapn tapns tapn 50
+
+* tap code
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 0
+
+* device under test
+Vccsum vccsum 0 {vcc}
+Vddsum vddsum 0 {vdd}
+Xsum inp inn tapp tapn outp outn t0 t1 t2 t3 t4 t5 vbt vccsum vddsum 0 summer
+XCwop outp 0 cparasitic c=6f
+XCwon outn 0 cparasitic c=6f
+
+* loads: own data slicer and error slicer, held transparent
+Vckp ckp 0 {vcc-0.75}
+Vckn ckn 0 {vcc-1.0}
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+Xdata outp outn ckp ckn dqp dqn lo lo lo lo lo lo lo lo lo lo lo lo vbt vcc vdd 0 slicer
+Xerror outp outn ckp ckn eqp eqn lo lo lo lo lo lo lo hi lo hi lo lo vbt vcc vdd 0 slicer
+XCdp dqp 0 cparasitic c=10f
+XCdn dqn 0 cparasitic c=10f
+XCep eqp 0 cparasitic c=10f
+XCen eqn 0 cparasitic c=10f
+
+.control
+* output common mode, current and tap dac against code
+* Results are kept in shell variables because every op starts a new plot.
+op
+let x = 1000*(v(vcc) - (v(outp) + v(outn))/2)
+set cm0 = "$&x"
+let x = 1000*(v(outp) - v(outn))
+set tap0 = "$&x"
+let x = -1000*i(vccsum)
+set icc0 = "$&x"
+alter Vt0 dc=1.2
+op
+let x = 1000*(v(outp) - v(outn))
+set tap1 = "$&x"
+alter Vt0 dc=0
+alter Vt5 dc=1.2
+op
+let x = 1000*(v(outp) - v(outn))
+set tap32 = "$&x"
+alter Vt0 dc=1.2
+alter Vt1 dc=1.2
+alter Vt2 dc=1.2
+alter Vt3 dc=1.2
+alter Vt4 dc=1.2
+op
+let summer_tap_code0_mv = $tap0
+let summer_tap_code1_mv = $tap1
+let summer_tap_code32_mv = $tap32
+let summer_tap_code63_mv = 1000*(v(outp) - v(outn))
+let summer_tap_step_mv = (summer_tap_code63_mv - summer_tap_code0_mv)/63
+let summer_tap_dnl32_lsb = ((summer_tap_code32_mv - summer_tap_code0_mv) - 32*summer_tap_step_mv)/summer_tap_step_mv
+let summer_cm_drop_code0_mv = $cm0
+let summer_cm_drop_code63_mv = 1000*(v(vcc) - (v(outp) + v(outn))/2)
+let summer_vcc_code0_ma = $icc0
+let summer_vcc_code63_ma = -1000*i(vccsum)
+let summer_vdd_ua = -1e6*i(vddsum)
+print summer_tap_code0_mv summer_tap_code1_mv summer_tap_code32_mv summer_tap_code63_mv
+print summer_tap_step_mv summer_tap_dnl32_lsb
+print summer_cm_drop_code0_mv summer_cm_drop_code63_mv
+print summer_vcc_code0_ma summer_vcc_code63_ma summer_vdd_ua
+
+* gain and bandwidth at tap code 63, tap held
+ac dec 40 100meg 100g
+let gain = abs(v(outp) - v(outn))
+let gnorm = gain/gain[0]
+let summer_gain_db = db(gain[0])
+meas ac summer_bw_hz when gnorm=0.7071 fall=1
+meas ac gnorm_peak max gnorm
+let summer_peaking_db = db(gnorm_peak)
+let summer_bw_ghz = summer_bw_hz/1e9
+print summer_gain_db summer_bw_ghz summer_peaking_db
+
+* large-signal transfer, compression at 600 mVppd
+dc Vdiff -0.3 0.3 0.01
+let vout = v(outp) - v(outn)
+let slope0 = (vout[31] - vout[29])/0.02
+let summer_compression_300mv_pct = 100*(1 - (vout[60] - vout[30])/(0.3*slope0))
+print summer_compression_300mv_pct
+
+* tap settling at code 24: the tap flips with a 15 ps edge, input held at zero
+alter Vt0 dc=0
+alter Vt1 dc=0
+alter Vt2 dc=0
+alter Vt5 dc=0
+tran 0.2p 500p
+let tapdiff = v(tapp) - v(tapn)
+let vout = v(outp) - v(outn)
+meas tran vout_before find vout at=95p
+meas tran vout_after find vout at=290p
+let vout_mid = (vout_before + vout_after)/2
+let vout_90 = vout_before + 0.9*(vout_after - vout_before)
+meas tran t_tap when tapdiff=0 fall=1
+meas tran t_out50 when vout=vout_mid rise=1
+meas tran t_out90 when vout=vout_90 rise=1
+let summer_tap_code24_mv = 1000*(vout_after - vout_before)/2
+let summer_tap_delay_ps = 1e12*(t_out50 - t_tap)
+let summer_tap_settle90_ps = 1e12*(t_out90 - t_tap)
+print summer_tap_code24_mv summer_tap_delay_ps summer_tap_settle90_ps
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* cml divide by 2, master-slave loop with i and q outputs at latch clock levels
+.subckt cml_divider ckp ckn ip in qp qn reset_n vbt vcc vdd vss units=2 drive=4
+
+* master, transparent while ckp is high
+XRmp vcc mp vss rppd w={0.4u*units} l=1.28u        ; 250 mv at units x 0.25 ma
+XRmn vcc mn vss rppd w={0.4u*units} l=1.28u        ; 250 mv at units x 0.25 ma
+XQmdp mn sn mds vss npn13G2 Nx=1                    ; loop data from the slave, inverted
+XQmdn mp sp mds vss npn13G2 Nx=1                    ; loop data from the slave, inverted
+XQmhp mn mp mhs vss npn13G2 Nx=1                    ; hold pair
+XQmhn mp mn mhs vss npn13G2 Nx=1                    ; hold pair
+XQmcp mds ckp mts vss npn13G2 Nx=1                  ; clock pair
+XQmcn mhs ckn mts vss npn13G2 Nx=1                  ; clock pair
+XQmr mp rb mts vss npn13G2 Nx=1                     ; takes the whole tail in reset, mp low
+XQmt mts vbt mte vss npn13G2 Nx=1 m={units}         ; one tail unit each
+XRmt mte vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
+
+* slave, transparent while ckn is high
+XRsp vcc sp vss rppd w={0.4u*units} l=1.28u        ; 250 mv at units x 0.25 ma
+XRsn vcc sn vss rppd w={0.4u*units} l=1.28u        ; 250 mv at units x 0.25 ma
+XQsdp sn mp sds vss npn13G2 Nx=1                    ; data from the master
+XQsdn sp mn sds vss npn13G2 Nx=1                    ; data from the master
+XQshp sn sp shs vss npn13G2 Nx=1                    ; hold pair
+XQshn sp sn shs vss npn13G2 Nx=1                    ; hold pair
+XQscp sds ckn sts vss npn13G2 Nx=1                  ; clock pair
+XQscn shs ckp sts vss npn13G2 Nx=1                  ; clock pair
+XQsr sp rb sts vss npn13G2 Nx=1                     ; takes the whole tail in reset, sp low
+XQst sts vbt ste vss npn13G2 Nx=1 m={units}         ; one tail unit each
+XRst ste vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
+
+* reset base, about vcc - 0.5 v while reset_n is low
+XRru vcc rb vss rppd w=0.5u l=77u                   ; 40 kohm keeps the run current at 60 ua
+XRrd rb vss vss rppd w=0.5u l=385u                  ; 200 kohm sets the reset level
+XMr rb reset_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls rb to vss at vdd = 1.14 v
+
+* followers, low current to keep the output tails out of saturation
+XQfip vcc mp fip vss npn13G2 Nx=1                   ; 0.1 ma follower
+XQfin vcc mn fin vss npn13G2 Nx=1                   ; 0.1 ma follower
+XQfqp vcc sp fqp vss npn13G2 Nx=1                   ; 0.1 ma follower
+XQfqn vcc sn fqn vss npn13G2 Nx=1                   ; 0.1 ma follower
+XRfip fip vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
+XRfin fin vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
+XRfqp fqp vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
+XRfqn fqn vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
+
+* i output stage, levels set by the shared resistor
+XQoip in fip ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
+XQoin ip fin ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
+XQoit ois vbt oie vss npn13G2 Nx=1 m={drive}        ; one tail unit each
+XRoit oie vss vss rppd w=1u l=1.28u m={drive}       ; 400 ohm a unit
+XRlip ic ip vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
+XRlin ic in vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
+XRci1 vcc ic1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
+XRci2 ic1 ic2 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
+XRci3 ic2 ic vss rppd w={0.4u*drive} l=1.28u        ; three in series drop 0.75 v
+XCi ic vcc cap_cmim w=10u l=10u                     ; holds the level node against common-mode kicks
+
+* q output stage
+XQoqp qn fqp oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
+XQoqn qp fqn oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
+XQoqt oqs vbt oqe vss npn13G2 Nx=1 m={drive}        ; one tail unit each
+XRoqt oqe vss vss rppd w=1u l=1.28u m={drive}       ; 400 ohm a unit
+XRlqp qc qp vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
+XRlqn qc qn vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
+XRcq1 vcc qc1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
+XRcq2 qc1 qc2 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
+XRcq3 qc2 qc vss rppd w={0.4u*drive} l=1.28u        ; three in series drop 0.75 v
+XCq qc vcc cap_cmim w=10u l=10u                     ; holds the level node against common-mode kicks
+
+* wiring
+XCw1 mp vss cparasitic c=5f
+XCw2 mn vss cparasitic c=5f
+XCw3 sp vss cparasitic c=5f
+XCw4 sn vss cparasitic c=5f
+XCw5 mds vss cparasitic c=2f
+XCw6 mhs vss cparasitic c=2f
+XCw7 mts vss cparasitic c=2f
+XCw8 sds vss cparasitic c=2f
+XCw9 shs vss cparasitic c=2f
+XCw10 sts vss cparasitic c=2f
+XCw11 fip vss cparasitic c=3f
+XCw12 fin vss cparasitic c=3f
+XCw13 fqp vss cparasitic c=3f
+XCw14 fqn vss cparasitic c=3f
+XCw15 ois vss cparasitic c=2f
+XCw16 oqs vss cparasitic c=2f
+XCw17 rb vss cparasitic c=5f
+.ends cml_divider

@@ -1,0 +1,59 @@
+* cml_to_cmos
+.subckt cml_to_cmos inp inn out vbt vcc vdd vss
+
+* input pair
+XRcommon vcc top vss rppd w=1u l=1.28u               ; 400 ohm, 50 mV keeps the off side under 1.6 V with a clock-level input
+XRloadn top colln vss rppd w=1u l=5.95u              ; 1.6 kohm, 200 mV swing at 0.125 mA
+XRloadp top collp vss rppd w=1u l=5.95u              ; 1.6 kohm, 200 mV swing at 0.125 mA
+XQinp colln inp emitter vss npn13G2 Nx=1             ; smallest device, 0.125 mA
+XQinn collp inn emitter vss npn13G2 Nx=1             ; smallest device, 0.125 mA
+XRseries emitter tail vss rppd w=1u l=2.53u          ; 720 ohm, 90 mV keeps the tail under 1.6 V with a data-level input
+XQtail tail vbt tailemitter vss npn13G2 Nx=1         ; half a tail unit
+XRtail tailemitter vss vss rppd w=1u l=2.84u         ; 800 ohm, half a tail unit
+
+* followers and compensated dividers
+XQfollowp vcc collp shiftp vss npn13G2 Nx=1          ; smallest device, about 25 uA
+XQfollown vcc colln shiftn vss npn13G2 Nx=1          ; smallest device, about 25 uA
+XRupperp shiftp gatep vss rhigh w=0.5u l=8.73u       ; 28.6 kohm, divider ratio 0.58
+XRlowerp gatep vss vss rhigh w=0.5u l=12.07u         ; 39.4 kohm, divider ratio 0.58
+XCupperp shiftp gatep cap_cmim w=3.2u l=3.2u         ; 16 fF, compensates the divider against the gate load
+XRuppern shiftn gaten vss rhigh w=0.5u l=8.73u       ; 28.6 kohm, divider ratio 0.58
+XRlowern gaten vss vss rhigh w=0.5u l=12.07u         ; 39.4 kohm, divider ratio 0.58
+XCuppern shiftn gaten cap_cmim w=3.2u l=3.2u         ; 16 fF, compensates the divider against the gate load
+
+* nmos pair with mirror load
+XMpairp amp gatep source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; switches fully on 120 mV
+XMpairn mirror gaten source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switches fully on 120 mV
+XMmirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; short channel keeps the mirror pole fast
+XMcopy amp mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; equal to the mirror
+XMtail source bias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; about 100 uA, eight times the reference
+XMbias bias bias vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; reference diode
+XRbias vdd bias vss rhigh w=0.5u l=13.2u                                                         ; 43 kohm, about 13 uA reference
+
+* output inverters
+* The first inverter is skewed low so that the slow rising edge of amp is caught early,
+* which holds the duty cycle within 45 to 55 percent from fast to cold.
+XMfirstn middle amp vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u      ; threshold below mid-rail
+XMfirstp middle amp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; threshold below mid-rail
+XMsecondn second middle vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; taper of three
+XMsecondp second middle vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; taper of three
+XMlastn out second vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; drives 40 fF of clock load
+XMlastp out second vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; drives 40 fF of clock load
+
+* wire loads
+XCtop top vss cparasitic c=2f
+XCcolln colln vss cparasitic c=4f
+XCcollp collp vss cparasitic c=4f
+XCemitter emitter vss cparasitic c=2f
+XCtail tail vss cparasitic c=2f
+XCshiftn shiftn vss cparasitic c=4f
+XCshiftp shiftp vss cparasitic c=4f
+XCgaten gaten vss cparasitic c=4f
+XCgatep gatep vss cparasitic c=4f
+XCsource source vss cparasitic c=2f
+XCmirror mirror vss cparasitic c=2f
+XCamp amp vss cparasitic c=2f
+XCbias bias vss cparasitic c=2f
+XCmiddle middle vss cparasitic c=2f
+XCsecond second vss cparasitic c=2f
+.ends cml_to_cmos

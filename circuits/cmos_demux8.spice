@@ -1,0 +1,45 @@
+* cmos_demux8
+.subckt cmos_demux8 d ck1g ck500 ck250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+
+* 1 GHz, both edges
+Xfirst d ck1g even odd vdd vss cmos_stage1
+
+* 500 MHz, both edges
+Xeven even ck500 even0 even1 vdd vss cmos_stage1
+Xodd odd ck500 odd0 odd1 vdd vss cmos_stage1
+
+* 250 MHz, both edges
+Xeven0 even0 ck250 bit0 bit4 vdd vss cmos_stage1
+Xodd0 odd0 ck250 bit1 bit5 vdd vss cmos_stage1
+Xeven1 even1 ck250 bit2 bit6 vdd vss cmos_stage1
+Xodd1 odd1 ck250 bit3 bit7 vdd vss cmos_stage1
+
+* retiming on the rising edge of ck250
+Xclock clock ck250 vdd vss sg13g2_buf_2
+Xhigh high vdd vss sg13g2_tiehi
+Xout0 q0 q0n clock bit0 high vdd vss sg13g2_dfrbp_1
+Xout1 q1 q1n clock bit1 high vdd vss sg13g2_dfrbp_1
+Xout2 q2 q2n clock bit2 high vdd vss sg13g2_dfrbp_1
+Xout3 q3 q3n clock bit3 high vdd vss sg13g2_dfrbp_1
+Xout4 q4 q4n clock bit4 high vdd vss sg13g2_dfrbp_1
+Xout5 q5 q5n clock bit5 high vdd vss sg13g2_dfrbp_1
+Xout6 q6 q6n clock bit6 high vdd vss sg13g2_dfrbp_1
+Xout7 q7 q7n clock bit7 high vdd vss sg13g2_dfrbp_1
+
+* wire loads
+XCeven even vss cparasitic c=4f
+XCodd odd vss cparasitic c=4f
+XCeven0 even0 vss cparasitic c=4f
+XCeven1 even1 vss cparasitic c=4f
+XCodd0 odd0 vss cparasitic c=4f
+XCodd1 odd1 vss cparasitic c=4f
+XCbit0 bit0 vss cparasitic c=2f
+XCbit1 bit1 vss cparasitic c=2f
+XCbit2 bit2 vss cparasitic c=2f
+XCbit3 bit3 vss cparasitic c=2f
+XCbit4 bit4 vss cparasitic c=2f
+XCbit5 bit5 vss cparasitic c=2f
+XCbit6 bit6 vss cparasitic c=2f
+XCbit7 bit7 vss cparasitic c=2f
+XCclock clock vss cparasitic c=8f
+.ends cmos_demux8

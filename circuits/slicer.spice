@@ -1,0 +1,160 @@
+* dfe slicer: clocked cml latch with a differential difference input and reference dacs
+.subckt slicer dp dn ckp ckn qp qn offset0 offset1 offset2 offset3 offset4 offset5 level0 level1 level2 level3 level4 level5 vbt vcc vdd vss
+
+* loads
+XRLp vcc qp vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+XRLn vcc qn vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+XCwp qp vss cparasitic c=4f
+XCwn qn vss cparasitic c=4f
+
+* input pairs
+* Each half compares one input with its own reference, so the threshold sits at dp - dn = vrp - vrn
+* however large the reference is, and both pairs are balanced there.
+XQ1 qn dp emita vss npn13G2 Nx=1        ; 0.5 mA, two tail units
+XQ2 qp vrp emita vss npn13G2 Nx=1       ; 0.5 mA, two tail units
+XQ3 qp dn emitb vss npn13G2 Nx=1        ; 0.5 mA, two tail units
+XQ4 qn vrn emitb vss npn13G2 Nx=1       ; 0.5 mA, two tail units
+XCwa emita vss cparasitic c=2f
+XCwb emitb vss cparasitic c=2f
+
+* regeneration pair
+XQ5 qn qp emitr vss npn13G2 Nx=1        ; 1 mA while holding
+XQ6 qp qn emitr vss npn13G2 Nx=1        ; 1 mA while holding
+XCwr emitr vss cparasitic c=2f
+
+* clock pairs
+XQ7 emita ckp taila vss npn13G2 Nx=1    ; 0.5 mA, two tail units
+XQ8 emitr ckn taila vss npn13G2 Nx=1    ; 0.5 mA, two tail units
+XQ9 emitb ckp tailb vss npn13G2 Nx=1    ; 0.5 mA, two tail units
+XQ10 emitr ckn tailb vss npn13G2 Nx=1   ; 0.5 mA, two tail units
+XCwta taila vss cparasitic c=2f
+XCwtb tailb vss cparasitic c=2f
+
+* tails
+XQ11 taila vbt tailea vss npn13G2 Nx=1 m=2  ; two tail units
+XR11 tailea vss vss rppd w=1u l=1.28u m=2    ; 400 ohm tail unit
+XQ12 tailb vbt taileb vss npn13G2 Nx=1 m=2  ; two tail units
+XR12 taileb vss vss rppd w=1u l=1.28u m=2    ; 400 ohm tail unit
+
+* reference ladder
+XRrp vcc vrp vss rhigh w=2u l=2.15u       ; 1.6 kohm, 0.2 V common-mode drop at 250 uA
+XRrn vcc vrn vss rhigh w=2u l=2.15u       ; 1.6 kohm, 0.2 V common-mode drop at 250 uA
+XCrp vcc vrp cap_cmim w=10u l=10u      ; 0.15 pF, holds the reference against clock kickback
+XCrn vcc vrn cap_cmim w=10u l=10u      ; 0.15 pF, holds the reference against clock kickback
+XCwrp vrp vss cparasitic c=3f
+XCwrn vrn vss cparasitic c=3f
+
+* code inverters
+XMilevel0p levelb0 level0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum inverter, static
+XMilevel0n levelb0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverter, static
+XMilevel1p levelb1 level1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMilevel1n levelb1 level1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMilevel2p levelb2 level2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMilevel2n levelb2 level2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMilevel3p levelb3 level3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMilevel3n levelb3 level3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMilevel4p levelb4 level4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMilevel4n levelb4 level4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMilevel5p levelb5 level5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMilevel5n levelb5 level5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset0p offsetb0 offset0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset0n offsetb0 offset0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset1p offsetb1 offset1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset1n offsetb1 offset1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset2p offsetb2 offset2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset2n offsetb2 offset2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset3p offsetb3 offset3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset3n offsetb3 offset3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset4p offsetb4 offset4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset4n offsetb4 offset4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMioffset5p offsetb5 offset5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMioffset5n offsetb5 offset5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reference dacs
+* A cell is one npn13G2 with an rhigh emitter resistor (1.25 uA) over an LV NMOS switch. The ladder
+* is rhigh too, so a step in mV is a ratio of like resistors. Every bit steers its cells to vrn when
+* set and to vrp when clear, which keeps the ladder current and common mode fixed.
+XQlv0 vrn vbt elv0 vss npn13G2 Nx=1 m=1   ; 1.25 uA cell, 4 mV a level step
+XRlv0 elv0 slv0 vss rhigh w=0.5u l=59.4u m=1
+XMlv0 slv0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc0 vrp vbt elc0 vss npn13G2 Nx=1 m=1
+XRlc0 elc0 slc0 vss rhigh w=0.5u l=59.4u m=1
+XMlc0 slc0 levelb0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlv1 vrn vbt elv1 vss npn13G2 Nx=1 m=2
+XRlv1 elv1 slv1 vss rhigh w=0.5u l=59.4u m=2
+XMlv1 slv1 level1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc1 vrp vbt elc1 vss npn13G2 Nx=1 m=2
+XRlc1 elc1 slc1 vss rhigh w=0.5u l=59.4u m=2
+XMlc1 slc1 levelb1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlv2 vrn vbt elv2 vss npn13G2 Nx=1 m=4
+XRlv2 elv2 slv2 vss rhigh w=0.5u l=59.4u m=4
+XMlv2 slv2 level2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc2 vrp vbt elc2 vss npn13G2 Nx=1 m=4
+XRlc2 elc2 slc2 vss rhigh w=0.5u l=59.4u m=4
+XMlc2 slc2 levelb2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlv3 vrn vbt elv3 vss npn13G2 Nx=1 m=8
+XRlv3 elv3 slv3 vss rhigh w=0.5u l=59.4u m=8
+XMlv3 slv3 level3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc3 vrp vbt elc3 vss npn13G2 Nx=1 m=8
+XRlc3 elc3 slc3 vss rhigh w=0.5u l=59.4u m=8
+XMlc3 slc3 levelb3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlv4 vrn vbt elv4 vss npn13G2 Nx=1 m=16
+XRlv4 elv4 slv4 vss rhigh w=0.5u l=59.4u m=16
+XMlv4 slv4 level4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc4 vrp vbt elc4 vss npn13G2 Nx=1 m=16
+XRlc4 elc4 slc4 vss rhigh w=0.5u l=59.4u m=16
+XMlc4 slc4 levelb4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlv5 vrn vbt elv5 vss npn13G2 Nx=1 m=32
+XRlv5 elv5 slv5 vss rhigh w=0.5u l=59.4u m=32
+XMlv5 slv5 level5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQlc5 vrp vbt elc5 vss npn13G2 Nx=1 m=32
+XRlc5 elc5 slc5 vss rhigh w=0.5u l=59.4u m=32
+XMlc5 slc5 levelb5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQov0 vrn vbt eov0 vss npn13G2 Nx=1 m=1   ; quarter cell, 1 mV an offset step
+XRov0 eov0 sov0 vss rhigh w=0.5u l=275u m=1
+XMov0 sov0 offset0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc0 vrp vbt eoc0 vss npn13G2 Nx=1 m=1
+XRoc0 eoc0 soc0 vss rhigh w=0.5u l=275u m=1
+XMoc0 soc0 offsetb0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQov1 vrn vbt eov1 vss npn13G2 Nx=1 m=1   ; half cell
+XRov1 eov1 sov1 vss rhigh w=0.5u l=129u m=1
+XMov1 sov1 offset1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc1 vrp vbt eoc1 vss npn13G2 Nx=1 m=1
+XRoc1 eoc1 soc1 vss rhigh w=0.5u l=129u m=1
+XMoc1 soc1 offsetb1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQov2 vrn vbt eov2 vss npn13G2 Nx=1 m=1
+XRov2 eov2 sov2 vss rhigh w=0.5u l=59.4u m=1
+XMov2 sov2 offset2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc2 vrp vbt eoc2 vss npn13G2 Nx=1 m=1
+XRoc2 eoc2 soc2 vss rhigh w=0.5u l=59.4u m=1
+XMoc2 soc2 offsetb2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQov3 vrn vbt eov3 vss npn13G2 Nx=1 m=2
+XRov3 eov3 sov3 vss rhigh w=0.5u l=59.4u m=2
+XMov3 sov3 offset3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc3 vrp vbt eoc3 vss npn13G2 Nx=1 m=2
+XRoc3 eoc3 soc3 vss rhigh w=0.5u l=59.4u m=2
+XMoc3 soc3 offsetb3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQov4 vrn vbt eov4 vss npn13G2 Nx=1 m=4
+XRov4 eov4 sov4 vss rhigh w=0.5u l=59.4u m=4
+XMov4 sov4 offset4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc4 vrp vbt eoc4 vss npn13G2 Nx=1 m=4
+XRoc4 eoc4 soc4 vss rhigh w=0.5u l=59.4u m=4
+XMoc4 soc4 offsetb4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the sign bit weighs -32 steps, so it steers the other way
+XQov5 vrp vbt eov5 vss npn13G2 Nx=1 m=8
+XRov5 eov5 sov5 vss rhigh w=0.5u l=59.4u m=8
+XMov5 sov5 offset5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQoc5 vrn vbt eoc5 vss npn13G2 Nx=1 m=8
+XRoc5 eoc5 soc5 vss rhigh w=0.5u l=59.4u m=8
+XMoc5 soc5 offsetb5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* fixed ladder cells
+* These balance the ladder at level 0 and offset 0, leaving half an offset step (+0.5 mV).
+XQfp vrp vbt efp vss npn13G2 Nx=1 m=29   ; 36 uA, sets vrp at code zero
+XRfp efp sfp vss rhigh w=0.5u l=59.4u m=29
+XMfp sfp vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=29 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQfn vrn vbt efn vss npn13G2 Nx=1 m=92   ; 115 uA, sets vrn at code zero
+XRfn efn sfn vss rhigh w=0.5u l=59.4u m=92
+XMfn sfn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=92 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends slicer

@@ -1,0 +1,90 @@
+* dfe summer: degenerated main pair plus switched tap pair with a 6-bit current dac
+.subckt summer inp inn tapp tapn outp outn tap0 tap1 tap2 tap3 tap4 tap5 vbt vcc vdd vss
+
+* loads
+XRLp vcc outp vss rppd w=2u l=1.2u      ; 190 ohm, 0.2 V common-mode drop at 2.1 mA
+XRLn vcc outn vss rppd w=2u l=1.2u      ; 190 ohm, 0.2 V common-mode drop at 2.1 mA
+XCwp outp vss cparasitic c=4f
+XCwn outn vss cparasitic c=4f
+
+* main pair
+XQ1 outn inp emitp vss npn13G2 Nx=1     ; 0.75 to 1.1 mA, below peak ft density
+XQ2 outp inn emitn vss npn13G2 Nx=1     ; 0.75 to 1.1 mA, below peak ft density
+XRdeg emitp emitn vss rppd w=1u l=1.40u ; 430 ohm, 600 mVppd stays within 80 percent of the tail
+XCwep emitp vss cparasitic c=3f
+XCwen emitn vss cparasitic c=3f
+
+* main tails
+XQtp emitp vbt tailp vss npn13G2 Nx=1 m=3 ; three tail units a side
+XRtp tailp vss vss rppd w=1u l=1.28u m=3    ; 400 ohm tail unit
+XQtn emitn vbt tailn vss npn13G2 Nx=1 m=3 ; three tail units a side
+XRtn tailn vss vss rppd w=1u l=1.28u m=3    ; 400 ohm tail unit
+
+* tap pair
+XQ3 outp tapp taptail vss npn13G2 Nx=1  ; up to 0.66 mA fully switched
+XQ4 outn tapn taptail vss npn13G2 Nx=1  ; up to 0.66 mA fully switched
+XCwt taptail vss cparasitic c=3f
+
+* tap dac
+* Bits 2 to 5 are made of 42 uA cells (four 2 mV steps into 190 ohm), bits 0 and 1 of one device
+* each at a quarter and half of that current. Each has an LV NMOS below its emitter resistor, so the
+* emitter floats when the code bit is low. Few devices keep the tap pair's emitter node light.
+XQd0 taptail vbt de0 vss npn13G2 Nx=1   ; 10.5 uA, one 2 mV step
+XRd0 de0 ds0 vss rppd w=0.5u l=33.1u   ; 17.3 kohm
+XMd0 ds0 tap0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3 percent of the emitter resistor
+XQd1 taptail vbt de1 vss npn13G2 Nx=1   ; 21 uA, two steps
+XRd1 de1 ds1 vss rppd w=0.5u l=14.7u
+XMd1 ds1 tap1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3 percent of the emitter resistor
+XQd2 taptail vbt de2 vss npn13G2 Nx=1 m=1   ; 42 uA cell, four steps
+XRd2 de2 ds2 vss rppd w=0.5u l=6.47u m=1   ; 3.5 kohm cell resistor
+XMd2 ds2 tap2 vss vss sg13_lv_nmos w=10u l=0.13u m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 3 percent of the cell resistor
+XQd3 taptail vbt de3 vss npn13G2 Nx=1 m=2
+XRd3 de3 ds3 vss rppd w=0.5u l=6.47u m=2
+XMd3 ds3 tap3 vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQd4 taptail vbt de4 vss npn13G2 Nx=1 m=4
+XRd4 de4 ds4 vss rppd w=0.5u l=6.47u m=4
+XMd4 ds4 tap4 vss vss sg13_lv_nmos w=10u l=0.13u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQd5 taptail vbt de5 vss npn13G2 Nx=1 m=8
+XRd5 de5 ds5 vss rppd w=0.5u l=6.47u m=8
+XMd5 ds5 tap5 vss vss sg13_lv_nmos w=10u l=0.13u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* complement dac
+* The cells that a code turns off in the tap tail are turned on here and split into both loads,
+* so the load current and the output common mode do not move with the tap code.
+XMi0p tapb0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter, static
+XMi0n tapb0 tap0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter, static
+XMi1p tapb1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi1n tapb1 tap1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi2p tapb2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi2n tapb2 tap2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi3p tapb3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi3n tapb3 tap3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi4p tapb4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi4n tapb4 tap4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi5p tapb5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi5n tapb5 tap5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* complement cells, equal to the tap dac
+XQs1 outp vcc compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
+XQs2 outn vcc compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
+XCwc compcm vss cparasitic c=3f
+XQc0 compcm vbt ce0 vss npn13G2 Nx=1
+XRc0 ce0 cs0 vss rppd w=0.5u l=33.1u
+XMc0 cs0 tapb0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQc1 compcm vbt ce1 vss npn13G2 Nx=1
+XRc1 ce1 cs1 vss rppd w=0.5u l=14.7u
+XMc1 cs1 tapb1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQc2 compcm vbt ce2 vss npn13G2 Nx=1 m=1
+XRc2 ce2 cs2 vss rppd w=0.5u l=6.47u m=1
+XMc2 cs2 tapb2 vss vss sg13_lv_nmos w=10u l=0.13u m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQc3 compcm vbt ce3 vss npn13G2 Nx=1 m=2
+XRc3 ce3 cs3 vss rppd w=0.5u l=6.47u m=2
+XMc3 cs3 tapb3 vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQc4 compcm vbt ce4 vss npn13G2 Nx=1 m=4
+XRc4 ce4 cs4 vss rppd w=0.5u l=6.47u m=4
+XMc4 cs4 tapb4 vss vss sg13_lv_nmos w=10u l=0.13u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQc5 compcm vbt ce5 vss npn13G2 Nx=1 m=8
+XRc5 ce5 cs5 vss rppd w=0.5u l=6.47u m=8
+XMc5 cs5 tapb5 vss vss sg13_lv_nmos w=10u l=0.13u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+.ends summer

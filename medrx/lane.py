@@ -1,0 +1,327 @@
+"""Lane testbench: PRBS7 from the far-end driver through the channel and the transistor slice.
+
+Run by signoff as the command bench ``lane`` at each corner, or by hand with --standins to bring the
+bench up on the behavioural stand-ins in benches/standins/.
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from medrx import channel, measure, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+BITRATE = 1 / UI
+WARMUP_BITS = 32
+PAIRING_MARGIN_MV = 10.0
+COMPARED_BITS = 127
+CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
+STANDINS = ROOT / "benches" / "standins" / "standins.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PARENTS = ["demux2", "path", "cmos_stage1", "cmos_demux8", "cmos_clocks", "slice"]
+
+# timing of the run
+CLOCK_SWING = 1.0
+CLOCK_COMMON = 2.1
+RESET_RELEASE = 0.3e-9
+CMOS_RESET_RELEASE = 2.0e-9
+DATA_START = 2.5e-9
+TAIL = 9e-9
+
+# lane outputs at the converters: (net, path offset, order in the path's 1:4)
+LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
+ERROR_LANES = ["erre", "erro"]
+WORD = [f"w{index}" for index in range(8)]
+SUMMERS = {"even": ("xslice.xeven.sp", "xslice.xeven.sn"), "odd": ("xslice.xodd.sp", "xslice.xodd.sn")}
+PROBES = (["padp", "padn", "ck1g", "ck250", "xslice.c8p", "xslice.c8n"] + LANES + ERROR_LANES + WORD
+          + [node for pair in SUMMERS.values() for node in pair])
+
+# fixed by the design: stream position of each output's sample within its group of 8 bits,
+# and for the 1:8 of lane e0 the ck1g sample that each word output presents
+LANE_ORDER = {"e3": 0, "o3": 1, "e1": 2, "o1": 3, "e2": 4, "o2": 5, "e0": 6, "o0": 7}
+ERROR_ORDER = {"erre": 6, "erro": 7}
+WORD_SAMPLE = {f"w{index}": index - 16 for index in range(8)}
+
+
+def bits(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+def code_bits(value, count):
+    if not 0 <= value < 2 ** count:
+        raise ValueError(f"code {value} does not fit {count} bits")
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def signed_code_bits(value, count):
+    if not -(2 ** (count - 1)) <= value < 2 ** (count - 1):
+        raise ValueError(f"signed code {value} does not fit {count} bits")
+    return code_bits(value % 2 ** count, count)
+
+
+def read_codes(path=CODES):
+    with open(path, "rb") as stream:
+        codes = tomllib.load(stream)["codes"]
+    levels = {}
+    for name, count in [("trim", 4), ("boost", 5), ("tap", 6), ("ref", 6)]:
+        levels.update(zip(bits(name, count), code_bits(codes[name], count)))
+    for name in ["ode", "oee", "odo", "oeo"]:
+        levels.update(zip(bits(name, 6), signed_code_bits(codes[name], 6)))
+    levels["mute"] = 0
+    return codes, levels
+
+
+SLICE_PORTS = (["padp", "padn", "ck8p", "ck8n"] + LANES + ERROR_LANES + WORD + ["ck1g", "ck250"]
+               + bits("trim", 4) + bits("boost", 5) + ["mute"] + bits("tap", 6) + bits("ref", 6)
+               + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
+               + ["bias_en", "clock_en", "reset_n", "cmos_reset_n", "vterm", "vcc", "vdd", "vss"])
+
+
+def static_levels(levels):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}_src 0 {{{'vdd' if level else 0}}}")
+        lines.append(f"R{name} {name}_src {name} 100")
+    return lines
+
+
+def release(name, time):
+    """A control line that rises from 0 to vdd with a 50 ps edge, through 100 ohm."""
+    return [f"V{name} {name}_src 0 PWL(0 0 {time:.4g} 0 {time + 50e-12:.4g} {{vdd}})", f"R{name} {name}_src {name} 100"]
+
+
+def includes(standins):
+    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    lines.append(f'.include "{STANDINS}"' if standins else f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    lines.append(f'.include "{STDCELLS}"')
+    lines += [f'.include "{ROOT / "circuits" / (name + ".spice")}"' for name in PARENTS]
+    return lines
+
+
+def lane_deck(sent, codes, levels, clock_phase, standins, output, tail=TAIL):
+    stop = DATA_START + len(sent) * UI + tail
+    lines = ["* medrx lane", *includes(standins), channel.spice_netlist()]
+    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Vterm vterm 0 {vcc}", "Vtx vtx 0 {vcc}", "Vss vss 0 0"]
+    lines += stimulus.driver_lines(sent, "txp", "txn", "vtx", ui=UI, start=DATA_START).splitlines()
+    lines += ["Xchannel txp txn padp padn channel"]
+    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, CLOCK_COMMON).splitlines()
+    lines += static_levels(levels | {"bias_en": 1, "clock_en": 1})
+    lines += release("reset_n", RESET_RELEASE) + release("cmos_reset_n", CMOS_RESET_RELEASE)
+    lines += ["Xslice " + " ".join(SLICE_PORTS) + " slice"]
+    probes = PROBES
+    lines += [f".tran 0.5p {stop:.4g} 0 1p",
+              ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vcc) i(Vdd)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = done.returncode != 0 or any(word in done.stdout for word in ["simulation(s) aborted", "Timestep too small"])
+    if failed:
+        raise RuntimeError(f"ngspice failed on {name}; see {folder}/{name}.log")
+    print(f"{name}_cpu_s = {cpu:.1f}")
+    return cpu
+
+
+def read_waves(path):
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ValueError(f"garbled waveform file {path}")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(t, v, level, rising=None):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def sample(t, v, times, level):
+    return (np.interp(times, t, v) > level).astype(int)
+
+
+def pulse_bits():
+    return [0] * 24 + [1] + [0] * 40
+
+
+PULSE_INDEX = 24
+
+
+def pulse_response(folder, codes, levels, standins):
+    """Pulse response at the even summer output (tap off) and the clock buffer's delay."""
+    quiet = levels | dict(zip(bits("tap", 6), [0] * 6))
+    deck = lane_deck(pulse_bits(), codes, quiet, 0.0, standins, "pulse.txt", tail=0.5e-9)
+    run_ngspice(deck, folder, "pulse")
+    return pulse_figures(read_waves(Path(folder) / "pulse.txt"))
+
+
+def pulse_figures(waves):
+    t = waves["time"]
+    summer = waves["v(xslice.xeven.sp)"] - waves["v(xslice.xeven.sn)"]
+    pad = waves["v(padp)"] - waves["v(padn)"]
+    launch = DATA_START + PULSE_INDEX * UI
+    settled = (t > launch - 6 * UI) & (t < launch)
+    if not settled.any():
+        raise ValueError("the pulse run holds no settled baseline")
+    pulse = (summer - np.median(summer[settled])) / 2
+    pad_pulse = (pad - np.median(pad[settled])) / 2
+    window = t > launch - 4 * UI
+    t_sample = stimulus.sampling_phase(t[window], pulse[window], UI)
+    t_pad = t[window][np.argmax(pad_pulse[window])]
+
+    clock = waves["v(xslice.c8p)"] - waves["v(xslice.c8n)"]
+    rises = crossings(t, clock, 0.0, rising=True)
+    rises = rises[rises > 1e-9]
+    if rises.size == 0:
+        raise ValueError("the clock buffer output never rises")
+    delay = float(np.median(np.mod(rises, 2 * UI)))
+    cursors = np.interp(t_sample + UI * np.arange(-2, 6), t, pulse)
+    return {"t_sample": t_sample - launch, "t_pad": t_pad - launch, "clock_delay": delay, "cursors": cursors}
+
+
+def clock_phase_for(pulse):
+    """Source phase that puts the even slicer's closing edge (c8 falling) on bit 0's main cursor."""
+    t_even = DATA_START + pulse["t_sample"]
+    return float(np.mod(t_even - UI - pulse["clock_delay"], 2 * UI))
+
+
+def received(waves, names, times, level):
+    t = waves["time"]
+    return {name: sample(t, waves[f"v({name})"], times, level) for name in names}
+
+
+def summer_eye(waves, sent, t_first, path_bits):
+    """Eye at one summer output over its own bits: each bit's window of one UI around its sample."""
+    t = waves["time"]
+    plus, minus = SUMMERS[path_bits]
+    v = waves[f"v({plus})"] - waves[f"v({minus})"]
+    parity = 0 if path_bits == "even" else 1
+    indices = [k for k in range(WARMUP_BITS, len(sent)) if k % 2 == parity]
+    grid = np.linspace(-UI / 2, UI / 2 * (1 - 1e-9), 64)
+    segments_t = np.concatenate([index * UI + grid + UI / 2 for index in range(len(indices))])
+    segments_v = np.concatenate([np.interp(t_first + k * UI + grid, t, v) for k in indices])
+    return measure.eye(segments_t, segments_v, UI, 0.0, bits=[sent[k] for k in indices])
+
+
+def analyse(waves, sent, pulse, codes, vcc, vdd):
+    t = waves["time"]
+    t_first = DATA_START + pulse["t_sample"]
+    edges = crossings(t, waves["v(ck1g)"], vdd / 2)
+    edges = edges[edges > CMOS_RESET_RELEASE + 1e-9]
+    if edges.size < 8:
+        raise ValueError("too few ck1g edges")
+
+    # one alignment: bit index of a sample = 8 n + order - shift
+    lanes = received(waves, LANES, edges, vdd / 2)
+    compared = sent[WARMUP_BITS:]
+    best = None
+    lane_map = {index: (LANE_ORDER[name], 8) for index, name in enumerate(LANES)}
+    for shift in range(8 * edges.size - len(sent)):
+        errors, count = measure.compare_lanes(compared, [lanes[name] for name in LANES], lane_map, shift + WARMUP_BITS)
+        if best is None or errors < best[1]:
+            best = (shift, errors, count)
+    if best is None:
+        raise ValueError("no alignment covers the compared bits")
+    shift, lane_errors, lane_bits = best
+
+    # full 1:8 of lane e0, word outputs sampled at clk250 rising edges
+    words = crossings(t, waves["v(ck250)"], vdd / 2, rising=True)
+    words = words[words > CMOS_RESET_RELEASE + 1e-9]
+    word_bits = received(waves, WORD, words, vdd / 2)
+    nearest = np.searchsorted(edges, words + 100e-12) - 1
+    word_errors, word_count, t_out, t_pad = 0, 0, [], []
+    for name in WORD:
+        for m, n in enumerate(nearest):
+            position = 8 * (n + WORD_SAMPLE[name]) + LANE_ORDER["e0"] - shift
+            if WARMUP_BITS <= position < len(sent):
+                word_count += 1
+                word_errors += int(word_bits[name][m] != sent[position])
+                t_out.append(words[m])
+                t_pad.append(DATA_START + position * UI + pulse["t_pad"])
+
+    # error pairing against the summer output less the reference, at each error bit's data bit
+    errors_at = received(waves, ERROR_LANES, edges, vdd / 2)
+    ref_mv = 4.0 * codes["ref"]
+    pairs_data, pairs_error, pairs_summer = [], [], []
+    for name, path_bits in [("erre", "even"), ("erro", "odd")]:
+        plus, minus = SUMMERS[path_bits]
+        for n in range(edges.size):
+            position = 8 * n + ERROR_ORDER[name] - shift
+            if WARMUP_BITS <= position < len(sent):
+                when = t_first + position * UI
+                summer = np.interp(when, t, waves[f"v({plus})"] - waves[f"v({minus})"])
+                pairs_data.append(sent[position])
+                pairs_error.append(errors_at[name][n])
+                pairs_summer.append(1e3 * summer)
+    mismatches = measure.error_pairing(pairs_data, pairs_error, pairs_summer, ref_mv)
+    decisive = [index for index, value in enumerate(pairs_summer) if abs(value - ref_mv) >= PAIRING_MARGIN_MV]
+    decisive_mismatches = measure.error_pairing(*[[values[index] for index in decisive]
+                                                  for values in (pairs_data, pairs_error, pairs_summer)], ref_mv)
+
+    eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
+    window = (t > t_first + WARMUP_BITS * UI) & (t < DATA_START + len(sent) * UI)
+    energy = measure.energy_pj({"vcc": -waves["i(vcc)"][window], "vdd": -waves["i(vdd)"][window]},
+                               {"vcc": vcc, "vdd": vdd}, t[window], BITRATE)
+    latency = measure.latency_ui(t_pad, t_out, UI) if t_out else float("nan")
+    return {
+        "errors": lane_errors + word_errors,
+        "bits": lane_bits,
+        "lane_errors": lane_errors,
+        "word_errors": word_errors,
+        "word_bits": word_count,
+        "alignment": shift,
+        "eye_mv": min(eye[0] for eye in eyes),
+        "eye_ui": min(eye[1] for eye in eyes),
+        "pairing_mismatches": mismatches,
+        "pairing_pairs": len(pairs_error),
+        "pairing_decisive_mismatches": decisive_mismatches,
+        "pairing_decisive_pairs": len(decisive),
+        "latency_transistor_ui": latency,
+        "energy_pj": energy,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the leaf blocks")
+    parser.add_argument("--codes", default=str(CODES))
+    options = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vcc, vdd = float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
+    codes, levels = read_codes(options.codes)
+    sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
+
+    pulse = pulse_response(folder, codes, levels, options.standins)
+    print("cursors_mv = " + " ".join(f"{1e3 * value:.1f}" for value in pulse["cursors"]))
+    phase = clock_phase_for(pulse)
+    print(f"clock_phase_ps = {1e12 * phase:.2f}")
+
+    cpu = run_ngspice(lane_deck(sent, codes, levels, phase, options.standins, "lane.txt"), folder, "lane")
+    print(f"lane_cpu_s = {cpu:.1f}")
+    figures = analyse(read_waves(folder / "lane.txt"), sent, pulse, codes, vcc, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,236 @@
+"""Lane measurements from bit streams and transient waveforms.
+
+Every function raises ValueError on missing, empty, non-finite or malformed input rather than
+returning a figure from it.
+"""
+
+from collections.abc import Mapping
+
+import numpy as np
+
+EYE_PHASES = 128
+
+
+def _bits(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D sequence")
+    if array.dtype.kind not in "biuf" or not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(int)
+
+
+def _numbers(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D sequence")
+    if array.dtype.kind not in "biuf" or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must hold finite numbers")
+    return array.astype(float)
+
+
+def _series(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    return _numbers(name, np.atleast_1d(values))
+
+
+def _times(name, values):
+    array = _numbers(name, values)
+    if array.size < 2 or not np.all(np.diff(array) > 0):
+        raise ValueError(f"{name} must increase strictly")
+    return array
+
+
+def _scalar(name, value, positive=True):
+    if value is None or isinstance(value, (bool, np.bool_)):
+        raise ValueError(f"{name} is missing or not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number") from None
+    if not np.isfinite(number) or (positive and number <= 0):
+        raise ValueError(f"{name} must be finite" + (" and positive" if positive else ""))
+    return number
+
+
+def _count(name, value, minimum=0):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer")
+    if value < minimum:
+        raise ValueError(f"{name} must be at least {minimum}")
+    return int(value)
+
+
+def align(sent, received, max_shift):
+    """(shift, errors) with received[j + shift] compared to sent[j] for every j.
+
+    Every shift from 0 to max_shift compares all of sent, so received must hold at least
+    len(sent) + max_shift bits. The shift with the fewest errors wins, the smallest on a tie.
+    """
+    sent = _bits("sent", sent)
+    received = _bits("received", received)
+    max_shift = _count("max_shift", max_shift)
+    if received.size < sent.size + max_shift:
+        raise ValueError("received is shorter than sent plus max_shift")
+
+    errors = [int(np.count_nonzero(received[s:s + sent.size] != sent))
+              for s in range(max_shift + 1)]
+    shift = int(np.argmin(errors))
+    return shift, errors[shift]
+
+
+def compare_lanes(sent, lanes, lane_map, shift):
+    """(errors, compared) of parallel outputs against sent, with one shift and a fixed map.
+
+    lane_map gives each lane index its (offset, stride), so that bit k of that lane is bit
+    offset + k stride of the received stream, and received bit n is compared to sent[n - shift].
+    Bits that fall outside sent are not compared.
+    """
+    sent = _bits("sent", sent)
+    shift = _count("shift", shift)
+    if lanes is None or len(lanes) == 0:
+        raise ValueError("lanes is missing")
+    if lane_map is None or not isinstance(lane_map, Mapping):
+        raise ValueError("lane_map must map each lane index to (offset, stride)")
+    if set(lane_map) != set(range(len(lanes))):
+        raise ValueError("lane_map must name every lane exactly once")
+
+    errors, compared, seen = 0, 0, set()
+    for index, lane in enumerate(lanes):
+        bits = _bits(f"lanes[{index}]", lane)
+        try:
+            offset, stride = lane_map[index]
+        except (TypeError, ValueError):
+            raise ValueError(f"lane_map[{index}] must be (offset, stride)") from None
+        offset = _count(f"offset of lane {index}", offset)
+        stride = _count(f"stride of lane {index}", stride, minimum=1)
+
+        position = offset + stride * np.arange(bits.size)
+        if seen & set(position.tolist()):
+            raise ValueError(f"lane {index} overlaps another lane in the stream")
+        seen |= set(position.tolist())
+
+        index_sent = position - shift
+        inside = (index_sent >= 0) & (index_sent < sent.size)
+        errors += int(np.count_nonzero(bits[inside] != sent[index_sent[inside]]))
+        compared += int(np.count_nonzero(inside))
+    if compared == 0:
+        raise ValueError("no lane bit falls on a sent bit")
+    return errors, compared
+
+
+def _crossings(t, v):
+    above = v >= 0
+    edge = np.nonzero(above[1:] != above[:-1])[0]
+    return t[edge] - v[edge] * (t[edge + 1] - t[edge]) / (v[edge + 1] - v[edge])
+
+
+def eye(t, v, ui, t0, threshold=0.0, bits=None):
+    """(height_mv, width_ui) of the eye of a differential waveform v (volts) over t.
+
+    Bit k occupies t0 + k ui to t0 + (k + 1) ui. With bits, the intervals are classed by the
+    bits sent there, so a closed eye gives a negative height. Without bits, every complete
+    interval in the record is used and is classed at each sampling point by its own sign, so a
+    closed eye reads near zero rather than negative. The height is the inner opening at the best
+    of EYE_PHASES sampling points, in mVppd. The width is the widest part of the unit interval
+    that no threshold crossing falls in, in UI.
+    """
+    t = _times("t", t)
+    v = _numbers("v", v)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    ui = _scalar("ui", ui)
+    t0 = _scalar("t0", t0, positive=False)
+    threshold = _scalar("threshold", threshold, positive=False)
+    if t0 < t[0]:
+        raise ValueError("t0 is before the record")
+
+    if bits is None:
+        count = int(np.floor((t[-1] - t0) / ui + 1e-6))
+    else:
+        bits = _bits("bits", bits)
+        count = bits.size
+    if count < 2 or t0 + count * ui > t[-1] + 1e-6 * ui:
+        raise ValueError("the record does not cover two or more bit intervals from t0")
+
+    # height
+    phases = (np.arange(EYE_PHASES) + 0.5) / EYE_PHASES * ui
+    samples = np.interp(t0 + ui * np.arange(count)[:, None] + phases, t, v) - threshold
+    ones = samples > 0 if bits is None else np.broadcast_to(bits[:, None] == 1, samples.shape)
+    if not (ones.any(axis=0) & ~ones.all(axis=0)).any():
+        raise ValueError("the intervals hold only ones or only zeros")
+    upper = np.where(ones, samples, np.inf).min(axis=0)
+    lower = np.where(ones, -np.inf, samples).max(axis=0)
+    height = np.max(upper - lower)
+
+    # width
+    inside = (t >= t0) & (t <= t0 + count * ui)
+    crossings = _crossings(t[inside], v[inside] - threshold)
+    if crossings.size == 0:
+        raise ValueError("the waveform never crosses the threshold")
+    folded = np.sort(np.mod(crossings - t0, ui))
+    gaps = np.diff(np.append(folded, folded[0] + ui))
+    return 1e3 * height, np.max(gaps) / ui
+
+
+def latency_ui(t_pad, t_out, ui):
+    """Worst latency in UI from a bit at the pad (t_pad) to its output edge (t_out).
+
+    t_pad and t_out are single times or equal-length sequences of them, paired in order.
+    """
+    t_pad = _series("t_pad", t_pad)
+    t_out = _series("t_out", t_out)
+    ui = _scalar("ui", ui)
+    if t_pad.size != t_out.size:
+        raise ValueError("t_pad and t_out differ in length")
+    latency = (t_out - t_pad) / ui
+    if np.any(latency < 0):
+        raise ValueError("an output edge comes before its bit reaches the pad")
+    return float(np.max(latency))
+
+
+def energy_pj(supply_currents, supply_volts, t, bitrate):
+    """Average power over t divided by bitrate, in pJ/bit.
+
+    supply_currents maps each supply name to the current it delivers (amperes, positive out
+    of the supply) sampled on t, and supply_volts maps the same names to volts.
+    """
+    if not isinstance(supply_currents, Mapping) or not isinstance(supply_volts, Mapping):
+        raise ValueError("supply_currents and supply_volts must map supply names")
+    if not supply_currents or set(supply_currents) != set(supply_volts):
+        raise ValueError("supply_currents and supply_volts must name the same supplies")
+    t = _times("t", t)
+    bitrate = _scalar("bitrate", bitrate)
+
+    power = 0.0
+    for name, current in supply_currents.items():
+        current = _numbers(f"current of {name}", current)
+        if current.size != t.size:
+            raise ValueError(f"current of {name} differs in length from t")
+        average = np.trapezoid(current, t) / (t[-1] - t[0])
+        if average < 0:
+            raise ValueError(f"{name} takes current in on average, check the sign")
+        power += _scalar(f"volts of {name}", supply_volts[name]) * average
+    return 1e12 * power / bitrate
+
+
+def error_pairing(data_bits, error_bits, summer_samples, ref_mv):
+    """Count of error bits that differ from (summer_samples > ref_mv), pair by pair.
+
+    summer_samples is the differential summer output in mV at the sampling instant of each data
+    bit, and data_bits are the decisions of those bits. The reference level is unsigned, so the
+    expected error bit does not depend on the decision, and data_bits is only checked to line up.
+    """
+    data_bits = _bits("data_bits", data_bits)
+    error_bits = _bits("error_bits", error_bits)
+    summer_samples = _numbers("summer_samples", summer_samples)
+    ref_mv = _scalar("ref_mv", ref_mv, positive=False)
+    if not data_bits.size == error_bits.size == summer_samples.size:
+        raise ValueError("data_bits, error_bits and summer_samples differ in length")
+    expected = (summer_samples > ref_mv).astype(int)
+    return int(np.count_nonzero(expected != error_bits))

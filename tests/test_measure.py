@@ -1,0 +1,244 @@
+import numpy as np
+import pytest
+
+from medrx import measure
+from medrx.stimulus import prbs7
+
+UI = 62.5e-12
+
+
+def nrz(bits, amplitude, edge, isi=0.0, t0=100e-12, levels=None):
+    """NRZ with linear edges centred on the bit boundaries and a first post-cursor of isi."""
+    symbols = 2 * np.asarray(bits) - 1
+    if levels is None:
+        levels = amplitude * (symbols + isi * np.concatenate([[symbols[0]], symbols[:-1]]))
+    boundaries = t0 + UI * np.arange(len(bits) + 1)
+    times = [0.0]
+    values = [levels[0]]
+    for k in range(1, len(bits)):
+        times += [boundaries[k] - edge / 2, boundaries[k] + edge / 2]
+        values += [levels[k - 1], levels[k]]
+    times.append(boundaries[-1] + UI)
+    values.append(levels[-1])
+    t = np.arange(0, boundaries[-1] + UI, 0.05e-12)
+    return t, np.interp(t, times, values)
+
+
+# align
+
+def test_align_finds_shift_and_errors():
+    sent = prbs7(127)
+    received = np.concatenate([[1, 0, 1, 1, 0], sent, [0] * 10])
+    assert measure.align(sent, received, 10) == (5, 0)
+
+    received[5 + 40] ^= 1
+    received[5 + 90] ^= 1
+    assert measure.align(sent, received, 10) == (5, 2)
+
+
+def test_align_shift_at_either_end():
+    sent = prbs7(127)
+    assert measure.align(sent, np.concatenate([sent, [1] * 9]), 9) == (0, 0)
+    assert measure.align(sent, np.concatenate([[1] * 9, sent]), 9) == (9, 0)
+
+
+@pytest.mark.parametrize("sent, received, max_shift", [
+    (None, [0, 1], 0),
+    ([], [0, 1], 0),
+    ([0, 1], [0, 1, float("nan")], 1),
+    ([0, 1], [0, 2, 1], 1),
+    ([0, 1], "0101", 1),
+    ([0, 1], ["0", "1", "0"], 1),
+    ([0, 1, 1], [0, 1, 1], 1),
+    ([0, 1], [0, 1, 0], -1),
+    ([0, 1], [0, 1, 0], 1.0),
+])
+def test_align_rejects_bad_input(sent, received, max_shift):
+    with pytest.raises(ValueError):
+        measure.align(sent, received, max_shift)
+
+
+# compare_lanes
+
+def four_lanes(shift=3):
+    sent = prbs7(127)
+    stream = np.concatenate([[0] * shift, sent, [0] * 5])
+    lanes = [stream[i::4].copy() for i in range(4)]
+    lane_map = {i: (i, 4) for i in range(4)}
+    return sent, lanes, lane_map
+
+
+def test_compare_lanes_clean_and_one_error():
+    sent, lanes, lane_map = four_lanes()
+    assert measure.compare_lanes(sent, lanes, lane_map, 3) == (0, 127)
+
+    lanes[2][10] ^= 1
+    assert measure.compare_lanes(sent, lanes, lane_map, 3) == (1, 127)
+
+
+def test_compare_lanes_swapped_lanes_and_wrong_shift_fail():
+    sent, lanes, lane_map = four_lanes()
+    swapped = [lanes[0], lanes[2], lanes[1], lanes[3]]
+    assert measure.compare_lanes(sent, swapped, lane_map, 3)[0] > 20
+    assert measure.compare_lanes(sent, lanes, lane_map, 4)[0] > 20
+
+
+@pytest.mark.parametrize("change", [
+    lambda s, lanes, m: (s, [], m),
+    lambda s, lanes, m: (s, lanes, {0: (0, 4), 1: (1, 4), 2: (2, 4)}),
+    lambda s, lanes, m: (s, lanes, {**m, 3: (2, 4)}),
+    lambda s, lanes, m: (s, lanes, {**m, 3: (3, 0)}),
+    lambda s, lanes, m: (s, lanes, {**m, 3: (3,)}),
+    lambda s, lanes, m: (s, lanes, [(0, 4), (1, 4), (2, 4), (3, 4)]),
+    lambda s, lanes, m: (s, lanes[:3] + [[0, 1, 5]], m),
+    lambda s, lanes, m: (None, lanes, m),
+])
+def test_compare_lanes_rejects_bad_input(change):
+    sent, lanes, lane_map = change(*four_lanes())
+    with pytest.raises(ValueError):
+        measure.compare_lanes(sent, lanes, lane_map, 3)
+
+
+# eye
+
+def test_eye_clean_nrz():
+    bits = prbs7(60)
+    t, v = nrz(bits, 0.05, 0.3 * UI)
+    height, width = measure.eye(t, v, UI, 100e-12)
+    assert height == pytest.approx(100.0, rel=1e-3)
+    assert width == pytest.approx(1.0, abs=1e-3)
+    assert measure.eye(t, v, UI, 100e-12, bits=bits) == pytest.approx((height, width))
+
+
+def test_eye_isi_step():
+    bits = prbs7(60)
+    t, v = nrz(bits, 0.05, 0.4 * UI, isi=0.25)
+    height, width = measure.eye(t, v, UI, 100e-12, bits=bits)
+    assert height == pytest.approx(2 * 50 * 0.75, rel=1e-3)
+    assert width == pytest.approx(1 - 0.25 * 0.4 / 2, abs=2e-3)
+
+
+def test_eye_threshold_and_sign():
+    bits = prbs7(60)
+    t, v = nrz(bits, 0.05, 0.3 * UI)
+    height, _ = measure.eye(t, v + 0.02, UI, 100e-12, threshold=0.02, bits=bits)
+    assert height == pytest.approx(100.0, rel=1e-3)
+    inverted, _ = measure.eye(t, v, UI, 100e-12, bits=1 - bits)
+    assert inverted == pytest.approx(-100.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("weak", [3, 50])
+def test_eye_picks_worst_level_in_either_order(weak):
+    bits = prbs7(60)
+    levels = 0.05 * (2 * bits - 1)
+
+    # weak bits sit between opposite neighbours, so their flat top is their worst point
+    isolated = np.nonzero((bits[1:-1] != bits[:-2]) & (bits[1:-1] != bits[2:]))[0] + 1
+    ones = isolated[bits[isolated] == 1]
+    zeros = isolated[bits[isolated] == 0]
+    one = ones[np.argmin(np.abs(ones - weak))]
+    zero = zeros[np.argmin(np.abs(zeros - (60 - weak)))]
+    levels[one] = 0.03
+    levels[zero] = -0.04
+    t, v = nrz(bits, 0.05, 0.3 * UI, levels=levels)
+    height, _ = measure.eye(t, v, UI, 100e-12, bits=bits)
+    assert height == pytest.approx(70.0, rel=1e-3)
+
+
+def test_eye_rejects_bad_input():
+    bits = prbs7(20)
+    t, v = nrz(bits, 0.05, 0.3 * UI)
+    broken = v.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.eye(t, broken, UI, 100e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t[::-1], v, UI, 100e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t, v[:-1], UI, 100e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, UI, -1e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, UI, 100e-12, bits=prbs7(40))
+    with pytest.raises(ValueError):
+        measure.eye(t, v, 0.0, 100e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t, np.abs(v) + 0.01, UI, 100e-12)
+    with pytest.raises(ValueError):
+        measure.eye([], [], UI, 0.0)
+
+
+# latency
+
+def test_latency_scalar():
+    assert measure.latency_ui(1e-9, 1e-9 + 300 * UI, UI) == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latency_worst_in_either_order(order):
+    t_pad = np.array([1e-9, 2e-9])[::order]
+    t_out = t_pad + np.array([300 * UI, 310 * UI])[::order]
+    assert measure.latency_ui(t_pad, t_out, UI) == pytest.approx(310.0)
+
+
+@pytest.mark.parametrize("t_pad, t_out, ui", [
+    (1e-9 + 300 * UI, 1e-9, UI),
+    (None, 1e-9, UI),
+    ([], [], UI),
+    (float("nan"), 1e-9, UI),
+    ([1e-9, 2e-9], [3e-9], UI),
+    (1e-9, 2e-9, 0.0),
+    (1e-9, 2e-9, None),
+])
+def test_latency_rejects_bad_input(t_pad, t_out, ui):
+    with pytest.raises(ValueError):
+        measure.latency_ui(t_pad, t_out, ui)
+
+
+# energy
+
+def test_energy_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    currents = {"vcc": np.full(t.size, 32e-3), "vdd": 20e-3 * t / t[-1]}
+    volts = {"vcc": 2.5, "vdd": 1.2}
+    expected = (2.5 * 32e-3 + 1.2 * 10e-3) / 16e9 * 1e12
+    assert measure.energy_pj(currents, volts, t, 16e9) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, volts, bitrate", [
+    ({"vcc": -np.full(11, 32e-3)}, {"vcc": 2.5}, 16e9),
+    ({"vcc": np.full(11, 32e-3)}, {"vdd": 2.5}, 16e9),
+    ({"vcc": np.full(10, 32e-3)}, {"vcc": 2.5}, 16e9),
+    ({"vcc": np.full(11, np.nan)}, {"vcc": 2.5}, 16e9),
+    ({"vcc": np.full(11, 32e-3)}, {"vcc": None}, 16e9),
+    ({"vcc": np.full(11, 32e-3)}, {"vcc": 2.5}, 0.0),
+    ({}, {}, 16e9),
+    ([np.full(11, 32e-3)], [2.5], 16e9),
+])
+def test_energy_rejects_bad_input(currents, volts, bitrate):
+    with pytest.raises(ValueError):
+        measure.energy_pj(currents, volts, np.linspace(0, 1e-9, 11), bitrate)
+
+
+# error pairing
+
+def test_error_pairing_counts_mismatches():
+    data = [1, 0, 1, 1, 0]
+    summer = [120.0, -130.0, 80.0, 150.0, -90.0]
+    assert measure.error_pairing(data, [1, 0, 0, 1, 0], summer, 100.0) == 0
+    assert measure.error_pairing(data, [0, 0, 0, 1, 0], summer, 100.0) == 1
+    assert measure.error_pairing(data, [0, 1, 1, 0, 1], summer, 100.0) == 5
+    assert measure.error_pairing(data, [1, 0, 1, 1, 0], summer, 60.0) == 0
+
+
+@pytest.mark.parametrize("data, errors, summer, ref", [
+    ([1, 0], [1, 0, 0], [120.0, -80.0], 100.0),
+    ([1, 0], [1, 0], [120.0], 100.0),
+    ([1, 0], [1, 0], [120.0, np.nan], 100.0),
+    ([1, 2], [1, 0], [120.0, -80.0], 100.0),
+    ([1, 0], [1, 0], [120.0, -80.0], None),
+    ([], [], [], 100.0),
+])
+def test_error_pairing_rejects_bad_input(data, errors, summer, ref):
+    with pytest.raises(ValueError):
+        measure.error_pairing(data, errors, summer, ref)
