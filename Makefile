@@ -3,7 +3,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes clean
+.PHONY: all deps test lane signoff check plots codes eye clean
 
 all: test
 
@@ -26,7 +26,11 @@ plots:
 	$(PYTHON) -m medrx.channel --plot doc/channel_loss.png
 
 codes:
-	signoff sim signoff/medrx.toml codes --corner typical
+	signoff sim benches/codes.toml codes --corner typical
 
 clean:
 	rm -rf build
+
+eye:
+	signoff sim signoff/medrx.toml lane --corner typical
+	cp build/signoff/medrx.sim.lane/spec/lane/typical/eye.png doc/eye_summer_typical.png

@@ -68,6 +68,12 @@ xcwirer outr 0 cparasitic c=10f
 bdata ddata 0 v=v(dp)-v(dn)
 bclock dclock 0 v=v(cp)-v(cn)
 brun drun 0 v=v(rp)-v(rn)
+bvcedata vcedata 0 v=max(v(xdata.colln),v(xdata.collp))-v(xdata.emitter)
+bvceclock vceclock 0 v=max(v(xclock.colln),v(xclock.collp))-v(xclock.emitter)
+bvcetail vcetail 0 v=v(xdata.tail)-v(xdata.tailemitter)
+bvcefollower vcefollower 0 v=v(vccc)-min(v(xclock.shiftn),v(xclock.shiftp))
+bvbcdata vbcdata 0 v=max(v(dp)-v(xdata.colln),v(dn)-v(xdata.collp))
+bvbctail vbctail 0 v=v(vbt)-v(xclock.tail)
 
 .tran 2p 12n
 
@@ -90,29 +96,29 @@ brun drun 0 v=v(rp)-v(rn)
 .meas tran clock_next when v(outc)='vdd/2' rise=9
 .meas tran clock_duty_pct param='100*(clock_down-clock_up)/(clock_next-clock_up)'
 
-* pattern dependence: isolated bits against edges after seven equal bits
-.meas tran run_rise_long trig v(drun) val=0 rise=3 targ v(outr) val='vdd/2' rise=3
-.meas tran run_fall_short trig v(drun) val=0 fall=3 targ v(outr) val='vdd/2' fall=3
-.meas tran run_rise_short trig v(drun) val=0 rise=4 targ v(outr) val='vdd/2' rise=4
-.meas tran run_fall_long trig v(drun) val=0 fall=4 targ v(outr) val='vdd/2' fall=4
+* pattern dependence: edges after seven equal bits against edges after one
+.meas tran run_rise_long trig v(drun) val=0 rise=1 targ v(outr) val='vdd/2' rise=1
+.meas tran run_fall_short trig v(drun) val=0 fall=1 targ v(outr) val='vdd/2' fall=1
+.meas tran run_rise_short trig v(drun) val=0 rise=2 targ v(outr) val='vdd/2' rise=2
+.meas tran run_fall_long trig v(drun) val=0 fall=2 targ v(outr) val='vdd/2' fall=2
 .meas tran pattern_spread_ps param='1e12*(max(max(run_rise_long,run_fall_short),max(run_rise_short,run_fall_long))-min(min(run_rise_long,run_fall_short),min(run_rise_short,run_fall_long)))'
 
 * currents of one converter, averaged over whole periods
-.meas tran vcc_ua avg i(vccdata) from=4n to=12n
-.meas tran vdd_ua avg i(vdddata) from=4n to=12n
-.meas tran vcc_data_ua param='1e6*vcc_ua'
-.meas tran vdd_data_ua param='1e6*vdd_ua'
+.meas tran vcc_data_avg avg i(vccdata) from=4n to=12n
+.meas tran vdd_data_avg avg i(vdddata) from=4n to=12n
+.meas tran vcc_data_ua param='1e6*vcc_data_avg'
+.meas tran vdd_data_ua param='1e6*vdd_data_avg'
 .meas tran vdd_clock_avg avg i(vddclock) from=4n to=12n
 .meas tran vdd_clock_ua param='1e6*vdd_clock_avg'
-.meas tran power_data_uw param='1e6*(vcc_ua*vcc+vdd_ua*vdd)'
+.meas tran power_data_uw param='1e6*(vcc_data_avg*vcc+vdd_data_avg*vdd)'
 
 * safe operating area
-.meas tran vce_input_data max v(xdata.colln,xdata.emitter)
-.meas tran vce_input_clock max v(xclock.colln,xclock.emitter)
-.meas tran vce_tail_data max v(xdata.tail,xdata.tailemitter)
-.meas tran vce_follower_clock max v(vccc,xclock.shiftn)
-.meas tran vbc_input_data max v(dp,xdata.colln)
-.meas tran vbc_tail_clock max v(vbt,xclock.tail)
+.meas tran vce_input_data max v(vcedata)
+.meas tran vce_input_clock max v(vceclock)
+.meas tran vce_tail_data max v(vcetail)
+.meas tran vce_follower_clock max v(vcefollower)
+.meas tran vbc_input_data max v(vbcdata)
+.meas tran vbc_tail_clock max v(vbctail)
 .meas tran gate_data max v(xdata.gatep)
 .meas tran gate_clock_min min v(xclock.gatep)
 .meas tran gate_idle max v(xidle.gatep)

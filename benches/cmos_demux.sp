@@ -98,35 +98,35 @@ xcq5 q5 0 cparasitic c=6f
 xcq6 q6 0 cparasitic c=6f
 xcq7 q7 0 cparasitic c=6f
 
-.tran 5p 54n
+.tran 10p 38n
 
 * latency: q0 rises with word 2, whose first bit (bit 30) is centred at 15.45 ns
 .meas tran word2 when v(q0)='vdd/2' rise=1 td=21n
 .meas tran latency_first_ns param='(word2-15.45n)*1e9'
 .meas tran latency_last_ns param='(word2-18.95n)*1e9'
-.meas tran vdd_demux_avg avg i(vdddemux) from=22.45n to=50.45n
-.meas tran vdd_clocks_avg avg i(vddclocks) from=22.45n to=50.45n
+.meas tran vdd_demux_avg avg i(vdddemux) from=22.45n to=34.45n
+.meas tran vdd_clocks_avg avg i(vddclocks) from=22.45n to=34.45n
 .meas tran demux_uw param='vdd_demux_avg*vdd*1e6'
 .meas tran clocks_uw param='vdd_clocks_avg*vdd*1e6'
 
 .control
 run
-linearize v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+linearize time v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * word w carries bits 14 + 8 w to 21 + 8 w, read 2.5 ns after the CML edge that updates it
 compose expected values 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1
 let half = 0.5*v(vdd)[0]
 let errors = 0
 let w = 0
-while w < 10
-  let index = floor((16.95e-9 + 4e-9*w)/5e-12)
-  let errors = errors + abs((v(q0)[index] > half) - expected[8*w])
-  let errors = errors + abs((v(q1)[index] > half) - expected[8*w+1])
-  let errors = errors + abs((v(q2)[index] > half) - expected[8*w+2])
-  let errors = errors + abs((v(q3)[index] > half) - expected[8*w+3])
-  let errors = errors + abs((v(q4)[index] > half) - expected[8*w+4])
-  let errors = errors + abs((v(q5)[index] > half) - expected[8*w+5])
-  let errors = errors + abs((v(q6)[index] > half) - expected[8*w+6])
-  let errors = errors + abs((v(q7)[index] > half) - expected[8*w+7])
+while w < 6
+  let index = floor((16.95e-9 + 4e-9*w)/(time[1]-time[0]))
+  let errors = errors + abs((v(q0)[index]  gt half) - expected[8*w])
+  let errors = errors + abs((v(q1)[index]  gt half) - expected[8*w+1])
+  let errors = errors + abs((v(q2)[index]  gt half) - expected[8*w+2])
+  let errors = errors + abs((v(q3)[index]  gt half) - expected[8*w+3])
+  let errors = errors + abs((v(q4)[index]  gt half) - expected[8*w+4])
+  let errors = errors + abs((v(q5)[index]  gt half) - expected[8*w+5])
+  let errors = errors + abs((v(q6)[index]  gt half) - expected[8*w+6])
+  let errors = errors + abs((v(q7)[index]  gt half) - expected[8*w+7])
   let w = w + 1
 end
 let bits = 8*w

@@ -26,7 +26,8 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 0
-vmute mute 0 0
+bmute mute 0 v = v(vdd)*v(mutecode)
+vmc mutecode 0 0
 
 XDUT inp inn outp outn bit0 bit1 bit2 bit3 bit4 mute vbt vcc vdd vss ctle
 
@@ -51,7 +52,51 @@ op
 let cm = (v(outp)+v(outn))/2
 let ctle_ma = -1000*i(vcc) - 0.25
 echo "out_cm_v = $&cm"
+set quiet_cm = $&cm
 echo "ctle_ma = $&ctle_ma"
+
+* hbt operating limits, every ctle device at the quiescent point
+let vce = vector(11)
+let vbc = vector(11)
+let vce[0] = v(xdut.midn) - v(xdut.e1p)
+let vbc[0] = v(inp) - v(xdut.midn)
+let vce[1] = v(xdut.midp) - v(xdut.e1n)
+let vbc[1] = v(inn) - v(xdut.midp)
+let vce[2] = v(xdut.midn) - v(xdut.er)
+let vbc[2] = v(xdut.cmin) - v(xdut.midn)
+let vce[3] = v(xdut.midp) - v(xdut.er)
+let vbc[3] = v(xdut.cmin) - v(xdut.midp)
+let vce[4] = v(xdut.e1p) - v(xdut.t1p)
+let vbc[4] = v(xdut.tail1) - v(xdut.e1p)
+let vce[5] = v(xdut.e1n) - v(xdut.t1n)
+let vbc[5] = v(xdut.tail1) - v(xdut.e1n)
+let vce[6] = v(xdut.er) - v(xdut.tr)
+let vbc[6] = v(xdut.tailr) - v(xdut.er)
+let vce[7] = v(outn) - v(xdut.e2p)
+let vbc[7] = v(xdut.midp) - v(outn)
+let vce[8] = v(outp) - v(xdut.e2n)
+let vbc[8] = v(xdut.midn) - v(outp)
+let vce[9] = v(xdut.e2p) - v(xdut.t2p)
+let vbc[9] = v(vbt) - v(xdut.e2p)
+let vce[10] = v(xdut.e2n) - v(xdut.t2n)
+let vbc[10] = v(vbt) - v(xdut.e2n)
+let vce_max_v = vecmax(vce)
+let vbc_max_v = vecmax(vbc)
+print vce vbc
+echo "vce_max_v = $&vce_max_v"
+echo "vbc_max_v = $&vbc_max_v"
+
+* mute, input stage current moved to the replica pair
+alter vmc dc = 1
+op
+let mute_cm = (v(outp)+v(outn))/2
+let mute_cm_shift_mv = 1000*(mute_cm - $quiet_cm)
+echo "mute_cm_shift_mv = $&mute_cm_shift_mv"
+ac lin 1 10e6 10e6
+let mute_gain_db = db(mag(v(outp)-v(outn)))
+echo "mute_gain_db = $&mute_gain_db"
+destroy
+alter vmc dc = 0
 
 setplot const
 let boost = vector(32)

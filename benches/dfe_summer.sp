@@ -5,13 +5,14 @@ Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
 * tail bias replica
-* The servo holds 0.1 V on the 400 ohm emitter resistor, so the unit current follows 1/rppd as the
-* bias block makes it (0.25 mA at typical).
-Vref vref 0 0.1
-XQrep vcc vbt erep 0 npn13G2 Nx=1
+* A diode-connected tail unit carries 0.1 V over the unit resistor, so the unit current follows
+* 1/rppd as the bias block makes it (0.25 mA at typical).
+Vprobe probe 0 1
+XRprobe probe 0 0 rppd w=1u l=1.28u
+Bbias vcc vbt I = 0.1*(-i(Vprobe))
+XQrep vbt vbt erep 0 npn13G2 Nx=1
 XRrep erep 0 0 rppd w=1u l=1.28u
-Evbt vbt 0 vref erep 1000
-.nodeset v(vbt)=0.9
+Cvbt vbt 0 2p
 
 * differential input at the ctle common mode, 50 ohm a side
 Vdiff vdiff 0 dc 0 ac 1

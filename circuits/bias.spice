@@ -16,16 +16,17 @@ XQ1 a a vss vss npn13G2 Nx=1                                                    
 XQ2 gp a eb vss npn13G2 Nx=1 m=8                                                  ; 8 units for vt ln 8
 XRb eb vss vss rppd w=1u l=10.7u                                                  ; vt ln 8 over 2.8 kohm, about 20 ua
 
-* start-up
-XRs s vcc vss rppd w=0.5u l=300u                                                  ; about 15 ua of standing current
-XQs s a vss vss npn13G2 Nx=1 m=2                                                  ; holds the start-up off once the core runs
-XMs gp s vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; weak kick, off in steady state
-XMso s run_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; start-up off in idle
+* start-up, injects into the core until its own copy turns it off
+XMss s gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; core copy, pulls s to vcc once running
+XRs s vss vss rppd w=0.5u l=300u                                                   ; 150 kohm pull-down
+XMse a s ku vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; injects a few ua into q1 while s is low
+XMsk ku run_n vcc vcc sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; no injection in idle
 
 * vbe over r branch
 XMp3 c3 gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; ptat copy biases q3
-XQ3 c3 e4 vss vss npn13G2 Nx=1                                                    ; its vbe sets the ctat current
-XQ4 gc c3 e4 vss npn13G2 Nx=1                                                     ; follower closes the vbe loop
+XQ5 c3 r k3 vss npn13G2 Nx=1                                                      ; cascode keeps q3 below vce_max, off in idle with r
+XQ3 k3 e4 vss vss npn13G2 Nx=1                                                    ; its vbe sets the ctat current
+XMn4 gc c3 e4 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u     ; follower closes the vbe loop, a mos so no bc junction to forward bias
 XRa e4 vss vss rppd w=0.5u l=32.8u                                                ; vbe over 17 kohm, about 44 ua
 XCa c3 vss cap_cmim w=8u l=8u                                                     ; dominant pole of the vbe loop
 XMp4 gc gc vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; ctat mirror input
@@ -33,10 +34,13 @@ XMp4 gc gc vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * sum into the replica tail
 XMp5 r gp vcc vcc sg13_hv_pmos w=24u l=2u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 4 x ptat
 XMp6 r gc vcc vcc sg13_hv_pmos w=24u l=2u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 4 x ctat
-XQr r vbt er vss npn13G2 Nx=1                                                     ; replica of one tail unit
+XQrd r r rc vss npn13G2 Nx=1                                                     ; drops the replica collector to about vbt
+XQr rc vbt er vss npn13G2 Nx=1                                                    ; replica of one tail unit
 XRr er vss vss rppd w=1u l=1.28u                                                  ; tail unit resistor, 400 ohm
 XCc r vss cap_cmim w=40u l=40u                                                    ; dominant pole of the replica loop
-XQf vcc r vbt vss npn13G2 Nx=1                                                    ; drives about 120 tail bases
+XMfs fy run_n vcc vcc sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; follower supply, holds vcc in idle
+XRfd fy fc vss rppd w=0.5u l=6u                                                   ; 3 kohm drop keeps the follower's vce below vce_max at high vcc
+XQf fc r vbt vss npn13G2 Nx=1                                                     ; drives about 120 tail bases
 XRf vbt vss vss rppd w=0.5u l=20u                                                 ; follower standing current, 0.1 ma
 
 * idle
@@ -44,6 +48,7 @@ XMk1 gp run vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMk2 gc run vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirrors off in idle
 XMk3 r run_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; follower off in idle
 XMk5 c3 run_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; vbe loop off in idle
+XMk6 fc run_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; follower collector low in idle
 XMk4 vbt run_n vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; every tail off in idle
 
 * wiring
@@ -52,4 +57,9 @@ XCw2 gc vss cparasitic c=10f
 XCw3 r vss cparasitic c=5f
 XCw4 run vss cparasitic c=3f
 XCw5 run_n vss cparasitic c=5f
+XCw6 s vss cparasitic c=3f
+XCw7 k3 vss cparasitic c=2f
+XCw8 rc vss cparasitic c=2f
+XCw9 fc vss cparasitic c=2f
+XCw10 fy vss cparasitic c=2f
 .ends bias

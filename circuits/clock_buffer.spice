@@ -18,8 +18,10 @@ XRbd eb vss vss rppd w=0.5u l=385u                  ; 200 kohm sets eb near vcc 
 XMb eb clock_en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls eb to vss at vdd = 1.14 v
 XRcp vcc cvp vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
 XRcn vcc cvn vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
-XQcp cvp eb cvs vss npn13G2 Nx=1                    ; on while clock_en is low
-XQcn cvn ct cvs vss npn13G2 Nx=1                    ; on while clock_en is high
+XQcpc cvp vcc cpx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
+XQcnc cvn vcc cnx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
+XQcp cpx eb cvs vss npn13G2 Nx=1                    ; on while clock_en is low
+XQcn cnx ct cvs vss npn13G2 Nx=1                    ; on while clock_en is high
 XQcvt cvs vbt cve vss npn13G2 Nx=1                  ; one tail unit
 XRcve cve vss vss rppd w=1u l=1.28u                 ; 400 ohm
 
@@ -53,7 +55,8 @@ XRgn vcc gn vss rppd w=1.6u l=1.28u                 ; 250 mv at four units
 XQgep gn enp gx vss npn13G2 Nx=1 m=2                ; enable steering
 XQgen gp enn gx vss npn13G2 Nx=1 m=2                ; enable steering
 XQgip gx inp gs vss npn13G2 Nx=1 m=2                ; input pair
-XQgin gp inn gs vss npn13G2 Nx=1 m=2                ; input pair
+XQgd gp vcc gy vss npn13G2 Nx=1 m=2                 ; stands in for the steering pair, keeps vce below vce_max
+XQgin gy inn gs vss npn13G2 Nx=1 m=2                ; input pair
 XQgt gs vbt ge vss npn13G2 Nx=1 m=4                 ; four tail units
 XRgt ge vss vss rppd w=1u l=1.28u m=4               ; 400 ohm a unit
 
@@ -63,13 +66,24 @@ XQfn vcc gn fn vss npn13G2 Nx=1 m=2                 ; 0.4 ma keeps the driver's 
 XRfp fp vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 XRfn fn vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 
+* driver tail bias, one diode below vbt so the driver tail stays within the bc limit at -40 c
+XRrp pr prc vss rppd w=0.5u l=2.8u                    ; 1.6 kohm drop keeps the reference unit below vce_max and out of saturation
+XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
+XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
+XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
+XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the mirror input
+XRtd tk td vss rppd w=0.5u l=5.6u                    ; 3 kohm drop puts the mirror input at the output tails' vce
+XQtd td tb vss vss npn13G2 Nx=1                     ; mirror input, undegenerated like the driver tail
+XQhd vcc vcc hc vss npn13G2 Nx=1                    ; keeps the helper below vce_max
+XQh hc tk tb vss npn13G2 Nx=1                       ; supplies the driver tail's base current, which is large at -40 c
+XRh tb vss vss rppd w=0.5u l=40u                    ; 20 kohm helper standing current
+
 * driver at latch clock levels
 XQop outn fp os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
 XQon outp fn os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
-XQot os vbt oe vss npn13G2 Nx=1 m={drive}           ; one tail unit each
-XRot oe vss vss rppd w=1u l=1.28u m={drive}         ; 400 ohm a unit
-XRlp oc outp vss rppd w={0.4u*drive} l=1.28u        ; 250 mv swing
-XRln oc outn vss rppd w={0.4u*drive} l=1.28u        ; 250 mv swing
+XQot os tb vss vss npn13G2 Nx=1 m={drive}           ; one unit of current each
+XRlp oc outp vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load
+XRln oc outn vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load
 XRc1 vcc oc1 vss rppd w={0.4u*drive} l=1.28u        ; three in series drop 0.75 v
 XRc2 oc1 oc2 vss rppd w={0.4u*drive} l=1.28u        ; three in series drop 0.75 v
 XRc3 oc2 oc vss rppd w={0.4u*drive} l=1.28u         ; three in series drop 0.75 v
@@ -95,4 +109,12 @@ XCw16 mds vss cparasitic c=2f
 XCw17 mhs vss cparasitic c=2f
 XCw18 sds vss cparasitic c=2f
 XCw19 shs vss cparasitic c=2f
+XCw20 tb vss cparasitic c=8f
+XCw90 tk vss cparasitic c=3f
+XCw92 td vss cparasitic c=2f
+XCw91 hc vss cparasitic c=2f
+XCw21 pr vss cparasitic c=5f
+XCw22 gy vss cparasitic c=2f
+XCw23 cpx vss cparasitic c=2f
+XCw24 cnx vss cparasitic c=2f
 .ends clock_buffer

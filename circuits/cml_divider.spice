@@ -10,7 +10,8 @@ XQmhp mn mp mhs vss npn13G2 Nx=1                    ; hold pair
 XQmhn mp mn mhs vss npn13G2 Nx=1                    ; hold pair
 XQmcp mds ckp mts vss npn13G2 Nx=1                  ; clock pair
 XQmcn mhs ckn mts vss npn13G2 Nx=1                  ; clock pair
-XQmr mp rb mts vss npn13G2 Nx=1                     ; takes the whole tail in reset, mp low
+XQmrc mp vcc mrc vss npn13G2 Nx=1                   ; cascode keeps the reset device below vce_max
+XQmr mrc rb mts vss npn13G2 Nx=1                    ; takes the whole tail in reset, mp low
 XQmt mts vbt mte vss npn13G2 Nx=1 m={units}         ; one tail unit each
 XRmt mte vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
 
@@ -23,7 +24,8 @@ XQshp sn sp shs vss npn13G2 Nx=1                    ; hold pair
 XQshn sp sn shs vss npn13G2 Nx=1                    ; hold pair
 XQscp sds ckn sts vss npn13G2 Nx=1                  ; clock pair
 XQscn shs ckp sts vss npn13G2 Nx=1                  ; clock pair
-XQsr sp rb sts vss npn13G2 Nx=1                     ; takes the whole tail in reset, sp low
+XQsrc sp vcc src vss npn13G2 Nx=1                   ; cascode keeps the reset device below vce_max
+XQsr src rb sts vss npn13G2 Nx=1                    ; takes the whole tail in reset, sp low
 XQst sts vbt ste vss npn13G2 Nx=1 m={units}         ; one tail unit each
 XRst ste vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
 
@@ -31,6 +33,18 @@ XRst ste vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
 XRru vcc rb vss rppd w=0.5u l=77u                   ; 40 kohm keeps the run current at 60 ua
 XRrd rb vss vss rppd w=0.5u l=385u                  ; 200 kohm sets the reset level
 XMr rb reset_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls rb to vss at vdd = 1.14 v
+
+* output tail bias, one diode below vbt so the output tails stay within the bc limit at -40 c
+XRrp pr prc vss rppd w=0.5u l=2.8u                    ; 1.6 kohm drop keeps the reference unit below vce_max and out of saturation
+XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
+XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
+XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
+XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the mirror input
+XRtd tk td vss rppd w=0.5u l=5.6u                    ; 3 kohm drop puts the mirror input at the output tails' vce
+XQtd td tb vss vss npn13G2 Nx=1                     ; mirror input, undegenerated like the output tails
+XQhd vcc vcc hc vss npn13G2 Nx=1                    ; keeps the helper below vce_max
+XQh hc tk tb vss npn13G2 Nx=1                       ; supplies the output tails' base current, which is large at -40 c
+XRh tb vss vss rppd w=0.5u l=40u                    ; 20 kohm helper standing current
 
 * followers, low current to keep the output tails out of saturation
 XQfip vcc mp fip vss npn13G2 Nx=1                   ; 0.1 ma follower
@@ -45,8 +59,7 @@ XRfqn fqn vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
 * i output stage, levels set by the shared resistor
 XQoip in fip ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoin ip fin ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
-XQoit ois vbt oie vss npn13G2 Nx=1 m={drive}        ; one tail unit each
-XRoit oie vss vss rppd w=1u l=1.28u m={drive}       ; 400 ohm a unit
+XQoit ois tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
 XRlip ic ip vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlin ic in vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRci1 vcc ic1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
@@ -57,8 +70,7 @@ XCi ic vcc cap_cmim w=10u l=10u                     ; holds the level node again
 * q output stage
 XQoqp qn fqp oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoqn qp fqn oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
-XQoqt oqs vbt oqe vss npn13G2 Nx=1 m={drive}        ; one tail unit each
-XRoqt oqe vss vss rppd w=1u l=1.28u m={drive}       ; 400 ohm a unit
+XQoqt oqs tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
 XRlqp qc qp vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlqn qc qn vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRcq1 vcc qc1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
@@ -84,4 +96,11 @@ XCw14 fqn vss cparasitic c=3f
 XCw15 ois vss cparasitic c=2f
 XCw16 oqs vss cparasitic c=2f
 XCw17 rb vss cparasitic c=5f
+XCw18 tb vss cparasitic c=8f
+XCw90 tk vss cparasitic c=3f
+XCw92 td vss cparasitic c=2f
+XCw91 hc vss cparasitic c=2f
+XCw19 pr vss cparasitic c=5f
+XCw20 mrc vss cparasitic c=2f
+XCw21 src vss cparasitic c=2f
 .ends cml_divider

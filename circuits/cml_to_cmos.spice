@@ -2,28 +2,35 @@
 .subckt cml_to_cmos inp inn out vbt vcc vdd vss
 
 * input pair
-XRcommon vcc top vss rppd w=1u l=1.28u               ; 400 ohm, 50 mV keeps the off side under 1.6 V with a clock-level input
-XRloadn top colln vss rppd w=1u l=5.95u              ; 1.6 kohm, 200 mV swing at 0.125 mA
-XRloadp top collp vss rppd w=1u l=5.95u              ; 1.6 kohm, 200 mV swing at 0.125 mA
-XQinp colln inp emitter vss npn13G2 Nx=1             ; smallest device, 0.125 mA
-XQinn collp inn emitter vss npn13G2 Nx=1             ; smallest device, 0.125 mA
-XRseries emitter tail vss rppd w=1u l=2.53u          ; 720 ohm, 90 mV keeps the tail under 1.6 V with a data-level input
-XQtail tail vbt tailemitter vss npn13G2 Nx=1         ; half a tail unit
-XRtail tailemitter vss vss rppd w=1u l=2.84u         ; 800 ohm, half a tail unit
+* The pair takes the inputs directly so that data levels and latch clock levels leave the same
+* common mode at the followers. The drop across XRcommon holds the off side under 1.6 V with a
+* clock-level input, and the load is kept small so that a data-level input at vcc forward biases
+* the on side by less than 0.3 V.
+XRcommon vcc top vss rppd w=1u l=4.79u               ; 1.3 kohm, 85 mV common drop
+XRloadn top colln vss rppd w=1u l=9.46u              ; 2.5 kohm, 160 mV swing
+XRloadp top collp vss rppd w=1u l=9.46u              ; 2.5 kohm, 160 mV swing
+XQinp colln inp emitter vss npn13G2 Nx=1             ; smallest device, 65 uA
+XQinn collp inn emitter vss npn13G2 Nx=1             ; smallest device, 65 uA
+XCemitter emitter vss cap_cmim w=5u l=5u             ; 38 fF, holds the emitters through input crossings to cut the vce peak
+XRseries emitter tail vss rppd w=1u l=5.33u          ; 1.44 kohm, 90 mV keeps the tail under 1.6 V with a data-level input
+XQtail tail vbt tailemitter vss npn13G2 Nx=1         ; quarter of a tail unit
+XRtail tailemitter vss vss rppd w=1u l=8.29u         ; 2.2 kohm, a quarter unit with the lower vbe at that current
 
 * followers and compensated dividers
+* The dividers load the followers down to vss, so the nmos gates stay under 1.32 V even with vbt
+* at vss and both inputs at vcc.
 XQfollowp vcc collp shiftp vss npn13G2 Nx=1          ; smallest device, about 25 uA
 XQfollown vcc colln shiftn vss npn13G2 Nx=1          ; smallest device, about 25 uA
-XRupperp shiftp gatep vss rhigh w=0.5u l=8.73u       ; 28.6 kohm, divider ratio 0.58
-XRlowerp gatep vss vss rhigh w=0.5u l=12.07u         ; 39.4 kohm, divider ratio 0.58
-XCupperp shiftp gatep cap_cmim w=3.2u l=3.2u         ; 16 fF, compensates the divider against the gate load
-XRuppern shiftn gaten vss rhigh w=0.5u l=8.73u       ; 28.6 kohm, divider ratio 0.58
-XRlowern gaten vss vss rhigh w=0.5u l=12.07u         ; 39.4 kohm, divider ratio 0.58
-XCuppern shiftn gaten cap_cmim w=3.2u l=3.2u         ; 16 fF, compensates the divider against the gate load
+XRupperp shiftp gatep vss rhigh w=0.5u l=7.47u       ; 24.5 kohm, divider ratio 0.64
+XRlowerp gatep vss vss rhigh w=0.5u l=13.34u         ; 43.5 kohm, divider ratio 0.64
+XCupperp shiftp gatep cap_cmim w=3.6u l=3.6u         ; 20 fF, compensates the divider against the gate load
+XRuppern shiftn gaten vss rhigh w=0.5u l=7.47u       ; 24.5 kohm, divider ratio 0.64
+XRlowern gaten vss vss rhigh w=0.5u l=13.34u         ; 43.5 kohm, divider ratio 0.64
+XCuppern shiftn gaten cap_cmim w=3.6u l=3.6u         ; 20 fF, compensates the divider against the gate load
 
 * nmos pair with mirror load
-XMpairp amp gatep source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; switches fully on 120 mV
-XMpairn mirror gaten source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switches fully on 120 mV
+XMpairp amp gatep source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; switches on 100 mV
+XMpairn mirror gaten source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switches on 100 mV
 XMmirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; short channel keeps the mirror pole fast
 XMcopy amp mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; equal to the mirror
 XMtail source bias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; about 100 uA, eight times the reference
@@ -33,7 +40,7 @@ XRbias vdd bias vss rhigh w=0.5u l=13.2u                                        
 * output inverters
 * The first inverter is skewed low so that the slow rising edge of amp is caught early,
 * which holds the duty cycle within 45 to 55 percent from fast to cold.
-XMfirstn middle amp vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u      ; threshold below mid-rail
+XMfirstn middle amp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; threshold below mid-rail
 XMfirstp middle amp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; threshold below mid-rail
 XMsecondn second middle vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; taper of three
 XMsecondp second middle vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; taper of three
@@ -44,7 +51,7 @@ XMlastp out second vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 XCtop top vss cparasitic c=2f
 XCcolln colln vss cparasitic c=4f
 XCcollp collp vss cparasitic c=4f
-XCemitter emitter vss cparasitic c=2f
+XCwire emitter vss cparasitic c=2f
 XCtail tail vss cparasitic c=2f
 XCshiftn shiftn vss cparasitic c=4f
 XCshiftp shiftp vss cparasitic c=4f

@@ -6,7 +6,7 @@ XRl1p vcc midn vss rppd w=2u l=1.66u   ; 250 ohm, 0.25 v drop at 1 ma
 XRl1n vcc midp vss rppd w=2u l=1.66u   ; matches XRl1p
 XQ1p midn inp e1p vss npn13G2 Nx=1   ; 1 ma, small base for the input capacitance budget
 XQ1n midp inn e1n vss npn13G2 Nx=1   ; matches XQ1p
-XRe1 e1p e1n vss rppd w=1u l=1.277u   ; sets the dc degeneration of the input stage
+XRe1 e1p e1n vss rppd w=1u l=1.083u   ; sets the dc degeneration of the input stage
 XQt1p e1p tail1 t1p vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
 XQt1n e1n tail1 t1n vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
 XRt1p t1p vss vss rppd w=1u l=1.28u m=4   ; 400 ohm tail unit resistors
@@ -19,6 +19,8 @@ XQrp midn cmin er vss npn13G2 Nx=1   ; matches XQ1p
 XQrn midp cmin er vss npn13G2 Nx=1   ; matches XQ1n
 XQtr er tailr tr vss npn13G2 Nx=1 m=8   ; takes the whole input stage current when muted
 XRtr tr vss vss rppd w=1u l=1.28u m=8   ; 400 ohm tail unit resistors
+XRkp e1p er vss rppd w=0.5u l=19u   ; keeps the idle side's emitters near the live ones
+XRkn e1n er vss rppd w=0.5u l=19u   ; matches XRkp
 
 * output stage
 XRl2p vcc outn vss rppd w=2u l=1.27u   ; 200 ohm, 0.3 v drop at 1.5 ma
@@ -37,53 +39,53 @@ XRt2n t2n vss vss rppd w=1u l=1.28u m=6   ; 400 ohm tail unit resistors
 XCa10 e1p xa10 cap_cmim w=2.0u l=2.0u m=1   ; 1 boost unit
 XCb10 e1n xb10 cap_cmim w=2.0u l=2.0u m=1   ; matches XCa10
 XMs10 xa10 gate0 xb10 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba10 xa10 vss vss rhigh w=0.5u l=8u m=1   ; 24 kohm a unit, keeps the weights binary when off
-XRbb10 xb10 vss vss rhigh w=0.5u l=8u m=1   ; matches XRba10
+XRba10 xa10 vss vss rhigh w=0.5u l=10u m=1   ; bias, scaled so the weights stay binary when off
+XRbb10 xb10 vss vss rhigh w=0.5u l=10u m=1   ; matches XRba10
 XCa11 e1p xa11 cap_cmim w=2.0u l=2.0u m=2   ; 2 boost units
 XCb11 e1n xb11 cap_cmim w=2.0u l=2.0u m=2   ; matches XCa11
 XMs11 xa11 gate1 xb11 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba11 xa11 vss vss rhigh w=0.5u l=8u m=2   ; 24 kohm a unit, keeps the weights binary when off
-XRbb11 xb11 vss vss rhigh w=0.5u l=8u m=2   ; matches XRba11
+XRba11 xa11 vss vss rhigh w=0.5u l=10u m=2   ; bias, scaled so the weights stay binary when off
+XRbb11 xb11 vss vss rhigh w=0.5u l=10u m=2   ; matches XRba11
 XCa12 e1p xa12 cap_cmim w=2.0u l=2.0u m=4   ; 4 boost units
 XCb12 e1n xb12 cap_cmim w=2.0u l=2.0u m=4   ; matches XCa12
 XMs12 xa12 gate2 xb12 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba12 xa12 vss vss rhigh w=0.5u l=8u m=4   ; 24 kohm a unit, keeps the weights binary when off
-XRbb12 xb12 vss vss rhigh w=0.5u l=8u m=4   ; matches XRba12
+XRba12 xa12 vss vss rhigh w=0.5u l=10u m=4   ; bias, scaled so the weights stay binary when off
+XRbb12 xb12 vss vss rhigh w=0.5u l=10u m=4   ; matches XRba12
 XCa13 e1p xa13 cap_cmim w=2.0u l=2.0u m=8   ; 8 boost units
 XCb13 e1n xb13 cap_cmim w=2.0u l=2.0u m=8   ; matches XCa13
 XMs13 xa13 gate3 xb13 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba13 xa13 vss vss rhigh w=0.5u l=8u m=8   ; 24 kohm a unit, keeps the weights binary when off
-XRbb13 xb13 vss vss rhigh w=0.5u l=8u m=8   ; matches XRba13
+XRba13 xa13 vss vss rhigh w=0.5u l=10u m=8   ; bias, scaled so the weights stay binary when off
+XRbb13 xb13 vss vss rhigh w=0.5u l=10u m=8   ; matches XRba13
 XCa14 e1p xa14 cap_cmim w=2.0u l=2.0u m=16   ; 16 boost units
 XCb14 e1n xb14 cap_cmim w=2.0u l=2.0u m=16   ; matches XCa14
 XMs14 xa14 gate4 xb14 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba14 xa14 vss vss rhigh w=0.5u l=8u m=16   ; 24 kohm a unit, keeps the weights binary when off
-XRbb14 xb14 vss vss rhigh w=0.5u l=8u m=16   ; matches XRba14
-XCa20 e2p xa20 cap_cmim w=2.0u l=2.0u m=1   ; 1 boost unit
-XCb20 e2n xb20 cap_cmim w=2.0u l=2.0u m=1   ; matches XCa20
+XRba14 xa14 vss vss rhigh w=0.5u l=10u m=16   ; bias, scaled so the weights stay binary when off
+XRbb14 xb14 vss vss rhigh w=0.5u l=10u m=16   ; matches XRba14
+XCa20 e2p xa20 cap_cmim w=2.2u l=2.2u m=1   ; 1 boost unit
+XCb20 e2n xb20 cap_cmim w=2.2u l=2.2u m=1   ; matches XCa20
 XMs20 xa20 gate0 xb20 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba20 xa20 vss vss rhigh w=0.5u l=8u m=1   ; 24 kohm a unit, keeps the weights binary when off
-XRbb20 xb20 vss vss rhigh w=0.5u l=8u m=1   ; matches XRba20
-XCa21 e2p xa21 cap_cmim w=2.0u l=2.0u m=2   ; 2 boost units
-XCb21 e2n xb21 cap_cmim w=2.0u l=2.0u m=2   ; matches XCa21
+XRba20 xa20 vss vss rhigh w=0.5u l=10u m=1   ; bias, scaled so the weights stay binary when off
+XRbb20 xb20 vss vss rhigh w=0.5u l=10u m=1   ; matches XRba20
+XCa21 e2p xa21 cap_cmim w=2.2u l=2.2u m=2   ; 2 boost units
+XCb21 e2n xb21 cap_cmim w=2.2u l=2.2u m=2   ; matches XCa21
 XMs21 xa21 gate1 xb21 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba21 xa21 vss vss rhigh w=0.5u l=8u m=2   ; 24 kohm a unit, keeps the weights binary when off
-XRbb21 xb21 vss vss rhigh w=0.5u l=8u m=2   ; matches XRba21
-XCa22 e2p xa22 cap_cmim w=2.0u l=2.0u m=4   ; 4 boost units
-XCb22 e2n xb22 cap_cmim w=2.0u l=2.0u m=4   ; matches XCa22
+XRba21 xa21 vss vss rhigh w=0.5u l=10u m=2   ; bias, scaled so the weights stay binary when off
+XRbb21 xb21 vss vss rhigh w=0.5u l=10u m=2   ; matches XRba21
+XCa22 e2p xa22 cap_cmim w=2.2u l=2.2u m=4   ; 4 boost units
+XCb22 e2n xb22 cap_cmim w=2.2u l=2.2u m=4   ; matches XCa22
 XMs22 xa22 gate2 xb22 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba22 xa22 vss vss rhigh w=0.5u l=8u m=4   ; 24 kohm a unit, keeps the weights binary when off
-XRbb22 xb22 vss vss rhigh w=0.5u l=8u m=4   ; matches XRba22
-XCa23 e2p xa23 cap_cmim w=2.0u l=2.0u m=8   ; 8 boost units
-XCb23 e2n xb23 cap_cmim w=2.0u l=2.0u m=8   ; matches XCa23
+XRba22 xa22 vss vss rhigh w=0.5u l=10u m=4   ; bias, scaled so the weights stay binary when off
+XRbb22 xb22 vss vss rhigh w=0.5u l=10u m=4   ; matches XRba22
+XCa23 e2p xa23 cap_cmim w=2.2u l=2.2u m=8   ; 8 boost units
+XCb23 e2n xb23 cap_cmim w=2.2u l=2.2u m=8   ; matches XCa23
 XMs23 xa23 gate3 xb23 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba23 xa23 vss vss rhigh w=0.5u l=8u m=8   ; 24 kohm a unit, keeps the weights binary when off
-XRbb23 xb23 vss vss rhigh w=0.5u l=8u m=8   ; matches XRba23
-XCa24 e2p xa24 cap_cmim w=2.0u l=2.0u m=16   ; 16 boost units
-XCb24 e2n xb24 cap_cmim w=2.0u l=2.0u m=16   ; matches XCa24
+XRba23 xa23 vss vss rhigh w=0.5u l=10u m=8   ; bias, scaled so the weights stay binary when off
+XRbb23 xb23 vss vss rhigh w=0.5u l=10u m=8   ; matches XRba23
+XCa24 e2p xa24 cap_cmim w=2.2u l=2.2u m=16   ; 16 boost units
+XCb24 e2n xb24 cap_cmim w=2.2u l=2.2u m=16   ; matches XCa24
 XMs24 xa24 gate4 xb24 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
-XRba24 xa24 vss vss rhigh w=0.5u l=8u m=16   ; 24 kohm a unit, keeps the weights binary when off
-XRbb24 xb24 vss vss rhigh w=0.5u l=8u m=16   ; matches XRba24
+XRba24 xa24 vss vss rhigh w=0.5u l=10u m=16   ; bias, scaled so the weights stay binary when off
+XRbb24 xb24 vss vss rhigh w=0.5u l=10u m=16   ; matches XRba24
 
 * mute steers the input stage tail
 XMpm tail1 mutehn vbt vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; passes vbt, base current only

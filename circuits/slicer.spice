@@ -44,6 +44,17 @@ XCrn vcc vrn cap_cmim w=10u l=10u      ; 0.15 pF, holds the reference against cl
 XCwrp vrp vss cparasitic c=3f
 XCwrn vrn vss cparasitic c=3f
 
+* ladder cascodes
+* The dac cells sit below cascodes so that none of them sees more than about 1 V of Vce.
+XQcp vrp cascb sinkp vss npn13G2 Nx=1   ; 40 to 210 uA
+XQcn vrn cascb sinkn vss npn13G2 Nx=1   ; 40 to 210 uA
+XCwsp sinkp vss cparasitic c=2f
+XCwsn sinkn vss cparasitic c=2f
+XRcb vcc cascb vss rppd w=0.5u l=46u      ; 24 kohm, cascode base 0.6 V below vcc
+XQcb cascb vbt cbe vss npn13G2 Nx=1       ; 25 uA
+XRcbe cbe vss vss rppd w=0.5u l=12.5u     ; 6.4 kohm, 25 uA
+XCwcb cascb vss cparasitic c=2f
+
 * code inverters
 XMilevel0p levelb0 level0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum inverter, static
 XMilevel0n levelb0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverter, static
@@ -74,86 +85,86 @@ XMioffset5n offsetb5 offset5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1
 * A cell is one npn13G2 with an rhigh emitter resistor (1.25 uA) over an LV NMOS switch. The ladder
 * is rhigh too, so a step in mV is a ratio of like resistors. Every bit steers its cells to vrn when
 * set and to vrp when clear, which keeps the ladder current and common mode fixed.
-XQlv0 vrn vbt elv0 vss npn13G2 Nx=1 m=1   ; 1.25 uA cell, 4 mV a level step
+XQlv0 sinkn vbt elv0 vss npn13G2 Nx=1 m=1   ; 1.25 uA cell, 4 mV a level step
 XRlv0 elv0 slv0 vss rhigh w=0.5u l=59.4u m=1
 XMlv0 slv0 level0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc0 vrp vbt elc0 vss npn13G2 Nx=1 m=1
+XQlc0 sinkp vbt elc0 vss npn13G2 Nx=1 m=1
 XRlc0 elc0 slc0 vss rhigh w=0.5u l=59.4u m=1
 XMlc0 slc0 levelb0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlv1 vrn vbt elv1 vss npn13G2 Nx=1 m=2
+XQlv1 sinkn vbt elv1 vss npn13G2 Nx=1 m=2
 XRlv1 elv1 slv1 vss rhigh w=0.5u l=59.4u m=2
 XMlv1 slv1 level1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc1 vrp vbt elc1 vss npn13G2 Nx=1 m=2
+XQlc1 sinkp vbt elc1 vss npn13G2 Nx=1 m=2
 XRlc1 elc1 slc1 vss rhigh w=0.5u l=59.4u m=2
 XMlc1 slc1 levelb1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlv2 vrn vbt elv2 vss npn13G2 Nx=1 m=4
+XQlv2 sinkn vbt elv2 vss npn13G2 Nx=1 m=4
 XRlv2 elv2 slv2 vss rhigh w=0.5u l=59.4u m=4
 XMlv2 slv2 level2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc2 vrp vbt elc2 vss npn13G2 Nx=1 m=4
+XQlc2 sinkp vbt elc2 vss npn13G2 Nx=1 m=4
 XRlc2 elc2 slc2 vss rhigh w=0.5u l=59.4u m=4
 XMlc2 slc2 levelb2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlv3 vrn vbt elv3 vss npn13G2 Nx=1 m=8
+XQlv3 sinkn vbt elv3 vss npn13G2 Nx=1 m=8
 XRlv3 elv3 slv3 vss rhigh w=0.5u l=59.4u m=8
 XMlv3 slv3 level3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc3 vrp vbt elc3 vss npn13G2 Nx=1 m=8
+XQlc3 sinkp vbt elc3 vss npn13G2 Nx=1 m=8
 XRlc3 elc3 slc3 vss rhigh w=0.5u l=59.4u m=8
 XMlc3 slc3 levelb3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlv4 vrn vbt elv4 vss npn13G2 Nx=1 m=16
+XQlv4 sinkn vbt elv4 vss npn13G2 Nx=1 m=16
 XRlv4 elv4 slv4 vss rhigh w=0.5u l=59.4u m=16
 XMlv4 slv4 level4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc4 vrp vbt elc4 vss npn13G2 Nx=1 m=16
+XQlc4 sinkp vbt elc4 vss npn13G2 Nx=1 m=16
 XRlc4 elc4 slc4 vss rhigh w=0.5u l=59.4u m=16
 XMlc4 slc4 levelb4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlv5 vrn vbt elv5 vss npn13G2 Nx=1 m=32
+XQlv5 sinkn vbt elv5 vss npn13G2 Nx=1 m=32
 XRlv5 elv5 slv5 vss rhigh w=0.5u l=59.4u m=32
 XMlv5 slv5 level5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQlc5 vrp vbt elc5 vss npn13G2 Nx=1 m=32
+XQlc5 sinkp vbt elc5 vss npn13G2 Nx=1 m=32
 XRlc5 elc5 slc5 vss rhigh w=0.5u l=59.4u m=32
 XMlc5 slc5 levelb5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQov0 vrn vbt eov0 vss npn13G2 Nx=1 m=1   ; quarter cell, 1 mV an offset step
+XQov0 sinkn vbt eov0 vss npn13G2 Nx=1 m=1   ; quarter cell, 1 mV an offset step
 XRov0 eov0 sov0 vss rhigh w=0.5u l=275u m=1
 XMov0 sov0 offset0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc0 vrp vbt eoc0 vss npn13G2 Nx=1 m=1
+XQoc0 sinkp vbt eoc0 vss npn13G2 Nx=1 m=1
 XRoc0 eoc0 soc0 vss rhigh w=0.5u l=275u m=1
 XMoc0 soc0 offsetb0 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQov1 vrn vbt eov1 vss npn13G2 Nx=1 m=1   ; half cell
+XQov1 sinkn vbt eov1 vss npn13G2 Nx=1 m=1   ; half cell
 XRov1 eov1 sov1 vss rhigh w=0.5u l=129u m=1
 XMov1 sov1 offset1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc1 vrp vbt eoc1 vss npn13G2 Nx=1 m=1
+XQoc1 sinkp vbt eoc1 vss npn13G2 Nx=1 m=1
 XRoc1 eoc1 soc1 vss rhigh w=0.5u l=129u m=1
 XMoc1 soc1 offsetb1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQov2 vrn vbt eov2 vss npn13G2 Nx=1 m=1
+XQov2 sinkn vbt eov2 vss npn13G2 Nx=1 m=1
 XRov2 eov2 sov2 vss rhigh w=0.5u l=59.4u m=1
 XMov2 sov2 offset2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc2 vrp vbt eoc2 vss npn13G2 Nx=1 m=1
+XQoc2 sinkp vbt eoc2 vss npn13G2 Nx=1 m=1
 XRoc2 eoc2 soc2 vss rhigh w=0.5u l=59.4u m=1
 XMoc2 soc2 offsetb2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQov3 vrn vbt eov3 vss npn13G2 Nx=1 m=2
+XQov3 sinkn vbt eov3 vss npn13G2 Nx=1 m=2
 XRov3 eov3 sov3 vss rhigh w=0.5u l=59.4u m=2
 XMov3 sov3 offset3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc3 vrp vbt eoc3 vss npn13G2 Nx=1 m=2
+XQoc3 sinkp vbt eoc3 vss npn13G2 Nx=1 m=2
 XRoc3 eoc3 soc3 vss rhigh w=0.5u l=59.4u m=2
 XMoc3 soc3 offsetb3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQov4 vrn vbt eov4 vss npn13G2 Nx=1 m=4
+XQov4 sinkn vbt eov4 vss npn13G2 Nx=1 m=4
 XRov4 eov4 sov4 vss rhigh w=0.5u l=59.4u m=4
 XMov4 sov4 offset4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc4 vrp vbt eoc4 vss npn13G2 Nx=1 m=4
+XQoc4 sinkp vbt eoc4 vss npn13G2 Nx=1 m=4
 XRoc4 eoc4 soc4 vss rhigh w=0.5u l=59.4u m=4
 XMoc4 soc4 offsetb4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * the sign bit weighs -32 steps, so it steers the other way
-XQov5 vrp vbt eov5 vss npn13G2 Nx=1 m=8
+XQov5 sinkp vbt eov5 vss npn13G2 Nx=1 m=8
 XRov5 eov5 sov5 vss rhigh w=0.5u l=59.4u m=8
 XMov5 sov5 offset5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQoc5 vrn vbt eoc5 vss npn13G2 Nx=1 m=8
+XQoc5 sinkn vbt eoc5 vss npn13G2 Nx=1 m=8
 XRoc5 eoc5 soc5 vss rhigh w=0.5u l=59.4u m=8
 XMoc5 soc5 offsetb5 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fixed ladder cells
 * These balance the ladder at level 0 and offset 0, leaving half an offset step (+0.5 mV).
-XQfp vrp vbt efp vss npn13G2 Nx=1 m=29   ; 36 uA, sets vrp at code zero
+XQfp sinkp vbt efp vss npn13G2 Nx=1 m=29   ; 36 uA, sets vrp at code zero
 XRfp efp sfp vss rhigh w=0.5u l=59.4u m=29
 XMfp sfp vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=29 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XQfn vrn vbt efn vss npn13G2 Nx=1 m=92   ; 115 uA, sets vrn at code zero
+XQfn sinkn vbt efn vss npn13G2 Nx=1 m=92   ; 115 uA, sets vrn at code zero
 XRfn efn sfn vss rhigh w=0.5u l=59.4u m=92
 XMfn sfn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u m=92 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

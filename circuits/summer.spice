@@ -25,26 +25,36 @@ XQ3 outp tapp taptail vss npn13G2 Nx=1  ; up to 0.66 mA fully switched
 XQ4 outn tapn taptail vss npn13G2 Nx=1  ; up to 0.66 mA fully switched
 XCwt taptail vss cparasitic c=3f
 
+* dac cascode
+* The cascode keeps the dac cells below 1 V of Vce and hides their collector capacitance from the
+* tap pair's emitters, which otherwise overshoot as the slicer output common mode settles.
+XQ5 taptail cascb dacsum vss npn13G2 Nx=1   ; up to 0.66 mA
+XCwd dacsum vss cparasitic c=3f
+XRcb vcc cascb vss rppd w=0.5u l=54u      ; 28 kohm, cascode base 0.7 V below vcc
+XQcb cascb vbt cbe vss npn13G2 Nx=1       ; 25 uA
+XRcbe cbe vss vss rppd w=0.5u l=12.5u     ; 6.4 kohm, 25 uA
+XCwcb cascb vss cparasitic c=2f
+
 * tap dac
 * Bits 2 to 5 are made of 42 uA cells (four 2 mV steps into 190 ohm), bits 0 and 1 of one device
 * each at a quarter and half of that current. Each has an LV NMOS below its emitter resistor, so the
 * emitter floats when the code bit is low. Few devices keep the tap pair's emitter node light.
-XQd0 taptail vbt de0 vss npn13G2 Nx=1   ; 10.5 uA, one 2 mV step
+XQd0 dacsum vbt de0 vss npn13G2 Nx=1   ; 10.5 uA, one 2 mV step
 XRd0 de0 ds0 vss rppd w=0.5u l=33.1u   ; 17.3 kohm
 XMd0 ds0 tap0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 3 percent of the emitter resistor
-XQd1 taptail vbt de1 vss npn13G2 Nx=1   ; 21 uA, two steps
+XQd1 dacsum vbt de1 vss npn13G2 Nx=1   ; 21 uA, two steps
 XRd1 de1 ds1 vss rppd w=0.5u l=14.7u
 XMd1 ds1 tap1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3 percent of the emitter resistor
-XQd2 taptail vbt de2 vss npn13G2 Nx=1 m=1   ; 42 uA cell, four steps
+XQd2 dacsum vbt de2 vss npn13G2 Nx=1 m=1   ; 42 uA cell, four steps
 XRd2 de2 ds2 vss rppd w=0.5u l=6.47u m=1   ; 3.5 kohm cell resistor
 XMd2 ds2 tap2 vss vss sg13_lv_nmos w=10u l=0.13u m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 3 percent of the cell resistor
-XQd3 taptail vbt de3 vss npn13G2 Nx=1 m=2
+XQd3 dacsum vbt de3 vss npn13G2 Nx=1 m=2
 XRd3 de3 ds3 vss rppd w=0.5u l=6.47u m=2
 XMd3 ds3 tap3 vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XQd4 taptail vbt de4 vss npn13G2 Nx=1 m=4
+XQd4 dacsum vbt de4 vss npn13G2 Nx=1 m=4
 XRd4 de4 ds4 vss rppd w=0.5u l=6.47u m=4
 XMd4 ds4 tap4 vss vss sg13_lv_nmos w=10u l=0.13u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XQd5 taptail vbt de5 vss npn13G2 Nx=1 m=8
+XQd5 dacsum vbt de5 vss npn13G2 Nx=1 m=8
 XRd5 de5 ds5 vss rppd w=0.5u l=6.47u m=8
 XMd5 ds5 tap5 vss vss sg13_lv_nmos w=10u l=0.13u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -65,8 +75,8 @@ XMi5p tapb5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMi5n tapb5 tap5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * complement cells, equal to the tap dac
-XQs1 outp vcc compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
-XQs2 outn vcc compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
+XQs1 outp cascb compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
+XQs2 outn cascb compcm vss npn13G2 Nx=1   ; splits up to 0.66 mA evenly into both loads
 XCwc compcm vss cparasitic c=3f
 XQc0 compcm vbt ce0 vss npn13G2 Nx=1
 XRc0 ce0 cs0 vss rppd w=0.5u l=33.1u

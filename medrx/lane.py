@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,23 +26,23 @@ COMPARED_BITS = 127
 CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
 STANDINS = ROOT / "benches" / "standins" / "standins.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PARENTS = ["demux2", "path", "cmos_stage1", "cmos_demux8", "cmos_clocks", "slice"]
+PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "cmos_stage1", "cmos_demux8", "cmos_clocks", "cmos", "slice"]
 
 # timing of the run
-CLOCK_SWING = 1.0
-CLOCK_COMMON = 2.1
+CLOCK_SWING = 0.5
+CLOCK_BELOW_VCC = 0.875
 RESET_RELEASE = 0.3e-9
-CMOS_RESET_RELEASE = 2.0e-9
-DATA_START = 2.5e-9
-TAIL = 9e-9
+CMOS_RESET_RELEASE = 1.5e-9
+DATA_START = 0.6e-9
+TAIL = 9.5e-9
+PULSE_TAIL = 0.5e-9
+MAX_STEP = 2e-12
 
 # lane outputs at the converters: (net, path offset, order in the path's 1:4)
 LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
 ERROR_LANES = ["erre", "erro"]
 WORD = [f"w{index}" for index in range(8)]
-SUMMERS = {"even": ("xslice.xeven.sp", "xslice.xeven.sn"), "odd": ("xslice.xodd.sp", "xslice.xodd.sn")}
-PROBES = (["padp", "padn", "ck1g", "ck250", "xslice.c8p", "xslice.c8n"] + LANES + ERROR_LANES + WORD
-          + [node for pair in SUMMERS.values() for node in pair])
+SUMMERS = {"even": ("xdfe.sep", "xdfe.sen"), "odd": ("xdfe.sop", "xdfe.son")}
 
 # fixed by the design: stream position of each output's sample within its group of 8 bits,
 # and for the 1:8 of lane e0 the ck1g sample that each word output presents
@@ -105,23 +106,44 @@ def includes(standins):
     return lines
 
 
-def lane_deck(sent, codes, levels, clock_phase, standins, output, tail=TAIL):
+def deck(sent, levels, clock_phase, standins, body, probes, output, tail):
+    """Bench around a body of instances: supplies, driver, channel, clock, codes and controls."""
     stop = DATA_START + len(sent) * UI + tail
-    lines = ["* medrx lane", *includes(standins), channel.spice_netlist()]
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    lines = ["* medrx lane", ".option sparse", *includes(standins), channel.spice_netlist()]
     lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Vterm vterm 0 {vcc}", "Vtx vtx 0 {vcc}", "Vss vss 0 0"]
     lines += stimulus.driver_lines(sent, "txp", "txn", "vtx", ui=UI, start=DATA_START).splitlines()
     lines += ["Xchannel txp txn padp padn channel"]
-    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, CLOCK_COMMON).splitlines()
+    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, vcc - CLOCK_BELOW_VCC).splitlines()
     lines += static_levels(levels | {"bias_en": 1, "clock_en": 1})
     lines += release("reset_n", RESET_RELEASE) + release("cmos_reset_n", CMOS_RESET_RELEASE)
-    lines += ["Xslice " + " ".join(SLICE_PORTS) + " slice"]
-    probes = PROBES
-    lines += [f".tran 0.5p {stop:.4g} 0 1p",
+    lines += body
+    lines += [f".tran 1p {stop:.4g} 0 {MAX_STEP:g}",
               ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vcc) i(Vdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def lane_deck(sent, levels, clock_phase, standins, output):
+    body = ["Xslice " + " ".join(SLICE_PORTS) + " slice"]
+    probes = (["padp", "padn", "ck1g", "ck250", "c8p", "c8n"] + LANES + ERROR_LANES + WORD
+              + [node for pair in SUMMERS.values() for node in pair])
+    probes = [node if node in SLICE_PORTS else f"xslice.{node}" for node in probes]
+    return deck(sent, levels, clock_phase, standins, body, probes, output, TAIL)
+
+
+def pulse_deck(sent, levels, standins, output):
+    """The front end, the dfe and the clocks alone: enough to load the summers and the clock buffer."""
+    codes = " ".join(bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6))
+    body = [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
+            f"Xdfe cp cn c8p c8n dep den eep een dop don eop eon {codes} vbt vcc vdd vss dfe",
+            "Xclocking ck8p ck8n c8p c8n c4ip c4in c4qp c4qn c2ep c2en c2op c2on ck1g clock_en reset_n vbt vcc vdd vss clocking",
+            "Xbias bias_en vbt vcc vdd vss bias",
+            "Xwvbt vbt vss cparasitic c=200f"]
+    probes = ["padp", "padn", "c8p", "c8n"] + [node for pair in SUMMERS.values() for node in pair]
+    return deck(sent, levels, 0.0, standins, body, probes, output, PULSE_TAIL)
 
 
 def run_ngspice(deck, folder, name):
@@ -164,19 +186,20 @@ def pulse_bits():
 
 
 PULSE_INDEX = 24
+BOOST_CANDIDATES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+CODE_WORKERS = 4
 
 
 def pulse_response(folder, codes, levels, standins):
     """Pulse response at the even summer output (tap off) and the clock buffer's delay."""
     quiet = levels | dict(zip(bits("tap", 6), [0] * 6))
-    deck = lane_deck(pulse_bits(), codes, quiet, 0.0, standins, "pulse.txt", tail=0.5e-9)
-    run_ngspice(deck, folder, "pulse")
+    run_ngspice(pulse_deck(pulse_bits(), quiet, standins, "pulse.txt"), folder, "pulse")
     return pulse_figures(read_waves(Path(folder) / "pulse.txt"))
 
 
 def pulse_figures(waves):
     t = waves["time"]
-    summer = waves["v(xslice.xeven.sp)"] - waves["v(xslice.xeven.sn)"]
+    summer = waves["v(xdfe.sep)"] - waves["v(xdfe.sen)"]
     pad = waves["v(padp)"] - waves["v(padn)"]
     launch = DATA_START + PULSE_INDEX * UI
     settled = (t > launch - 6 * UI) & (t < launch)
@@ -188,7 +211,7 @@ def pulse_figures(waves):
     t_sample = stimulus.sampling_phase(t[window], pulse[window], UI)
     t_pad = t[window][np.argmax(pad_pulse[window])]
 
-    clock = waves["v(xslice.c8p)"] - waves["v(xslice.c8n)"]
+    clock = waves["v(c8p)"] - waves["v(c8n)"]
     rises = crossings(t, clock, 0.0, rising=True)
     rises = rises[rises > 1e-9]
     if rises.size == 0:
@@ -300,11 +323,74 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
     }
 
 
+def choose_codes(folder, standins, output):
+    """Codes for the lane, chosen at typical from the pulse response at the summer output.
+
+    The boost code is the one of BOOST_CANDIDATES whose pulse has the least residual ISI
+    (the sum of |h_k| for k not 0 or 1, over h0). The tap is h1 in 2 mV steps, the reference level
+    h0 in 4 mV steps, the trim the code that puts the termination legs nearest 43 ohm at 27 C, and
+    every offset code is zero because the lane has no mismatch.
+    """
+    base, levels = read_codes(CODES)
+    def pulse_at(boost):
+        trial = levels | dict(zip(bits("boost", 5), code_bits(boost, 5))) | dict(zip(bits("tap", 6), [0] * 6))
+        run_ngspice(pulse_deck(pulse_bits(), trial, standins, f"pulse_boost{boost}.txt"), folder, f"pulse_boost{boost}")
+        return pulse_figures(read_waves(Path(folder) / f"pulse_boost{boost}.txt"))
+
+    with ThreadPoolExecutor(CODE_WORKERS) as pool:
+        pulses = list(pool.map(pulse_at, BOOST_CANDIDATES))
+    results = []
+    for boost, figures in zip(BOOST_CANDIDATES, pulses):
+        cursors = figures["cursors"]
+        residual = (np.abs(cursors).sum() - abs(cursors[2]) - abs(cursors[3])) / cursors[2]
+        print(f"boost{boost}_residual = {residual:.4f}")
+        results.append((residual, boost, cursors))
+    residual, boost, cursors = min(results)
+    codes = {"trim": base["trim"], "boost": boost,
+             "tap": int(min(63, max(0, round(1e3 * cursors[3] / 2.0)))),
+             "ref": int(min(63, max(0, round(1e3 * cursors[2] / 4.0)))),
+             "ode": 0, "oee": 0, "odo": 0, "oeo": 0}
+    lines = ["# generated by python3 -m medrx.lane --choose-codes (make codes) at the typical corner",
+             f"# residual isi {residual:.3f} of h0; h0 {1e3 * cursors[2]:.1f} mV, h1 {1e3 * cursors[3]:.1f} mV",
+             "[codes]"] + [f"{name} = {value}" for name, value in codes.items()]
+    Path(output).write_text("\n".join(lines) + "\n")
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+
+
+def plot_eye(waves, sent, pulse, path, title):
+    """Overlay of both summer outputs, two UI around each of their own compared bits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = waves["time"]
+    t_first = DATA_START + pulse["t_sample"]
+    grid = np.linspace(-UI, UI, 161)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for parity, (name, (plus, minus)) in enumerate(SUMMERS.items()):
+        v = waves[f"v({plus})"] - waves[f"v({minus})"]
+        for k in range(WARMUP_BITS + parity % 2, len(sent), 2):
+            axes.plot(1e12 * grid, 1e3 * np.interp(t_first + k * UI + grid, t, v), color=f"C{parity}", lw=0.5, alpha=0.5)
+        axes.plot([], [], color=f"C{parity}", label=f"{name} summer")
+    axes.axvline(0, color="black", lw=0.8, ls="--")
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("summer output (mV differential)")
+    axes.set_title(title)
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the leaf blocks")
     parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--choose-codes", action="store_true", help="write the codes file from pulse runs at this corner")
     options = parser.parse_args(argv)
+    if options.choose_codes:
+        return choose_codes(Path(os.environ["SIGNOFF_DIR"]), options.standins, options.codes)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vcc, vdd = float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
@@ -316,9 +402,12 @@ def main(argv=None):
     phase = clock_phase_for(pulse)
     print(f"clock_phase_ps = {1e12 * phase:.2f}")
 
-    cpu = run_ngspice(lane_deck(sent, codes, levels, phase, options.standins, "lane.txt"), folder, "lane")
-    print(f"lane_cpu_s = {cpu:.1f}")
-    figures = analyse(read_waves(folder / "lane.txt"), sent, pulse, codes, vcc, vdd)
+    cpu = run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt"), folder, "lane")
+    waves = {name.replace("xslice.", ""): values for name, values in read_waves(folder / "lane.txt").items()}
+    figures = analyse(waves, sent, pulse, codes, vcc, vdd)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    plot_eye(waves, sent, pulse, folder / "eye.png",
+             f"summer outputs, {COMPARED_BITS} PRBS7 bits, schematic, {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,0 +1,123 @@
+differential return loss of pad, termination and ctle input
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* tail bias, 0.25 ma into one diode-connected tail unit
+ibias vcc vbt 0.25m
+XQref vbt vbt eref vss npn13G2 Nx=1
+XRref eref vss vss rppd w=1u l=1.28u
+
+* 100 ohm differential port, dc set for the far-end driver's common mode of vcc - 0.2 v
+vportp portp 0 dc {vcc-0.43} ac 0.5
+vportn portn 0 dc {vcc-0.43} ac -0.5
+rportp portp padp 50
+rportn portn padn 50
+
+* front end with pad wiring
+XPADP padp vcc vss pad_esd
+XPADN padn vcc vss pad_esd
+XCwp padp vss cparasitic c=15f
+XCwn padn vss cparasitic c=15f
+XTERM padp padn vcc vdd vss trim0 trim1 trim2 trim3 termination
+XCTLE padp padn outp outn boost0 boost1 boost2 boost3 boost4 mute vbt vcc vdd vss ctle
+
+* ctle at mid boost
+vb0 boost0 0 0
+vb1 boost1 0 0
+vb2 boost2 0 0
+vb3 boost3 0 0
+vb4 boost4 0 {vdd}
+vmute mute 0 0
+
+* summer pairs on the ctle output
+XQs1p cs1n outp es1 vss npn13G2 Nx=1
+XQs1n cs1p outn es1 vss npn13G2 Nx=1
+XQs1t es1 vbt ts1 vss npn13G2 Nx=1 m=6
+XRs1t ts1 vss vss rppd w=1u l=1.28u m=6
+XQs2p cs2n outp es2 vss npn13G2 Nx=1
+XQs2n cs2p outn es2 vss npn13G2 Nx=1
+XQs2t es2 vbt ts2 vss npn13G2 Nx=1 m=6
+XRs2t ts2 vss vss rppd w=1u l=1.28u m=6
+XRs1a vcc cs1n vss rppd w=2u l=1.1u
+XRs1b vcc cs1p vss rppd w=2u l=1.1u
+XRs2a vcc cs2n vss rppd w=2u l=1.1u
+XRs2b vcc cs2p vss rppd w=2u l=1.1u
+XCwop outp vss cparasitic c=10f
+XCwon outn vss cparasitic c=10f
+
+* trim code bits
+bt0 trim0 0 v = v(vdd)*v(code0)
+bt1 trim1 0 v = v(vdd)*v(code1)
+bt2 trim2 0 v = v(vdd)*v(code2)
+bt3 trim3 0 v = v(vdd)*v(code3)
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+
+.control
+* Return loss of every code is taken first at the corner's own temperature, because the
+* deck cannot read that temperature back once the search below has moved it to 27 c.
+setplot const
+let loss = vector(16)
+let leg = vector(16)
+let code = 0
+while code < 16
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  ac dec 20 10e6 8e9
+  let zd = (v(padp) - v(padn))/((v(portp) - v(padp))/50)
+  let s11 = (zd - 100)/(zd + 100)
+  let rl = vecmin(-db(s11))
+  set value = $&rl
+  destroy
+  setplot const
+  let loss[code] = $value
+  let code = code + 1
+end
+
+* trim search at 27 c, on the leg resistance seen at the pad
+option temp=27
+let code = 0
+while code < 16
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  ac lin 1 10e6 10e6
+  let zd = real((v(padp) - v(padn))/((v(portp) - v(padp))/50))
+  set value = $&zd
+  destroy
+  setplot const
+  let leg[code] = $value/2
+  let code = code + 1
+end
+print leg loss
+
+let error = abs(leg - 43)
+let trim_code = 0
+let code = 1
+while code < 16
+  if error[code] < error[trim_code]
+    let trim_code = code
+  end
+  let code = code + 1
+end
+let leg_27c_ohm = leg[trim_code]
+let return_loss_db = loss[trim_code]
+echo "trim_code = $&trim_code"
+echo "leg_27c_ohm = $&leg_27c_ohm"
+echo "return_loss_db = $&return_loss_db"
+.endc
+.end

@@ -1,0 +1,46 @@
+CML latch
+=========
+
+``cml_latch`` is the HBT latch used as slave latch after every slicer, as demux latch at 4 GHz and
+2 GHz and in the error subsample flops. The data pair and the hold (cross-coupled) pair sit on a
+clock pair, which sits on the tail. The latch is transparent while ``ckp`` is above ``ckn``, and
+``qp`` follows ``dp``.
+
+========  =====  ===============================================
+Port      Dir    Level
+========  =====  ===============================================
+dp, dn    in     CML data, vcc and vcc - 0.25 V
+ckp, ckn  in     latch clock, vcc - 0.75 V and vcc - 1.0 V
+qp, qn    out    CML data, 250 mV single-ended
+vbt       in     tail bias line from ``bias``
+vcc, vss  supply
+========  =====  ===============================================
+
+The subcircuit parameter ``units`` (default 3) sets the tail to that many tail units of 0.25 mA.
+The load resistors are scaled with it (``w = 0.4 um * units`` at ``l = 1.28 um``, about
+1 kohm / units), so the swing stays at 250 mV for every size. The default is sized for 8 GHz, and
+slower stages can use ``units=2`` or ``units=1``. The load resistors and the tail emitter
+resistors share one length, so their contact resistance is the same fraction of the total and the
+swing tracks over the resistor corners.
+
+Results
+-------
+
+Schematic (transistor) simulation, testbench ``clk_latch``, default ``units=3``, 8 GHz clock with
+15 ps edges through 50 ohm, output loaded by two latch data inputs and 10 fF a side.
+Clock-to-Q is measured from the clock crossing to the output crossing. The maximum toggle rate is
+the highest clock frequency of a sine sweep (8 GHz steps) at which a master-slave pair of these
+latches still divides by 2 with at least 125 mV single-ended swing.
+
+=============================  =========  =========  =========
+Figure                         typical    slow       cold
+=============================  =========  =========  =========
+Clock-to-Q (ps)                10.2       @LS_CQ@    @LC_CQ@
+Output swing, peak to peak     292 mV     @LS_SW@    @LC_SW@
+Maximum toggle rate (GHz)      40         @LS_MT@    @LC_MT@
+vcc current (mA)               0.75       @LS_MA@    @LC_MA@
+=============================  =========  =========  =========
+
+The swing figure includes the overshoot above vcc from the clock feedthrough. The clock pair's
+emitters dip by about 0.1 V at every clock crossing, so the tail's base-collector junction sees its
+largest forward bias at the crossings (0.39 V at the cold corner, against the 0.4 V limit).
