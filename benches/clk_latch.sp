@@ -8,6 +8,10 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vcc}
 xbias vdd vbt vcc vdd 0 bias
 
+* the bias loops need a start point and a shunt conductance for the cold operating point (slow still fails)
+.nodeset v(xbias.gp)={vcc-1.1} v(xbias.gc)={vcc-1.1} v(xbias.a)=0.8 v(xbias.r)=1.85 v(vbt)=0.95 v(xbias.c3)=1.7 v(xbias.e4)=0.75
+.option rshunt=1e12
+
 * 8 ghz clock, 50 ohm a side, 15 ps edges
 vckp ckp0 0 pulse({ckl} {ckh} 100p 15p 15p 47.5p 125p)
 vckn ckn0 0 pulse({ckh} {ckl} 100p 15p 15p 47.5p 125p)
@@ -44,6 +48,8 @@ cts2 sn 0 10f
 
 .control
 set noaskquit
+
+* clock-to-q, swing and current at 8 ghz
 tran 1p 1.5n
 let ck = v(ckp) - v(ckn)
 let q = v(qp) - v(qn)
@@ -59,9 +65,11 @@ let swing_mv = (qhi - qlo) * 1000
 let latch_ma = -latch_a * 1000
 print clock_to_q_ps swing_mv latch_ma
 
+* sine sweep of the toggle pair; a run that fails leaves no plot to read, so stale vectors are destroyed first
 set toggle = 0
 set failed = 0
 foreach f 8e9 16e9 24e9 32e9 40e9 48e9 56e9
+  destroy all
   alterparam fck = $f
   reset
   tran 0.5p 2.5n

@@ -11,6 +11,10 @@ vcc4 vcc4 0 {vcc}
 vcc2 vcc2 0 {vcc}
 xbias vdd vbt vcc vdd 0 bias
 
+* the bias loops need a start point and a shunt conductance for the cold operating point (slow still fails)
+.nodeset v(xbias.gp)={vcc-1.1} v(xbias.gc)={vcc-1.1} v(xbias.a)=0.8 v(xbias.r)=1.85 v(vbt)=0.95 v(xbias.c3)=1.7 v(xbias.e4)=0.75
+.option rshunt=1e12
+
 * clock input of one latch: its clock pair and tail, collectors where the data pairs hold them
 .subckt clock_load ckp ckn vbt col units=3
 xqp col ckp tail 0 npn13G2 Nx=1
@@ -28,7 +32,7 @@ rsn srcn inn 50
 cpadp inp 0 30f
 cpadn inn 0 30f
 
-* clock_en drops at 6.5 ns and returns at 9.5 ns, reset_n released at 1.53 ns
+* reset_n is released at 1.53 ns, clock_en drops at 6.5 ns and returns at 9.5 ns
 ven clock_en 0 pwl(0 {vdd} 6.5n {vdd} 6.55n 0 9.5n 0 9.55n {vdd})
 vrst reset_n 0 pwl(0 0 1.53n 0 1.58n {vdd})
 
@@ -106,7 +110,7 @@ xc1in i1n 0 cparasitic c=40f
 xc1qp q1p 0 cparasitic c=40f
 xc1qn q1n 0 cparasitic c=40f
 
-.tran 1p 10.5n
+.tran 2p 10.5n
 .control
 set noaskquit
 run
@@ -192,6 +196,59 @@ let stop_max_mv = stop_max * 1000
 let stop_after_ps = (stop_last - 6.55n) * 1e12
 let restart_ps = (restart - 9.55n) * 1e12
 
+* largest base-collector forward bias and vce of the tails, reset and gate devices
+let bc1w = v(vbt) - v(xd84.mts)
+meas tran bc1 max bc1w from=0.3n to=10.5n
+let bc2w = v(xd84.tb) - v(xd84.ois)
+meas tran bc2 max bc2w from=0.3n to=10.5n
+let bc3w = v(xd84.tb) - v(xd84.oqs)
+meas tran bc3 max bc3w from=0.3n to=10.5n
+let bc4w = v(xbuf.tb) - v(xbuf.os)
+meas tran bc4 max bc4w from=0.3n to=10.5n
+let bc5w = v(vbt) - v(xbuf.gs)
+meas tran bc5 max bc5w from=0.3n to=10.5n
+let bc6w = v(xd21.tb) - v(xd21.ois)
+meas tran bc6 max bc6w from=0.3n to=10.5n
+let bc7w = v(ck8p) - v(xd84.mds)
+meas tran bc7 max bc7w from=0.3n to=10.5n
+let soa_bc_mv = bc1 * 1000
+if bc2 > soa_bc_mv / 1000
+  let soa_bc_mv = bc2 * 1000
+end
+if bc3 > soa_bc_mv / 1000
+  let soa_bc_mv = bc3 * 1000
+end
+if bc4 > soa_bc_mv / 1000
+  let soa_bc_mv = bc4 * 1000
+end
+if bc5 > soa_bc_mv / 1000
+  let soa_bc_mv = bc5 * 1000
+end
+if bc6 > soa_bc_mv / 1000
+  let soa_bc_mv = bc6 * 1000
+end
+if bc7 > soa_bc_mv / 1000
+  let soa_bc_mv = bc7 * 1000
+end
+let ce1w = v(xd84.mrc) - v(xd84.mts)
+meas tran ce1 max ce1w from=0.3n to=10.5n
+let ce2w = v(xbuf.gy) - v(xbuf.gs)
+meas tran ce2 max ce2w from=0.3n to=10.5n
+let ce3w = v(xbuf.cpx) - v(xbuf.cvs)
+meas tran ce3 max ce3w from=0.3n to=10.5n
+let ce4w = v(xd84.ois) - 0
+meas tran ce4 max ce4w from=0.3n to=10.5n
+let soa_vce_mv = ce1 * 1000
+if ce2 > soa_vce_mv / 1000
+  let soa_vce_mv = ce2 * 1000
+end
+if ce3 > soa_vce_mv / 1000
+  let soa_vce_mv = ce3 * 1000
+end
+if ce4 > soa_vce_mv / 1000
+  let soa_vce_mv = ce4 * 1000
+end
+
 * supply currents
 meas tran ibuf avg i(vccb) from=3.5n to=6.5n
 meas tran i8 avg i(vcc8) from=3.5n to=6.5n
@@ -207,7 +264,7 @@ print phase4_deg phase2e_deg phase2o_deg phase1_deg odd_lag_ps
 print ck8_swing_mv ck8_high_below_vcc_mv i4_swing_mv i4_high_below_vcc_mv i1_swing_mv
 print rst_i4 rst_q4 rst_i1 rst_q1 first4_width_pct first1_width_pct first4_peak_mv
 print stop_max_mv stop_after_ps restart_ps
-print buffer_ma div84_ma div42_ma div21_ma
+print buffer_ma div84_ma div42_ma div21_ma soa_bc_mv soa_vce_mv
 wrdata tree_wave.txt d8 d4i d4q d2ei d2eq d2oi d2oq d1i d1q
 .endc
 .end

@@ -10,6 +10,8 @@ vccdata vcc vccd 0
 vdddata vdd vddd 0
 vccclock vcc vccc 0
 vddclock vdd vddc 0
+vccidle vcc vcci 0
+vddidle vdd vddi 0
 
 * tail bias, 0.25 mA a unit
 ibias vcc vbt 250u
@@ -40,7 +42,8 @@ rrunn srn rn 50
 xrun rp rn outr vbt vcc vdd 0 cml_to_cmos
 
 * bias off, both inputs at vcc
-xidle vcc vcc outi 0 vcc vdd 0 cml_to_cmos
+xidle vcc vcc outi 0 vcci vddi 0 cml_to_cmos
+xcidle outi 0 cparasitic c=10f
 
 * loads: the data converter drives a stage input, the clock converter its lane load
 xstage outd outc q0 q1 vdd 0 cmos_stage1
@@ -64,7 +67,7 @@ xcwired outd 0 cparasitic c=10f
 xcwirec outc 0 cparasitic c=30f
 xcwirer outr 0 cparasitic c=10f
 
-* differential inputs for the measures
+* differences for the measures
 bdata ddata 0 v=v(dp)-v(dn)
 bclock dclock 0 v=v(cp)-v(cn)
 brun drun 0 v=v(rp)-v(rn)
@@ -111,6 +114,9 @@ bvbctail vbctail 0 v=v(vbt)-v(xclock.tail)
 .meas tran vdd_clock_avg avg i(vddclock) from=4n to=12n
 .meas tran vdd_clock_ua param='1e6*vdd_clock_avg'
 .meas tran power_data_uw param='1e6*(vcc_data_avg*vcc+vdd_data_avg*vdd)'
+.meas tran vcc_idle_avg avg i(vccidle) from=4n to=12n
+.meas tran vdd_idle_avg avg i(vddidle) from=4n to=12n
+.meas tran power_idle_uw param='1e6*(vcc_idle_avg*vcc+vdd_idle_avg*vdd)'
 
 * safe operating area
 .meas tran vce_input_data max v(vcedata)

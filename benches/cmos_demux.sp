@@ -98,19 +98,27 @@ xcq5 q5 0 cparasitic c=6f
 xcq6 q6 0 cparasitic c=6f
 xcq7 q7 0 cparasitic c=6f
 
+* At -40 C the leakage-level conductances of the flops' storage nodes slow every matrix
+* factorization about sixtyfold. A 1 Tohm shunt on every node restores the speed and moves no
+* node by more than picoamperes.
+.option rshunt=1e12
 .tran 10p 38n
-
-* latency: q0 rises with word 2, whose first bit (bit 30) is centred at 15.45 ns
-.meas tran word2 when v(q0)='vdd/2' rise=1 td=21n
-.meas tran latency_first_ns param='(word2-15.45n)*1e9'
-.meas tran latency_last_ns param='(word2-18.95n)*1e9'
-.meas tran vdd_demux_avg avg i(vdddemux) from=22.45n to=34.45n
-.meas tran vdd_clocks_avg avg i(vddclocks) from=22.45n to=34.45n
-.meas tran demux_uw param='vdd_demux_avg*vdd*1e6'
-.meas tran clocks_uw param='vdd_clocks_avg*vdd*1e6'
 
 .control
 run
+let half = 0.5*v(vdd)[0]
+
+* latency: q0 rises with word 2, whose first bit (bit 30) is centred at 15.45 ns
+meas tran word2 when v(q0)=$&half rise=1 td=21n
+let latency_first_ns = (word2-15.45e-9)*1e9
+let latency_last_ns = (word2-18.95e-9)*1e9
+meas tran vdd_demux_avg avg i(vdddemux) from=22.45n to=34.45n
+meas tran vdd_clocks_avg avg i(vddclocks) from=22.45n to=34.45n
+let demux_uw = vdd_demux_avg*v(vdd)[0]*1e6
+let clocks_uw = vdd_clocks_avg*v(vdd)[0]*1e6
+print latency_first_ns latency_last_ns demux_uw clocks_uw
+
+* bit check
 linearize time v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * word w carries bits 14 + 8 w to 21 + 8 w, read 2.5 ns after the CML edge that updates it
 compose expected values 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1
@@ -130,6 +138,16 @@ while w < 6
   let w = w + 1
 end
 let bits = 8*w
-print errors bits
+
+* the same outputs against the stream one bit later, which must disagree
+let misaligned = 0
+let w = 0
+while w < 6
+  let index = floor((16.95e-9 + 4e-9*w)/(time[1]-time[0]))
+  let misaligned = misaligned + abs((v(q0)[index] gt half) - expected[8*w+1])
+  let misaligned = misaligned + abs((v(q7)[index] gt half) - expected[8*w+8])
+  let w = w + 1
+end
+print errors bits misaligned
 .endc
 .end

@@ -4,16 +4,21 @@ vdd vdd 0 {vdd}
 vccl vccl 0 {vcc}
 vss vss 0 0
 
-* tail bias, 0.25 ma into one diode-connected tail unit
-ibias vcc vbt 0.25m
-XQref vbt vbt eref vss npn13G2 Nx=1
+* tail bias, vbt servoed so that one tail unit carries 0.25 ma at its collector
+* The buffer supplies every tail's base current, which would otherwise starve the reference at the hot corner.
+ibias vcc refc 0.25m
+XQref refc vbt eref vss npn13G2 Nx=1
 XRref eref vss vss rppd w=1u l=1.28u
+ebuffer vbt 0 refc 0 1
 
-* input at the pad common mode through the source and termination
+* input at the pad common mode, from the far-end 50 ohm in parallel with the 43 ohm leg
 vinp srcp 0 dc {vcc-0.2} ac 0.5
 vinn srcn 0 dc {vcc-0.2} ac -0.5
-rsp srcp inp 1m
-rsn srcn inn 1m
+vdm dm 0 0
+edp padp srcp dm 0 0.5
+edn padn srcn dm 0 -0.5
+rsp padp inp 23
+rsn padn inn 23
 
 * code bits and mute
 b0 bit0 0 v = v(vdd)*v(code0)
@@ -80,17 +85,87 @@ let vce[9] = v(xdut.e2p) - v(xdut.t2p)
 let vbc[9] = v(vbt) - v(xdut.e2p)
 let vce[10] = v(xdut.e2n) - v(xdut.t2n)
 let vbc[10] = v(vbt) - v(xdut.e2n)
-let vce_max_v = vecmax(vce)
+let high = vecmax(vce[0,5])
+let low = vecmax(vce[7,10])
+let vce_max_v = (high gt low)*high + (high le low)*low
 let vbc_max_v = vecmax(vbc)
-print vce vbc
+let idle = vce[6]
+set idle_unmuted = $&idle
 echo "vce_max_v = $&vce_max_v"
 echo "vbc_max_v = $&vbc_max_v"
+
+* large signal, differential dc sweep over the 400 mvppd that the pad can reach at low frequency
+dc vdm -0.2 0.2 0.005
+let out = v(outp) - v(outn)
+let slope = deriv(out)
+let out_400_mvppd = 1000*(out[80] - out[0])
+let compression_400_db = db(slope[80]/slope[40])
+echo "out_400_mvppd = $&out_400_mvppd"
+echo "compression_400_db = $&compression_400_db"
+let swing_vce = vector(8)
+let swing_vbc = vector(8)
+let swing_vce[0] = vecmax(v(xdut.midn) - v(xdut.e1p))
+let swing_vbc[0] = vecmax(v(inp) - v(xdut.midn))
+let swing_vce[1] = vecmax(v(xdut.midp) - v(xdut.e1n))
+let swing_vbc[1] = vecmax(v(inn) - v(xdut.midp))
+let swing_vce[2] = vecmax(v(xdut.e1p) - v(xdut.t1p))
+let swing_vbc[2] = vecmax(v(xdut.tail1) - v(xdut.e1p))
+let swing_vce[3] = vecmax(v(xdut.e1n) - v(xdut.t1n))
+let swing_vbc[3] = vecmax(v(xdut.tail1) - v(xdut.e1n))
+let swing_vce[4] = vecmax(v(outn) - v(xdut.e2p))
+let swing_vbc[4] = vecmax(v(xdut.midp) - v(outn))
+let swing_vce[5] = vecmax(v(outp) - v(xdut.e2n))
+let swing_vbc[5] = vecmax(v(xdut.midn) - v(outp))
+let swing_vce[6] = vecmax(v(xdut.e2p) - v(xdut.t2p))
+let swing_vbc[6] = vecmax(v(vbt) - v(xdut.e2p))
+let swing_vce[7] = vecmax(v(xdut.e2n) - v(xdut.t2n))
+let swing_vbc[7] = vecmax(v(vbt) - v(xdut.e2n))
+let swing_vce_max_v = vecmax(swing_vce)
+let swing_vbc_max_v = vecmax(swing_vbc)
+echo "swing_vce_max_v = $&swing_vce_max_v"
+echo "swing_vbc_max_v = $&swing_vbc_max_v"
+destroy
 
 * mute, input stage current moved to the replica pair
 alter vmc dc = 1
 op
 let mute_cm = (v(outp)+v(outn))/2
 let mute_cm_shift_mv = 1000*(mute_cm - $quiet_cm)
+let vce = vector(11)
+let vbc = vector(11)
+let vce[0] = v(xdut.midn) - v(xdut.e1p)
+let vbc[0] = v(inp) - v(xdut.midn)
+let vce[1] = v(xdut.midp) - v(xdut.e1n)
+let vbc[1] = v(inn) - v(xdut.midp)
+let vce[2] = v(xdut.midn) - v(xdut.er)
+let vbc[2] = v(xdut.cmin) - v(xdut.midn)
+let vce[3] = v(xdut.midp) - v(xdut.er)
+let vbc[3] = v(xdut.cmin) - v(xdut.midp)
+let vce[4] = v(xdut.e1p) - v(xdut.t1p)
+let vbc[4] = v(xdut.tail1) - v(xdut.e1p)
+let vce[5] = v(xdut.e1n) - v(xdut.t1n)
+let vbc[5] = v(xdut.tail1) - v(xdut.e1n)
+let vce[6] = v(xdut.er) - v(xdut.tr)
+let vbc[6] = v(xdut.tailr) - v(xdut.er)
+let vce[7] = v(outn) - v(xdut.e2p)
+let vbc[7] = v(xdut.midp) - v(outn)
+let vce[8] = v(outp) - v(xdut.e2n)
+let vbc[8] = v(xdut.midn) - v(outp)
+let vce[9] = v(xdut.e2p) - v(xdut.t2p)
+let vbc[9] = v(vbt) - v(xdut.e2p)
+let vce[10] = v(xdut.e2n) - v(xdut.t2n)
+let vbc[10] = v(vbt) - v(xdut.e2n)
+let high = vecmax(vce[0,3])
+let low = vecmax(vce[6,10])
+let mute_vce_max_v = (high gt low)*high + (high le low)*low
+let mute_vbc_max_v = vecmax(vbc)
+echo "mute_vce_max_v = $&mute_vce_max_v"
+echo "mute_vbc_max_v = $&mute_vbc_max_v"
+
+* an idle tail sits off with its base at vss, under the floating emitters of its pair
+let high = vecmax(vce[4,5])
+let idle_vce_max_v = (high gt $idle_unmuted)*high + (high le $idle_unmuted)*$idle_unmuted
+echo "idle_vce_max_v = $&idle_vce_max_v"
 echo "mute_cm_shift_mv = $&mute_cm_shift_mv"
 ac lin 1 10e6 10e6
 let mute_gain_db = db(mag(v(outp)-v(outn)))

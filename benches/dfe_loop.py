@@ -15,7 +15,7 @@ WARMUP = 16
 COMPARED = 127
 AMPLITUDE = 0.2             # differential NRZ level ahead of the RC, volts
 EDGE = 15e-12
-START = 40e-12              # start of bit 0 at the source; tuned so that slicers sample near the eye centre
+START = 8e-12               # start of bit 0 at the source, which puts the closing edges near the eye centre
 HOLD = 45e-12               # decisions are read this long after each closing edge
 
 
@@ -142,20 +142,20 @@ def eye(result, bits):
 
 SOA = [
     # summer: collector, base, emitter
-    ("xse.outn", "inp", "xse.emitp"), ("xse.outp", "inn", "xse.emitn"),
-    ("xse.outp", "qoddp", "xse.taptail"), ("xse.outn", "qoddn", "xse.taptail"),
-    ("xse.taptail", "xse.cascb", "xse.dacsum"), ("xse.outp", "xse.cascb", "xse.compcm"),
+    ("evenn", "inp", "xse.emitp"), ("evenp", "inn", "xse.emitn"),
+    ("evenp", "qoddp", "xse.taptail"), ("evenn", "qoddn", "xse.taptail"),
+    ("xse.taptail", "xse.cascb", "xse.dacsum"), ("evenp", "xse.cascb", "xse.compcm"),
     ("xse.emitp", "vbt", "xse.tailp"), ("xse.dacsum", "vbt", "xse.de5"),
-    ("xse.compcm", "vbt", "xse.ce5"), ("xse.cascb", "vbt", "xse.cbe"),
+    ("xse.compcm", "vbt", "xse.ce5"), ("xse.cbc", "vbt", "xse.cbe"),
     # even data slicer
-    ("xde.qn", "evenp", "xde.emita"), ("xde.qp", "xde.vrp", "xde.emita"),
-    ("xde.qp", "evenn", "xde.emitb"), ("xde.qn", "xde.vrn", "xde.emitb"),
-    ("xde.qn", "xde.qp", "xde.emitr"), ("xde.qp", "xde.qn", "xde.emitr"),
+    ("qevenn", "evenp", "xde.emita"), ("qevenp", "xde.vrp", "xde.emita"),
+    ("qevenp", "evenn", "xde.emitb"), ("qevenn", "xde.vrn", "xde.emitb"),
+    ("qevenn", "qevenp", "xde.emitr"), ("qevenp", "qevenn", "xde.emitr"),
     ("xde.emita", "ckp", "xde.taila"), ("xde.emitr", "ckn", "xde.taila"),
     ("xde.emitb", "ckp", "xde.tailb"), ("xde.taila", "vbt", "xde.tailea"),
     ("xde.vrp", "xde.cascb", "xde.sinkp"), ("xde.sinkn", "vbt", "xde.efn"),
     # even error slicer, whose reference pulls one input pair lower
-    ("xee.qp", "evenn", "xee.emitb"), ("xee.qn", "xee.vrn", "xee.emitb"),
+    ("eevenp", "evenn", "xee.emitb"), ("eevenn", "xee.vrn", "xee.emitb"),
     ("xee.emitb", "ckp", "xee.tailb"), ("xee.vrn", "xee.cascb", "xee.sinkn"),
 ]
 

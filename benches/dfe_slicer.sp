@@ -56,13 +56,8 @@ Xdut dp dn ckp ckn qp qn o0 o1 o2 o3 o4 o5 l0 l1 l2 l3 l4 l5 vbt vccsl vddsl 0 s
 XCwqp qp 0 cparasitic c=10f
 XCwqn qn 0 cparasitic c=10f
 
-* slave latch data pair as load
-XQslp slc qp slt 0 npn13G2 Nx=1
-XQsln sld qn slt 0 npn13G2 Nx=1
-XRslp vcc slc 0 rppd w=1u l=1.67u
-XRsln vcc sld 0 rppd w=1u l=1.67u
-XQslt slt vbt slte 0 npn13G2 Nx=1
-XRslt slte 0 0 rppd w=1u l=1.28u
+* slave latch as load, clocked on the opposite phase
+Xslave qp qn ckn ckp sqp sqn vbt vcc 0 cml_latch
 
 * opposite summer as load, tap at full scale, main input at rest
 Vhi hi 0 {vdd}
@@ -91,8 +86,8 @@ print slicer_vcc_ma slicer_vdd_ua
 dc Vydc -0.3 0.3 0.2m
 let qd = v(qp) - v(qn)
 let yin = v(dp) - v(dn)
-meas dc slicer_threshold_code0_mv find yin when qd=0
-let x = 1000*slicer_threshold_code0_mv
+meas dc thzero find yin when qd=0
+let x = 1000*thzero
 set th0 = "$&x"
 alter Vl0 dc=1.2
 dc Vydc -0.3 0.3 0.2m

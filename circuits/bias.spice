@@ -4,40 +4,48 @@
 * enable level shift
 XMi1 en_n bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static input, minimum size
 XMi2 en_n bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; static input, minimum size
-XMl1 run_n bias_en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; overpowers the pmos at vdd = 1.14 v
-XMl2 run en_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; overpowers the pmos at vdd = 1.14 v
+XMl1 run_n bias_en vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; flips within 0.2 ns of a power-up ramp
+XMl2 run en_n vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u         ; flips within 0.2 ns of a power-up ramp
 XMl3 run_n run vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak cross-coupled load
 XMl4 run run_n vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak cross-coupled load
 
 * ptat core
-XMp1 a gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u   ; 20 ua at low overdrive
-XMp2 gp gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 20 ua at low overdrive
+XMp1 a gp vcc vcc sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; short channel, small gate load for a fast start
+XMp2 gp gp vcc vcc sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; short channel, small gate load for a fast start
 XQ1 a a vss vss npn13G2 Nx=1                                                      ; unit of the 1:8 ratio
-XQ2 gp a eb vss npn13G2 Nx=1 m=8                                                  ; 8 units for vt ln 8
+XRq2 gp q2c vss rppd w=0.5u l=19u                                                  ; 10 kohm keeps q2 below vce_max at high vcc
+XQ2 q2c a eb vss npn13G2 Nx=1 m=8                                                 ; 8 units for vt ln 8
 XRb eb vss vss rppd w=1u l=10.7u                                                  ; vt ln 8 over 2.8 kohm, about 20 ua
 
-* start-up, injects into the core until its own copy turns it off
-XMss s gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; core copy, pulls s to vcc once running
+* start-up
+* the kick pulls gp down hard until a copy of the core current lifts s; a weaker kick
+* or a slower release leaves the core to recover from overshoot for several ns
+XMss s gp vcc vcc sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; core copy, pulls s high once running
 XRs s vss vss rppd w=0.5u l=300u                                                   ; 150 kohm pull-down
-XMse a s ku vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; injects a few ua into q1 while s is low
-XMsk ku run_n vcc vcc sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; no injection in idle
+XMki kp s vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; kick high while the core is off
+XMkr kick run_n kp vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; no kick in idle
+XMkn kick s vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; ends the kick once running
+XMki2 kick run_n vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; kick low in idle
+XMsd gp kick vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls the core mirrors on, sized for little overshoot
 
 * vbe over r branch
-XMp3 c3 gp vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; ptat copy biases q3
+XMp3 c3 gp vcc vcc sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; ptat copy biases q3
 XQ5 c3 r k3 vss npn13G2 Nx=1                                                      ; cascode keeps q3 below vce_max, off in idle with r
+XRk c3 k3 vss rppd w=0.5u l=400u                                                  ; 200 kohm, holds k3 when q5 is off, its current still reaches q3
 XQ3 k3 e4 vss vss npn13G2 Nx=1                                                    ; its vbe sets the ctat current
-XMn4 gc c3 e4 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u     ; follower closes the vbe loop, a mos so no bc junction to forward bias
+XMn4 gc c3 e4 vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; follower closes the vbe loop, a mos so no bc junction to forward bias
 XRa e4 vss vss rppd w=0.5u l=32.8u                                                ; vbe over 17 kohm, about 44 ua
-XCa c3 vss cap_cmim w=8u l=8u                                                     ; dominant pole of the vbe loop
-XMp4 gc gc vcc vcc sg13_hv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; ctat mirror input
+XCa c3 vss cap_cmim w=4u l=4u                                                     ; dominant pole of the vbe loop, small for a fast start
+XMp4 gc gc vcc vcc sg13_hv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; ctat mirror input
 
 * sum into the replica tail
-XMp5 r gp vcc vcc sg13_hv_pmos w=24u l=2u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 4 x ptat
-XMp6 r gc vcc vcc sg13_hv_pmos w=24u l=2u m=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 4 x ctat
+XMp5 r gp vcc vcc sg13_hv_pmos w=6u l=0.5u m=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 4 x ptat
+XMp6 r gc vcc vcc sg13_hv_pmos w=6u l=0.5u m=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 4 x ctat
 XQrd r r rc vss npn13G2 Nx=1                                                     ; drops the replica collector to about vbt
+XRrd r rc vss rppd w=0.5u l=200u                                                  ; 100 kohm, holds rc when qrd is off, its current still reaches qr
 XQr rc vbt er vss npn13G2 Nx=1                                                    ; replica of one tail unit
 XRr er vss vss rppd w=1u l=1.28u                                                  ; tail unit resistor, 400 ohm
-XCc r vss cap_cmim w=40u l=40u                                                    ; dominant pole of the replica loop
+XCc r vss cap_cmim w=10u l=10u                                                    ; dominant pole of the replica loop, enough for 200 ff to 1 pf on vbt
 XMfs fy run_n vcc vcc sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; follower supply, holds vcc in idle
 XRfd fy fc vss rppd w=0.5u l=6u                                                   ; 3 kohm drop keeps the follower's vce below vce_max at high vcc
 XQf fc r vbt vss npn13G2 Nx=1                                                     ; drives about 120 tail bases
@@ -58,8 +66,11 @@ XCw3 r vss cparasitic c=5f
 XCw4 run vss cparasitic c=3f
 XCw5 run_n vss cparasitic c=5f
 XCw6 s vss cparasitic c=3f
+XCw12 kick vss cparasitic c=2f
+XCw13 kp vss cparasitic c=1f
 XCw7 k3 vss cparasitic c=2f
 XCw8 rc vss cparasitic c=2f
 XCw9 fc vss cparasitic c=2f
 XCw10 fy vss cparasitic c=2f
+XCw11 q2c vss cparasitic c=2f
 .ends bias

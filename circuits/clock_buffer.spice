@@ -8,18 +8,21 @@ XRct1 vcc ct1 vss rppd w=0.4u l=1.28u               ; 3.5 kohm in all, drops 0.8
 XRct2 ct1 ct2 vss rppd w=0.4u l=1.28u               ; 3.5 kohm in all, drops 0.875 v at one unit
 XRct3 ct2 ct3 vss rppd w=0.4u l=1.28u               ; 3.5 kohm in all, drops 0.875 v at one unit
 XRct4 ct3 ct vss rppd w=0.8u l=1.28u                ; 3.5 kohm in all, drops 0.875 v at one unit
-XQct ct vbt cte vss npn13G2 Nx=1                    ; one tail unit
+XRcc ct ctc vss rppd w=0.4u l=1.28u                 ; 1 kohm keeps the unit below vce_max at high vcc
+XQct ctc vbt cte vss npn13G2 Nx=1                   ; one tail unit
 XRcte cte vss vss rppd w=1u l=1.28u                 ; 400 ohm
 XCct ct vss cap_cmim w=25u l=25u                    ; common-mode ground for the input
 
 * clock_en to cml, compared with the centre tap
 XRbu vcc eb vss rppd w=0.5u l=77u                   ; 40 kohm
-XRbd eb vss vss rppd w=0.5u l=385u                  ; 200 kohm sets eb near vcc - 0.5 v while clock_en is low
+XRbd eb vss vss rppd w=0.5u l=250u                  ; 130 kohm sets eb near vcc - 0.58 v while clock_en is low
 XMb eb clock_en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls eb to vss at vdd = 1.14 v
 XRcp vcc cvp vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
 XRcn vcc cvn vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
 XQcpc cvp vcc cpx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
 XQcnc cvn vcc cnx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
+XRcpb cpx vss vss rppd w=0.5u l=192u                 ; 100 kohm bleed keeps the cascode on while its pair is off
+XRcnb cnx vss vss rppd w=0.5u l=192u                 ; 100 kohm bleed keeps the cascode on while its pair is off
 XQcp cpx eb cvs vss npn13G2 Nx=1                    ; on while clock_en is low
 XQcn cnx ct cvs vss npn13G2 Nx=1                    ; on while clock_en is high
 XQcvt cvs vbt cve vss npn13G2 Nx=1                  ; one tail unit
@@ -66,8 +69,8 @@ XQfn vcc gn fn vss npn13G2 Nx=1 m=2                 ; 0.4 ma keeps the driver's 
 XRfp fp vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 XRfn fn vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 
-* driver tail bias, one diode below vbt so the driver tail stays within the bc limit at -40 c
-XRrp pr prc vss rppd w=0.5u l=2.8u                    ; 1.6 kohm drop keeps the reference unit below vce_max and out of saturation
+* driver tail bias, an undegenerated mirror of one unit, so the tail's base sits 0.1 v below vbt and meets the bc limit at -40 c
+XRrp pr prc vss rppd w=0.5u l=0.9u                    ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
 XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
 XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
 XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
@@ -110,11 +113,12 @@ XCw17 mhs vss cparasitic c=2f
 XCw18 sds vss cparasitic c=2f
 XCw19 shs vss cparasitic c=2f
 XCw20 tb vss cparasitic c=8f
-XCw90 tk vss cparasitic c=3f
-XCw92 td vss cparasitic c=2f
-XCw91 hc vss cparasitic c=2f
-XCw21 pr vss cparasitic c=5f
-XCw22 gy vss cparasitic c=2f
-XCw23 cpx vss cparasitic c=2f
-XCw24 cnx vss cparasitic c=2f
+XCw21 tk vss cparasitic c=3f
+XCw22 td vss cparasitic c=2f
+XCw23 hc vss cparasitic c=2f
+XCw24 pr vss cparasitic c=5f
+XCw25 gy vss cparasitic c=2f
+XCw26 cpx vss cparasitic c=2f
+XCw27 cnx vss cparasitic c=2f
+XCw28 ctc vss cparasitic c=2f
 .ends clock_buffer

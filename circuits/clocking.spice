@@ -6,9 +6,9 @@ Xwc8n c8n vss cparasitic c=60f
 
 * 8 to 4, 4 to 2 for each path, 2 to 1 from the even path
 Xdiv4 c8p c8n c4ip c4in c4qp c4qn reset_n vbt vcc vdd vss cml_divider
-Xdiv2e c4ip c4in c2ep c2en c2eqp c2eqn reset_n vbt vcc vdd vss cml_divider
-Xdiv2o c4qp c4qn c2op c2on c2oqp c2oqn reset_n vbt vcc vdd vss cml_divider
-Xdiv1 c2ep c2en c1p c1n c1qp c1qn reset_n vbt vcc vdd vss cml_divider
+Xdiv2e c4ip c4in c2ep c2en c2eqp c2eqn reset_n vbt vcc vdd vss cml_divider drive=3
+Xdiv2o c4qp c4qn c2op c2on c2oqp c2oqn reset_n vbt vcc vdd vss cml_divider drive=3
+Xdiv1 c2ep c2en c1p c1n c1qp c1qn reset_n vbt vcc vdd vss cml_divider drive=2
 Xwc4ip c4ip vss cparasitic c=40f
 Xwc4in c4in vss cparasitic c=40f
 Xwc4qp c4qp vss cparasitic c=40f

@@ -31,11 +31,11 @@ XRst ste vss vss rppd w=1u l=1.28u m={units}        ; 400 ohm a unit
 
 * reset base, about vcc - 0.5 v while reset_n is low
 XRru vcc rb vss rppd w=0.5u l=77u                   ; 40 kohm keeps the run current at 60 ua
-XRrd rb vss vss rppd w=0.5u l=385u                  ; 200 kohm sets the reset level
+XRrd rb vss vss rppd w=0.5u l=250u                  ; 130 kohm sets the reset level, high enough to steer the tail, low enough for the bc limit
 XMr rb reset_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls rb to vss at vdd = 1.14 v
 
-* output tail bias, one diode below vbt so the output tails stay within the bc limit at -40 c
-XRrp pr prc vss rppd w=0.5u l=2.8u                    ; 1.6 kohm drop keeps the reference unit below vce_max and out of saturation
+* output tail bias, an undegenerated mirror of one unit, so the tails' bases sit 0.1 v below vbt and meet the bc limit at -40 c
+XRrp pr prc vss rppd w=0.5u l=0.9u                    ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
 XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
 XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
 XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
@@ -97,10 +97,10 @@ XCw15 ois vss cparasitic c=2f
 XCw16 oqs vss cparasitic c=2f
 XCw17 rb vss cparasitic c=5f
 XCw18 tb vss cparasitic c=8f
-XCw90 tk vss cparasitic c=3f
-XCw92 td vss cparasitic c=2f
-XCw91 hc vss cparasitic c=2f
-XCw19 pr vss cparasitic c=5f
-XCw20 mrc vss cparasitic c=2f
-XCw21 src vss cparasitic c=2f
+XCw19 tk vss cparasitic c=3f
+XCw20 td vss cparasitic c=2f
+XCw21 hc vss cparasitic c=2f
+XCw22 pr vss cparasitic c=5f
+XCw23 mrc vss cparasitic c=2f
+XCw24 src vss cparasitic c=2f
 .ends cml_divider

@@ -37,6 +37,14 @@ XMtail source bias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u p
 XMbias bias bias vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; reference diode
 XRbias vdd bias vss rhigh w=0.5u l=13.2u                                                         ; 43 kohm, about 13 uA reference
 
+* idle
+* With vbt at vss the inputs are equal and amp would sit mid-rail, so the NMOS tail is turned off
+* and amp is pulled to vdd to hold every inverter at a rail.
+XMsensep idle vbt vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u           ; weak, vbt is a slow static level
+XMsensen idle vbt vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u          ; outweighs the pmos at the lowest vbt
+XMoff bias idle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; sinks the reference in idle
+XMhold amp vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u                ; leaks nanoamps with vbt up
+
 * output inverters
 * The first inverter is skewed low so that the slow rising edge of amp is caught early,
 * which holds the duty cycle within 45 to 55 percent from fast to cold.
@@ -63,4 +71,5 @@ XCamp amp vss cparasitic c=2f
 XCbias bias vss cparasitic c=2f
 XCmiddle middle vss cparasitic c=2f
 XCsecond second vss cparasitic c=2f
+XCidle idle vss cparasitic c=2f
 .ends cml_to_cmos

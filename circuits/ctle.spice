@@ -6,7 +6,7 @@ XRl1p vcc midn vss rppd w=2u l=1.66u   ; 250 ohm, 0.25 v drop at 1 ma
 XRl1n vcc midp vss rppd w=2u l=1.66u   ; matches XRl1p
 XQ1p midn inp e1p vss npn13G2 Nx=1   ; 1 ma, small base for the input capacitance budget
 XQ1n midp inn e1n vss npn13G2 Nx=1   ; matches XQ1p
-XRe1 e1p e1n vss rppd w=1u l=1.083u   ; sets the dc degeneration of the input stage
+XRe1 e1p e1n vss rppd w=1u l=1.277u   ; 400 ohm, low-frequency gain of the input stage
 XQt1p e1p tail1 t1p vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
 XQt1n e1n tail1 t1n vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
 XRt1p t1p vss vss rppd w=1u l=1.28u m=4   ; 400 ohm tail unit resistors
@@ -19,71 +19,72 @@ XQrp midn cmin er vss npn13G2 Nx=1   ; matches XQ1p
 XQrn midp cmin er vss npn13G2 Nx=1   ; matches XQ1n
 XQtr er tailr tr vss npn13G2 Nx=1 m=8   ; takes the whole input stage current when muted
 XRtr tr vss vss rppd w=1u l=1.28u m=8   ; 400 ohm tail unit resistors
-XRkp e1p er vss rppd w=0.5u l=19u   ; keeps the idle side's emitters near the live ones
-XRkn e1n er vss rppd w=0.5u l=19u   ; matches XRkp
 
 * output stage
 XRl2p vcc outn vss rppd w=2u l=1.27u   ; 200 ohm, 0.3 v drop at 1.5 ma
 XRl2n vcc outp vss rppd w=2u l=1.27u   ; matches XRl2p
 XQ2p outn midp e2p vss npn13G2 Nx=1   ; 1.5 ma
 XQ2n outp midn e2n vss npn13G2 Nx=1   ; matches XQ2p
-XRe2 e2p e2n vss rppd w=1u l=1.664u   ; sets the dc degeneration of the output stage
+XRe2 e2p e2n vss rppd w=1u l=1.664u   ; 500 ohm, low-frequency gain of the output stage
 XQt2p e2p vbt t2p vss npn13G2 Nx=1 m=6   ; six tail units, 1.5 ma
 XQt2n e2n vbt t2n vss npn13G2 Nx=1 m=6   ; six tail units, 1.5 ma
 XRt2p t2p vss vss rppd w=1u l=1.28u m=6   ; 400 ohm tail unit resistors
 XRt2n t2n vss vss rppd w=1u l=1.28u m=6   ; 400 ohm tail unit resistors
+XCmp midp vss cap_cmim w=4u l=4u   ; 25 ff, moves the peak of the top code down to about 13 ghz
+XCmn midn vss cap_cmim w=4u l=4u   ; matches XCmp
 
 * boost banks, one binary-weighted leg a bit in each stage
 * Each leg is a mim pair with an hv nmos between the bottom plates, held at vss by rhigh, so the
 * switch works from a vcc-level gate with its source near 0 v and only the leg's weight comes from m.
-XCa10 e1p xa10 cap_cmim w=2.0u l=2.0u m=1   ; 1 boost unit
+XCa10 e1p xa10 cap_cmim w=2.0u l=2.0u m=1   ; one boost unit
 XCb10 e1n xb10 cap_cmim w=2.0u l=2.0u m=1   ; matches XCa10
-XMs10 xa10 gate0 xb10 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs10 xa10 gate0 xb10 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba10 xa10 vss vss rhigh w=0.5u l=10u m=1   ; bias, scaled so the weights stay binary when off
 XRbb10 xb10 vss vss rhigh w=0.5u l=10u m=1   ; matches XRba10
 XCa11 e1p xa11 cap_cmim w=2.0u l=2.0u m=2   ; 2 boost units
 XCb11 e1n xb11 cap_cmim w=2.0u l=2.0u m=2   ; matches XCa11
-XMs11 xa11 gate1 xb11 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs11 xa11 gate1 xb11 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba11 xa11 vss vss rhigh w=0.5u l=10u m=2   ; bias, scaled so the weights stay binary when off
 XRbb11 xb11 vss vss rhigh w=0.5u l=10u m=2   ; matches XRba11
 XCa12 e1p xa12 cap_cmim w=2.0u l=2.0u m=4   ; 4 boost units
 XCb12 e1n xb12 cap_cmim w=2.0u l=2.0u m=4   ; matches XCa12
-XMs12 xa12 gate2 xb12 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs12 xa12 gate2 xb12 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba12 xa12 vss vss rhigh w=0.5u l=10u m=4   ; bias, scaled so the weights stay binary when off
 XRbb12 xb12 vss vss rhigh w=0.5u l=10u m=4   ; matches XRba12
 XCa13 e1p xa13 cap_cmim w=2.0u l=2.0u m=8   ; 8 boost units
 XCb13 e1n xb13 cap_cmim w=2.0u l=2.0u m=8   ; matches XCa13
-XMs13 xa13 gate3 xb13 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs13 xa13 gate3 xb13 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba13 xa13 vss vss rhigh w=0.5u l=10u m=8   ; bias, scaled so the weights stay binary when off
 XRbb13 xb13 vss vss rhigh w=0.5u l=10u m=8   ; matches XRba13
 XCa14 e1p xa14 cap_cmim w=2.0u l=2.0u m=16   ; 16 boost units
 XCb14 e1n xb14 cap_cmim w=2.0u l=2.0u m=16   ; matches XCa14
-XMs14 xa14 gate4 xb14 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs14 xa14 gate4 xb14 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba14 xa14 vss vss rhigh w=0.5u l=10u m=16   ; bias, scaled so the weights stay binary when off
 XRbb14 xb14 vss vss rhigh w=0.5u l=10u m=16   ; matches XRba14
-XCa20 e2p xa20 cap_cmim w=2.2u l=2.2u m=1   ; 1 boost unit
+
+XCa20 e2p xa20 cap_cmim w=2.2u l=2.2u m=1   ; one boost unit
 XCb20 e2n xb20 cap_cmim w=2.2u l=2.2u m=1   ; matches XCa20
-XMs20 xa20 gate0 xb20 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs20 xa20 gate0 xb20 vss sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba20 xa20 vss vss rhigh w=0.5u l=10u m=1   ; bias, scaled so the weights stay binary when off
 XRbb20 xb20 vss vss rhigh w=0.5u l=10u m=1   ; matches XRba20
 XCa21 e2p xa21 cap_cmim w=2.2u l=2.2u m=2   ; 2 boost units
 XCb21 e2n xb21 cap_cmim w=2.2u l=2.2u m=2   ; matches XCa21
-XMs21 xa21 gate1 xb21 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs21 xa21 gate1 xb21 vss sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba21 xa21 vss vss rhigh w=0.5u l=10u m=2   ; bias, scaled so the weights stay binary when off
 XRbb21 xb21 vss vss rhigh w=0.5u l=10u m=2   ; matches XRba21
 XCa22 e2p xa22 cap_cmim w=2.2u l=2.2u m=4   ; 4 boost units
 XCb22 e2n xb22 cap_cmim w=2.2u l=2.2u m=4   ; matches XCa22
-XMs22 xa22 gate2 xb22 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs22 xa22 gate2 xb22 vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba22 xa22 vss vss rhigh w=0.5u l=10u m=4   ; bias, scaled so the weights stay binary when off
 XRbb22 xb22 vss vss rhigh w=0.5u l=10u m=4   ; matches XRba22
 XCa23 e2p xa23 cap_cmim w=2.2u l=2.2u m=8   ; 8 boost units
 XCb23 e2n xb23 cap_cmim w=2.2u l=2.2u m=8   ; matches XCa23
-XMs23 xa23 gate3 xb23 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs23 xa23 gate3 xb23 vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba23 xa23 vss vss rhigh w=0.5u l=10u m=8   ; bias, scaled so the weights stay binary when off
 XRbb23 xb23 vss vss rhigh w=0.5u l=10u m=8   ; matches XRba23
 XCa24 e2p xa24 cap_cmim w=2.2u l=2.2u m=16   ; 16 boost units
 XCb24 e2n xb24 cap_cmim w=2.2u l=2.2u m=16   ; matches XCa24
-XMs24 xa24 gate4 xb24 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; on resistance well below the unit reactance
+XMs24 xa24 gate4 xb24 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba24 xa24 vss vss rhigh w=0.5u l=10u m=16   ; bias, scaled so the weights stay binary when off
 XRbb24 xb24 vss vss rhigh w=0.5u l=10u m=16   ; matches XRba24
 
@@ -100,30 +101,35 @@ XMnab0 gateb0 boost0 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68
 XMnbb0 gate0 boost0b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab0
 XMpab0 gateb0 gate0 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbb0 gate0 gateb0 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+
 XMpib1 boost1b boost1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnib1 boost1b boost1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnab1 gateb1 boost1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
 XMnbb1 gate1 boost1b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab1
 XMpab1 gateb1 gate1 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbb1 gate1 gateb1 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+
 XMpib2 boost2b boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnib2 boost2b boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnab2 gateb2 boost2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
 XMnbb2 gate2 boost2b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab2
 XMpab2 gateb2 gate2 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbb2 gate2 gateb2 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+
 XMpib3 boost3b boost3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnib3 boost3b boost3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnab3 gateb3 boost3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
 XMnbb3 gate3 boost3b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab3
 XMpab3 gateb3 gate3 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbb3 gate3 gateb3 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+
 XMpib4 boost4b boost4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnib4 boost4b boost4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnab4 gateb4 boost4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
 XMnbb4 gate4 boost4b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab4
 XMpab4 gateb4 gate4 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbb4 gate4 gateb4 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+
 XMpim muteb mute vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnim muteb mute vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnam mutehn mute vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive

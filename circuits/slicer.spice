@@ -51,7 +51,8 @@ XQcn vrn cascb sinkn vss npn13G2 Nx=1   ; 40 to 210 uA
 XCwsp sinkp vss cparasitic c=2f
 XCwsn sinkn vss cparasitic c=2f
 XRcb vcc cascb vss rppd w=0.5u l=46u      ; 24 kohm, cascode base 0.6 V below vcc
-XQcb cascb vbt cbe vss npn13G2 Nx=1       ; 25 uA
+XRcbc cascb cbc vss rppd w=0.5u l=46u     ; 24 kohm, keeps the bias device below 1.3 V of Vce
+XQcb cbc vbt cbe vss npn13G2 Nx=1         ; 25 uA
 XRcbe cbe vss vss rppd w=0.5u l=12.5u     ; 6.4 kohm, 25 uA
 XCwcb cascb vss cparasitic c=2f
 

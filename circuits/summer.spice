@@ -8,8 +8,8 @@ XCwp outp vss cparasitic c=4f
 XCwn outn vss cparasitic c=4f
 
 * main pair
-XQ1 outn inp emitp vss npn13G2 Nx=1     ; 0.75 to 1.1 mA, below peak ft density
-XQ2 outp inn emitn vss npn13G2 Nx=1     ; 0.75 to 1.1 mA, below peak ft density
+XQ1 outn inp emitp vss npn13G2 Nx=1     ; 0.75 mA at balance, below peak ft density
+XQ2 outp inn emitn vss npn13G2 Nx=1     ; 0.75 mA at balance, below peak ft density
 XRdeg emitp emitn vss rppd w=1u l=1.40u ; 430 ohm, 600 mVppd stays within 80 percent of the tail
 XCwep emitp vss cparasitic c=3f
 XCwen emitn vss cparasitic c=3f
@@ -31,7 +31,8 @@ XCwt taptail vss cparasitic c=3f
 XQ5 taptail cascb dacsum vss npn13G2 Nx=1   ; up to 0.66 mA
 XCwd dacsum vss cparasitic c=3f
 XRcb vcc cascb vss rppd w=0.5u l=54u      ; 28 kohm, cascode base 0.7 V below vcc
-XQcb cascb vbt cbe vss npn13G2 Nx=1       ; 25 uA
+XRcbc cascb cbc vss rppd w=0.5u l=38u     ; 20 kohm, keeps the bias device below 1.3 V of Vce
+XQcb cbc vbt cbe vss npn13G2 Nx=1         ; 25 uA
 XRcbe cbe vss vss rppd w=0.5u l=12.5u     ; 6.4 kohm, 25 uA
 XCwcb cascb vss cparasitic c=2f
 

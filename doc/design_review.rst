@@ -24,19 +24,21 @@ First review
      - Trim aims at 43 ohm at 27 C. Pin capacitance is held at 260 fF at the worst capacitor corner.
        The input bench finds the code at 27 C on the corner's process and measures at the corner's
        temperature.
-     - input bench, row return_loss, every corner. STATUS
+     - input bench, row return_loss, every corner. Schematic: 11.1, 9.8, 10.2 and 11.0 dB at
+       typical, slow, cold and fast, with the codes 7, 14, 14 and 1 found at 27 C.
    * - R2
      - 16 codes of 0.6 dB span 9 dB, and both boost rows cannot hold once the corners move the ends.
      - high
      - A 5-bit monotonic boost code spanning about 2.5 to 14.5 dB at typical.
-     - ctle bench, rows boost_low and boost_high and the step figure, every corner. STATUS
+     - ctle bench, rows boost_low, boost_high, ctle_step and ctle_monotonic, every corner.
+       Schematic: lowest code 2.8 to 3.0 dB, highest 12.8 to 14.8 dB, largest step 0.56 dB (cold).
    * - R3
      - An error slicer without a slave latch is valid for 1 UI, and the even error flop sampled a
        transparent latch.
      - high
      - A slave latch after every slicer. The odd path runs on the quadrature 4 GHz phase and its own
        4 to 2 divider. Each error sample is carried on its path's clocks and timed as data lane 0.
-     - lane bench, error pairing figure (pairing_mismatches). STATUS
+     - lane bench, row error_pairing, every corner. LANE_PAIRING
    * - R4
      - A peak-distortion eye reads 29 to 43 percent below the eye of 127 PRBS7 bits.
      - high
@@ -63,7 +65,8 @@ First review
      - medium
      - A 0 to 126 mV tap in 2 mV steps, codes moved only when a sign accumulator crosses its
        threshold.
-     - summer block bench (tap transfer) and the lane's eye figures. STATUS
+     - summer testbench ``benches/dfe_summer.sp`` and the lane's eye figures. Schematic: 2.02, 2.04
+       and 1.91 mV a code at typical, slow and cold, 120 to 128 mV at code 63.
    * - R8
      - A 50 mVppd eye leaves 18 mV one-sided after noise and jitter, below the 20 mV row.
      - medium
@@ -74,16 +77,80 @@ First review
      - The planned power was 5.5 pJ/bit and left out the converters' followers.
      - medium
      - Currents and swings scaled to each stage's rate, every converter counted.
-     - lane bench, stretch row energy, typical. STATUS
+     - lane bench, stretch row energy, typical. LANE_ENERGY
    * - R10
      - The lane runs about 300 UI, not 160, and faults rerun it at four corners.
      - medium
      - A CPU budget for every bench and fault, lane faults aimed at prbs_typical.
-     - the CPU time of each corner's lane (lane log) and the wall time of the CI run. STATUS
+     - the CPU time of each corner's lane (lane log) and the wall time of the CI run. LANE_CPU
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.
      - medium
      - 250 mV swings, tails that track the load resistor, and a base-collector limit of 0.4 V at
        -40 C and 0.3 V at 105 C.
-     - block benches' operating-point figures at the cold and fast corners. STATUS
+     - block testbenches' operating-point figures at the cold and fast corners, printed by
+       ``benches/ctle.sp``, ``benches/clk_tree.sp``, ``benches/dfe_loop.sp`` and
+       ``benches/cmos_conv.sp``. Schematic, in operation: largest base-collector forward bias
+       0.38 V at cold (error slicer clock pair, latch tails), 0.29 V at slow (converter pair),
+       largest Vce 1.58 V at fast (converter). The project's rows for these figures are not in
+       the configuration yet, and off devices in idle exceed 1.6 V (second review, case 3).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The dividers leave reset while the 8 GHz clock runs. A reset that reaches one 4 to 2 divider
+       late makes it miss an edge, and the even and odd 2 GHz clocks end up 4 UI from their intended
+       relation after a wake.
+     - high
+     - At wake, release divider_reset_n after the bias settles and before clock_en rises, with the
+       clock buffer retiming clock_en so that its first pulse is whole. At idle entry, stop the clock
+       before asserting the reset.
+     - Not yet run. The clock buffer retimes clock_en (``benches/clk_tree.sp`` shows whole first
+       pulses). The sequence is the logic's, which is not built, and the wake bench with 8 GHz
+       activity is not built. Listed as ``wake-divider-release``.
+   * - S2
+     - A settled LMS code dithers across a binary transition (tap 31 to 32, CTLE 15 to 16). A late
+       top bit passes the DAC through code 0 for more than one UI, and a bit can fail in live traffic.
+     - medium
+     - Drive the tap and CTLE elements from registered thermometer codes, so that one step switches
+       one element, and step the tap code on transistors with data running.
+     - Not yet run. The tap DAC and the CTLE bank are binary weighted as built, so the case holds
+       for the present circuits. Listed as ``code-step-glitch``.
+   * - S3
+     - In idle at 2.625 V and 105 C the tails are off, the pairs' emitters rise, and the tail HBTs and
+       the converters' LV gates exceed their voltage limits for as long as the part stays idle.
+     - high
+     - Isolate the tails with series HV MOS in idle, clamp the converters' LV gates, and check HBT and
+       LV MOS voltages in active and idle, at 105 C with high supplies too.
+     - ``benches/ctle.sp`` prints idle_vce_max_v: 1.98, 1.94, 1.68 and 1.94 V at typical, slow,
+       cold and fast (schematic), above 1.6 V, so the case holds. The converters keep their NMOS
+       gates at or below 1.15 V with vbt at vss (``benches/cmos_conv.sp``). Listed as
+       ``idle-soa``.
+   * - S4
+     - No configuration of kind analog checks DRC and LVS of the drawn summer and slicer, so a
+       spacing error in the drawing would pass every row.
+     - medium
+     - A configuration of kind analog for the drawn summer and slicer, with DRC, LVS and the
+       extracted simulation, and the layout fault planted there. The lane uses the same extracted
+       netlists.
+     - Not yet run, because nothing is drawn. Listed as ``analog-config-summer-slicer``.
+   * - S5
+     - The sequencer's bias wait is a fixed count. A wait shorter than the real settling at the slow
+       corner starts the clock and dividers on unsettled tails, while the wake row still adds up
+       below 1 us.
+     - medium
+     - The wake bench fails unless the logic's bias wait at the fastest allowed cfg_clk exceeds the
+       measured settling at every corner, and the wake time is computed from the actual sequence.
+     - Not yet run, because the logic and the wake bench are not built. The bias settling is
+       measured by ``benches/clk_bias.sp``. Listed as ``wake-bias-wait``.

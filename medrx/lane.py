@@ -6,7 +6,6 @@ bench up on the behavioural stand-ins in benches/standins/.
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import tomllib
@@ -31,9 +30,10 @@ PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "cmos_stage1", "cm
 # timing of the run
 CLOCK_SWING = 0.5
 CLOCK_BELOW_VCC = 0.875
-RESET_RELEASE = 0.3e-9
-CMOS_RESET_RELEASE = 1.5e-9
-DATA_START = 0.6e-9
+POWER_UP = 100e-12
+RESET_RELEASE = 1.0e-9
+CMOS_RESET_RELEASE = 2.0e-9
+DATA_START = 1.0e-9
 TAIL = 9.5e-9
 PULSE_TAIL = 0.5e-9
 MAX_STEP = 2e-12
@@ -79,16 +79,23 @@ def read_codes(path=CODES):
     return codes, levels
 
 
+SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
+
 SLICE_PORTS = (["padp", "padn", "ck8p", "ck8n"] + LANES + ERROR_LANES + WORD + ["ck1g", "ck250"]
                + bits("trim", 4) + bits("boost", 5) + ["mute"] + bits("tap", 6) + bits("ref", 6)
                + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
                + ["bias_en", "clock_en", "reset_n", "cmos_reset_n", "vterm", "vcc", "vdd", "vss"])
 
 
+def ramp(level):
+    """Supplies and static levels rise from zero at power-up, so the operating point is trivial."""
+    return f"PWL(0 0 {POWER_UP:g} {{{level}}})"
+
+
 def static_levels(levels):
     lines = []
     for name, level in levels.items():
-        lines.append(f"V{name} {name}_src 0 {{{'vdd' if level else 0}}}")
+        lines.append(f"V{name} {name}_src 0 {ramp('vdd') if level else 0}")
         lines.append(f"R{name} {name}_src {name} 100")
     return lines
 
@@ -110,18 +117,19 @@ def deck(sent, levels, clock_phase, standins, body, probes, output, tail):
     """Bench around a body of instances: supplies, driver, channel, clock, codes and controls."""
     stop = DATA_START + len(sent) * UI + tail
     vcc = float(os.environ["SIGNOFF_VCC"])
-    lines = ["* medrx lane", ".option sparse", *includes(standins), channel.spice_netlist()]
-    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Vterm vterm 0 {vcc}", "Vtx vtx 0 {vcc}", "Vss vss 0 0"]
+    lines = ["* medrx lane", ".option sparse rshunt=1e12", *includes(standins), channel.spice_netlist()]
+    lines += [f"V{name} {name} 0 {ramp(level)}" for name, level in SUPPLIES.items()] + ["Vss vss 0 0"]
     lines += stimulus.driver_lines(sent, "txp", "txn", "vtx", ui=UI, start=DATA_START).splitlines()
     lines += ["Xchannel txp txn padp padn channel"]
-    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, vcc - CLOCK_BELOW_VCC).splitlines()
+    lines += [f"Vclock_cm clock_cm 0 PWL(0 0 {POWER_UP:g} {vcc - CLOCK_BELOW_VCC:g})"]
+    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, 0.0, reference="clock_cm").splitlines()
     lines += static_levels(levels | {"bias_en": 1, "clock_en": 1})
     lines += release("reset_n", RESET_RELEASE) + release("cmos_reset_n", CMOS_RESET_RELEASE)
     lines += body
     lines += [f".tran 1p {stop:.4g} 0 {MAX_STEP:g}",
               ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vcc) i(Vdd)",
+              f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vvcc) i(Vvdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -149,13 +157,15 @@ def pulse_deck(sent, levels, standins, output):
 def run_ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = done.returncode != 0 or any(word in done.stdout for word in ["simulation(s) aborted", "Timestep too small"])
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log.read_text(errors="replace")
+    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small", "no such vector"])
     if failed:
-        raise RuntimeError(f"ngspice failed on {name}; see {folder}/{name}.log")
+        raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    cpu = usage.ru_utime + usage.ru_stime
     print(f"{name}_cpu_s = {cpu:.1f}")
     return cpu
 
@@ -302,7 +312,7 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
 
     eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
     window = (t > t_first + WARMUP_BITS * UI) & (t < DATA_START + len(sent) * UI)
-    energy = measure.energy_pj({"vcc": -waves["i(vcc)"][window], "vdd": -waves["i(vdd)"][window]},
+    energy = measure.energy_pj({"vcc": -waves["i(vvcc)"][window], "vdd": -waves["i(vvdd)"][window]},
                                {"vcc": vcc, "vdd": vdd}, t[window], BITRATE)
     latency = measure.latency_ui(t_pad, t_out, UI) if t_out else float("nan")
     return {
@@ -326,12 +336,14 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
 def choose_codes(folder, standins, output):
     """Codes for the lane, chosen at typical from the pulse response at the summer output.
 
-    The boost code is the one of BOOST_CANDIDATES whose pulse has the least residual ISI
-    (the sum of |h_k| for k not 0 or 1, over h0). The tap is h1 in 2 mV steps, the reference level
-    h0 in 4 mV steps, the trim the code that puts the termination legs nearest 43 ohm at 27 C, and
-    every offset code is zero because the lane has no mismatch.
+    The boost code is the one of BOOST_CANDIDATES whose pulse has the least residual ISI over h0:
+    the sum of |h_k| for k not 0, less h1 where h1 is positive, because the tap cancels only a
+    positive h1. The tap is h1 in 2 mV steps, the reference level h0 in 4 mV steps, the trim the
+    code that puts the termination legs nearest 43 ohm at 27 C, and every offset code is zero
+    because the lane has no mismatch.
     """
     base, levels = read_codes(CODES)
+
     def pulse_at(boost):
         trial = levels | dict(zip(bits("boost", 5), code_bits(boost, 5))) | dict(zip(bits("tap", 6), [0] * 6))
         run_ngspice(pulse_deck(pulse_bits(), trial, standins, f"pulse_boost{boost}.txt"), folder, f"pulse_boost{boost}")
@@ -339,19 +351,25 @@ def choose_codes(folder, standins, output):
 
     with ThreadPoolExecutor(CODE_WORKERS) as pool:
         pulses = list(pool.map(pulse_at, BOOST_CANDIDATES))
-    results = []
-    for boost, figures in zip(BOOST_CANDIDATES, pulses):
-        cursors = figures["cursors"]
-        residual = (np.abs(cursors).sum() - abs(cursors[2]) - abs(cursors[3])) / cursors[2]
-        print(f"boost{boost}_residual = {residual:.4f}")
-        results.append((residual, boost, cursors))
-    residual, boost, cursors = min(results)
+    write_codes(base, dict(zip(BOOST_CANDIDATES, (figures["cursors"] for figures in pulses))), output)
+
+
+def residual_isi(cursors):
+    h0, h1 = cursors[2], cursors[3]
+    return (np.abs(cursors).sum() - abs(h0) - max(h1, 0.0)) / h0
+
+
+def write_codes(base, cursors_by_boost, output):
+    for boost, cursors in cursors_by_boost.items():
+        print(f"boost{boost}_residual = {residual_isi(cursors):.4f}")
+    boost = min(cursors_by_boost, key=lambda code: residual_isi(cursors_by_boost[code]))
+    cursors = cursors_by_boost[boost]
     codes = {"trim": base["trim"], "boost": boost,
              "tap": int(min(63, max(0, round(1e3 * cursors[3] / 2.0)))),
              "ref": int(min(63, max(0, round(1e3 * cursors[2] / 4.0)))),
              "ode": 0, "oee": 0, "odo": 0, "oeo": 0}
     lines = ["# generated by python3 -m medrx.lane --choose-codes (make codes) at the typical corner",
-             f"# residual isi {residual:.3f} of h0; h0 {1e3 * cursors[2]:.1f} mV, h1 {1e3 * cursors[3]:.1f} mV",
+             f"# residual isi {residual_isi(cursors):.3f} of h0; h0 {1e3 * cursors[2]:.1f} mV, h1 {1e3 * cursors[3]:.1f} mV",
              "[codes]"] + [f"{name} = {value}" for name, value in codes.items()]
     Path(output).write_text("\n".join(lines) + "\n")
     for name, value in codes.items():

@@ -89,12 +89,13 @@ def driver_lines(bits, outp, outn, vcc, ui=UI, start=0.0, name="driver", seed=JI
 
 
 def clock_lines(outp, outn, phase, amplitude, common_mode, name="clock",
-                frequency=CLOCK_FREQUENCY):
+                frequency=CLOCK_FREQUENCY, reference="0"):
     """ngspice lines of the differential bench clock, each side through CLOCK_RESISTANCE.
 
     amplitude is the peak-to-peak open-circuit swing of each side and common_mode its middle.
     outp rises through its middle at phase (taken modulo the period), with CLOCK_EDGE from 20 to
     80 percent. The first cycle starts low, so it is not a clean cycle when phase is near zero.
+    Both sides are referred to the node reference, which a bench can ramp with its supplies.
     """
     if amplitude <= 0 or frequency <= 0:
         raise ValueError("amplitude and frequency must be positive")
@@ -106,8 +107,8 @@ def clock_lines(outp, outn, phase, amplitude, common_mode, name="clock",
     shape = f"{delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e}"
     return "\n".join([
         f"* {name}: bench clock, {frequency / 1e9:g} GHz",
-        f"V{name}p {name}_sp 0 pulse({low:.6g} {high:.6g} {shape})",
-        f"V{name}n {name}_sn 0 pulse({high:.6g} {low:.6g} {shape})",
+        f"V{name}p {name}_sp {reference} pulse({low:.6g} {high:.6g} {shape})",
+        f"V{name}n {name}_sn {reference} pulse({high:.6g} {low:.6g} {shape})",
         f"R{name}p {name}_sp {outp} {CLOCK_RESISTANCE:g}",
         f"R{name}n {name}_sn {outn} {CLOCK_RESISTANCE:g}",
     ]) + "\n"

@@ -32,15 +32,28 @@ Clock-to-Q is measured from the clock crossing to the output crossing. The maxim
 the highest clock frequency of a sine sweep (8 GHz steps) at which a master-slave pair of these
 latches still divides by 2 with at least 125 mV single-ended swing.
 
-=============================  =========  =========  =========
-Figure                         typical    slow       cold
-=============================  =========  =========  =========
-Clock-to-Q (ps)                10.2       @LS_CQ@    @LC_CQ@
-Output swing, peak to peak     292 mV     @LS_SW@    @LC_SW@
-Maximum toggle rate (GHz)      40         @LS_MT@    @LC_MT@
-vcc current (mA)               0.75       @LS_MA@    @LC_MA@
-=============================  =========  =========  =========
+=================================  =========  =========  =========  =========
+Figure                             typical    slow       cold       fast
+=================================  =========  =========  =========  =========
+Clock-to-Q (ps)                    10.3       none       11.3       8.3
+Output swing, peak to peak (mV)    297        none       295        304
+Maximum toggle rate (GHz)          40         none       40         56 or more
+vcc current (mA)                   0.77       none       0.70       0.85
+=================================  =========  =========  =========  =========
+
+The slow corner gives no figures, because the testbench's operating point does not converge
+there (see the notes below).
 
 The swing figure includes the overshoot above vcc from the clock feedthrough. The clock pair's
 emitters dip by about 0.1 V at every clock crossing, so the tail's base-collector junction sees its
-largest forward bias at the crossings (0.39 V at the cold corner, against the 0.4 V limit).
+largest forward bias at the crossings (0.37 to 0.39 V at the cold corner, against the 0.4 V
+limit).
+
+Design notes
+------------
+
+- The testbench with the bias block, the latch under test and a toggle pair does not reach a DC
+  operating point at the slow corner (ngspice reports a time step too small at the bias core's
+  diode). Starting from idle and waking the bias does not help either, because the transient
+  then fails when the clocks start, at every corner, and it also fails with an ideal ``vbt``
+  source. The slow corner of ``clk_latch`` is therefore open.

@@ -1,0 +1,92 @@
+CML divider
+===========
+
+``cml_divider`` divides its clock by 2. A master and a slave latch (the same circuit as
+``cml_latch``, drawn flat in this subcircuit) form a loop with one inversion. The master gives
+the I output and the slave the Q output, a quarter of the output period later. Both outputs are
+at latch clock levels, so they can clock latches and the next divider directly. The same cell
+serves 8 to 4 GHz, 4 to 2 GHz and 2 to 1 GHz.
+
+========  =====  ====================================================
+Port      Dir    Level
+========  =====  ====================================================
+ckp, ckn  in     latch clock, vcc - 0.75 V and vcc - 1.0 V
+ip, in    out    latch clock levels, from the master
+qp, qn    out    latch clock levels, from the slave
+reset_n   in     vdd-level CMOS, low holds ip below in and qp below qn
+vbt       in     tail bias line
+vcc, vdd  supply vdd is not used inside, it keeps the common port order
+vss       supply
+========  =====  ====================================================
+
+Parameters: ``units`` (default 2) is the tail of each latch, ``drive`` (default 4) the tail of
+each output stage, both in tail units of 0.25 mA. The default suits the 8 to 4 GHz divider, whose
+outputs each clock about nine latch clock inputs and 40 fF of wire. The 4 to 2 GHz dividers can use
+``drive=3`` and the 2 to 1 GHz divider ``drive=2``.
+
+Design
+------
+
+Each output goes through a 0.1 mA emitter follower to a differential pair whose loads hang from a
+common resistor of three times the load. The pair's full current in the common resistor sets the
+high level at vcc - 0.75 V and the load sets the 250 mV swing, both tracking the rppd sheet
+resistance. The output tails are an undegenerated mirror of one tail unit, fed through an HV PMOS
+mirror, because a tail on ``vbt`` under the follower and the pair would see 0.46 V of
+base-collector forward bias at -40 C. A helper follower supplies the mirror's base current.
+
+In reset each latch has one more device beside its clock pair, whose base is pulled to about
+vcc - 0.58 V by a resistor divider while ``reset_n`` is low. It then takes the whole tail into the
+p output, so mp and sp are low with the normal 250 mV swing and the clock has no effect. A cascode
+with its base at vcc keeps this device within vce_max while it is off. When ``reset_n`` rises an
+HV NMOS pulls the reset base to vss. The first master phase after the release then drives ip
+high, and the first slave phase drives qp high.
+
+Results
+-------
+
+Schematic (transistor) simulation, testbench ``clk_tree`` (see ``clock_buffer``), with the loads
+given there. Phase is the delay from the rising crossing of I to that of Q, in degrees of the
+output period.
+
+=========================================  =========  =========  =========  =========
+Figure                                     typical    slow       cold       fast
+=========================================  =========  =========  =========  =========
+8 to 4 period (ps)                         249.9      none       250.0      250.0
+8 to 4 I to Q (degrees)                    87.6       none       85.8       87.5
+4 to 2 even I to Q (degrees)               85.6       none       82.7       86.8
+4 to 2 odd I to Q (degrees)                87.1       none       87.5       88.2
+Odd 2 GHz after even 2 GHz (ps)            57.7       none       55.3       59.5
+2 to 1 period (ps)                         999.7      none       999.5      999.3
+2 to 1 I to Q (degrees)                    90.0       none       89.2       89.0
+4 GHz swing (mV) and high level below vcc  271, 762   none       258, 724   307, 768
+ip - in in reset (mV)                      -253       none       -240       -258
+First 4 GHz high phase after release (%)   99         none       97         85
+8 to 4 vcc current (mA)                    4.10       none       3.62       4.55
+4 to 2 vcc current, each (mA)              3.58       none       3.16       3.99
+2 to 1 vcc current (mA)                    3.07       none       2.71       3.43
+=========================================  =========  =========  =========  =========
+
+The slow corner gives no figures, because the operating point of ``clk_tree`` does not converge
+there (see ``cml_latch``). An earlier version of the divider, whose output tails hung from ``vbt``,
+divided correctly at the slow corner in the same testbench.
+
+The first high phase after the release is given as a percentage of half the period. It is
+shortened, but never a runt, because the release is not synchronised to the clock and the latch
+regenerates whatever part of the phase is left.
+
+Design notes
+------------
+
+- The first reset level, vcc - 0.42 V, forward biased the reset device's base-collector junction
+  by 0.49 V while in reset (``clk_tree``, cold). The divider now sets about vcc - 0.58 V, still
+  0.17 V above the clock's high level.
+- The first reset device sat straight between the latch output and the tail node. While off it
+  saw Vce = 1.78 V (``clk_tree``, cold). It now has a cascode with its base at vcc.
+- The first output stages took their tails from ``vbt``. The tail's base-collector junction
+  reached 0.46 V of forward bias at every clock crossing (``clk_tree``, cold). The output tails are
+  now an undegenerated mirror one diode above vss.
+- The first mirror for those tails had no base-current helper and a diode in the reference
+  collector. The reference unit saturated at the cold corner and the output current fell to
+  40 percent, and at the fast corner the base current of the tails cut the high level to
+  vcc - 0.57 V (``clk_tree``, fast). The mirror now has a helper follower, a resistor in place of
+  the diode and a resistor that puts the mirror input at the same Vce as the tails.

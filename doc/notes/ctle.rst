@@ -1,0 +1,142 @@
+CTLE
+====
+
+``ctle`` is the continuous-time linear equalizer between the termination and the two summers. It is
+two direct-coupled HBT differential stages, each with split tails and an emitter degeneration of a
+resistor in parallel with a switched MIM bank. The resistor sets the low-frequency gain, and the
+bank sets how far the gain rises towards 8 GHz. Both stages take the same 5-bit boost code, so their
+boosts in dB add.
+
+=================  ======  ===================================================
+Port               Dir     Level
+=================  ======  ===================================================
+inp, inn           in      pad, common mode about vcc - 0.2 V
+outp, outn         out     common mode vcc - 0.3 V, to the summers' main pairs
+boost0 .. boost4   in      boost code, CMOS levels, boost0 least significant
+mute               in      CMOS level, high mutes the input stage
+vbt                in      tail bias line from ``bias``
+vcc, vdd, vss      supply
+=================  ======  ===================================================
+
+Stages
+------
+
+==========================  ===============  ===============
+Item                        Input stage      Output stage
+==========================  ===============  ===============
+Tail units a side           4 (1 mA)         6 (1.5 mA)
+Load (rppd)                 250 ohm          200 ohm
+Degeneration resistor       400 ohm          500 ohm
+Boost unit (MIM pair)       2.0 um squares   2.2 um squares
+==========================  ===============  ===============
+
+The input stage's collectors sit 0.25 V below vcc and feed the output stage directly. A 25 fF MIM
+on each of them lowers the band, so that the top code peaks near 12.6 GHz (typical) rather than at
+15 GHz. The 20 tail units draw 5 mA from vcc at the nominal tail current.
+
+Boost bank
+----------
+
+Each code bit switches one leg a stage. A leg is a pair of MIM capacitors, one from each emitter,
+with an HV NMOS between their bottom plates. Both bottom plates are held at vss by rhigh resistors,
+so the switch has its source near 0 V and a full vcc-level gate. Weights come from the multiplier
+alone (MIM, switch and bias resistors alike), so the legs stay binary in both states and the code
+is monotonic by construction.
+
+The boost of one stage rises unevenly with its emitter capacitance. It grows slowly while the
+capacitance is small, fastest near the middle of its range and slowly again as it saturates at the
+degeneration ratio. The bank is sized so that the code runs over the middle part, where the step
+in dB changes least. The off-state capacitance of the legs (the bottom-plate nodes to vss) sets the
+lowest boost. A longer or shorter bias resistor both raise it, so the bias resistors are sized at
+the minimum of that curve.
+
+Each code bit and ``mute`` reach the vcc domain through a level shifter: an LV inverter on vdd and a
+cross-coupled HV PMOS latch with HV NMOS pull-downs.
+
+Mute
+----
+
+While ``mute`` is high, the input stage's tail bases are pulled to vss and a replica tail of 8 units
+is turned on under a replica pair, whose collectors share the input stage's loads and whose bases
+sit at the input common mode (5 kohm from each input). The output stage therefore keeps its bias
+and its own offset, and no signal passes. The tail bases are switched with HV NMOS pass devices
+from ``vbt`` and HV NMOS pull-downs, so the tail current of every unit stays the ratio set by
+``vbt``.
+
+Results
+-------
+
+Schematic (transistor) simulation, testbench ``ctle``. The input comes from the pad common mode
+through 23 ohm a side (the far-end 50 ohm in parallel with the termination leg), each output is
+loaded by two summer main pairs with their tails and 10 fF of wire, and ``vbt`` is servoed so that
+one tail unit carries 0.25 mA. Boost is the gain at 8 GHz over the gain at 10 MHz, from an ac run of
+every code.
+
+=======================================  ========  ========  ========  ========
+Figure                                   typical   slow      cold      fast
+=======================================  ========  ========  ========  ========
+Boost, lowest code (dB)                  2.93      2.92      2.79      2.96
+Boost, highest code (dB)                 13.63     13.39     14.75     12.84
+Largest step (dB)                        0.44      0.52      0.56      0.35
+Smallest step (dB)                       0.23      0.19      0.23      0.26
+Gain at 10 MHz (dB)                      -4.41     -5.23     -4.37     -3.81
+Output common mode (V)                   2.199     2.049     2.050     2.347
+vcc current (mA)                         4.93      4.63      4.89      5.04
+Output for 400 mVppd in (mVppd)          250       225       251       272
+Compression at 400 mVppd (dB)            -0.12     -0.16     -0.05     -0.16
+Largest Vce, quiescent (V)               1.33      1.27      1.13      1.42
+Largest Vce, 400 mVppd sweep (V)         1.41      1.34      1.21      1.50
+Largest Vce, muted (V)                   1.32      1.25      1.13      1.42
+Largest b-c forward bias, quiescent (V)  0.06      0.11      0.07      0.05
+Largest b-c forward bias, sweep (V)      0.23      0.25      0.25      0.23
+Largest Vce of an idle tail (V)          1.98      1.94      1.68      1.94
+Gain when muted (dB)                     -94       -93       -93       -96
+Output common-mode shift in mute (mV)    0.00      0.00      0.00      0.00
+=======================================  ========  ========  ========  ========
+
+The operating-limit figures are the largest Vce and the largest base-collector forward bias of
+every conducting HBT, at the quiescent point, over a differential dc sweep of 400 mVppd at the
+input (the most that the pad sees at low frequency), and in mute. The idle tails (the replica tail
+when not muted, the input stage tails when muted) carry no current, with their bases at vss, and
+sit under the floating emitters of their pairs.
+
+The input capacitance at 8 GHz is 6 fF a pin at the lowest code and 9 fF at the highest (typical,
+differential drive), against a budget of 25 fF.
+
+Open issues
+-----------
+
+The idle tails reach a Vce of 1.68 V (cold) to 1.98 V (typical), above the 1.6 V that the
+interfaces allow every HBT. They conduct no current and their bases are held at vss, so the kit's
+vce_max (an open-base limit) is exceeded only in the off state, but the rule is not met. A bleed
+resistor of 5 kohm from each input-stage emitter to the replica emitters brought it to 1.61 V at
+fast and lowered the mute isolation to 17 dB, so it was not kept. Steering the tails with HBT
+switches stacked under the input pair was estimated to run out of base-collector headroom at the
+cold corner and was not simulated.
+
+The linear range of 600 mVppd at the output holds at high frequency, where the boost brings the
+channel's 150 mVppd up. At low frequency the output reaches 225 to 272 mVppd for the 400 mVppd that
+the pad can see, so a 600 mVppd output at dc is out of reach of any input the pad delivers. No
+transient check of large-signal linearity with boost has been run.
+
+Design notes
+------------
+
+The first cut had a fixed 38 fF MIM between the output stage's emitters besides the bank. At
+typical (``ctle`` bench) the boost ran from 5.4 to 16.2 dB, so the lowest code missed 4 dB. The
+fixed capacitor was removed.
+
+With larger boost units (2.6 um and 2.9 um MIM squares, 3 um switches) the boost ran from 2.4 to
+15.5 dB at typical with a largest step of 0.72 dB, because the bank spanned the saturating part
+of each stage's curve. The units were made smaller and the degeneration resistors larger.
+
+With one fixed bias resistor a leg, the legs' off-state capacitance did not scale with their
+weight, and the step where bit 3 turns on was 0.46 dB against 0.35 dB for its neighbours (typical).
+The bias resistors now scale with the leg.
+
+The testbench first set ``vbt`` from a current source into a diode-connected tail unit. At the slow
+corner the tails' base current starved that reference and the ctle drew 4.2 mA instead of about
+4.6 mA. ``vbt`` is now buffered from the reference's collector.
+
+Without the band-limiting capacitors the top code peaked at 15 GHz, 2.5 dB above its 8 GHz gain at
+16 GHz (typical). The capacitors were added and the degeneration resized to keep both boost rows.
