@@ -31,11 +31,13 @@ PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "cmos_stage1", "cm
 CLOCK_SWING = 0.5
 CLOCK_BELOW_VCC = 0.875
 POWER_UP = 100e-12
-RESET_RELEASE = 1.0e-9
-CMOS_RESET_RELEASE = 2.0e-9
-DATA_START = 1.0e-9
+RESET_RELEASE = 5.5e-9
+CMOS_RESET_RELEASE = 6.5e-9
+DATA_START = 4.5e-9
 TAIL = 9.5e-9
-PULSE_TAIL = 0.5e-9
+PULSE_TAIL = 1.0e-9
+PULSE_BASELINE = 0.4e-9
+PULSE_SETTLE = 1.0e-9
 MAX_STEP = 2e-12
 
 # lane outputs at the converters: (net, path offset, order in the path's 1:4)
@@ -192,10 +194,10 @@ def sample(t, v, times, level):
 
 
 def pulse_bits():
-    return [0] * 24 + [1] + [0] * 40
+    return [0] * 12 + [1] + [0] * 28
 
 
-PULSE_INDEX = 24
+PULSE_INDEX = 12
 BOOST_CANDIDATES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 CODE_WORKERS = 4
 
@@ -208,22 +210,27 @@ def pulse_response(folder, codes, levels, standins):
 
 
 def pulse_figures(waves):
+    """Cursors at the even summer output, the pulse's arrival at the pad and the clock buffer's delay.
+
+    Baselines are taken at the end of the record, after the pulse has passed, and the pulse is
+    looked for only after PULSE_SETTLE from its launch, when the bias has settled.
+    """
     t = waves["time"]
     summer = waves["v(xdfe.sep)"] - waves["v(xdfe.sen)"]
     pad = waves["v(padp)"] - waves["v(padn)"]
     launch = DATA_START + PULSE_INDEX * UI
-    settled = (t > launch - 6 * UI) & (t < launch)
-    if not settled.any():
-        raise ValueError("the pulse run holds no settled baseline")
+    settled = t > t[-1] - PULSE_BASELINE
+    window = t > launch + PULSE_SETTLE
+    if not settled.any() or not window.any():
+        raise ValueError("the pulse run is too short for its baseline and window")
     pulse = (summer - np.median(summer[settled])) / 2
     pad_pulse = (pad - np.median(pad[settled])) / 2
-    window = t > launch - 4 * UI
     t_sample = stimulus.sampling_phase(t[window], pulse[window], UI)
-    t_pad = t[window][np.argmax(pad_pulse[window])]
+    t_pad = t[t > launch][np.argmax(pad_pulse[t > launch])]
 
     clock = waves["v(c8p)"] - waves["v(c8n)"]
     rises = crossings(t, clock, 0.0, rising=True)
-    rises = rises[rises > 1e-9]
+    rises = rises[rises > launch + PULSE_SETTLE]
     if rises.size == 0:
         raise ValueError("the clock buffer output never rises")
     delay = float(np.median(np.mod(rises, 2 * UI)))

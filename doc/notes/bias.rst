@@ -50,30 +50,43 @@ that state (not in operation).
 
 Decks that start the slice from its DC operating point give the bias loops a ``.nodeset`` and
 ``.option rshunt=1e12``, without which the cold operating point of the divider tree does not
-converge. A deck that ramps the supplies from zero needs neither.
+converge. The ``clk_bias`` testbench instead ramps every supply from zero and starts the transient
+from the all-zero state (``uic``).
 
 Results
 -------
 
-Schematic (transistor) simulation, testbench ``clk_bias``: ``vbt`` loaded by 120 tail units with
-their collectors at 0.75 V and 1 pF, ``bias_en`` rising at 20 ns from idle. The swing figure is
-the unit current in a 1 kohm rppd load of the latch geometry (w = 0.4 um, l = 1.28 um). Settling
-is the time after ``bias_en`` rises until the unit current stays within 1 percent of its final
-value.
+Schematic (transistor) simulation, testbench ``clk_bias``. Every supply ramps from zero in
+100 ps at t = 0. In the wake case ``vbt`` is loaded by 120 tail units with their collectors at
+0.75 V and 1 pF, and ``bias_en`` rises at 20 ns from idle. The swing figure is the unit current
+in a 1 kohm rppd load of the latch geometry (w = 0.4 um, l = 1.28 um). Wake settling is the time
+after ``bias_en`` rises until the unit current stays within 1 percent of its final value. In the
+power-up case a second bias block sees vcc, vdd and ``bias_en`` ramp together, with the slice load
+on ``vbt`` (120 tail units with their collectors at vcc - 1 V and 200 fF). Power-up settling is
+the time from t = 0 until ``vbt`` stays within 1 percent of its final value. The idle current is
+averaged from 10 to 19 ns, after the supply ramp.
 
-=========================  =========  =========  =========  =========
-Figure                     typical    slow       cold       fast
-=========================  =========  =========  =========  =========
-Unit current (uA)          255        232        232        282
-Swing in 1 kohm (mV)       251        247        247        256
-vbt (mV)                   922        856        984        977
-Settling to 1 % (ns)       130        150        147        112
-vcc current (mA)           0.50       0.52       0.45       0.52
-Idle vcc current (uA)      < 0.001    0.002      < 0.001    < 0.001
-=========================  =========  =========  =========  =========
+=============================  =========  =========  =========  =========
+Figure                         typical    slow       cold       fast
+=============================  =========  =========  =========  =========
+Unit current (uA)              254        230        226        281
+Swing in 1 kohm (mV)           249        245        241        255
+vbt (mV)                       921        855        980        977
+Wake settling to 1 % (ns)      8.5        9.5        9.6        7.7
+Power-up settling to 1 % (ns)  4.7        5.6        4.7        4.0
+vcc current (mA)               0.50       0.52       0.45       0.52
+Idle vcc current (uA)          1.3        2.3        1.0        0.8
+=============================  =========  =========  =========  =========
 
-Over the four corners the swing spreads by -1.6 to +2.0 percent about typical (247 to 256 mV),
-while the unit current itself follows the sheet resistance (232 to 282 uA).
+Over the four corners the swing spreads by -3.4 to +2.1 percent about typical (241 to 255 mV),
+while the unit current itself follows the sheet resistance (226 to 281 uA). Power-up settling
+misses the 2 ns aim at every corner. ``vbt`` is within 10 percent after about 1.5 ns, and the
+remainder is the core settling from the overshoot of its kick with a time constant of about
+2 ns.
+
+A 20 uA load step on ``vbt`` with the slice load dips it by 2.7 mV, and it recovers within 1 ns
+with a single overshoot of 0.3 mV at the typical, slow and cold corners, so the smaller replica
+loop capacitor leaves the loop well damped.
 
 Design notes
 ------------
@@ -100,3 +113,18 @@ Design notes
   A testbench that starts from idle and wakes the bias fails instead when the clocks start, at
   every corner. The switched start-up stays, the testbenches give the bias a ``.nodeset`` and
   ``.option rshunt=1e12``, which bring in the cold corner, and the slow corner stays open.
+- From a 100 ps ramp of vcc, vdd and ``bias_en`` together, ``vbt`` took 74 ns to settle to
+  1 percent (``clk_bias`` power-up case, typical), and 130 ns after a wake. The start-up injected
+  a few microamperes into the core, which had to charge about 1 pF of 24 by 2 um mirror gates,
+  and the replica loop had a 2.4 pF pole. The mirrors now have 0.5 um channels, the kick pulls
+  the mirror gates down directly, the compensation capacitors are 150 fF and 24 fF, and the
+  level shift flips within 0.2 ns. Power-up settling fell to 4.0 to 5.6 ns over the corners.
+- The first short-channel version kept 2 um channels in the summing mirrors, so they no longer
+  matched the core mirrors, and the unit current read 179 uA at the slow corner (``clk_bias``).
+  Every mirror now has the same geometry.
+- A kick twice as strong as the present one pulled the mirror gates to 0.66 V and the core
+  took 5.2 ns to recover (``clk_bias`` power-up case, typical). It was halved, and its release
+  device made four times as strong.
+- With the power-up case added, the operating point of ``clk_bias`` did not converge at the
+  typical and fast corners. The testbench now ramps every supply from zero and starts from the
+  all-zero state.
