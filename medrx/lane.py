@@ -46,11 +46,12 @@ ERROR_LANES = ["erre", "erro"]
 WORD = [f"w{index}" for index in range(8)]
 SUMMERS = {"even": ("xdfe.sep", "xdfe.sen"), "odd": ("xdfe.sop", "xdfe.son")}
 
-# fixed by the design: stream position of each output's sample within its group of 8 bits,
-# and for the 1:8 of lane e0 the ck1g sample that each word output presents
+# fixed by the design: stream position of each output's sample within its group of 8 bits, and
+# for the 1:8 of lane e0 the ck1g sample that each word output presents, counted from the ck1g
+# edge that makes the ck250 rising edge presenting it
 LANE_ORDER = {"e3": 0, "o3": 1, "e1": 2, "o1": 3, "e2": 4, "o2": 5, "e0": 6, "o0": 7}
 ERROR_ORDER = {"erre": 6, "erro": 7}
-WORD_SAMPLE = {f"w{index}": index - 16 for index in range(8)}
+WORD_SAMPLE = {f"w{index}": index - 14 for index in range(8)}
 
 
 def bits(name, count):
@@ -287,7 +288,7 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
     words = crossings(t, waves["v(ck250)"], vdd / 2, rising=True)
     words = words[words > CMOS_RESET_RELEASE + 1e-9]
     word_bits = received(waves, WORD, words, vdd / 2)
-    nearest = np.searchsorted(edges, words + 100e-12) - 1
+    nearest = np.searchsorted(edges, words) - 1
     word_errors, word_count, t_out, t_pad = 0, 0, [], []
     for name in WORD:
         for m, n in enumerate(nearest):
