@@ -38,7 +38,8 @@ First review
      - high
      - A slave latch after every slicer. The odd path runs on the quadrature 4 GHz phase and its own
        4 to 2 divider. Each error sample is carried on its path's clocks and timed as data lane 0.
-     - lane bench, row error_pairing, every corner. LANE_PAIRING
+     - lane bench, row error_pairing, every corner. Not yet met, because the lane transient does
+       not finish yet (listed in ``signoff/pending``).
    * - R4
      - A peak-distortion eye reads 29 to 43 percent below the eye of 127 PRBS7 bits.
      - high
@@ -77,12 +78,16 @@ First review
      - The planned power was 5.5 pJ/bit and left out the converters' followers.
      - medium
      - Currents and swings scaled to each stage's rate, every converter counted.
-     - lane bench, stretch row energy, typical. LANE_ENERGY
+     - lane bench, stretch row energy, typical. Not yet measured, because the lane transient does
+       not finish yet. The block currents already exceed the plan (clock path about 21 mA).
    * - R10
      - The lane runs about 300 UI, not 160, and faults rerun it at four corners.
      - medium
      - A CPU budget for every bench and fault, lane faults aimed at prbs_typical.
-     - the CPU time of each corner's lane (lane log) and the wall time of the CI run. LANE_CPU
+     - the CPU time of each corner's lane (lane log) and the wall time of the CI run. The pulse
+       runs took 420 to 637 CPU s a corner, and the lane stopped after about 24 CPU minutes at
+       5.4 ns of 23.9 ns at typical, so a whole lane is several times the 6 CPU minutes planned.
+       The wall time of a whole CI run is not recorded yet, because no whole run had finished.
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.

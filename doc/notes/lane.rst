@@ -49,3 +49,12 @@ CPU time of the CMOS 1:8
    the nine other lanes make about 1,900 of them, and they cost about 70 CPU seconds a nanosecond
    of simulation, against about 30 for the whole CML slice. The lane is longer than the plan's
    budget of 6 CPU minutes a corner (the figures are in the results table).
+
+Transient stop after the power-up
+   In the first whole run the lane transient stopped at 5.4 ns (typical), 6.1 ns (slow) and
+   5.5 ns (cold) with "timestep too small" and a NaN from the HBT self-heating model, in the CTLE's
+   input pair and in the even data slicer. The pulse runs, which hold the same front end, DFE and
+   clocks but not the converters' loads and the CMOS, finished at every corner. The cause is not
+   found yet. The stop comes after the bias has settled and near the release of the divider
+   resets (5.5 ns), before the first data edge reaches the pads (6.0 ns). Variants with the KLU
+   solver, a 1 ps largest step and Gear integration were started to narrow it down.
