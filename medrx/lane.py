@@ -40,7 +40,7 @@ PULSE_BASELINE = 0.4e-9
 PULSE_SETTLE = 1.0e-9
 MAX_STEP = 2e-12
 
-# lane outputs at the converters: (net, path offset, order in the path's 1:4)
+# converter outputs, error lanes and word outputs of the 1:8
 LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
 ERROR_LANES = ["erre", "erro"]
 WORD = [f"w{index}" for index in range(8)]
