@@ -31,8 +31,10 @@ ref0..5             6       0 to 252 mV, 4 mV a code           training (referen
 offset (four)       6       -32 to +31 mV, two's complement    offset calibration
 ==================  ======  =================================  ===========================
 
-The DAC transfers move with the corner (tap 1.91 to 2.04 mV a code, reference 3.6 to 4.4 mV a
-code, schematic, ``benches/dfe_summer.sp`` and ``benches/dfe_slicer.sp``).
+The ranges are schematic figures: the trim range from ``benches/fe_termination.sp`` at typical,
+the boost range from ``benches/ctle.sp`` over the four corners, and the DAC transfers, which move
+with the corner (tap 1.91 to 2.04 mV a code, reference 3.6 to 4.4 mV a code, typical, slow and
+cold), from ``benches/dfe_summer.sp`` and ``benches/dfe_slicer.sp``.
 
 Bit order
 ---------

@@ -39,6 +39,7 @@ PULSE_TAIL = 1.0e-9
 PULSE_BASELINE = 0.4e-9
 PULSE_SETTLE = 1.0e-9
 MAX_STEP = 2e-12
+WORD_READ = 2e-9
 
 # converter outputs, error lanes and word outputs of the 1:8
 LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
@@ -284,10 +285,10 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
         raise ValueError("no alignment covers the compared bits")
     shift, lane_errors, lane_bits = best
 
-    # full 1:8 of lane e0, word outputs sampled at clk250 rising edges
+    # full 1:8 of lane e0: a word is presented at a clk250 rising edge and read half a period later
     words = crossings(t, waves["v(ck250)"], vdd / 2, rising=True)
-    words = words[words > CMOS_RESET_RELEASE + 1e-9]
-    word_bits = received(waves, WORD, words, vdd / 2)
+    words = words[(words > CMOS_RESET_RELEASE + 1e-9) & (words + WORD_READ < t[-1])]
+    word_bits = received(waves, WORD, words + WORD_READ, vdd / 2)
     nearest = np.searchsorted(edges, words) - 1
     word_errors, word_count, t_out, t_pad = 0, 0, [], []
     for name in WORD:
