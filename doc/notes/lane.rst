@@ -56,5 +56,6 @@ Transient stop after the power-up
    input pair and in the even data slicer. The pulse runs, which hold the same front end, DFE and
    clocks but not the converters' loads and the CMOS, finished at every corner. The cause is not
    found yet. The stop comes after the bias has settled and near the release of the divider
-   resets (5.5 ns), before the first data edge reaches the pads (6.0 ns). Variants with the KLU
-   solver, a 1 ps largest step and Gear integration were started to narrow it down.
+   resets (5.5 ns), before the first data edge reaches the pads (6.0 ns). The same deck with the
+   KLU solver in place of Sparse stopped at the same time (5.40035 ns) on the same device, so the
+   stop is an event of the circuit or its stimulus at that instant, not of the linear solver.
