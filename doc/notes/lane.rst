@@ -59,3 +59,4 @@ Transient stop after the power-up
    resets (5.5 ns), before the first data edge reaches the pads (6.0 ns). The same deck with the
    KLU solver in place of Sparse stopped at the same time (5.40035 ns) on the same device, so the
    stop is an event of the circuit or its stimulus at that instant, not of the linear solver.
+   Gear integration in place of the trapezoidal rule stopped there too.
