@@ -1,4 +1,5 @@
 cml_to_cmos converter at data and clock levels
+.include circuits/cmos_flop.spice
 .include circuits/cmos_stage1.spice
 .include circuits/cmos_clocks.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,4 +1,5 @@
 cml_to_cmos, cmos_clocks and cmos_demux8 on a PRBS7 at 2 Gb/s
+.include circuits/cmos_flop.spice
 .include circuits/cmos_stage1.spice
 .include circuits/cmos_clocks.spice
 .include circuits/cmos_demux8.spice

@@ -15,16 +15,15 @@ Xeven1 even1 ck250 bit2 bit6 vdd vss cmos_stage1
 Xodd1 odd1 ck250 bit3 bit7 vdd vss cmos_stage1
 
 * retiming on the rising edge of ck250
-Xclock clock ck250 vdd vss sg13g2_buf_2                 ; eight flop clocks, 28 fF
-Xhigh high vdd vss sg13g2_tiehi                         ; holds the resets off
-Xout0 q0 q0n clock bit0 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout1 q1 q1n clock bit1 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout2 q2 q2n clock bit2 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout3 q3 q3n clock bit3 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout4 q4 q4n clock bit4 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout5 q5 q5n clock bit5 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout6 q6 q6n clock bit6 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
-Xout7 q7 q7n clock bit7 high vdd vss sg13g2_dfrbp_1 ; drives one logic flop
+Xclock clock ck250 vdd vss sg13g2_buf_2                 ; eight flop clocks, 25 fF
+Xout0 bit0 clock q0 vdd vss cmos_flop
+Xout1 bit1 clock q1 vdd vss cmos_flop
+Xout2 bit2 clock q2 vdd vss cmos_flop
+Xout3 bit3 clock q3 vdd vss cmos_flop
+Xout4 bit4 clock q4 vdd vss cmos_flop
+Xout5 bit5 clock q5 vdd vss cmos_flop
+Xout6 bit6 clock q6 vdd vss cmos_flop
+Xout7 bit7 clock q7 vdd vss cmos_flop
 
 * wire loads
 XCeven even vss cparasitic c=4f

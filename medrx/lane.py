@@ -6,10 +6,10 @@ bench up on the behavioural stand-ins in benches/standins/.
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,26 +20,36 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 BITRATE = 1 / UI
 WARMUP_BITS = 32
-PAIRING_MARGIN_MV = 10.0
 COMPARED_BITS = 127
+PAIRING_MARGIN_MV = 10.0
+SETTLE_SHARE = 0.01
+SETTLE_WINDOW = 1e-9
 CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
 STANDINS = ROOT / "benches" / "standins" / "standins.spice"
+LOADS = ROOT / "benches" / "lane_loads.spice"
+SUMMER_LOADS = ROOT / "benches" / "summer_loads.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "cmos_stage1", "cmos_demux8", "cmos_clocks", "cmos", "slice"]
+PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice", "cmos_flop", "cmos_stage1", "cmos_demux8", "cmos_clocks"]
 
-# timing of the run
+# timing of a run, every instant on the bench grid
 CLOCK_SWING = 0.5
 CLOCK_BELOW_VCC = 0.875
-POWER_UP = 100e-12
-RESET_RELEASE = 5.5e-9
-CMOS_RESET_RELEASE = 6.5e-9
-DATA_START = 4.5e-9
-TAIL = 9.5e-9
-PULSE_TAIL = 1.0e-9
-PULSE_BASELINE = 0.4e-9
-PULSE_SETTLE = 1.0e-9
+POWER_UP = 300e-12
+RESET_RELEASE = 4.0e-9
+CLOCK_START = 4.5e-9
+CMOS_RESET_RELEASE = 5.5e-9
+DATA_START = 5.0e-9
+CONVERTER_LATENCY = 1.6e-9
+STOP_AFTER = 1.0e-9
 MAX_STEP = 2e-12
-WORD_READ = 2e-9
+WORD_READ = 1e-9
+
+# characterisation
+CHARACTERISE_STOP = 5.5e-9
+CLOCK_SETTLE = 0.4e-9
+AC_STEP = 50e6
+AC_POINTS = 2000
+PULSE_STEP = 0.25e-12
 
 # converter outputs, error lanes and word outputs of the 1:8
 LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
@@ -49,7 +59,7 @@ SUMMERS = {"even": ("xdfe.sep", "xdfe.sen"), "odd": ("xdfe.sop", "xdfe.son")}
 
 # fixed by the design: stream position of each output's sample within its group of 8 bits, and
 # for the 1:8 of lane e0 the ck1g sample that each word output presents, counted from the ck1g
-# edge that makes the ck250 rising edge presenting it
+# rising edge that makes the ck250 rising edge presenting it
 LANE_ORDER = {"e3": 0, "o3": 1, "e1": 2, "o1": 3, "e2": 4, "o2": 5, "e0": 6, "o0": 7}
 ERROR_ORDER = {"erre": 6, "erro": 7}
 WORD_SAMPLE = {f"w{index}": index - 14 for index in range(8)}
@@ -83,79 +93,135 @@ def read_codes(path=CODES):
     return codes, levels
 
 
-SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
+def with_boost(levels, boost):
+    return levels | dict(zip(bits("boost", 5), code_bits(boost, 5)))
 
-SLICE_PORTS = (["padp", "padn", "ck8p", "ck8n"] + LANES + ERROR_LANES + WORD + ["ck1g", "ck250"]
-               + bits("trim", 4) + bits("boost", 5) + ["mute"] + bits("tap", 6) + bits("ref", 6)
-               + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
-               + ["bias_en", "clock_en", "reset_n", "cmos_reset_n", "vterm", "vcc", "vdd", "vss"])
+
+SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
+CODE_PORTS = (bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6))
+SLICE_PORTS = (["padp", "padn", "ck8p", "ck8n"] + LANES + ERROR_LANES + ["ck1g"]
+               + bits("trim", 4) + bits("boost", 5) + ["mute"] + CODE_PORTS
+               + ["bias_en", "clock_en", "reset_n", "vterm", "vcc", "vdd", "vss"])
 
 
 def ramp(level):
     """Supplies and static levels rise from zero at power-up, so the operating point is trivial."""
-    return f"PWL(0 0 {POWER_UP:g} {{{level}}})"
+    return f"PWL(0 0 {stimulus.grid_time(POWER_UP)} {{{level}}})"
 
 
-def static_levels(levels):
+def static_levels(levels, powered):
     lines = []
     for name, level in levels.items():
-        lines.append(f"V{name} {name}_src 0 {ramp('vdd') if level else 0}")
-        lines.append(f"R{name} {name}_src {name} 100")
+        value = (ramp("vdd") if powered else "DC {vdd}") if level else "DC 0"
+        lines += [f"V{name} {name}_src 0 {value}", f"R{name} {name}_src {name} 100"]
     return lines
 
 
 def release(name, time):
     """A control line that rises from 0 to vdd with a 50 ps edge, through 100 ohm."""
-    return [f"V{name} {name}_src 0 PWL(0 0 {time:.4g} 0 {time + 50e-12:.4g} {{vdd}})", f"R{name} {name}_src {name} 100"]
+    return [f"V{name} {name}_src 0 PWL(0 0 {stimulus.grid_time(time)} 0 {stimulus.grid_time(time + 50e-12)} {{vdd}})",
+            f"R{name} {name}_src {name} 100"]
 
 
-def includes(standins):
+def includes(standins, cmos):
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     lines.append(f'.include "{STANDINS}"' if standins else f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    lines.append(f'.include "{STDCELLS}"')
-    lines += [f'.include "{ROOT / "circuits" / (name + ".spice")}"' for name in PARENTS]
+    if cmos:
+        lines += [f'.include "{STDCELLS}"', f'.include "{LOADS}"']
+    lines += [f'.include "{ROOT / "circuits" / (name + ".spice")}"' for name in PARENTS if cmos or not name.startswith("cmos")]
     return lines
 
 
-def deck(sent, levels, clock_phase, standins, body, probes, output, tail):
-    """Bench around a body of instances: supplies, driver, channel, clock, codes and controls."""
-    stop = DATA_START + len(sent) * UI + tail
+def powered_bench(sent, levels, clock_phase, stop, hold=None):
+    """Supplies, driver, channel, clock and controls of a transient from power-up."""
     vcc = float(os.environ["SIGNOFF_VCC"])
-    lines = ["* medrx lane", ".option sparse rshunt=1e12", *includes(standins), channel.spice_netlist()]
-    lines += [f"V{name} {name} 0 {ramp(level)}" for name, level in SUPPLIES.items()] + ["Vss vss 0 0"]
+    lines = [f"V{name} {name} 0 {ramp(level)}" for name, level in SUPPLIES.items()] + ["Vss vss 0 0"]
     lines += stimulus.driver_lines(sent, "txp", "txn", "vtx", ui=UI, start=DATA_START).splitlines()
-    lines += ["Xchannel txp txn padp padn channel"]
-    lines += [f"Vclock_cm clock_cm 0 PWL(0 0 {POWER_UP:g} {vcc - CLOCK_BELOW_VCC:g})"]
-    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, 0.0, reference="clock_cm").splitlines()
-    lines += static_levels(levels | {"bias_en": 1, "clock_en": 1})
-    lines += release("reset_n", RESET_RELEASE) + release("cmos_reset_n", CMOS_RESET_RELEASE)
-    lines += body
-    lines += [f".tran 1p {stop:.4g} 0 {MAX_STEP:g}",
-              ".control", "run",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vvcc) i(Vvdd)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [f"Vclock_cm clock_cm 0 PWL(0 0 {stimulus.grid_time(POWER_UP)} {vcc - CLOCK_BELOW_VCC:g})"]
+    lines += stimulus.clock_lines("ck8p", "ck8n", clock_phase, CLOCK_SWING, 0.0, stop,
+                                  reference="clock_cm", hold=hold).splitlines()
+    lines += static_levels(levels | {"bias_en": 1}, powered=True)
+    lines += release("reset_n", RESET_RELEASE) + release("clock_en", CLOCK_START)
+    return lines
 
 
-def lane_deck(sent, levels, clock_phase, standins, output):
-    body = ["Xslice " + " ".join(SLICE_PORTS) + " slice"]
-    probes = (["padp", "padn", "ck1g", "ck250", "c8p", "c8n"] + LANES + ERROR_LANES + WORD
-              + [node for pair in SUMMERS.values() for node in pair])
-    probes = [node if node in SLICE_PORTS else f"xslice.{node}" for node in probes]
-    return deck(sent, levels, clock_phase, standins, body, probes, output, TAIL)
-
-
-def pulse_deck(sent, levels, standins, output):
-    """The front end, the dfe and the clocks alone: enough to load the summers and the clock buffer."""
-    codes = " ".join(bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6))
-    body = [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
-            f"Xdfe cp cn c8p c8n dep den eep een dop don eop eon {codes} vbt vcc vdd vss dfe",
+def analog_body():
+    """Front end, dfe, clocks and bias: what the summer outputs and the clock buffer see."""
+    return [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
+            f"Xdfe cp cn c8p c8n dep den eep een dop don eop eon {' '.join(CODE_PORTS)} vbt vcc vdd vss dfe",
             "Xclocking ck8p ck8n c8p c8n c4ip c4in c4qp c4qn c2ep c2en c2op c2on ck1g clock_en reset_n vbt vcc vdd vss clocking",
             "Xbias bias_en vbt vcc vdd vss bias",
             "Xwvbt vbt vss cparasitic c=200f"]
-    probes = ["padp", "padn", "c8p", "c8n"] + [node for pair in SUMMERS.values() for node in pair]
-    return deck(sent, levels, 0.0, standins, body, probes, output, PULSE_TAIL)
+
+
+def tran_control(stop, output, probes, extra=()):
+    return [f".tran 1p {stimulus.grid_time(stop)} 0 {MAX_STEP:g}",
+            ".control", "run",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vvcc) i(Vvdd)",
+            *extra, ".endc", ".end"]
+
+
+def characterise_deck(levels, standins, output):
+    """Short transient of the analog body with an idle driver, for the clock buffer's delay."""
+    lines = ["* medrx lane characterisation", ".option klu rshunt=1e12", *includes(standins, cmos=False),
+             channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
+    lines += powered_bench([0] * 8, levels, 0.0, CHARACTERISE_STOP)
+    lines += analog_body()
+    lines += tran_control(CHARACTERISE_STOP, output, ["c8p", "c8n", "vbt"])
+    return "\n".join(lines) + "\n"
+
+
+def ac_deck(levels, boosts, standins, prefix):
+    """Small-signal response from the driver's differential current to the pads and the even summer.
+
+    The driver sends zeros, and the tap pair's inputs sit at one level, so the tap adds no signal.
+    Its dac keeps at least one step on, because a dac with every cell off leaves the tap pair's
+    emitters floating and the operating point fails. Each summer is loaded by the data inputs of
+    its two slicers, and each boost code in turn gets its own operating point and ac run.
+    """
+    current = stimulus.DRIVER_CURRENT
+    lines = ["* medrx lane ac", ".option sparse rshunt=1e12", *includes(standins, cmos=False),
+             f'.include "{SUMMER_LOADS}"', channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
+    lines += [f"V{name} {name} 0 DC {{{level}}}" for name, level in SUPPLIES.items()] + ["Vss vss 0 0"]
+    lines += [f"Itxp txp 0 DC {current:.6g} AC -1", "Itxn txn 0 DC 0 AC 1",
+              f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
+              f"Ctxp txp 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}", f"Ctxn txn 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}"]
+    lines += ["Vtap tapmid 0 DC {vcc-0.125}", "Rtapp tapmid tapp 250", "Rtapn tapmid tapn 250"]
+    lines += static_levels(levels | {"tap0": 1, "bias_en": 1}, powered=False)
+    taps = " ".join(bits("tap", 6))
+    lines += [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
+              f"Xsume cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer",
+              f"Xsumo cp cn tapp tapn sop son {taps} vbt vcc vdd vss summer",
+              "Xloadde sep sen vbt vcc vss slicer_inputs", "Xloadee sep sen vbt vcc vss slicer_inputs",
+              "Xloaddo sop son vbt vcc vss slicer_inputs", "Xloadeo sop son vbt vcc vss slicer_inputs",
+              "Xbias bias_en vbt vcc vdd vss bias", "Xwvbt vbt vss cparasitic c=200f"]
+    control = [".control", "set wr_singlescale"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for boost in boosts:
+        for name, level in with_boost(levels, boost).items():
+            if name.startswith("boost"):
+                control.append(f"alter V{name} dc = {vdd if level else 0}")
+        control += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_STEP * AC_POINTS:g}",
+                    f"wrdata {prefix}{boost}.txt v(sep) - v(sen) v(padp) - v(padn)"]
+    lines += control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_deck(sent, levels, clock_phase, standins, output, stop):
+    body = ["Xslice " + " ".join(SLICE_PORTS) + " slice",
+            "Xclocks ck1g ck500 ck250 cmos_reset_n vdd vss cmos_clocks",
+            "Xdemux8 e0 ck1g ck500 ck250 " + " ".join(WORD) + " vdd vss cmos_demux8"]
+    body += [f"Xload{name} {name} ck1g vdd vss stage1_inputs" for name in LANES + ERROR_LANES if name != "e0"]
+    probes = (["padp", "padn", "ck1g", "ck250", "c8p", "c8n", "vbt"] + LANES + ERROR_LANES + WORD
+              + [node for pair in SUMMERS.values() for node in pair])
+    probes = [node if node in SLICE_PORTS + WORD + ["ck250"] else f"xslice.{node}" for node in probes]
+    lines = ["* medrx lane", ".option klu rshunt=1e12", *includes(standins, cmos=True),
+             channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
+    lines += powered_bench(sent, levels, clock_phase, stop)
+    lines += release("cmos_reset_n", CMOS_RESET_RELEASE)
+    lines += body + tran_control(stop, output, probes)
+    return "\n".join(lines) + "\n"
 
 
 def run_ngspice(deck, folder, name):
@@ -166,11 +232,12 @@ def run_ngspice(deck, folder, name):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
-    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small", "no such vector"])
+    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small",
+                                                          "no such vector", "doAnalyses: "])
     if failed:
         raise RuntimeError(f"ngspice failed on {name}; see {log}")
     cpu = usage.ru_utime + usage.ru_stime
-    print(f"{name}_cpu_s = {cpu:.1f}")
+    print(f"cpu_{name}_s = {cpu:.1f}")
     return cpu
 
 
@@ -181,6 +248,14 @@ def read_waves(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise ValueError(f"garbled waveform file {path}")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def read_ac(path):
+    """Frequency and the complex responses of an ac wrdata file, a real and an imaginary column each."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 3 or data.shape[1] % 2 != 1:
+        raise ValueError(f"garbled ac file {path}")
+    return data[:, 0], [data[:, 2 * k + 1] + 1j * data[:, 2 * k + 2] for k in range(data.shape[1] // 2)]
 
 
 def crossings(t, v, level, rising=None):
@@ -195,55 +270,45 @@ def sample(t, v, times, level):
     return (np.interp(times, t, v) > level).astype(int)
 
 
-def pulse_bits():
-    return [0] * 12 + [1] + [0] * 28
-
-
-PULSE_INDEX = 12
-BOOST_CANDIDATES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-CODE_WORKERS = 4
-
-
-def pulse_response(folder, codes, levels, standins):
-    """Pulse response at the even summer output (tap off) and the clock buffer's delay."""
-    quiet = levels | dict(zip(bits("tap", 6), [0] * 6))
-    run_ngspice(pulse_deck(pulse_bits(), quiet, standins, "pulse.txt"), folder, "pulse")
-    return pulse_figures(read_waves(Path(folder) / "pulse.txt"))
-
-
-def pulse_figures(waves):
-    """Cursors at the even summer output, the pulse's arrival at the pad and the clock buffer's delay.
-
-    Baselines are taken at the end of the record, after the pulse has passed, and the pulse is
-    looked for only after PULSE_SETTLE from its launch, when the bias has settled.
-    """
+def clock_delay(waves):
+    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI."""
     t = waves["time"]
-    summer = waves["v(xdfe.sep)"] - waves["v(xdfe.sen)"]
-    pad = waves["v(padp)"] - waves["v(padn)"]
-    launch = DATA_START + PULSE_INDEX * UI
-    settled = t > t[-1] - PULSE_BASELINE
-    window = t > launch + PULSE_SETTLE
-    if not settled.any() or not window.any():
-        raise ValueError("the pulse run is too short for its baseline and window")
-    pulse = (summer - np.median(summer[settled])) / 2
-    pad_pulse = (pad - np.median(pad[settled])) / 2
-    t_sample = stimulus.sampling_phase(t[window], pulse[window], UI)
-    t_pad = t[t > launch][np.argmax(pad_pulse[t > launch])]
+    rises = crossings(t, waves["v(c8p)"] - waves["v(c8n)"], 0.0, rising=True)
+    rises = rises[rises > CLOCK_START + CLOCK_SETTLE]
+    if rises.size < 3:
+        raise ValueError("the clock buffer output does not run in the characterisation")
+    return float(np.median(np.mod(rises, 2 * UI)))
 
-    clock = waves["v(c8p)"] - waves["v(c8n)"]
-    rises = crossings(t, clock, 0.0, rising=True)
-    rises = rises[rises > launch + PULSE_SETTLE]
-    if rises.size == 0:
-        raise ValueError("the clock buffer output never rises")
-    delay = float(np.median(np.mod(rises, 2 * UI)))
+
+def front_end_pulses(path):
+    """Pulse responses at the even summer output and at the pads from one ac file, launched at 0."""
+    f, (summer, pad) = read_ac(path)
+    edge = float(stimulus.on_grid(stimulus.DRIVER_EDGE * stimulus.RAMP_PER_20_80))
+    scale = stimulus.DRIVER_CURRENT / 2
+    t, v = measure.pulse_response(f, scale * summer, UI, edge, PULSE_STEP)
+    _, v_pad = measure.pulse_response(f, scale * pad, UI, edge, PULSE_STEP)
+    return t, v, v_pad
+
+
+def pulse_figures(t, pulse, pad_pulse):
+    """Main-cursor time and cursors at the summer output and the pulse's arrival at the pad."""
+    t_sample = stimulus.sampling_phase(t, pulse, UI)
     cursors = np.interp(t_sample + UI * np.arange(-2, 6), t, pulse)
-    return {"t_sample": t_sample - launch, "t_pad": t_pad - launch, "clock_delay": delay, "cursors": cursors}
+    return {"t_sample": t_sample, "t_pad": float(t[np.argmax(pad_pulse)]), "cursors": cursors}
 
 
-def clock_phase_for(pulse):
+def clock_phase_for(t_sample, delay):
     """Source phase that puts the even slicer's closing edge (c8 falling) on bit 0's main cursor."""
-    t_even = DATA_START + pulse["t_sample"]
-    return float(np.mod(t_even - UI - pulse["clock_delay"], 2 * UI))
+    return float(stimulus.on_grid(np.mod(DATA_START + t_sample - UI - delay, 2 * UI)))
+
+
+def characterise(folder, levels, boosts, standins):
+    """Clock buffer delay from a short transient, and front-end pulses from ac at each boost code."""
+    cpu = run_ngspice(characterise_deck(levels, standins, "characterise.txt"), folder, "characterise")
+    delay = clock_delay(read_waves(Path(folder) / "characterise.txt"))
+    cpu += run_ngspice(ac_deck(levels, boosts, standins, "ac_boost"), folder, "ac")
+    pulses = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
+    return delay, pulses, cpu
 
 
 def received(waves, names, times, level):
@@ -264,32 +329,69 @@ def summer_eye(waves, sent, t_first, path_bits):
     return measure.eye(segments_t, segments_v, UI, 0.0, bits=[sent[k] for k in indices])
 
 
+def word_anchors(t, ck1g, level, edges, words):
+    """Index in edges of the ck1g rising edge that makes each ck250 rising edge in words.
+
+    ck250 follows the ck1g rising edge that clocks its divider by less than a ck1g period but by
+    more or less than half of one with the corner, so the anchor is the last rising edge before.
+    """
+    rising = crossings(t, ck1g, level, rising=True)
+    anchors = rising[np.searchsorted(rising, words) - 1]
+    index = np.searchsorted(edges, anchors - 1e-13)
+    if np.any(np.abs(edges[np.minimum(index, edges.size - 1)] - anchors) > 1e-13):
+        raise ValueError("a ck250 edge has no ck1g rising edge among the edges read")
+    return index
+
+
+def alignment(sent, lanes, edges):
+    """(shift, errors, compared) of the converter outputs: stream position 8 n + order holds sent
+    bit 8 n + order - shift, searched over every shift that compares all of the compared bits.
+
+    The stream starts at the first ck1g edge read, so the shift is negative when that edge holds a
+    bit sent after the first one.
+    """
+    lane_map = {index: (LANE_ORDER[name], 8) for index, name in enumerate(LANES)}
+    streams = [lanes[name] for name in LANES]
+    shifts = range(-len(sent), 8 * edges.size)
+    return measure.best_alignment(sent, WARMUP_BITS, streams, lane_map, shifts)
+
+
+def settling(t, v, until):
+    """Last time before until at which the 1 ns running mean of v is off its value at until by more
+    than SETTLE_SHARE."""
+    grid = np.arange(t[0], until, 1e-12)
+    mean = measure.running_mean(grid, np.interp(grid, t, v), SETTLE_WINDOW)
+    final = mean[-1]
+    off = np.nonzero(np.abs(mean - final) > SETTLE_SHARE * abs(final))[0]
+    return float(grid[off[-1]]) if off.size else float(grid[0])
+
+
 def analyse(waves, sent, pulse, codes, vcc, vdd):
     t = waves["time"]
     t_first = DATA_START + pulse["t_sample"]
     edges = crossings(t, waves["v(ck1g)"], vdd / 2)
-    edges = edges[edges > CMOS_RESET_RELEASE + 1e-9]
+    edges = edges[edges > CLOCK_START + 2 * CLOCK_SETTLE]
     if edges.size < 8:
         raise ValueError("too few ck1g edges")
 
-    # one alignment: bit index of a sample = 8 n + order - shift
-    lanes = received(waves, LANES, edges, vdd / 2)
-    compared = sent[WARMUP_BITS:]
-    best = None
-    lane_map = {index: (LANE_ORDER[name], 8) for index, name in enumerate(LANES)}
-    for shift in range(8 * edges.size - len(sent)):
-        errors, count = measure.compare_lanes(compared, [lanes[name] for name in LANES], lane_map, shift + WARMUP_BITS)
-        if best is None or errors < best[1]:
-            best = (shift, errors, count)
-    if best is None:
-        raise ValueError("no alignment covers the compared bits")
-    shift, lane_errors, lane_bits = best
+    # settling before the first compared bit
+    first_pad = DATA_START + WARMUP_BITS * UI + pulse["t_pad"]
+    last_pad = DATA_START + len(sent) * UI + pulse["t_pad"]
+    settle_vbt = settling(t, waves["v(vbt)"], last_pad)
+    settle_vcc = settling(t, -waves["i(vvcc)"], last_pad)
+    first_edge = float(edges[0])
+    window = (t > first_pad) & (t < last_pad)
+    swing = float(np.ptp(waves["v(c8p)"][window]))
 
-    # full 1:8 of lane e0: a word is presented at a clk250 rising edge and read half a period later
+    # one alignment for every converter output
+    lanes = received(waves, LANES, edges, vdd / 2)
+    shift, lane_errors, lane_bits = alignment(sent, lanes, edges)
+
+    # full 1:8 of lane e0: a word is presented at a clk250 rising edge and read WORD_READ later
     words = crossings(t, waves["v(ck250)"], vdd / 2, rising=True)
     words = words[(words > CMOS_RESET_RELEASE + 1e-9) & (words + WORD_READ < t[-1])]
     word_bits = received(waves, WORD, words + WORD_READ, vdd / 2)
-    nearest = np.searchsorted(edges, words) - 1
+    nearest = word_anchors(t, waves["v(ck1g)"], vdd / 2, edges, words)
     word_errors, word_count, t_out, t_pad = 0, 0, [], []
     for name in WORD:
         for m, n in enumerate(nearest):
@@ -320,7 +422,6 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
                                                   for values in (pairs_data, pairs_error, pairs_summer)], ref_mv)
 
     eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
-    window = (t > t_first + WARMUP_BITS * UI) & (t < DATA_START + len(sent) * UI)
     energy = measure.energy_pj({"vcc": -waves["i(vvcc)"][window], "vdd": -waves["i(vvdd)"][window]},
                                {"vcc": vcc, "vdd": vdd}, t[window], BITRATE)
     latency = measure.latency_ui(t_pad, t_out, UI) if t_out else float("nan")
@@ -339,33 +440,33 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
         "pairing_decisive_pairs": len(decisive),
         "latency_transistor_ui": latency,
         "energy_pj": energy,
+        "settle_vbt_ns": 1e9 * settle_vbt,
+        "settle_vcc_ns": 1e9 * settle_vcc,
+        "first_ck1g_ns": 1e9 * first_edge,
+        "first_bit_pad_ns": 1e9 * first_pad,
+        "settle_margin_ns": 1e9 * (first_pad - max(settle_vbt, settle_vcc, first_edge)),
+        "clock_swing_mv": 1e3 * swing,
     }
-
-
-def choose_codes(folder, standins, output):
-    """Codes for the lane, chosen at typical from the pulse response at the summer output.
-
-    The boost code is the one of BOOST_CANDIDATES whose pulse has the least residual ISI over h0:
-    the sum of |h_k| for k not 0, less h1 where h1 is positive, because the tap cancels only a
-    positive h1. The tap is h1 in 2 mV steps, the reference level h0 in 4 mV steps, the trim the
-    code that puts the termination legs nearest 43 ohm at 27 C, and every offset code is zero
-    because the lane has no mismatch.
-    """
-    base, levels = read_codes(CODES)
-
-    def pulse_at(boost):
-        trial = levels | dict(zip(bits("boost", 5), code_bits(boost, 5))) | dict(zip(bits("tap", 6), [0] * 6))
-        run_ngspice(pulse_deck(pulse_bits(), trial, standins, f"pulse_boost{boost}.txt"), folder, f"pulse_boost{boost}")
-        return pulse_figures(read_waves(Path(folder) / f"pulse_boost{boost}.txt"))
-
-    with ThreadPoolExecutor(CODE_WORKERS) as pool:
-        pulses = list(pool.map(pulse_at, BOOST_CANDIDATES))
-    write_codes(base, dict(zip(BOOST_CANDIDATES, (figures["cursors"] for figures in pulses))), output)
 
 
 def residual_isi(cursors):
     h0, h1 = cursors[2], cursors[3]
     return (np.abs(cursors).sum() - abs(h0) - max(h1, 0.0)) / h0
+
+
+def choose_codes(folder, standins, output):
+    """Codes for the lane, chosen at typical from the pulse response at the summer output.
+
+    The boost code is the one whose pulse has the least residual ISI over h0: the sum of |h_k| for
+    k not 0, less h1 where h1 is positive, because the tap cancels only a positive h1. The tap is
+    h1 in 2 mV steps, the reference level h0 in 4 mV steps, the trim the code that puts the
+    termination legs nearest 43 ohm at 27 C, and every offset code is zero because the lane has
+    no mismatch.
+    """
+    base, levels = read_codes(CODES)
+    _, pulses, _ = characterise(folder, levels, range(32), standins)
+    cursors = {boost: pulse_figures(*pulses[boost])["cursors"] for boost in pulses}
+    write_codes(base, cursors, output)
 
 
 def write_codes(base, cursors_by_boost, output):
@@ -410,26 +511,35 @@ def plot_eye(waves, sent, pulse, path, title):
     plt.close(figure)
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the leaf blocks")
     parser.add_argument("--codes", default=str(CODES))
-    parser.add_argument("--choose-codes", action="store_true", help="write the codes file from pulse runs at this corner")
+    parser.add_argument("--choose-codes", action="store_true", help="write the codes file from ac runs at this corner")
     options = parser.parse_args(argv)
-    if options.choose_codes:
-        return choose_codes(Path(os.environ["SIGNOFF_DIR"]), options.standins, options.codes)
-
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if options.choose_codes:
+        return choose_codes(folder, options.standins, options.codes)
+
     vcc, vdd = float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
     codes, levels = read_codes(options.codes)
     sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
 
-    pulse = pulse_response(folder, codes, levels, options.standins)
+    delay, pulses, _ = characterise(folder, levels, [codes["boost"]], options.standins)
+    pulse = pulse_figures(*pulses[codes["boost"]])
     print("cursors_mv = " + " ".join(f"{1e3 * value:.1f}" for value in pulse["cursors"]))
-    phase = clock_phase_for(pulse)
+    print(f"clock_delay_ps = {1e12 * delay:.2f}")
+    phase = clock_phase_for(pulse["t_sample"], delay)
     print(f"clock_phase_ps = {1e12 * phase:.2f}")
 
-    cpu = run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt"), folder, "lane")
+    stop = DATA_START + len(sent) * UI + pulse["t_pad"] + CONVERTER_LATENCY + STOP_AFTER
+    run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt", stop), folder, "lane")
     waves = {name.replace("xslice.", ""): values for name, values in read_waves(folder / "lane.txt").items()}
     figures = analyse(waves, sent, pulse, codes, vcc, vdd)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -437,6 +547,7 @@ def main(argv=None):
              f"summer outputs, {COMPARED_BITS} PRBS7 bits, schematic, {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

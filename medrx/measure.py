@@ -89,10 +89,12 @@ def compare_lanes(sent, lanes, lane_map, shift):
 
     lane_map gives each lane index its (offset, stride), so that bit k of that lane is bit
     offset + k stride of the received stream, and received bit n is compared to sent[n - shift].
-    Bits that fall outside sent are not compared.
+    The shift may be negative. Bits that fall outside sent are not compared.
     """
     sent = _bits("sent", sent)
-    shift = _count("shift", shift)
+    if isinstance(shift, (bool, np.bool_)) or not isinstance(shift, (int, np.integer)):
+        raise ValueError("shift must be an integer")
+    shift = int(shift)
     if lanes is None or len(lanes) == 0:
         raise ValueError("lanes is missing")
     if lane_map is None or not isinstance(lane_map, Mapping):
@@ -122,6 +124,75 @@ def compare_lanes(sent, lanes, lane_map, shift):
     if compared == 0:
         raise ValueError("no lane bit falls on a sent bit")
     return errors, compared
+
+
+def best_alignment(sent, first, lanes, lane_map, shifts):
+    """(shift, errors, compared) of the shift that gives the fewest errors on sent[first:].
+
+    Only shifts that compare every one of sent[first:] count, so a shift that leaves bits
+    unreceived never wins by comparing fewer. The first such shift wins a tie. Fails when no
+    shift compares them all.
+    """
+    sent = _bits("sent", sent)
+    first = _count("first", first)
+    if first >= sent.size:
+        raise ValueError("first leaves no bit to compare")
+    best = None
+    for shift in shifts:
+        try:
+            errors, compared = compare_lanes(sent[first:], lanes, lane_map, int(shift) + first)
+        except ValueError as error:
+            if "no lane bit" in str(error):
+                continue
+            raise
+        if compared == sent.size - first and (best is None or errors < best[1]):
+            best = (int(shift), errors, compared)
+    if best is None:
+        raise ValueError("no shift compares every bit")
+    return best
+
+
+def running_mean(t, v, window):
+    """Mean of v over a window centred on each point of a uniform time grid t, shorter at the ends."""
+    t = _times("t", t)
+    v = _numbers("v", v)
+    window = _scalar("window", window)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    step = np.diff(t)
+    if not np.allclose(step, step[0], rtol=1e-6):
+        raise ValueError("t must be a uniform grid")
+    half = max(1, int(round(window / step[0] / 2)))
+    total = np.concatenate([[0.0], np.cumsum(v)])
+    index = np.arange(v.size)
+    low, high = np.maximum(index - half, 0), np.minimum(index + half + 1, v.size)
+    return (total[high] - total[low]) / (high - low)
+
+
+def pulse_response(f, response, ui, edge, step):
+    """(t, v) of a one-ui pulse with linear edges of edge (0 to 100 percent) through response.
+
+    response is the complex transfer at the frequencies f, a uniform grid from its first step
+    upwards, and the pulse's first edge is centred on t = 0. The record is 1 / f[0] long with
+    points step apart, and the transfer at DC is taken as that of the lowest frequency.
+    """
+    f = _times("f", f)
+    if response is None or np.asarray(response).shape != f.shape or not np.all(np.isfinite(response)):
+        raise ValueError("response must be finite and match f")
+    ui, edge, step = _scalar("ui", ui), _scalar("edge", edge), _scalar("step", step)
+    df = f[0]
+    if not np.allclose(f, df * np.arange(1, f.size + 1), rtol=1e-6):
+        raise ValueError("f must be the grid df, 2 df, 3 df, ...")
+    count = int(round(1 / (df * step)))
+    if count < 2 * f.size:
+        raise ValueError("step is too coarse for the highest frequency")
+    spectrum = np.zeros(count // 2 + 1, dtype=complex)
+    grid = df * np.arange(spectrum.size)
+    shape = ui * np.sinc(grid * ui) * np.sinc(grid * edge) * np.exp(-2j * np.pi * grid * ui / 2)
+    spectrum[0] = np.real(response[0]) * shape[0]
+    spectrum[1:f.size + 1] = np.asarray(response) * shape[1:f.size + 1]
+    v = np.fft.irfft(spectrum, count) / step
+    return step * np.arange(count), v
 
 
 def _crossings(t, v):

@@ -23,6 +23,19 @@ CLOCK_RESISTANCE = 50.0
 # a linear ramp spends 60 percent of its 0-100 time between 20 and 80 percent
 RAMP_PER_20_80 = 1 / 0.6
 
+# Every source corner of a bench lies on this grid. Two corners a few femtoseconds apart force
+# the transient down to femtosecond steps, where Newton can fail.
+GRID = 0.25e-12
+
+
+def on_grid(t):
+    return np.round(np.asarray(t, dtype=float) / GRID) * GRID
+
+
+def grid_time(t):
+    """A time on GRID as ngspice text, exact to the grid."""
+    return f"{int(np.round(t / GRID)) * GRID * 1e12:.2f}p"
+
 
 def prbs7(n, seed=0x7F):
     """First n bits of PRBS7 (x^7 + x^6 + 1), b[k] = b[k-6] ^ b[k-7], starting with the seed's bits."""
@@ -39,7 +52,7 @@ def prbs7(n, seed=0x7F):
 
 
 def _pwl(name, plus, minus, times, values):
-    points = [f"{t:.6e} {v:.6g}" for t, v in zip(times, values)]
+    points = [f"{grid_time(t)} {v:.6g}" for t, v in zip(times, values)]
     lines = [f"{name} {plus} {minus} pwl("]
     for i in range(0, len(points), 6):
         lines.append("+ " + " ".join(points[i:i + 6]))
@@ -51,21 +64,21 @@ def steering(bits, ui=UI, start=0.0, seed=JITTER_SEED):
     """PWL corners (times, fraction) of the current steered to outn, 1 while a bit is one.
 
     Every bit boundary gets its own gaussian offset of JITTER_RMS from a generator seeded with
-    seed, so an edge's jitter does not depend on the data around it.
+    seed, so an edge's jitter does not depend on the data around it. Corners lie on GRID.
     """
     bits = np.asarray(bits, dtype=int)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
     if start < 0:
         raise ValueError("start must not be negative")
-    ramp = DRIVER_EDGE * RAMP_PER_20_80
+    ramp = float(on_grid(DRIVER_EDGE * RAMP_PER_20_80))
     jitter = np.random.default_rng(seed).normal(0.0, JITTER_RMS, bits.size)
 
     times, fraction = [0.0], [float(bits[0])]
     for k in range(1, bits.size):
         if bits[k] != bits[k - 1]:
-            centre = start + k * ui + jitter[k]
-            times += [centre - ramp / 2, centre + ramp / 2]
+            begin = float(on_grid(start + k * ui + jitter[k] - ramp / 2))
+            times += [begin, begin + ramp]
             fraction += [float(bits[k - 1]), float(bits[k])]
     return np.array(times), np.array(fraction)
 
@@ -88,30 +101,48 @@ def driver_lines(bits, outp, outn, vcc, ui=UI, start=0.0, name="driver", seed=JI
     return "\n".join(lines) + "\n"
 
 
-def clock_lines(outp, outn, phase, amplitude, common_mode, name="clock",
-                frequency=CLOCK_FREQUENCY, reference="0"):
+def clock_lines(outp, outn, phase, amplitude, common_mode, stop, name="clock",
+                frequency=CLOCK_FREQUENCY, reference="0", hold=None):
     """ngspice lines of the differential bench clock, each side through CLOCK_RESISTANCE.
 
     amplitude is the peak-to-peak open-circuit swing of each side and common_mode its middle.
-    outp rises through its middle at phase (taken modulo the period), with CLOCK_EDGE from 20 to
-    80 percent. The first cycle starts low, so it is not a clean cycle when phase is near zero.
-    Both sides are referred to the node reference, which a bench can ramp with its supplies.
+    outp rises through its middle at phase (taken modulo the period) and every period after it,
+    with CLOCK_EDGE from 20 to 80 percent, starting low at t = 0. With hold, the clock stops
+    after its last rising edge before hold and stays high. Every corner lies on GRID, and the
+    source is written up to stop. Both sides are referred to the node reference, which a bench
+    can ramp with its supplies.
     """
-    if amplitude <= 0 or frequency <= 0:
-        raise ValueError("amplitude and frequency must be positive")
+    if amplitude <= 0 or frequency <= 0 or stop <= 0:
+        raise ValueError("amplitude, frequency and stop must be positive")
     period = 1 / frequency
-    ramp = CLOCK_EDGE * RAMP_PER_20_80
-    delay = (phase - ramp / 2) % period
-    width = period / 2 - ramp
+    ramp = float(on_grid(CLOCK_EDGE * RAMP_PER_20_80))
+    first = float(on_grid((phase - ramp / 2) % period))
+    if first < GRID:
+        first += period
+    end = stop if hold is None else min(stop, hold)
+    edges = []
+    while True:
+        begin = float(on_grid(first + len(edges) * period / 2))
+        if begin + ramp > end:
+            break
+        edges.append(begin)
+    if hold is not None and len(edges) % 2 == 0:
+        edges.pop()
+    times, level = [0.0], [0.0]
+    for k, begin in enumerate(edges):
+        times += [begin, begin + ramp]
+        level += [float(k % 2), float(1 - k % 2)]
+    if times[-1] < stop:
+        times.append(float(on_grid(stop)))
+        level.append(level[-1])
     low, high = common_mode - amplitude / 2, common_mode + amplitude / 2
-    shape = f"{delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e}"
-    return "\n".join([
-        f"* {name}: bench clock, {frequency / 1e9:g} GHz",
-        f"V{name}p {name}_sp {reference} pulse({low:.6g} {high:.6g} {shape})",
-        f"V{name}n {name}_sn {reference} pulse({high:.6g} {low:.6g} {shape})",
-        f"R{name}p {name}_sp {outp} {CLOCK_RESISTANCE:g}",
-        f"R{name}n {name}_sn {outn} {CLOCK_RESISTANCE:g}",
-    ]) + "\n"
+    level = np.array(level)
+    lines = [f"* {name}: bench clock, {frequency / 1e9:g} GHz"]
+    lines += _pwl(f"V{name}p", f"{name}_sp", reference, times, low + (high - low) * level)
+    lines += _pwl(f"V{name}n", f"{name}_sn", reference, times, high - (high - low) * level)
+    lines += [f"R{name}p {name}_sp {outp} {CLOCK_RESISTANCE:g}",
+              f"R{name}n {name}_sn {outn} {CLOCK_RESISTANCE:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def sampling_phase(t, v, ui=UI, steps=256):

@@ -53,3 +53,63 @@ def test_garbled_codes_file_fails(tmp_path):
 def test_committed_codes_read():
     codes, levels = lane.read_codes()
     assert levels["boost0"] in (0, 1) and len([name for name in levels if name.startswith("tap")]) == 6
+
+
+def test_read_ac_pairs_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e9 0.5 -0.25 2.0 0.0\n2e9 0.4 -0.3 1.5 0.5\n")
+    f, (first, second) = lane.read_ac(path)
+    assert f.tolist() == [1e9, 2e9]
+    assert first[0] == 0.5 - 0.25j and second[1] == 1.5 + 0.5j
+
+
+def test_read_ac_garbled_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e9 0.5 -0.25 2.0\n2e9 0.4 -0.3 1.5\n")
+    with pytest.raises(ValueError):
+        lane.read_ac(path)
+
+
+def test_settling_of_an_exponential():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.9 * (1 - np.exp(-t / 1e-9))
+    # the 1 ns mean is within 1 percent once exp(-t / tau) sinh(0.5) / 0.5 falls below 0.01
+    expected = 1e-9 * np.log(100 * np.sinh(0.5) / 0.5)
+    assert lane.settling(t, v, 20e-9) == pytest.approx(expected, abs=0.02e-9)
+    assert lane.settling(t, -v, 20e-9) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_clock_delay_of_a_delayed_clock():
+    t = np.arange(0, lane.CLOCK_START + 2e-9, 0.1e-12)
+    delay = 27e-12
+    waves = {"time": t, "v(c8p)": 0.2 * np.sin(2 * np.pi * 8e9 * (t - delay)), "v(c8n)": np.zeros_like(t)}
+    assert lane.clock_delay(waves) == pytest.approx(delay, abs=0.2e-12)
+    waves["v(c8p)"] = -waves["v(c8p)"]
+    assert lane.clock_delay(waves) == pytest.approx(delay + lane.UI, abs=0.2e-12)
+
+
+def test_clock_phase_puts_the_falling_edge_on_the_cursor():
+    t_sample, delay = 1504e-12, 25e-12
+    phase = lane.clock_phase_for(t_sample, delay)
+    falling = phase + delay + lane.UI
+    assert np.mod(falling - (lane.DATA_START + t_sample) + lane.UI, 2 * lane.UI) == pytest.approx(lane.UI, abs=0.13e-12)
+
+
+def test_alignment_of_converter_outputs_that_start_late():
+    sent = np.array(lane.stimulus.prbs7(lane.WARMUP_BITS + lane.COMPARED_BITS))
+    edges = np.arange(25) * 0.5e-9
+    stream = [sent[p + 4] if p + 4 < sent.size else 0 for p in range(8 * edges.size)]
+    lanes = {name: np.array(stream[order::8]) for name, order in lane.LANE_ORDER.items()}
+    assert lane.alignment(sent, lanes, edges) == (-4, 0, 127)
+    lanes["o2"], lanes["e2"] = lanes["e2"], lanes["o2"]
+    assert lane.alignment(sent, lanes, edges)[1] > 5
+
+
+def test_word_anchor_is_the_last_rising_edge():
+    t = np.arange(0, 20e-9, 1e-12)
+    ck1g = np.where(np.mod(t - 0.25e-9, 1e-9) < 0.5e-9, 1.2, 0.0)
+    edges = lane.crossings(t, ck1g, 0.6)
+    words = np.array([4.25e-9 + 0.61e-9, 8.25e-9 + 0.43e-9])
+    index = lane.word_anchors(t, ck1g, 0.6, edges, words)
+    assert edges[index] == pytest.approx([4.25e-9, 8.25e-9], abs=2e-12)
+    assert list(index) == [8, 16]

@@ -99,6 +99,94 @@ def test_compare_lanes_rejects_bad_input(change):
         measure.compare_lanes(sent, lanes, lane_map, 3)
 
 
+# best_alignment
+
+def late_stream(start, length=180):
+    """Eight lanes of a stream whose position p holds sent bit p + start."""
+    sent = prbs7(159)
+    stream = np.array([sent[p + start] if 0 <= p + start < sent.size else 0 for p in range(length)])
+    lanes = [stream[i::8].copy() for i in range(8)]
+    return sent, lanes, {i: (i, 8) for i in range(8)}
+
+
+def test_alignment_of_a_stream_that_starts_after_the_first_bit():
+    sent, lanes, lane_map = late_stream(4)
+    assert measure.best_alignment(sent, 32, lanes, lane_map, range(-159, 180)) == (-4, 0, 127)
+
+
+def test_alignment_of_a_stream_that_starts_before_the_first_bit():
+    sent, lanes, lane_map = late_stream(-9)
+    assert measure.best_alignment(sent, 32, lanes, lane_map, range(-159, 180)) == (9, 0, 127)
+
+
+def test_alignment_counts_errors_and_ignores_partial_shifts():
+    sent, lanes, lane_map = late_stream(4, length=160)
+    lanes[3][10] ^= 1
+    lanes[5][12] ^= 1
+    shift, errors, compared = measure.best_alignment(sent, 32, lanes, lane_map, range(-159, 160))
+    assert (shift, errors, compared) == (-4, 2, 127)
+
+
+def test_alignment_fails_when_no_shift_covers_the_bits():
+    sent, lanes, lane_map = late_stream(4, length=100)
+    with pytest.raises(ValueError):
+        measure.best_alignment(sent, 32, lanes, lane_map, range(-159, 100))
+
+
+# running_mean
+
+def test_running_mean_of_a_step_and_a_square_wave():
+    t = np.arange(0, 10e-9, 1e-12)
+    square = np.where(np.mod(t, 1e-9) < 0.5e-9, 1.0, 3.0)
+    mean = measure.running_mean(t, square, 1e-9)
+    assert np.allclose(mean[1000:-1000], 2.0, atol=0.01)
+    step = np.where(t < 5e-9, 0.0, 1.0)
+    mean = measure.running_mean(t, step, 2e-9)
+    assert mean[3990] == pytest.approx(0.0) and mean[5000] == pytest.approx(0.5, abs=0.01) and mean[6000] == pytest.approx(1.0)
+
+
+def test_running_mean_rejects_a_nonuniform_grid():
+    t = np.array([0.0, 1.0, 3.0])
+    with pytest.raises(ValueError):
+        measure.running_mean(t, np.ones(3), 1.0)
+
+
+# pulse_response
+
+F = 50e6 * np.arange(1, 2001)
+
+
+def test_pulse_through_a_delay_and_gain():
+    t, v = measure.pulse_response(F, 2 * np.exp(-2j * np.pi * F * 100e-12), UI, 25e-12, 0.25e-12)
+    assert np.interp(100e-12 + UI / 2, t, v) == pytest.approx(2.0, rel=0.01)
+    assert np.interp(100e-12, t, v) == pytest.approx(1.0, rel=0.01)
+    assert np.interp(100e-12 + UI, t, v) == pytest.approx(1.0, rel=0.01)
+    assert abs(np.interp(100e-12 + 2 * UI, t, v)) < 0.02
+
+
+def test_pulse_through_an_inverting_low_pass():
+    tau, edge, step = 20e-12, 25e-12, 0.25e-12
+    t, v = measure.pulse_response(F, -1 / (1 + 2j * np.pi * F * tau), UI, edge, step)
+    grid = np.arange(-100e-12, 400e-12, step)
+    pulse = np.interp(grid, [-edge / 2, edge / 2, UI - edge / 2, UI + edge / 2], [0, 1, 1, 0])
+    expected = -np.convolve(pulse, np.exp(-np.arange(0, 300e-12, step) / tau) * step / tau)[:grid.size]
+    for when in [UI / 2, UI, 2 * UI]:
+        assert np.interp(when, t, v) == pytest.approx(np.interp(when, grid, expected), abs=0.01)
+
+
+def test_pulse_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.pulse_response(F, np.ones(F.size - 1), UI, 25e-12, 0.25e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_response(F * 1.5 + 1e6, np.ones(F.size), UI, 25e-12, 0.25e-12)
+    response = np.ones(F.size, dtype=complex)
+    response[7] = np.nan
+    with pytest.raises(ValueError):
+        measure.pulse_response(F, response, UI, 25e-12, 0.25e-12)
+    with pytest.raises(ValueError):
+        measure.pulse_response(F, np.ones(F.size), UI, 25e-12, 20e-12)
+
+
 # eye
 
 def test_eye_clean_nrz():

@@ -88,7 +88,7 @@ def test_driver_swing_and_common_mode(tmp_path):
 
 def test_clock_phase_and_swing(tmp_path):
     body = "\n".join([
-        stimulus.clock_lines("cp", "cn", 30e-12, 0.5, 2.0),
+        stimulus.clock_lines("cp", "cn", 30e-12, 0.5, 2.0, 0.6e-9),
         "rloadp cp 0 1g",
         "rloadn cn 0 1g",
     ])
@@ -102,6 +102,26 @@ def test_clock_phase_and_swing(tmp_path):
 
     edge = rising_crossings(t, vp, 2.15)[1:3] - rising_crossings(t, vp, 1.85)[1:3]
     assert np.allclose(edge, 20e-12, atol=0.3e-12)
+
+
+def pwl_points(text, name):
+    block = text.split(f"{name} ")[1].split("\n+ )")[0]
+    words = [word for line in block.splitlines()[1:] for word in line.lstrip("+").split()]
+    return np.array([float(word[:-1]) * 1e-12 for word in words[::2]]), np.array([float(word) for word in words[1::2]])
+
+
+def test_clock_holds_high_and_stays_on_grid():
+    text = stimulus.clock_lines("cp", "cn", 30.1e-12, 0.5, 2.0, 1e-9, hold=0.5e-9)
+    times, levels = pwl_points(text, "Vclockp")
+    assert np.allclose(times / stimulus.GRID, np.round(times / stimulus.GRID), atol=1e-6)
+    assert times[-1] == pytest.approx(1e-9)
+    assert levels[-1] == pytest.approx(2.25) and levels[-3] == pytest.approx(1.75)
+    assert times[-2] < 0.5e-9
+
+
+def test_driver_corners_on_grid():
+    times, _ = stimulus.steering(stimulus.prbs7(200), start=1.03e-9)
+    assert np.allclose(times / stimulus.GRID, np.round(times / stimulus.GRID), atol=1e-6)
 
 
 def rising_crossings(t, v, level):
