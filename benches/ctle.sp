@@ -2,14 +2,13 @@ ctle boost over the 32 codes
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vccl vccl 0 {vcc}
+vccb vccb 0 {vcc}
 vss vss 0 0
 
-* tail bias, vbt servoed so that one tail unit carries 0.25 ma at its collector
-* The buffer supplies every tail's base current, which would otherwise starve the reference at the hot corner.
-ibias vcc refc 0.25m
-XQref refc vbt eref vss npn13G2 Nx=1
-XRref eref vss vss rppd w=1u l=1.28u
-ebuffer vbt 0 refc 0 1
+* tail bias from the project's block, running, with the slice's wire on vbt
+ven bias_en 0 {vdd}
+Xbias bias_en vbt vccb vdd vss bias
+Xwvbt vbt vss cparasitic c=200f
 
 * input at the pad common mode, from the far-end 50 ohm in parallel with the 43 ohm leg
 vinp srcp 0 dc {vcc-0.2} ac 0.5
@@ -55,7 +54,7 @@ XCwn outn vss cparasitic c=10f
 .control
 op
 let cm = (v(outp)+v(outn))/2
-let ctle_ma = -1000*i(vcc) - 0.25
+let ctle_ma = -1000*i(vcc)
 echo "out_cm_v = $&cm"
 set quiet_cm = $&cm
 echo "ctle_ma = $&ctle_ma"

@@ -3,12 +3,10 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* tail bias, vbt servoed so that one tail unit carries 0.25 ma at its collector
-* The buffer supplies every tail's base current, which would otherwise starve the reference at the hot corner.
-ibias vcc refc 0.25m
-XQref refc vbt eref vss npn13G2 Nx=1
-XRref eref vss vss rppd w=1u l=1.28u
-ebuffer vbt 0 refc 0 1
+* tail bias from the project's block, running, with the slice's wire on vbt
+ven bias_en 0 {vdd}
+Xbias bias_en vbt vcc vdd vss bias
+Xwvbt vbt vss cparasitic c=200f
 
 * 100 ohm differential port, dc set for the far-end driver's common mode of vcc - 0.2 v
 vportp portp 0 dc {vcc-0.43} ac 0.5

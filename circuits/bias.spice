@@ -4,7 +4,7 @@
 * enable level shift
 XMi1 en_n bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static input, minimum size
 XMi2 en_n bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; static input, minimum size
-XMl1 run_n bias_en vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; flips within 0.2 ns of a power-up ramp
+XMl1 run_n bias_en vss vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; flips within 0.2 ns of a power-up ramp against the follower switch gate
 XMl2 run en_n vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u         ; flips within 0.2 ns of a power-up ramp
 XMl3 run_n run vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak cross-coupled load
 XMl4 run run_n vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak cross-coupled load
@@ -46,9 +46,10 @@ XRrd r rc vss rppd w=0.5u l=200u                                                
 XQr rc vbt er vss npn13G2 Nx=1                                                    ; replica of one tail unit
 XRr er vss vss rppd w=1u l=1.28u                                                  ; tail unit resistor, 400 ohm
 XCc r vss cap_cmim w=10u l=10u                                                    ; dominant pole of the replica loop, enough for 200 ff to 1 pf on vbt
-XMfs fy run_n vcc vcc sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; follower supply, holds vcc in idle
+XMfs fy run_n vcc vcc sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; follower supply, off in idle, wide so a power-up surge drops little across it
 XRfd fy fc vss rppd w=0.5u l=6u                                                   ; 3 kohm drop keeps the follower's vce below vce_max at high vcc
-XQf fc r vbt vss npn13G2 Nx=1                                                     ; drives about 120 tail bases
+XQfc fy fy fc vss npn13G2 Nx=1 m=4                                                ; clamps that drop at one vbe under a surge, 4 units for a low vbe
+XQf fc r vbt vss npn13G2 Nx=1 m=2                                                 ; drives about 120 tail bases, 2 units for a low vbe under a surge
 XRf vbt vss vss rppd w=0.5u l=20u                                                 ; follower standing current, 0.1 ma
 
 * idle

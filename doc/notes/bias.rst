@@ -27,18 +27,26 @@ an rppd resistance is flat over temperature. The reference resistors are long, s
 follows the rppd sheet resistance rather than the contact resistance. The mirrors use a short
 channel so that their gates load the core with little charge at power-up.
 
-An emitter follower closes the replica loop and drives ``vbt``, which carries the base current
-of about 120 tail units and 0.2 to 1 pF of wiring. The dominant pole is a 150 fF MIM capacitor
-(10 by 10 um) at the replica collector, and the Vbe loop has a 24 fF MIM capacitor (4 by 4 um).
-A diode in the replica's collector and a resistor in the follower's keep both within the HBT's
-vce_max at the fast corner.
+An emitter follower of two units closes the replica loop and drives ``vbt``, which carries the
+base current of about 120 tail units and 0.2 to 1 pF of wiring. The dominant pole is a 150 fF MIM
+capacitor (10 by 10 um) at the replica collector, and the Vbe loop has a 24 fF MIM capacitor (4 by
+4 um). A diode in the replica's collector keeps the replica within the HBT's vce_max at the fast
+corner.
+
+The follower's collector is fed from vcc through an HV PMOS switch (w = 80 um), which is off in
+idle, and a 3 kohm rppd resistor, which keeps the follower within vce_max at the fast corner. A
+diode-connected HBT of four units across the resistor limits its drop to one Vbe. In operation the
+resistor carries most of the follower's current. When the tails' bases draw a surge
+during power-up, the diode takes it, so the follower's collector stays about a Vbe below vcc and
+the follower never saturates. The switch is wide so that the surge drops little across it.
 
 The core is started by a kick. While the core is off, a copy of its current in 150 kohm leaves
 node ``s`` low, an HV inverter drives ``kick`` high, and an HV NMOS pulls the mirror gate line down
 so that every mirror conducts strongly. Once the copy lifts ``s``, the inverter releases the gate
 line and the core settles from slightly above its final current. The kick is gated by the enable,
 so it never runs in idle. ``bias_en`` is shifted to vcc by a cross-coupled HV pair whose pull-down
-devices are sized to flip within 0.2 ns of a supply ramp.
+devices are sized to flip within 0.2 ns of a supply ramp. The one that pulls ``run_n`` low is
+twice as wide as the other because it also drives the gate of the follower's switch.
 
 While ``bias_en`` is low the mirrors are switched off at their gates, the replica collector, the
 follower and ``vbt`` are pulled to vss, and the kick is held low, so the block draws only leakage.
@@ -51,7 +59,8 @@ that state (not in operation).
 Decks that start the slice from its DC operating point give the bias loops a ``.nodeset`` and
 ``.option rshunt=1e12``, without which the cold operating point of the divider tree does not
 converge. The ``clk_bias`` testbench instead ramps every supply from zero and starts the transient
-from the all-zero state (``uic``).
+from the all-zero state (``uic``). The ``input`` and ``ctle`` testbenches take ``vbt`` from the
+block at their DC operating point and converge at every corner without a ``.nodeset``.
 
 Results
 -------
@@ -60,33 +69,53 @@ Schematic (transistor) simulation, testbench ``clk_bias``. Every supply ramps fr
 100 ps at t = 0. In the wake case ``vbt`` is loaded by 120 tail units with their collectors at
 0.75 V and 1 pF, and ``bias_en`` rises at 20 ns from idle. The swing figure is the unit current
 in a 1 kohm rppd load of the latch geometry (w = 0.4 um, l = 1.28 um). Wake settling is the time
-after ``bias_en`` rises until the unit current stays within 1 percent of its final value. In the
-power-up case a second bias block sees vcc, vdd and ``bias_en`` ramp together, with the slice load
-on ``vbt`` (120 tail units with their collectors at vcc - 1 V and 200 fF). Power-up settling is
-the time from t = 0 until ``vbt`` stays within 1 percent of its final value. The idle current is
-averaged from 10 to 19 ns, after the supply ramp.
+after ``bias_en`` rises until the unit current stays within 1 percent of its final value.
 
-=============================  =========  =========  =========  =========
-Figure                         typical    slow       cold       fast
-=============================  =========  =========  =========  =========
-Unit current (uA)              254        230        226        281
-Swing in 1 kohm (mV)           249        245        241        255
-vbt (mV)                       921        855        980        977
-Wake settling to 1 % (ns)      8.5        9.5        9.6        7.7
-Power-up settling to 1 % (ns)  4.7        5.6        4.7        4.0
-vcc current (mA)               0.50       0.52       0.45       0.52
-Idle vcc current (uA)          1.3        2.3        1.0        0.8
-=============================  =========  =========  =========  =========
+Two more bias blocks see vcc, vdd and ``bias_en`` ramp together. Each drives 120 tail units under
+1 kohm rppd loads, with 200 fF of wire on ``vbt``. The loads hang from a rail at vcc - 1 V, which
+stands in for the pairs above the tails. In the first power-up case the rail ramps with the
+supplies, so the tails' collectors rise from zero with them. In the second it reaches vcc - 1 V
+only 2 ns later, so the tails start saturated and their bases carry most of the emitter current.
+Power-up settling is the time from t = 0 until ``vbt`` stays within 1 percent of its final value.
+The power-up HBT figures are the largest over the first 20 ns of either case, and the settled ones
+the largest over the last 20 ns. At 300 ns a 20 uA step is added to the load of the first case.
+The idle current is averaged from 10 to 19 ns, after the supply ramp.
 
-Over the four corners the swing spreads by -3.4 to +2.1 percent about typical (241 to 255 mV),
+====================================================  ==========  ==========  ==========  ==========
+Figure                                                typical     slow        cold        fast
+====================================================  ==========  ==========  ==========  ==========
+Unit current (uA)                                     254         231         226         281
+Swing in 1 kohm (mV)                                  250         246         241         255
+vbt (mV)                                              921         855         981         977
+Wake settling to 1 % (ns)                             8.5         9.6         9.7         7.8
+Power-up settling to 1 % (ns)                         4.8         5.5         4.8         4.0
+Power-up settling to 1 %, late rail (ns)              4.7         5.4         4.8         3.9
+Largest load current in power-up (mA)                 1.34        0.83        1.06        2.06
+Follower b-c forward bias in power-up (V)             0.06        0.00        0.31        0.12
+Follower b-c forward bias, settled (V)                -0.31       -0.16       -0.04       -0.41
+Follower Vce, settled (V)                             1.16        0.92        0.97        1.30
+Largest b-c forward bias of the others, power-up (V)  0.47 (XQ5)  0.38 (XQ5)  0.38 (XQ5)  0.78 (XQr)
+Largest b-c forward bias of any HBT, settled (V)      0.04        0.04        0.03        0.04
+Largest Vce of any HBT, settled (V)                   1.32        1.08        1.20        1.56
+Dip for a 20 uA step (mV)                             2.2         2.1         2.0         1.9
+Overshoot after a 20 uA step (mV)                     0.35        0.24        0.28        0.32
+Recovery to within 0.3 mV (ns)                        0.94        0.64        0.62        0.69
+vcc current (mA)                                      0.50        0.52        0.45        0.52
+Idle vcc current (uA)                                 1.6         2.9         1.3         0.9
+====================================================  ==========  ==========  ==========  ==========
+
+Over the four corners the swing spreads by -3.3 to +2.1 percent about typical (241 to 255 mV),
 while the unit current itself follows the sheet resistance (226 to 281 uA). Power-up settling
-misses the 2 ns aim at every corner. ``vbt`` is within 10 percent after about 1.5 ns, and the
-remainder is the core settling from the overshoot of its kick with a time constant of about
-2 ns.
+misses the 2 ns aim at every corner, because the core settles from the overshoot of its kick with
+a time constant of about 2 ns, which does not depend on the follower.
 
-A 20 uA load step on ``vbt`` with the slice load dips it by 2.7 mV, and it recovers within 1 ns
-with a single overshoot of 0.3 mV at the typical, slow and cold corners, so the smaller replica
-loop capacitor leaves the loop well damped.
+The follower's base-collector forward bias stays within the operating limits through power-up at
+every corner. The cascode of the Vbe loop (XQ5) and the replica (XQr) are forward biased for a
+while as the block starts. The replica node rises ahead of the Vbe loop, and with the late rail
+the tails' collectors lift ``vbt`` through their collector-base capacitance while the follower
+cannot sink current. Once settled, every HBT meets the operating limits, and the largest Vce is
+that of the 1 : 8 device at the fast corner. The follower's Vce reaches 2.2 to 2.6 V in the first
+nanosecond, while it is still off with ``vbt`` low.
 
 Design notes
 ------------
@@ -128,3 +157,15 @@ Design notes
 - With the power-up case added, the operating point of ``clk_bias`` did not converge at the
   typical and fast corners. The testbench now ramps every supply from zero and starts from the
   all-zero state.
+- In the lane testbench the follower went deeply into saturation during power-up. Its collector
+  fell to 0.99 V with ``vbt`` at 0.92 V, a base-collector forward bias of about 0.8 V, and the
+  3 kohm resistor then carried only 0.5 mA. ``vbt`` was 0.81 V at 2 ns and still rising at 0.93 V
+  at 6.4 ns, the clock buffer was starved, and the transient stopped with "timestep too small"
+  (``lane``, schematic). With the follower's collector tied to vcc the lane ran on and ``vbt``
+  settled. The same feed saturated the follower in both power-up cases of ``clk_bias``, by 0.84 to
+  0.95 V over the corners, while the load drew 0.58 to 1.19 mA (schematic). Most of that surge
+  charges the tails' bases and the wire, so it comes even when the tails' collectors rise with the
+  supplies. The follower now has two units, a diode-connected HBT of four units across the
+  resistor clamps its drop at one Vbe, and the PMOS switch is 80 um wide. The unit current and the
+  swing moved by less than 0.6 uA and 0.6 mV, power-up settling by less than 0.2 ns, and the idle
+  current rose by up to 0.7 uA with the wider switch (``clk_bias``, schematic).
