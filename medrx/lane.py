@@ -45,7 +45,8 @@ MAX_STEP = 2e-12
 WORD_READ = 1e-9
 
 # characterisation
-CHARACTERISE_STOP = 5.5e-9
+CHARACTERISE_STOP = 7.0e-9
+FULL_SWING = 0.9
 CLOCK_SETTLE = 0.4e-9
 AC_STEP = 50e6
 AC_POINTS = 2000
@@ -271,12 +272,19 @@ def sample(t, v, times, level):
 
 
 def clock_delay(waves):
-    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI."""
+    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI.
+
+    Only edges whose cycle swings within FULL_SWING of the last cycle count, because a clock that
+    starts late shows runt edges at another delay.
+    """
     t = waves["time"]
-    rises = crossings(t, waves["v(c8p)"] - waves["v(c8n)"], 0.0, rising=True)
-    rises = rises[rises > CLOCK_START + CLOCK_SETTLE]
+    clock = waves["v(c8p)"] - waves["v(c8n)"]
+    rises = crossings(t, clock, 0.0, rising=True)
+    rises = rises[rises > t[0] + 2 * UI]
+    swing = np.array([np.ptp(clock[(t > rise - 2 * UI) & (t <= rise)]) for rise in rises])
+    rises = rises[swing >= FULL_SWING * swing[-1]] if rises.size else rises
     if rises.size < 3:
-        raise ValueError("the clock buffer output does not run in the characterisation")
+        raise ValueError("the clock buffer output does not run at full swing in the characterisation")
     return float(np.median(np.mod(rises, 2 * UI)))
 
 

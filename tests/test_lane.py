@@ -79,6 +79,18 @@ def test_settling_of_an_exponential():
     assert lane.settling(t, -v, 20e-9) == pytest.approx(expected, abs=0.02e-9)
 
 
+def test_clock_delay_ignores_runt_edges():
+    t = np.arange(0, 7e-9, 0.1e-12)
+    delay, runt = 27e-12, 60e-12
+    swing = np.where(t < 5e-9, 0.01, 0.2)
+    shift = np.where(t < 5e-9, runt, delay)
+    waves = {"time": t, "v(c8p)": swing * np.sin(2 * np.pi * 8e9 * (t - shift)), "v(c8n)": np.zeros_like(t)}
+    assert lane.clock_delay(waves) == pytest.approx(delay, abs=0.2e-12)
+    waves["v(c8p)"] = np.where(t < 6.8e-9, waves["v(c8p)"] * 0.01, waves["v(c8p)"])
+    with pytest.raises(ValueError):
+        lane.clock_delay(waves)
+
+
 def test_clock_delay_of_a_delayed_clock():
     t = np.arange(0, lane.CLOCK_START + 2e-9, 0.1e-12)
     delay = 27e-12

@@ -68,27 +68,27 @@ Results
 
 Schematic (transistor) simulation, testbench ``ctle``. The input comes from the pad common mode
 through 23 ohm a side (the far-end 50 ohm in parallel with the termination leg), each output is
-loaded by two summer main pairs with their tails and 10 fF of wire, and ``vbt`` is servoed so that
-one tail unit carries 0.25 mA. Boost is the gain at 8 GHz over the gain at 10 MHz, from an ac run of
-every code.
+loaded by two summer main pairs with their tails and 10 fF of wire, and ``vbt`` comes from the
+project's ``bias`` block with 200 fF of wire. Boost is the gain at 8 GHz over the gain at 10 MHz,
+from an ac run of every code.
 
 =======================================  ========  ========  ========  ========
 Figure                                   typical   slow      cold      fast
 =======================================  ========  ========  ========  ========
-Boost, lowest code (dB)                  2.93      2.92      2.79      2.96
-Boost, highest code (dB)                 13.63     13.39     14.75     12.84
-Largest step (dB)                        0.44      0.52      0.56      0.35
-Smallest step (dB)                       0.23      0.19      0.23      0.26
-Gain at 10 MHz (dB)                      -4.41     -5.23     -4.37     -3.81
-Output common mode (V)                   2.199     2.049     2.050     2.347
-vcc current (mA)                         4.93      4.63      4.89      5.04
-Output for 400 mVppd in (mVppd)          250       225       251       272
-Compression at 400 mVppd (dB)            -0.12     -0.16     -0.05     -0.16
-Largest Vce, quiescent (V)               1.33      1.27      1.13      1.42
-Largest Vce, 400 mVppd sweep (V)         1.41      1.34      1.21      1.50
-Largest Vce, muted (V)                   1.32      1.25      1.13      1.42
-Largest b-c forward bias, quiescent (V)  0.06      0.11      0.07      0.05
-Largest b-c forward bias, sweep (V)      0.23      0.25      0.25      0.23
+Boost, lowest code (dB)                  2.93      2.93      2.80      2.93
+Boost, highest code (dB)                 13.65     13.27     14.66     12.89
+Largest step (dB)                        0.44      0.52      0.56      0.36
+Smallest step (dB)                       0.24      0.19      0.23      0.26
+Gain at 10 MHz (dB)                      -4.38     -5.36     -4.49     -3.64
+Output common mode (V)                   2.193     2.073     2.080     2.311
+vcc current (mA)                         5.02      4.31      4.45      5.69
+Output for 400 mVppd in (mVppd)          251       221       249       276
+Compression at 400 mVppd (dB)            -0.11     -0.22     -0.09     -0.10
+Largest Vce, quiescent (V)               1.33      1.28      1.15      1.40
+Largest Vce, 400 mVppd sweep (V)         1.40      1.35      1.23      1.48
+Largest Vce, muted (V)                   1.32      1.26      1.14      1.40
+Largest b-c forward bias, quiescent (V)  0.06      0.10      0.06      0.06
+Largest b-c forward bias, sweep (V)      0.24      0.24      0.23      0.26
 Largest Vce of an idle tail (V)          1.98      1.94      1.68      1.94
 Gain when muted (dB)                     -94       -93       -93       -96
 Output common-mode shift in mute (mV)    0.00      0.00      0.00      0.00
@@ -136,7 +136,10 @@ The bias resistors now scale with the leg.
 
 The testbench first set ``vbt`` from a current source into a diode-connected tail unit. At the slow
 corner the tails' base current starved that reference and the ctle drew 4.2 mA instead of about
-4.6 mA. ``vbt`` is now buffered from the reference's collector.
+4.6 mA. ``vbt`` was then buffered from the reference's collector by an ideal source, and it now
+comes from the ``bias`` block, whose unit current follows the rppd corner (226 to 281 uA), so the
+vcc current moves with the corner while the boost figures stay within 0.12 dB of the buffered
+reference.
 
 Without the band-limiting capacitors the top code peaked at 15 GHz, 2.5 dB above its 8 GHz gain at
 16 GHz (typical). The capacitors were added and the degeneration resized to keep both boost rows.
