@@ -11,8 +11,9 @@ vcc4 vcc4 0 {vcc}
 vcc2 vcc2 0 {vcc}
 xbias vdd vbt vcc vdd 0 bias
 
-* the bias loops need a start point and a shunt conductance for the cold operating point (slow still fails)
+* the bias loops and the buffer's tail mirror need a start point and a shunt conductance for the operating point (cold still fails)
 .nodeset v(xbias.gp)={vcc-1.1} v(xbias.gc)={vcc-1.1} v(xbias.a)=0.8 v(xbias.r)=1.85 v(vbt)=0.95 v(xbias.c3)=1.7 v(xbias.e4)=0.75
+.nodeset v(xbuf.pr)={vcc-1.1} v(xbuf.tb)=0.85
 .option rshunt=1e12
 
 * clock input of one latch: its clock pair and tail, collectors where the data pairs hold them
@@ -192,9 +193,13 @@ let first4_peak_mv = f4pk * 1000
 meas tran stop_max max d8 from=8.5n to=9.5n
 meas tran stop_last when d8=0 fall=last from=6n to=9.5n
 meas tran restart when d8=0 rise=1 td=9.55n
+meas tran stop_pp pp d8 from=8.5n to=9.5n
+meas tran first_fall when d8=0 fall=1 td=9.55n
 let stop_max_mv = stop_max * 1000
 let stop_after_ps = (stop_last - 6.55n) * 1e12
 let restart_ps = (restart - 9.55n) * 1e12
+let stop_swing_mv = stop_pp * 1000
+let first8_width_pct = (first_fall - restart) / (period8_ps * 0.5e-12) * 100
 
 * largest base-collector forward bias and vce of the tails, reset and gate devices
 let bc1w = v(vbt) - v(xd84.mts)
@@ -263,7 +268,7 @@ print period8_ps period4_ps period4q_ps period2e_ps period2o_ps period1_ps
 print phase4_deg phase2e_deg phase2o_deg phase1_deg odd_lag_ps
 print ck8_swing_mv ck8_high_below_vcc_mv i4_swing_mv i4_high_below_vcc_mv i1_swing_mv
 print rst_i4 rst_q4 rst_i1 rst_q1 first4_width_pct first1_width_pct first4_peak_mv
-print stop_max_mv stop_after_ps restart_ps
+print stop_max_mv stop_swing_mv stop_after_ps restart_ps first8_width_pct
 print buffer_ma div84_ma div42_ma div21_ma soa_bc_mv soa_vce_mv
 wrdata tree_wave.txt d8 d4i d4q d2ei d2eq d2oi d2oq d1i d1q
 .endc

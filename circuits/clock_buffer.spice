@@ -14,11 +14,12 @@ XRcte cte vss vss rppd w=1u l=1.28u                 ; 400 ohm
 XCct ct vss cap_cmim w=25u l=25u                    ; common-mode ground for the input
 
 * clock_en to cml, compared with the centre tap
-XRbu vcc eb vss rppd w=0.5u l=77u                   ; 40 kohm
-XRbd eb vss vss rppd w=0.5u l=250u                  ; 130 kohm sets eb near vcc - 0.58 v while clock_en is low
-XMb eb clock_en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls eb to vss at vdd = 1.14 v
-XRcp vcc cvp vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
-XRcn vcc cvn vss rppd w=0.4u l=1.28u                ; 250 mv at one unit
+XRbu vcc eb vss rppd w=0.5u l=19.2u                 ; 10 kohm stops the clock within 0.9 ns of clock_en falling
+XRbd eb vss vss rppd w=0.5u l=62.5u                 ; 32.5 kohm sets eb near vcc - 0.58 v while clock_en is low
+XCeb eb vcc cap_cmim w=5u l=5u                      ; carries eb up with vcc, so the gate stays shut while the supplies ramp
+XMb eb clock_en vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; pulls eb well below the centre tap at vdd = 1.14 v
+XRcp vcc cvp vss rppd w=0.44u l=1.28u               ; 225 mv at one unit holds the cascode's bc bias under 0.3 v at 105 c
+XRcn vcc cvn vss rppd w=0.44u l=1.28u               ; 225 mv at one unit holds the cascode's bc bias under 0.3 v at 105 c
 XQcpc cvp vcc cpx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
 XQcnc cvn vcc cnx vss npn13G2 Nx=1                  ; cascode keeps the pair below vce_max
 XRcpb cpx vss vss rppd w=0.5u l=192u                 ; 100 kohm bleed keeps the cascode on while its pair is off
@@ -29,8 +30,8 @@ XQcvt cvs vbt cve vss npn13G2 Nx=1                  ; one tail unit
 XRcve cve vss vss rppd w=1u l=1.28u                 ; 400 ohm
 
 * enable retiming, master open while inp is high
-XRmp vcc mp vss rppd w=0.8u l=1.28u                 ; 250 mv at two units
-XRmn vcc mn vss rppd w=0.8u l=1.28u                 ; 250 mv at two units
+XRmp vcc mp vss rppd w=0.88u l=1.28u                ; 225 mv at two units for the bc limit at 105 c
+XRmn vcc mn vss rppd w=0.88u l=1.28u                ; 225 mv at two units for the bc limit at 105 c
 XQmdp mn cvp mds vss npn13G2 Nx=1                   ; data pair
 XQmdn mp cvn mds vss npn13G2 Nx=1                   ; data pair
 XQmhp mn mp mhs vss npn13G2 Nx=1                    ; hold pair
@@ -41,8 +42,8 @@ XQmt mts vbt mte vss npn13G2 Nx=1 m=2               ; two tail units
 XRmt mte vss vss rppd w=1u l=1.28u m=2              ; 400 ohm a unit
 
 * slave open while inn is high, so the gate sees a new enable only while inp is low
-XRsp vcc enp vss rppd w=0.8u l=1.28u                ; 250 mv at two units
-XRsn vcc enn vss rppd w=0.8u l=1.28u                ; 250 mv at two units
+XRsp vcc enp vss rppd w=0.88u l=1.28u               ; 225 mv at two units for the bc limit at 105 c
+XRsn vcc enn vss rppd w=0.88u l=1.28u               ; 225 mv at two units for the bc limit at 105 c
 XQsdp enn mp sds vss npn13G2 Nx=1                   ; data pair
 XQsdn enp mn sds vss npn13G2 Nx=1                   ; data pair
 XQshp enn enp shs vss npn13G2 Nx=1                  ; hold pair
@@ -53,8 +54,8 @@ XQst sts vbt ste vss npn13G2 Nx=1 m=2               ; two tail units
 XRst ste vss vss rppd w=1u l=1.28u m=2              ; 400 ohm a unit
 
 * input gate, gp stays low while the enable is off
-XRgp vcc gp vss rppd w=1.6u l=1.28u                 ; 250 mv at four units
-XRgn vcc gn vss rppd w=1.6u l=1.28u                 ; 250 mv at four units
+XRgp vcc gp vss rppd w=1.76u l=1.28u                ; 225 mv at four units for the bc limit at 105 c
+XRgn vcc gn vss rppd w=1.76u l=1.28u                ; 225 mv at four units for the bc limit at 105 c
 XQgep gn enp gx vss npn13G2 Nx=1 m=2                ; enable steering
 XQgen gp enn gx vss npn13G2 Nx=1 m=2                ; enable steering
 XQgip gx inp gs vss npn13G2 Nx=1 m=2                ; input pair
@@ -64,22 +65,21 @@ XQgt gs vbt ge vss npn13G2 Nx=1 m=4                 ; four tail units
 XRgt ge vss vss rppd w=1u l=1.28u m=4               ; 400 ohm a unit
 
 * followers
-XQfp vcc gp fp vss npn13G2 Nx=1 m=2                 ; 0.4 ma keeps the driver's base edges fast
-XQfn vcc gn fn vss npn13G2 Nx=1 m=2                 ; 0.4 ma keeps the driver's base edges fast
+XQfp vcc gp fp vss npn13G2 Nx=1                     ; 0.4 ma in one device, its higher vbe holds the driver's bc bias under 0.3 v at 105 c
+XQfn vcc gn fn vss npn13G2 Nx=1                     ; 0.4 ma in one device, its higher vbe holds the driver's bc bias under 0.3 v at 105 c
 XRfp fp vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 XRfn fn vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
 
-* driver tail bias, an undegenerated mirror of one unit, so the tail's base sits 0.1 v below vbt and meets the bc limit at -40 c
-XRrp pr prc vss rppd w=0.5u l=0.9u                    ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
+* driver tail bias, a diode of one unit fed with a copy of one vbt unit, so the tail's base sits 0.1 v below vbt and meets the bc limit at -40 c
+* no beta helper on tb, because with the tails' base capacitance it rings at the clock rate.
+* the diode supplies the tails' base current instead, a few percent of the tail current at -40 c.
+XRrp pr prc vss rppd w=0.5u l=0.9u                  ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
 XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
 XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
-XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
-XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the mirror input
-XRtd tk td vss rppd w=0.5u l=5.6u                    ; 3 kohm drop puts the mirror input at the output tails' vce
-XQtd td tb vss vss npn13G2 Nx=1                     ; mirror input, undegenerated like the driver tail
-XQhd vcc vcc hc vss npn13G2 Nx=1                    ; keeps the helper below vce_max
-XQh hc tk tb vss npn13G2 Nx=1                       ; supplies the driver tail's base current, which is large at -40 c
-XRh tb vss vss rppd w=0.5u l=40u                    ; 20 kohm helper standing current
+XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=0.5u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; short channel for a small gate load, 1.1 v at 0.25 ma
+XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=0.5u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the diode
+XRtd tk tb vss rppd w=0.5u l=3.7u                   ; 2 kohm drop brings the copy's vds near the reference's
+XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like the driver tail
 
 * driver at latch clock levels
 XQop outn fp os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
@@ -114,8 +114,6 @@ XCw18 sds vss cparasitic c=2f
 XCw19 shs vss cparasitic c=2f
 XCw20 tb vss cparasitic c=8f
 XCw21 tk vss cparasitic c=3f
-XCw22 td vss cparasitic c=2f
-XCw23 hc vss cparasitic c=2f
 XCw24 pr vss cparasitic c=5f
 XCw25 gy vss cparasitic c=2f
 XCw26 cpx vss cparasitic c=2f

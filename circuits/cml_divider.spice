@@ -34,17 +34,17 @@ XRru vcc rb vss rppd w=0.5u l=77u                   ; 40 kohm keeps the run curr
 XRrd rb vss vss rppd w=0.5u l=250u                  ; 130 kohm sets the reset level, high enough to steer the tail, low enough for the bc limit
 XMr rb reset_n vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pulls rb to vss at vdd = 1.14 v
 
-* output tail bias, an undegenerated mirror of one unit, so the tails' bases sit 0.1 v below vbt and meet the bc limit at -40 c
-XRrp pr prc vss rppd w=0.5u l=0.9u                    ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
+* output tail bias, a diode-connected unit fed from a copy of one tail unit
+* The output tails' base current is taken from the diode, so the copy runs a few percent low at
+* -40 c. A beta helper here forms a two-pole loop with the tails' base capacitance, and a long
+* mirror channel slews its gate for nanoseconds after power-up.
+XRrp pr prc vss rppd w=0.5u l=0.9u                  ; 0.6 kohm drop keeps the reference unit below vce_max at high vcc
 XQrf prc vbt pre vss npn13G2 Nx=1                   ; one tail unit
 XRrf pre vss vss rppd w=1u l=1.28u                  ; 400 ohm
-XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; 0.25 ma at low overdrive
-XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the mirror input
-XRtd tk td vss rppd w=0.5u l=5.6u                    ; 3 kohm drop puts the mirror input at the output tails' vce
-XQtd td tb vss vss npn13G2 Nx=1                     ; mirror input, undegenerated like the output tails
-XQhd vcc vcc hc vss npn13G2 Nx=1                    ; keeps the helper below vce_max
-XQh hc tk tb vss npn13G2 Nx=1                       ; supplies the output tails' base current, which is large at -40 c
-XRh tb vss vss rppd w=0.5u l=40u                    ; 20 kohm helper standing current
+XMr1 pr pr vcc vcc sg13_hv_pmos w=48u l=0.5u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; short channel, 1.1 v at 0.25 ma and a small gate load
+XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=0.5u as=16.32p ad=16.32p ps=96.68u pd=96.68u   ; copy into the diode
+XRtd tk tb vss rppd w=0.5u l=3.7u                   ; 2 kohm drop brings the copy's vds near the reference's
+XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like the output tails
 
 * followers, low current to keep the output tails out of saturation
 XQfip vcc mp fip vss npn13G2 Nx=1                   ; 0.1 ma follower
@@ -98,8 +98,6 @@ XCw16 oqs vss cparasitic c=2f
 XCw17 rb vss cparasitic c=5f
 XCw18 tb vss cparasitic c=8f
 XCw19 tk vss cparasitic c=3f
-XCw20 td vss cparasitic c=2f
-XCw21 hc vss cparasitic c=2f
 XCw22 pr vss cparasitic c=5f
 XCw23 mrc vss cparasitic c=2f
 XCw24 src vss cparasitic c=2f

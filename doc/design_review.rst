@@ -159,3 +159,56 @@ Second review
        measured settling at every corner, and the wake time is computed from the actual sequence.
      - Not yet run, because the logic and the wake bench are not built. The bias settling is
        measured by ``benches/clk_bias.sp``. Listed as ``wake-bias-wait``.
+
+Review of the later work
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane must start its compared bits after the bias settles and ran until the last bit left
+       the CMOS 1:8, about 24 ns, which with a transistor pulse run for the clock phase takes 18 to
+       30 CPU minutes a corner.
+     - high
+     - Stop 1 ns after the last compared bit can reach the converter outputs, check the full 1:8 on
+       the words it has presented by then, characterise by ac and one short transient, compact flops
+       in the 1:8, input-device loads on the other lanes, KLU, and print each run's CPU time.
+     - lane bench, the lines ``cpu_characterise_s``, ``cpu_ac_s``, ``cpu_lane_s`` and
+       ``cpu_total_s`` of every corner's log. Figures in the README's results table.
+   * - L2
+     - Releasing the dividers with the clock running can leave the odd 2 GHz clock 4 UI off.
+     - high
+     - On idle entry clock_en drops before divider_reset_n is asserted. On wake the dividers are
+       released with the clock stopped, and clock_en rises after.
+     - The lane bench releases the divider resets at 4.0 ns and raises clock_en at 4.5 ns. The
+       logic bench case and the ``wake_order`` bench are not built yet (``wake-divider-release``
+       in ``signoff/pending``).
+   * - L3
+     - The benches first planned add up to more than 120 minutes on a 2-core machine.
+     - high
+     - The wake row's bench without 8 GHz activity, bit order after wake on the clocking parent alone,
+       the code-step bench at typical only, the DFE loop margin read from the lane's waveforms, and
+       a CPU table of every bench.
+     - the CPU time of each bench in its log and the wall time that ``.ci/run`` prints at its end.
+       Only the lane, input and ctle benches exist yet.
+   * - L4
+     - With one failure count for the whole logic bench, a listed miss keeps it failing and the
+       logic fault can catch nothing.
+     - medium
+     - One failure count for each case, each held at 0 by a row of the project's own, and the logic
+       fault aimed at the row of the case it breaks.
+     - Not yet run, because the logic is not built (``logic`` and ``fault-logic`` in
+       ``signoff/pending``).
+   * - L5
+     - An idle request during a failed training waits for active, which never comes.
+     - medium
+     - Idle is served in the fault state with the codes marked untrained, its wake trains again, and a
+       register command retrains from the fault state.
+     - Not yet run, because the logic is not built (``logic`` in ``signoff/pending``).

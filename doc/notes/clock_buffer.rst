@@ -30,13 +30,27 @@ halves of the tail go into the gp load, so outp stays low and outn high whatever
 The steering pair only matters while inp is high, and the enable reaches it through a master-slave
 flop clocked by the bench clock itself whose slave opens while inp is low. The enable therefore
 changes only while the gate output is already low, and neither stopping nor starting makes a runt
-pulse. ``clock_en`` is compared with the centre-tap voltage by a cascoded pair whose other base an
-HV NMOS and a resistor divider move between vss and about vcc - 0.58 V.
+pulse.
 
-The gate drives 0.4 mA emitter followers and a driver pair of ``drive`` tail units (default 12,
-3 mA). As in the divider, the driver's loads hang from a common resistor that sets the high level
-at vcc - 0.75 V, and its tail is an undegenerated mirror of one unit. The driver's static swing is
-280 mV, so that 250 mV peak to peak remain at 8 GHz on the full load at the slow corner.
+``clock_en`` is compared with the centre-tap voltage by a cascoded pair. Its other base (eb) is
+held near vcc - 0.58 V by a 10 kohm and 32.5 kohm divider while ``clock_en`` is low and pulled to
+vss by an HV NMOS while it is high. A 5 by 5 um MIM capacitor from eb to vcc carries eb up with
+the supply, so the comparator reads the enable as low from the moment the tails start. The comparator,
+the retiming latches and the gate swing 225 mV, which keeps the base-collector forward bias of
+their hold pairs and cascodes at 0.3 V or less at 105 C.
+
+The gate drives two 0.4 mA emitter followers, one device each for a higher Vbe, and a driver pair
+of ``drive`` tail units (default 12, 3 mA). As in the divider, the driver's loads hang from a
+common resistor that sets the high level at vcc - 0.75 V. The driver's static swing is 280 mV.
+
+The driver tail is undegenerated, because a tail unit on ``vbt`` under the follower and the pair
+would see 0.48 V of base-collector forward bias at -40 C. Its base (tb) is set by a
+diode-connected unit, into which an HV PMOS mirror of 48/0.5 um copies the current of one
+degenerated unit on ``vbt``. tb therefore sits about 0.1 V below ``vbt``, and each tail device
+carries one unit less its share of the tails' base current, which the diode also supplies. A
+2 kohm resistor in series with the mirror output brings its drain voltage near that of the mirror
+input. The mirror needs 1.0 to 1.1 V of gate drive across the corners, which leaves the reference
+unit out of saturation, and tb follows ``vbt`` without a loop of its own.
 
 Results
 -------
@@ -51,21 +65,68 @@ rises at 9.55 ns. A latch clock input is modelled by its clock pair and tail.
 =========================================  =========  =========  =========  =========
 Figure                                     typical    slow       cold       fast
 =========================================  =========  =========  =========  =========
-Output swing at 8 GHz, peak to peak (mV)   327        none       347        335
-High level below vcc (mV)                  760        none       710        738
-Output period (ps)                         125.0      none       125.0      125.0
-Last edge after clock_en falls (ns)        1.47       none       1.47       1.34
-outp - outn while stopped, largest (mV)    -261       none       -211       -193
-First edge after clock_en rises (ps)       281        none       284        149
-vcc current (mA)                           7.06       none       6.24       7.86
+Output swing at 8 GHz, peak to peak (mV)   292        261        none       307
+High level below vcc (mV)                  763        742        none       789
+Output period (ps)                         125.0      125.0      none       125.0
+Last edge after clock_en falls (ns)        0.84       0.85       none       0.71
+outp - outn while stopped, largest (mV)    -278       -262       none       -290
+outp - outn while stopped, pk-pk (mV)      5.1        5.0        none       5.2
+First edge after clock_en rises (ps)       156        288        none       150
+First high phase, of half a period (%)     99.3       99.1       none       99.0
+vcc current (mA)                           7.2        6.4        none       8.1
 =========================================  =========  =========  =========  =========
 
-The slow corner gives no figures, because the operating point of ``clk_tree`` does not converge
-there. The 250 mV swing at the slow corner is therefore not shown for this version. With a 250 mV
-static swing an earlier version gave 247 mV there.
+The cold corner gives no figures, because the operating point of ``clk_tree`` does not converge
+there with either this or the previous version of the buffer. The bias block's nodes are the ones
+that fail.
 
-The stop takes 1.3 to 1.5 ns because the enable comparator's base rises through a 31 kohm
-resistance. The waveforms of ``clk_tree`` show whole half periods up to the last edge.
+Start-up is checked on the analog body of the lane, with the ``lane`` bench's characterise deck of
+each corner. All supplies ramp from zero in 300 ps, ``reset_n`` rises at 4.0 ns and ``clock_en``
+at 4.5 ns, and the bench clock runs from t = 0 to 9.5 ns. The clocking parent and the buffer have
+their own vcc sources. A settling time is the last time the value, averaged over one clock period,
+lies more than 1 percent from its value at 9.5 ns. Delay is taken from the rising zero crossing of
+inp - inn to that of outp - outn. The clock content while ``clock_en`` is low is twice the
+amplitude of the 8 GHz component of outp - outn in any 500 ps window up to 4.5 ns.
+
+==============================================  =========  =========  =========  =========
+Figure                                          typical    slow       cold       fast
+==============================================  =========  =========  =========  =========
+vbt settled (ns)                                5.76       6.91       3.61       4.73
+tb settled (ns)                                 2.86       4.08       3.63       2.01
+Buffer vcc current (mA)                         7.18       6.38       6.42       8.08
+Clocking parent vcc current settled (ns)        8.13       7.47       8.57       7.10
+Output swing at 8 GHz, peak to peak (mV)        278        244        272        300
+Delay from the bench clock (ps)                 23.5       31.1       26.6       17.4
+Clock content while clock_en is low (mVpp)      8.3        6.0        6.7        14.6
+First output pulse after clock_en (ns)          4.778      4.787      4.782      4.772
+First pulse width, later pulses (ps)            55.2, 55   52.8, 53   54.1, 54   56.3, 56
+==============================================  =========  =========  =========  =========
+
+The buffer's current follows ``vbt``, which drifts by up to 2 percent between 4 and 9 ns, and
+every degenerated tail on ``vbt`` moves five to six times as much. Taken relative to the current of
+the buffer's reference unit, it is within 2 percent of its final value from 4.6, 5.5, 4.6 and 4.8
+ns at the typical, slow, cold and fast corners, within 1 ns of ``clock_en``. The clocking parent
+settles later because of the dividers, whose output tails still use a slow PMOS mirror. Their
+current rises from about 6 mA at 4.5 ns to 13 mA at 9 ns at the slow and cold corners.
+
+While ``clock_en`` is low outp - outn also steps once by the full tail current, as the driver tail
+comes up with ``vbt`` between 1 and 3 ns. This step is not a clock, and its largest change within
+one clock period is 64 to 157 mV.
+
+The largest Vce and base-collector forward bias of every HBT in the buffer, in the same decks
+from 4.0 ns on, are given below with the device.
+
+===============================  ==============  ==============  ==============  ==============
+Figure                           typical         slow (105 C)    cold (-40 C)    fast (-40 C)
+===============================  ==============  ==============  ==============  ==============
+Largest Vce (V)                  1.28 (XQct)     1.17 (XQct)     1.17 (XQfp)     1.40 (XQct)
+Largest bc forward bias (V)      0.34 (XQon)     0.30 (XQshp)    0.38 (XQmt)     0.34 (XQon)
+Driver tail bc forward bias (V)  0.07            0.00            0.37            0.10
+===============================  ==============  ==============  ==============  ==============
+
+During the supply ramp, before the tails carry current, the reference unit of the driver tail
+sees up to 2.35 V and the centre-tap unit up to 1.76 V across collector and emitter (fast corner).
+Both are below 1.6 V from 1.7 ns at every corner.
 
 Design notes
 ------------
@@ -80,6 +141,31 @@ Design notes
 - The centre-tap unit had its collector on the centre tap and saw Vce = 1.67 V
   (``clk_tree``, fast). A 1 kohm resistor now drops its collector.
 - The driver's tail on ``vbt`` reached 0.48 V of base-collector forward bias (``clk_tree``, cold).
-  It is now an undegenerated mirror, as in the divider.
+  It is now undegenerated with its base set from a copy of a ``vbt`` unit.
 - With a 250 mV static swing the output was 247 mV peak to peak at the slow corner
   (``clk_tree``, slow). The static swing is now 280 mV.
+- The driver tail's current settled only 3 to 5 ns after ``vbt`` (lane characterise decks). Its
+  mirror was an HV PMOS pair of 48/2 um, which needs 1.4 to 1.6 V of gate drive at 0.25 mA. The
+  reference unit saturated, and the large gate slewed on the reference current, so tb was still
+  426 mV at 4 ns at the cold corner and the buffer's current rose from 3.7 to 6.0 mA between 4.5
+  and 9.4 ns. The mirror is now 48/0.5 um, with a quarter of the gate area and 1.0 to 1.1 V of
+  gate drive, and tb settles with ``vbt`` at every corner.
+- The clock reached the outputs while ``clock_en`` was low, with up to 144 mVpp of 8 GHz content
+  from 3.0 to 4.5 ns at the fast corner and 62 mVpp from 3.9 ns at typical (lane characterise
+  decks). The
+  mirror input and the helper follower that supplied the tails' base current formed a loop with
+  two poles, the second being the tail bases on tb, and it rang at the clock rate with 37 to
+  75 mVpp on tb. While the gate is off all of the tail current flows in one load, so any
+  change in the tail current appears as outp - outn. The helper is replaced by the diode
+  connection, which has a single pole, and tb now carries 13 to 16 mVpp while the clock runs.
+- During the supply ramp the same helper turned the driver tail on before ``vbt`` rose, while eb
+  was still below the centre tap and the comparator read the enable as high. outp - outn then
+  moved by 75 to 90 mV within one clock period near 0.3 ns at the typical, slow and fast corners
+  (lane characterise decks), and now by 8 mV or less. eb now follows vcc through its capacitor, and the smaller
+  divider stops the clock within 0.85 ns instead of 1.5 ns.
+- While tb crept, the helper saw Vce = 2.0 V and the mirror input 0.55 V of base-collector
+  forward bias at the slow corner, after 4 ns (lane characterise decks). Neither device remains.
+- At 105 C the hold pair of the slave latch, the gate's steering device and its stand-in and the
+  comparator's cascode reached 0.31 to 0.33 V of base-collector forward bias with 250 mV swings
+  (lane characterise decks, slow). With its tail current settled, the driver pair reached 0.31 V
+  with followers of two devices. The swings are now 225 mV and the followers one device each.
