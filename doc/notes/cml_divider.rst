@@ -31,8 +31,9 @@ Each output goes through a 0.1 mA emitter follower to a differential pair whose 
 common resistor of three times the load. The pair's full current in the common resistor sets the
 high level at vcc - 0.75 V and the load sets the 250 mV swing, both tracking the rppd sheet
 resistance. The output tails are an undegenerated mirror of one tail unit, fed through an HV PMOS
-mirror, because a tail on ``vbt`` under the follower and the pair would see 0.46 V of
-base-collector forward bias at -40 C. A helper follower supplies the mirror's base current.
+mirror into a diode-connected unit, because a tail on ``vbt`` under the follower and the pair would
+see 0.46 V of base-collector forward bias at -40 C. The diode also supplies the tails' base current,
+which costs a few percent of tail current at -40 C.
 
 In reset each latch has one more device beside its clock pair, whose base is pulled to about
 vcc - 0.58 V by a resistor divider while ``reset_n`` is low. It then takes the whole tail into the
@@ -90,3 +91,11 @@ Design notes
   40 percent, and at the fast corner the base current of the tails cut the high level to
   vcc - 0.57 V (``clk_tree``, fast). The mirror now has a helper follower, a resistor in place of
   the diode and a resistor that puts the mirror input at the same Vce as the tails.
+- The helper follower and the mirror input formed a loop with two poles, the second being the
+  output tails' base capacitance, and the 48 by 2 um PMOS mirror needed 1.4 to 1.6 V of gate drive
+  for 0.25 mA, so its gate slewed for nanoseconds after power-up. In the lane's analog body at the
+  cold corner the dividers' vcc current rose from 6.3 mA at 4 ns to 12.9 mA at 9 ns, after vbt had
+  settled at 4 ns, and the slice's vcc current settled only at 9.9 ns (lane testbench and its
+  analog body with separate supplies, cold, schematic). The mirror now has 0.5 um channels and
+  feeds a diode-connected unit through 2 kohm, as in the clock buffer, and the same current reads
+  12.3 mA at 4 ns and stays within 0.6 mA of its final value from 4.5 ns on.
