@@ -25,7 +25,7 @@ Codes
 Code                Bits    Range                              Set by
 ==================  ======  =================================  ===========================
 trim0..3            4       0.84 to 1.20 of 43 ohm at 27 C     test, once
-boost0..4           5       2.8 to 14.8 dB at 8 GHz            training (CTLE)
+boost0..4           5       2.8 to 14.7 dB at 8 GHz            training (CTLE)
 tap0..5             6       0 to 126 mV, 2 mV a code           training (tap)
 ref0..5             6       0 to 252 mV, 4 mV a code           training (reference)
 offset (four)       6       -32 to +31 mV, two's complement    offset calibration
@@ -42,4 +42,15 @@ Bit order
 Within each group of eight consecutive bits the outputs carry, in order of arrival, e3, o3, e1,
 o1, e2, o2, e0, o0. The error lane erre carries the error sample of the bit on e0, and erro that
 of the bit on o0. The full 1:8 on lane e0 presents its eight samples on w0 to w7 at each rising
-edge of ck250.
+edge of ck250, in order of arrival from w0 to w7. w0 holds the sample taken at the ck1g edge 14
+edges before the ck1g rising edge that clocks that ck250 edge (lane testbench, every corner,
+schematic).
+
+Lane results
+------------
+
+With the codes of ``tests/cases/lane_codes.toml``, the lane testbench carried 127 PRBS7 bits
+through the channel to the eight converter outputs with no error at the typical, slow, cold and
+fast corners (schematic), and the full 1:8 presented its bits without error. The eye at the summer
+outputs was 155 to 202 mVppd and 0.84 to 0.88 UI over the four corners. The figures of each corner
+are in the README's results table, and the testbench is described in ``doc/notes/lane.rst``.

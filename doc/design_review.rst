@@ -38,8 +38,10 @@ First review
      - high
      - A slave latch after every slicer. The odd path runs on the quadrature 4 GHz phase and its own
        4 to 2 divider. Each error sample is carried on its path's clocks and timed as data lane 0.
-     - lane bench, row error_pairing, every corner. Not yet met, because the lane transient does
-       not finish yet (listed in ``signoff/pending``).
+     - lane bench, row error_pairing, every corner. Not met yet. On lanes with no data error the
+       error lanes agree best with the designed map, but the check compares with the nominal
+       reference of 4 mV a code and leaves 1, 12, 0 and 0 decisive mismatches at typical, slow,
+       cold and fast (schematic, listed in ``signoff/pending``).
    * - R4
      - A peak-distortion eye reads 29 to 43 percent below the eye of 127 PRBS7 bits.
      - high
@@ -53,7 +55,9 @@ First review
      - Idle only from active, frozen LMS before reset and clock stop, reverse order at wake,
        clock_en on the clock buffer and reset_n on every CML divider.
      - logic bench and wake bench. Not yet run. The clock_en and reset_n ports exist in the
-       transistor blocks and the lane releases the divider resets while the clock runs.
+       transistor blocks, and the lane releases the divider resets with clock_en low and raises
+       clock_en 0.5 ns later. The clock buffer now holds c8 below 15 mVpp of clock while clock_en
+       is low, at every corner (``doc/notes/clock_buffer.rst``).
    * - R6
      - The offset trim never ran on transistors and the CTLE's own offset sat outside the loop.
      - medium
@@ -78,16 +82,15 @@ First review
      - The planned power was 5.5 pJ/bit and left out the converters' followers.
      - medium
      - Currents and swings scaled to each stage's rate, every converter counted.
-     - lane bench, stretch row energy, typical. Not yet measured, because the lane transient does
-       not finish yet. The block currents already exceed the plan (clock path about 21 mA).
+     - lane bench, stretch row energy, typical. Schematic: 9.9 pJ/bit at typical (8.2 to 11.6 over
+       the corners), about twice the plan. Each block's share is not measured yet.
    * - R10
      - The lane runs about 300 UI, not 160, and faults rerun it at four corners.
      - medium
      - A CPU budget for every bench and fault, lane faults aimed at prbs_typical.
-     - the CPU time of each corner's lane (lane log) and the wall time of the CI run. The pulse
-       runs took 420 to 637 CPU s a corner, and the lane stopped after about 24 CPU minutes at
-       5.4 ns of 23.9 ns at typical, so a whole lane is several times the 6 CPU minutes planned.
-       The wall time of a whole CI run is not recorded yet, because no whole run had finished.
+     - the CPU time of each corner's lane (lane log) and the wall time of the CI run, which
+       ``.ci/run`` prints. The whole lane bench took 861 to 1082 CPU s a corner (schematic, eight
+       simulations sharing the machine), against the 15 CPU minutes now planned (see L1).
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.

@@ -20,38 +20,46 @@ bias (bias_en) -> vbt, the base line of every CML tail
 
 Every figure below comes from a simulation of the schematic (transistors, with estimated wire
 loads). Nothing is drawn or extracted yet, and no figure comes from the model, which is not built
-yet. The lane figures come from `signoff run signoff/medrx.toml` (bench `lane`); the block figures
-from the block testbenches named in the last column. A run of 127 bits proves no low error rate.
+yet. The lane figures come from the lane testbench (bench `lane`, `signoff sim signoff/medrx.toml
+lane --corner CORNER`, the same bench that `signoff run signoff/medrx.toml` runs), with the codes of
+`tests/cases/lane_codes.toml` at every corner. A run of 127 bits proves no low error rate, and
+ngspice's devices are silent in transient.
 
-The lane does not close yet. In the first whole run of `signoff run signoff/medrx.toml` the
-pulse runs finished at every corner (cursors at the even summer output, typical: h0 117 mV,
-h1 -3.3 mV, with the codes of `tests/cases/lane_codes.toml`), but the lane transient stopped at
-5.4 ns (typical), 6.1 ns (slow) and 5.5 ns (cold) of its 23.9 ns with a NaN from the HBT
-self-heating model and "timestep too small", before any compared bit reached the slicers. No lane
-figure (errors, bits, eye, pairing, latency, energy) exists yet, and every lane row stands in
-`signoff/pending`. The lane testbench itself closed on the behavioural stand-ins with 0 errors in
-127 bits at the converter outputs (bring-up only, not a result of the IP).
-
-| Pulse run at the even summer output | typical | slow | cold | fast |
+| Lane | typical | slow | cold | fast |
 |---|---|---|---|---|
-| h0 (mV) | 116.9 | 101.3 | 87.3 | 100.3 |
-| h1 (mV) | -3.3 | 10.8 | 9.4 | 1.1 |
-| CPU time of the pulse run (s) | 637 | 420 | 532 | 617 |
+| Errors in 127 PRBS7 bits at the eight converter outputs | 0 | 0 | 0 | 0 |
+| Errors in the bits that the full 1:8 of lane e0 presented (bits) | 0 (5) | 0 (8) | 0 (7) | 0 (5) |
+| Eye at the summer outputs, worse path (mVppd) | 181 | 202 | 188 | 155 |
+| Eye width at the summer outputs, worse path (UI) | 0.88 | 0.85 | 0.85 | 0.84 |
+| Energy, both supplies (pJ/bit) | 9.9 | 8.5 | 8.2 | 11.6 |
+| Pad to word output of lane e0, transistors only, worst bit (UI) | 112 | 142 | 134 | 108 |
+| Margin from settling to the first compared bit at the pads (ns) | 1.76 | 0.14 | -1.27 | 0.03 |
+| Clock swing at the slicers, single-ended (mV) | 293 | 255 | 313 | 312 |
+| Error-pairing mismatches, decisive pairs | 1 of 29 | 12 of 27 | 0 of 29 | 0 of 20 |
+| CPU time of the whole bench (s) | 902 | 861 | 1048 | 1082 |
+
+The settling margin is the time from the latest of vbt and the vcc current settling to 1 percent
+and the first ck1g edge to the first compared bit at the pads. At the cold corner the vcc current
+settles 1.3 ns late, and the error pairing compares with the nominal reference level. Both stand
+in `signoff/pending`, as does the CPU time, which is above the 15 minutes a corner planned. The eye
+at typical is in `doc/eye_summer_typical.png`, from the same run.
 
 | Block figure | typical | slow | cold | fast | Testbench |
 |---|---|---|---|---|---|
 | Return loss to 8 GHz (dB), trim found at 27 C | 11.1 | 9.8 | 10.2 | 11.0 | benches/input.sp (row return_loss) |
-| CTLE boost, lowest code (dB) | 2.9 | 2.9 | 2.8 | 3.0 | benches/ctle.sp (row boost_low) |
-| CTLE boost, highest code (dB) | 13.6 | 13.4 | 14.8 | 12.8 | benches/ctle.sp (row boost_high) |
-| CTLE largest step (dB) | 0.44 | 0.52 | 0.56 | 0.35 | benches/ctle.sp (row ctle_step) |
+| CTLE boost, lowest code (dB) | 2.9 | 2.9 | 2.8 | 2.9 | benches/ctle.sp (row boost_low) |
+| CTLE boost, highest code (dB) | 13.6 | 13.3 | 14.7 | 12.9 | benches/ctle.sp (row boost_high) |
+| CTLE largest step (dB) | 0.44 | 0.52 | 0.56 | 0.36 | benches/ctle.sp (row ctle_step) |
 | Tap DAC (mV a code) | 2.02 | 2.04 | 1.91 | | benches/dfe_summer.sp |
 | DFE loop, closing edge to 90 % tap, worst (ps) | 25.3 | 56.4 | 29.1 | | benches/dfe_loop.sp |
 | DFE loop errors in 127 bits, tap on / off | 0 / 15 | 0 / 22 | 0 / 19 | | benches/dfe_loop.sp |
-| Bias settling after power-up to 1 % (ns) | 4.7 | 5.6 | 4.7 | 4.0 | benches/clk_bias.sp |
+| Bias settling after power-up to 1 % (ns) | 4.8 | 5.5 | 4.8 | 4.0 | benches/clk_bias.sp |
+| CMOS 1:8 errors in 48 bits | 0 | 0 | 0 | 0 | benches/cmos_demux.sp |
 | Converter delay, data (ps) | 327 | 435 | 450 | 251 | benches/cmos_conv.sp |
 
 The slow corner leaves about 6 ps of setup in the one-UI DFE loop, against the 20 ps that the
-plan reserves. Rows that are not met or not built yet are listed in `signoff/pending`.
+plan reserves (`benches/dfe_loop.sp`, run before the clock buffer and divider changes). Rows that are
+not met or not built yet are listed in `signoff/pending`.
 
 ## Use
 
@@ -79,7 +87,7 @@ bash .ci/run
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: leaf blocks and the parents that instantiate them |
-| benches/ | ngspice decks of the blocks, and the behavioural stand-ins used to bring the lane testbench up |
+| benches/ | ngspice decks of the blocks, the lane testbench's load subcircuits, and the behavioural stand-ins used to bring the lane testbench up |
 | medrx/ | Python: channel, stimulus, measurements, lane testbench |
 | signoff/ | medrx.limits.toml (copy of the locked limits), medrx.toml, pending |
 | doc/ | interfaces, design review, design notes, plots |
