@@ -104,6 +104,8 @@ First review
        0.38 V at cold (error slicer clock pair, latch tails), 0.29 V at slow (converter pair),
        largest Vce 1.58 V at fast (converter). The project's rows for these figures are not in
        the configuration yet, and off devices in idle exceed 1.6 V (second review, case 3).
+       After its redesign the clock buffer reads at most 0.38 V at cold and 0.301 V at slow (a
+       retiming hold pair), from the lane's analog body with separate supplies, schematic.
 
 Second review
 -------------

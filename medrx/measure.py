@@ -66,35 +66,8 @@ def _count(name, value, minimum=0):
     return int(value)
 
 
-def align(sent, received, max_shift):
-    """(shift, errors) with received[j + shift] compared to sent[j] for every j.
-
-    Every shift from 0 to max_shift compares all of sent, so received must hold at least
-    len(sent) + max_shift bits. The shift with the fewest errors wins, the smallest on a tie.
-    """
-    sent = _bits("sent", sent)
-    received = _bits("received", received)
-    max_shift = _count("max_shift", max_shift)
-    if received.size < sent.size + max_shift:
-        raise ValueError("received is shorter than sent plus max_shift")
-
-    errors = [int(np.count_nonzero(received[s:s + sent.size] != sent))
-              for s in range(max_shift + 1)]
-    shift = int(np.argmin(errors))
-    return shift, errors[shift]
-
-
-def compare_lanes(sent, lanes, lane_map, shift):
-    """(errors, compared) of parallel outputs against sent, with one shift and a fixed map.
-
-    lane_map gives each lane index its (offset, stride), so that bit k of that lane is bit
-    offset + k stride of the received stream, and received bit n is compared to sent[n - shift].
-    The shift may be negative. Bits that fall outside sent are not compared.
-    """
-    sent = _bits("sent", sent)
-    if isinstance(shift, (bool, np.bool_)) or not isinstance(shift, (int, np.integer)):
-        raise ValueError("shift must be an integer")
-    shift = int(shift)
+def _stream(lanes, lane_map):
+    """(bits, positions) of parallel outputs laid into one received stream by lane_map."""
     if lanes is None or len(lanes) == 0:
         raise ValueError("lanes is missing")
     if lane_map is None or not isinstance(lane_map, Mapping):
@@ -102,7 +75,7 @@ def compare_lanes(sent, lanes, lane_map, shift):
     if set(lane_map) != set(range(len(lanes))):
         raise ValueError("lane_map must name every lane exactly once")
 
-    errors, compared, seen = 0, 0, set()
+    all_bits, all_positions, seen = [], [], set()
     for index, lane in enumerate(lanes):
         bits = _bits(f"lanes[{index}]", lane)
         try:
@@ -116,11 +89,33 @@ def compare_lanes(sent, lanes, lane_map, shift):
         if seen & set(position.tolist()):
             raise ValueError(f"lane {index} overlaps another lane in the stream")
         seen |= set(position.tolist())
+        all_bits.append(bits)
+        all_positions.append(position)
+    return np.concatenate(all_bits), np.concatenate(all_positions)
 
-        index_sent = position - shift
-        inside = (index_sent >= 0) & (index_sent < sent.size)
-        errors += int(np.count_nonzero(bits[inside] != sent[index_sent[inside]]))
-        compared += int(np.count_nonzero(inside))
+
+def _shift(value):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError("shift must be an integer")
+    return int(value)
+
+
+def _compare(sent, bits, positions, shift):
+    index_sent = positions - shift
+    inside = (index_sent >= 0) & (index_sent < sent.size)
+    return int(np.count_nonzero(bits[inside] != sent[index_sent[inside]])), int(np.count_nonzero(inside))
+
+
+def compare_lanes(sent, lanes, lane_map, shift):
+    """(errors, compared) of parallel outputs against sent, with one shift and a fixed map.
+
+    lane_map gives each lane index its (offset, stride), so that bit k of that lane is bit
+    offset + k stride of the received stream, and received bit n is compared to sent[n - shift].
+    The shift may be negative. Bits that fall outside sent are not compared.
+    """
+    sent = _bits("sent", sent)
+    shift = _shift(shift)
+    errors, compared = _compare(sent, *_stream(lanes, lane_map), shift)
     if compared == 0:
         raise ValueError("no lane bit falls on a sent bit")
     return errors, compared
@@ -137,16 +132,18 @@ def best_alignment(sent, first, lanes, lane_map, shifts):
     first = _count("first", first)
     if first >= sent.size:
         raise ValueError("first leaves no bit to compare")
+    bits, positions = _stream(lanes, lane_map)
+    received = set(positions.tolist())
+    wanted = np.arange(first, sent.size)
     best = None
     for shift in shifts:
-        try:
-            errors, compared = compare_lanes(sent[first:], lanes, lane_map, int(shift) + first)
-        except ValueError as error:
-            if "no lane bit" in str(error):
-                continue
-            raise
-        if compared == sent.size - first and (best is None or errors < best[1]):
-            best = (int(shift), errors, compared)
+        shift = _shift(shift)
+        if not received.issuperset((wanted + shift).tolist()):
+            continue
+        late = positions - shift >= first
+        errors, _ = _compare(sent, bits[late], positions[late], shift)
+        if best is None or errors < best[1]:
+            best = (shift, errors, wanted.size)
     if best is None:
         raise ValueError("no shift compares every bit")
     return best

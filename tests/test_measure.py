@@ -24,40 +24,6 @@ def nrz(bits, amplitude, edge, isi=0.0, t0=100e-12, levels=None):
     return t, np.interp(t, times, values)
 
 
-# align
-
-def test_align_finds_shift_and_errors():
-    sent = prbs7(127)
-    received = np.concatenate([[1, 0, 1, 1, 0], sent, [0] * 10])
-    assert measure.align(sent, received, 10) == (5, 0)
-
-    received[5 + 40] ^= 1
-    received[5 + 90] ^= 1
-    assert measure.align(sent, received, 10) == (5, 2)
-
-
-def test_align_shift_at_either_end():
-    sent = prbs7(127)
-    assert measure.align(sent, np.concatenate([sent, [1] * 9]), 9) == (0, 0)
-    assert measure.align(sent, np.concatenate([[1] * 9, sent]), 9) == (9, 0)
-
-
-@pytest.mark.parametrize("sent, received, max_shift", [
-    (None, [0, 1], 0),
-    ([], [0, 1], 0),
-    ([0, 1], [0, 1, float("nan")], 1),
-    ([0, 1], [0, 2, 1], 1),
-    ([0, 1], "0101", 1),
-    ([0, 1], ["0", "1", "0"], 1),
-    ([0, 1, 1], [0, 1, 1], 1),
-    ([0, 1], [0, 1, 0], -1),
-    ([0, 1], [0, 1, 0], 1.0),
-])
-def test_align_rejects_bad_input(sent, received, max_shift):
-    with pytest.raises(ValueError):
-        measure.align(sent, received, max_shift)
-
-
 # compare_lanes
 
 def four_lanes(shift=3):
