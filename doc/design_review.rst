@@ -91,7 +91,7 @@ First review
      - the CPU time of each corner's lane (lane log) and the wall time of the CI run, which
        ``.ci/run`` prints. The whole lane bench took 861 to 1082 CPU s a corner (schematic, eight
        simulations sharing the machine), against the 15 CPU minutes now planned (see L1). A whole
-       ``.ci/run`` on a clean clone took 1,063 s of wall time on 8 cores.
+       ``.ci/run`` on a clean clone took 1,126 s of wall time on 8 cores.
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.

@@ -43,7 +43,7 @@ and the first ck1g edge to the first compared bit at the pads. At the cold corne
 settles 1.3 ns late, and the error pairing compares with the nominal reference level. Both stand
 in `signoff/pending`, as does the CPU time, which is above the 15 minutes a corner planned. The eye
 at typical is in `doc/eye_summer_typical.png`, from the same run. A whole `bash .ci/run` on a clean clone
-(8 cores) ended SIGNOFF OPEN in 1,063 s of wall time, with the lane bench at 868 to 1,054 CPU s a
+(8 cores) ended SIGNOFF OPEN in 1,126 s of wall time, with the lane bench at 855 to 1,117 CPU s a
 corner and the same lane figures.
 
 | Block figure | typical | slow | cold | fast | Testbench |
