@@ -20,6 +20,7 @@ signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
+	@echo "cpu of each run:"; $(PYTHON) -m medrx.cpu_table $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 	@echo "signoff/pending:"; cat signoff/pending
 
 plots:

@@ -214,5 +214,6 @@ echo "step_max_db = $&step_max_db"
 echo "step_min_db = $&step_min_db"
 echo "dc_gain_min_db = $&dc_gain_min_db"
 echo "dc_gain_max_db = $&dc_gain_max_db"
+rusage totalcputime
 .endc
 .end

@@ -119,5 +119,6 @@ let return_loss_db = loss[trim_code]
 echo "trim_code = $&trim_code"
 echo "leg_27c_ohm = $&leg_27c_ohm"
 echo "return_loss_db = $&return_loss_db"
+rusage totalcputime
 .endc
 .end
