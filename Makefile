@@ -1,9 +1,11 @@
 PYTHON ?= python3
+MODEL_CONFIG ?= signoff/medrx.toml
+MODEL_RUNS ?= build/signoff/medrx.sim.model/spec/model
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes eye clean
+.PHONY: all deps test lane signoff check plots codes eye clean figures
 
 all: test
 
@@ -35,3 +37,7 @@ clean:
 eye:
 	signoff sim signoff/medrx.toml lane --corner typical
 	cp build/signoff/medrx.sim.lane/spec/lane/typical/eye.png doc/eye_summer_typical.png
+
+figures:
+	signoff sim $(MODEL_CONFIG) model --corner typical
+	cp $(MODEL_RUNS)/typical/figures.json tb/figures_typical.json

@@ -1,0 +1,430 @@
+"""Block figures of one corner, from short ngspice runs of the corner's netlist.
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, takes vbt from the bias block and loads
+each block with its next stage. ``characterise`` returns a medrx.model.Figures.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from medrx import channel, measure, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = stimulus.UI
+SUMMER_LOADS = ROOT / "benches" / "summer_loads.spice"
+PARENTS = ["frontend", "dfe", "clocking"]
+SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
+
+# front end: 1 / AC_STEP is the pulse record, which must outlast the channel's tail
+AC_STEP = 100e6
+AC_POINTS = 400
+PULSE_STEP = 0.25e-12
+BASELINE_END = 1.0e-9
+NOISE_BANDWIDTH = 16e9
+INPUT_NOISE = 1e-3
+
+# stored pulse: a common time axis for every boost code, fine around the main cursor and coarse on
+# the tail, which still sums to about 3 mV of ISI beyond 30 UI
+STORE_STEP = 1e-12
+STORE_BEFORE = 4 * UI
+TAIL_AFTER = 16 * UI
+TAIL_STEP = 10e-12
+STORE_AFTER = 110 * UI
+
+# trim
+TRIM_TARGET = 43.0
+TRIM_TEMP = 27
+
+# dc thresholds at the summer output, latches held transparent
+SWEEP_LIMIT = 0.45
+SWEEP_STEP = 16e-3
+CML_HIGH_DROP = 0.0
+CML_LOW_DROP = 0.25
+CML_RESISTANCE = 250.0
+CTLE_RESISTANCE = 200.0
+
+# slicer transient
+CLOCK_HIGH_BELOW_VCC = 0.75
+CLOCK_LOW_BELOW_VCC = 1.0
+SLICER_EDGE = 5e-12
+LARGE_INPUT = 0.15
+TIMING_INPUT = 0.02
+SENSITIVITY_INPUTS = [0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3]
+APERTURE_OFFSETS = np.arange(-15e-12, 12.1e-12, 3e-12)
+READ_AFTER = 0.8 * UI
+
+# clock path
+CLOCK_SWING = 0.5
+CLOCK_BELOW_VCC = 0.875
+POWER_UP = 300e-12
+CLOCK_START = 3.0e-9
+CLOCK_STOP = 4.5e-9
+CLOCK_SETTLE = 0.4e-9
+FULL_SWING = 0.9
+MAX_STEP = 2e-12
+
+
+def bits(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+def code_bits(value, count):
+    if not 0 <= value < 2 ** count:
+        raise ValueError(f"code {value} does not fit {count} bits")
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def signed_code_bits(value, count):
+    if not -(2 ** (count - 1)) <= value < 2 ** (count - 1):
+        raise ValueError(f"signed code {value} does not fit {count} bits")
+    return code_bits(value % 2 ** count, count)
+
+
+def code_levels(name, value, count=6, signed=False):
+    return dict(zip(bits(name, count), (signed_code_bits if signed else code_bits)(value, count)))
+
+
+def corner():
+    return {"name": os.environ.get("SIGNOFF_CORNER", "unknown"),
+            "vcc": float(os.environ["SIGNOFF_VCC"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def includes(parents=()):
+    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    return lines + [f'.include "{ROOT / "circuits" / (name + ".spice")}"' for name in parents]
+
+
+def supply_lines(ramp=None):
+    if ramp is None:
+        lines = [f"V{name} {name} 0 DC {{{level}}}" for name, level in SUPPLIES.items()]
+    else:
+        lines = [f"V{name} {name} 0 {ramp_to(level)}" for name, level in SUPPLIES.items()]
+    return lines + ["Vss vss 0 0"]
+
+
+def ramp_to(level):
+    """Supplies and static levels rise from zero, so a transient needs no operating point."""
+    return f"PWL(0 0 {stimulus.grid_time(POWER_UP)} {{{level}}})"
+
+
+def static_levels(levels, powered=False):
+    lines = []
+    for name, level in levels.items():
+        value = (ramp_to("vdd") if powered else "DC {vdd}") if level else "DC 0"
+        lines += [f"V{name} {name}_src 0 {value}", f"R{name} {name}_src {name} 100"]
+    return lines
+
+
+def bias_lines(powered=False):
+    return static_levels({"bias_en": 1}, powered) + ["Xbias bias_en vbt vcc vdd vss bias",
+                                                     "Xwvbt vbt vss cparasitic c=200f"]
+
+
+def alter_levels(levels, vdd):
+    return [f"alter V{name} dc = {vdd if level else 0}" for name, level in levels.items()]
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in folder and return its CPU seconds; a failed run raises."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log.read_text(errors="replace")
+    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small",
+                                                          "no such vector", "doAnalyses: ", "Error:"])
+    if failed:
+        raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"cpu_{name}_s = {cpu:.1f}")
+    return cpu
+
+
+def read_waves(path):
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"garbled waveform file {path}")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def read_ac(path):
+    """Frequency and the complex responses of an ac wrdata file, a real and an imaginary column each."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] < 3 or data.shape[1] % 2 != 1:
+        raise ValueError(f"garbled ac file {path}")
+    return data[:, 0], [data[:, 2 * k + 1] + 1j * data[:, 2 * k + 2] for k in range(data.shape[1] // 2)]
+
+
+def read_printed(path, names):
+    """Values echoed as 'name = value' in an ngspice log."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            found[parts[0].strip()] = float(parts[1].split()[0])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def crossings(t, v, level, rising=None):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+# termination trim
+
+def trim_deck():
+    """Leg resistance of every trim code at 27 C on the corner's process, seen at the pad."""
+    lines = ["* medrx termination trim", ".option sparse", *includes(["frontend"]), f'.include "{SUMMER_LOADS}"',
+             *supply_lines(), *bias_lines(),
+             "Vportp portp 0 DC {vcc-0.43} AC 0.5", "Vportn portn 0 DC {vcc-0.43} AC -0.5",
+             "Rportp portp padp 50", "Rportn portn padn 50",
+             f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
+             *summer_pairs("cp", "cn")]
+    lines += static_levels(code_levels("trim", 0, 4) | code_levels("boost", 16, 5) | {"mute": 0})
+    control = [".control", f"option temp={TRIM_TEMP}"]
+    vdd = corner()["vdd"]
+    for code in range(16):
+        control += alter_levels(code_levels("trim", code, 4), vdd)
+        control += ["ac lin 1 10e6 10e6",
+                    "let zd = real((v(padp) - v(padn))/((v(portp) - v(padp))/50))",
+                    f"let leg{code} = zd/2", f"echo \"leg_{code} = $&leg{code}\"", "destroy"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def summer_pairs(plus, minus):
+    """Main pairs of both summers with their tails, the ctle's load where no tap is needed."""
+    lines = []
+    for side in ("e", "o"):
+        lines += [f"XQs{side}p cs{side}n {plus} es{side} vss npn13G2 Nx=1",
+                  f"XQs{side}n cs{side}p {minus} es{side} vss npn13G2 Nx=1",
+                  f"XQs{side}t es{side} vbt ts{side} vss npn13G2 Nx=1 m=6",
+                  f"XRs{side}t ts{side} vss vss rppd w=1u l=1.28u m=6",
+                  f"XRs{side}a vcc cs{side}n vss rppd w=2u l=1.2u",
+                  f"XRs{side}b vcc cs{side}p vss rppd w=2u l=1.2u"]
+    return lines
+
+
+def trim_code(folder):
+    cpu = run_ngspice(trim_deck(), folder, "trim")
+    legs = read_printed(Path(folder) / "trim.log", [f"leg_{code}" for code in range(16)])
+    legs = np.array([legs[f"leg_{code}"] for code in range(16)])
+    if not np.all(np.isfinite(legs)) or np.any(legs <= 0):
+        raise ValueError("trim run gave no leg resistance")
+    code = int(np.argmin(np.abs(legs - TRIM_TARGET)))
+    return code, float(legs[code]), cpu
+
+
+# front end
+
+def front_end_deck(trim, boosts, prefix):
+    """Small-signal response from the driver's differential current to the pads and the even summer.
+
+    The driver sends zeros and the tap pairs' inputs sit at one level, so the tap adds no signal.
+    Each tap dac keeps one step on, because a dac with every cell off leaves the tap pair's
+    emitters floating and the operating point fails. Each summer is loaded by the data inputs of
+    its two slicers in their tracking half.
+    """
+    current = stimulus.DRIVER_CURRENT
+    lines = ["* medrx front end ac", ".option sparse rshunt=1e12", *includes(["frontend"]),
+             f'.include "{SUMMER_LOADS}"', channel.spice_netlist(), "Xchannel txp txn padp padn channel",
+             *supply_lines(), *bias_lines(),
+             f"Itxp txp 0 DC {current:.6g} AC -1", "Itxn txn 0 DC 0 AC 1",
+             f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
+             f"Ctxp txp 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}", f"Ctxn txn 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}",
+             "Vtap tapmid 0 DC {vcc-0.125}", f"Rtapp tapmid tapp {CML_RESISTANCE:g}", f"Rtapn tapmid tapn {CML_RESISTANCE:g}"]
+    lines += static_levels(code_levels("trim", trim, 4) | code_levels("boost", 0, 5) | code_levels("tap", 1) | {"mute": 0})
+    taps = " ".join(bits("tap", 6))
+    lines += [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
+              f"Xsume cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer",
+              f"Xsumo cp cn tapp tapn sop son {taps} vbt vcc vdd vss summer",
+              "Xloadde sep sen vbt vcc vss slicer_inputs", "Xloadee sep sen vbt vcc vss slicer_inputs",
+              "Xloaddo sop son vbt vcc vss slicer_inputs", "Xloadeo sop son vbt vcc vss slicer_inputs"]
+    control = [".control", "set wr_singlescale"]
+    vdd = corner()["vdd"]
+    for boost in boosts:
+        control += alter_levels(code_levels("boost", boost, 5), vdd)
+        control += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_STEP * AC_POINTS:g}",
+                    f"wrdata {prefix}{boost}.txt v(sep) - v(sen) v(padp) - v(padn)", "destroy"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def front_end_pulses(path):
+    """(t, summer pulse, pad pulse, f, summer over pad) from one ac file, the pulse launched at 0.
+
+    measure.pulse_response takes the real part of the lowest frequency as the DC value, and the
+    channel's delay turns that phase by about 50 degrees at 100 MHz, so every pulse sits on a
+    constant of about -0.4 mV. The record before BASELINE_END, which the channel's delay leaves
+    empty, gives that constant, and it is taken off.
+    """
+    f, (summer, pad) = read_ac(path)
+    edge = float(stimulus.on_grid(stimulus.DRIVER_EDGE * stimulus.RAMP_PER_20_80))
+    scale = stimulus.DRIVER_CURRENT / 2
+    t, v = measure.pulse_response(f, scale * summer, UI, edge, PULSE_STEP)
+    _, v_pad = measure.pulse_response(f, scale * pad, UI, edge, PULSE_STEP)
+    before = t < BASELINE_END
+    return t, v - np.mean(v[before]), v_pad - np.mean(v_pad[before]), f, summer / pad
+
+
+def output_noise(f, transfer, bandwidth=NOISE_BANDWIDTH, rms=INPUT_NOISE):
+    """rms at the summer of white noise of rms over 0 to bandwidth at the pads, through transfer."""
+    inside = f <= bandwidth
+    grid = np.concatenate([[0.0], f[inside], [bandwidth]])
+    gain = np.abs(transfer[inside])
+    power = np.concatenate([[gain[0] ** 2], gain ** 2, [np.interp(bandwidth, f, np.abs(transfer)) ** 2]])
+    return rms * np.sqrt(np.trapezoid(power, grid) / bandwidth)
+
+
+def front_end(folder, trim, boosts):
+    """Pulses at the even summer output for each boost code on one time axis, with sampling instants,
+    pad arrival and output noise."""
+    cpu = run_ngspice(front_end_deck(trim, boosts, "ac_boost"), folder, "front_end")
+    raw = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
+    samples = {boost: float(stimulus.sampling_phase(t, v, UI)) for boost, (t, v, *_) in raw.items()}
+    start = float(np.floor((min(samples.values()) - STORE_BEFORE) / STORE_STEP) * STORE_STEP)
+    tail = start + STORE_STEP * int(np.ceil((max(samples.values()) + TAIL_AFTER - start) / STORE_STEP))
+    axis = np.concatenate([np.arange(start, tail - STORE_STEP / 2, STORE_STEP),
+                           np.arange(tail, max(samples.values()) + STORE_AFTER, TAIL_STEP)])
+    pulses, noise, pad = {}, {}, {}
+    for boost, (t, v, v_pad, f, transfer) in raw.items():
+        if axis[-1] > t[-1]:
+            raise ValueError("the ac grid's record is shorter than the stored pulse")
+        pulses[boost] = np.interp(axis, t, v)
+        noise[boost] = output_noise(f, transfer)
+        pad[boost] = float(t[np.argmax(v_pad)])
+    return {"start": start, "step": STORE_STEP, "tail_start": tail, "tail_step": TAIL_STEP, "pulses": pulses, "samples": samples,
+            "noise": noise, "pad": pad, "cpu": cpu}
+
+
+# summer and slicer thresholds
+
+# states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high
+DC_STATES = [(0, 0, 1, 1), (31, 63, 1, 1), (-32, 32, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
+SWEPT_STATES = 3
+
+
+def selected(name, values):
+    """Behavioural bench source whose level follows the state selector."""
+    points = ", ".join(f"{state}, {value:g}" for state, value in enumerate(values))
+    return f"B{name} {name}_src 0 V = pwl(v(select), {points})"
+
+
+def dfe_dc_deck(output):
+    """Even summer with its data and error slicers held transparent, swept at its input for each state.
+
+    One nested sweep covers every state, so the operating point is found once. The tap pair is
+    driven fully switched from CML levels through the slicer's load resistance. Each slicer output
+    carries the slave latch (also transparent, since a held latch has no single operating point)
+    and the tap pair of the other path's summer.
+    """
+    vcc, vdd = corner()["vcc"], corner()["vdd"]
+    cml = f"{CML_RESISTANCE:g}"
+    lines = ["* medrx dfe dc", ".option sparse", *includes(), *supply_lines(), *bias_lines(),
+             "Vin_cm in_cm 0 DC {vcc-0.3}", "Vin in_p in_cm DC 0", "Ein in_n in_cm in_p in_cm -1",
+             f"Rinp in_p inp {CTLE_RESISTANCE:g}", f"Rinn in_n inn {CTLE_RESISTANCE:g}",
+             f"Vckp ckp_src 0 DC {{vcc-{CLOCK_HIGH_BELOW_VCC}}}", f"Vckn ckn_src 0 DC {{vcc-{CLOCK_LOW_BELOW_VCC}}}",
+             "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50",
+             f"Xsum inp inn tapp tapn yp yn {' '.join(bits('tap', 6))} vbt vcc vdd vss summer",
+             "Xwyp yp vss cparasitic c=6f", "Xwyn yn vss cparasitic c=6f",
+             f"Xdata yp yn ckp ckn dqp dqn {' '.join(bits('ode', 6))} vss vss vss vss vss vss vbt vcc vdd vss slicer",
+             f"Xerror yp yn ckp ckn eqp eqn {' '.join(bits('oee', 6) + bits('ref', 6))} vbt vcc vdd vss slicer"]
+    for name in ("d", "e"):
+        lines += [f"Xslave{name} {name}qp {name}qn ckp ckn {name}sp {name}sn vbt vcc vss cml_latch",
+                  f"Xtap{name} tin tin {name}qp {name}qn {name}tp {name}tn hi hi hi hi hi hi vbt vcc vdd vss summer",
+                  f"Xw{name}p {name}qp vss cparasitic c=10f", f"Xw{name}n {name}qn vss cparasitic c=10f"]
+    lines += ["Vtin tin_src 0 DC {vcc-0.3}", f"Rtin tin_src tin {CTLE_RESISTANCE / 2:g}", "Vhi hi 0 DC {vdd}"]
+
+    # state selector and the code and tap levels it sets
+    lines += ["Vselect select 0 DC 0"]
+    columns = {}
+    for ode, ref, tap, sense in DC_STATES:
+        levels = code_levels("ode", ode, signed=True) | code_levels("ref", ref) | code_levels("tap", tap)
+        for name, level in levels.items():
+            columns.setdefault(name, []).append(vdd * level)
+        columns.setdefault("tapp", []).append(vcc - (CML_HIGH_DROP if sense > 0 else CML_LOW_DROP))
+        columns.setdefault("tapn", []).append(vcc - (CML_LOW_DROP if sense > 0 else CML_HIGH_DROP))
+    for name, values in columns.items():
+        resistance = cml if name.startswith("tap") and name[3:4] in "pn" else "100"
+        lines += [selected(name, values), f"R{name} {name}_src {name} {resistance}"]
+    lines += static_levels(code_levels("oee", 0, signed=True))
+    control = [".control", "set wr_singlescale",
+               f"dc Vin {-SWEEP_LIMIT / 2:g} {SWEEP_LIMIT / 2:g} {SWEEP_STEP / 2:g} Vselect 0 {SWEPT_STATES - 1} 1",
+               f"wrdata {output}_sweep.txt v(select) v(yp) - v(yn) v(dqp) - v(dqn) v(eqp) - v(eqn)",
+               f"dc Vselect {SWEPT_STATES} {len(DC_STATES) - 1} 1",
+               f"wrdata {output}_tap.txt v(yp) - v(yn)"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def zero_crossing(x, y):
+    """x where y first crosses zero, from a cubic through the sweep points."""
+    index = np.nonzero(np.sign(y[1:]) != np.sign(y[:-1]))[0]
+    if index.size == 0:
+        raise ValueError("the sweep never crosses zero")
+    k = index[0]
+    spline = CubicSpline(x, y)
+    return float(brentq(spline, x[k], x[k + 1]))
+
+
+def dfe_dc(folder):
+    """Thresholds, dac steps with their signs, tap weight and gain at the summer output (mV)."""
+    cpu = run_ngspice(dfe_dc_deck("dfe_dc"), folder, "dfe_dc")
+    waves = np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2)
+    if waves.shape[1] != 5 or waves.shape[0] != SWEPT_STATES * (round(SWEEP_LIMIT / SWEEP_STEP * 2) + 1):
+        raise ValueError("garbled dc file dfe_dc_sweep.txt")
+    taps = np.loadtxt(Path(folder) / "dfe_dc_tap.txt", ndmin=2)
+    if taps.shape != (len(DC_STATES) - SWEPT_STATES, 2):
+        raise ValueError("garbled dc file dfe_dc_tap.txt")
+    source, state = waves[:, 0], np.round(waves[:, 1]).astype(int)
+    data, error, tap = {}, {}, {}
+    for index, (ode, ref, code, sense) in enumerate(DC_STATES[:SWEPT_STATES]):
+        pick = state == index
+        y = waves[pick, 2]
+        data[ode], error[ref] = 1e3 * zero_crossing(y, waves[pick, 3]), 1e3 * zero_crossing(y, waves[pick, 4])
+        if index == 0:
+            tap[code, sense] = 1e3 * float(CubicSpline(source[pick], y)(0.0))
+            gain = float(CubicSpline(source[pick], y)(0.0, 1)) / 2
+    for (_, _, code, sense), (_, y) in zip(DC_STATES[SWEPT_STATES:], taps):
+        tap[code, sense] = 1e3 * y
+    weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
+    return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
+            "offset_mv_per_code": (data[31] - data[-32]) / 63,
+            "ref_mv_per_code": (error[63] - error[32]) / 31,
+            "tap_mv_per_code": (weight[63] - weight[1]) / 62,
+            "summer_gain_db": float(20 * np.log10(abs(gain))),
+            "cpu": cpu}
+
+
+# whole corner
+
+def training_figures(folder, generated_by):
+    """The subset that training and the clock phase need: trim, front end per code and dac transfers."""
+    from medrx.model import BOOST_CODES, Figures
+
+    trim, leg, cpu_trim = trim_code(folder)
+    response = front_end(folder, trim, range(BOOST_CODES))
+    dc = dfe_dc(folder)
+    return Figures(
+        corner=corner()["name"], ui=UI, pulse_start=response["start"], pulse_step=response["step"],
+        tail_start=response["tail_start"], tail_step=response["tail_step"],
+        pulses_mv={boost: 1e3 * pulse for boost, pulse in response["pulses"].items()},
+        sampling_s=response["samples"], noise_mv={boost: 1e3 * value for boost, value in response["noise"].items()},
+        tap_mv_per_code=dc["tap_mv_per_code"], ref_mv_per_code=dc["ref_mv_per_code"],
+        offset_mv_per_code=dc["offset_mv_per_code"], threshold_zero_mv=dc["threshold_zero_mv"],
+        error_threshold_zero_mv=dc["error_threshold_zero_mv"], trim=trim, generated_by=generated_by,
+        pad_arrival_s=response["pad"],
+        notes={"leg_27c_ohm": leg, "summer_gain_db": dc["summer_gain_db"],
+               "cpu_s": {"trim": cpu_trim, "front_end": response["cpu"], "dfe_dc": dc["cpu"]}})
