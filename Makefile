@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes eye clean figures
+.PHONY: all deps test lane signoff check plots codes eye clean figures crossed crossed-runs
 
 all: test
 
@@ -41,3 +41,17 @@ eye:
 figures:
 	signoff sim $(MODEL_CONFIG) model --corner typical
 	cp $(MODEL_RUNS)/typical/figures.json tb/figures_typical.json
+
+# block benches at the crossed corners of benches/crossed.toml, two runs at a time
+CROSSED_CORNERS := cold_high fast_hot hot_high slow_passive fast_passive
+CROSSED_BENCHES := input ctle dfe_summer dfe_slicer dfe_loop clk_latch clk_bias clk_tree cmos_conv cmos_demux
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(bench)@$(corner)))
+CROSSED_RUNS += $(foreach bench,cmos_conv cmos_demux,$(foreach corner,skew_sf skew_fs,$(bench)@$(corner)))
+
+crossed:
+	$(MAKE) -j2 -k crossed-runs
+
+crossed-runs: $(addprefix crossed@,$(CROSSED_RUNS))
+
+crossed@%:
+	signoff sim benches/crossed.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) -j 1 --out build/signoff/corners.sim.$(subst @,.,$*)

@@ -3,18 +3,16 @@ clk_tree: clock buffer and divider tree, reset released with the clock running
 .param ckh={vcc-0.75} ckl={vcc-1.0}
 .param srch={vcc-0.75} srcl={vcc-1.0}
 
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
-vccb vccb 0 {vcc}
-vcc8 vcc8 0 {vcc}
-vcc4 vcc4 0 {vcc}
-vcc2 vcc2 0 {vcc}
+* every supply ramps from zero in 300 ps and the run starts from the all-zero state
+* ngspice finds no operating point of the bias block together with the tree at -40 C, although
+* each converges alone, so the bench powers up as the lane does and starts its checks 6 ns later.
+vcc vcc 0 pwl(0 0 300p {vcc})
+vdd vdd 0 pwl(0 0 300p {vdd})
+vccb vccb 0 pwl(0 0 300p {vcc})
+vcc8 vcc8 0 pwl(0 0 300p {vcc})
+vcc4 vcc4 0 pwl(0 0 300p {vcc})
+vcc2 vcc2 0 pwl(0 0 300p {vcc})
 xbias vdd vbt vcc vdd 0 bias
-
-* the bias loops and the buffer's tail mirror need a start point and a shunt conductance for the operating point (cold still fails)
-.nodeset v(xbias.gp)={vcc-1.1} v(xbias.gc)={vcc-1.1} v(xbias.a)=0.8 v(xbias.r)=1.85 v(vbt)=0.95 v(xbias.c3)=1.7 v(xbias.e4)=0.75
-.nodeset v(xbuf.pr)={vcc-1.1} v(xbuf.tb)=0.85
-.option rshunt=1e12
 
 * clock input of one latch: its clock pair and tail, collectors where the data pairs hold them
 .subckt clock_load ckp ckn vbt col units=3
@@ -23,7 +21,7 @@ xqn col ckn tail 0 npn13G2 Nx=1
 xqt tail vbt te 0 npn13G2 Nx=1 m={units}
 xrt te 0 0 rppd w=1u l=1.28u m={units}
 .ends clock_load
-vcol col 0 {vcc-0.9}
+vcol col 0 pwl(0 0 300p {vcc-0.9})
 
 * 8 ghz bench clock, 500 mvppd, 50 ohm a side, 15 ps edges
 vsp srcp 0 pulse({srcl} {srch} 50p 15p 15p 47.5p 125p)
@@ -33,9 +31,9 @@ rsn srcn inn 50
 cpadp inp 0 30f
 cpadn inn 0 30f
 
-* reset_n is released at 1.53 ns, clock_en drops at 6.5 ns and returns at 9.5 ns
-ven clock_en 0 pwl(0 {vdd} 6.5n {vdd} 6.55n 0 9.5n 0 9.55n {vdd})
-vrst reset_n 0 pwl(0 0 1.53n 0 1.58n {vdd})
+* reset_n is released at 7.53 ns, clock_en drops at 12.5 ns and returns at 15.5 ns
+ven clock_en 0 pwl(0 0 300p {vdd} 12.5n {vdd} 12.55n 0 15.5n 0 15.55n {vdd})
+vrst reset_n 0 pwl(0 0 7.53n 0 7.58n {vdd})
 
 xbuf inp inn ck8p ck8n clock_en vbt vccb vdd 0 clock_buffer
 
@@ -111,7 +109,7 @@ xc1in i1n 0 cparasitic c=40f
 xc1qp q1p 0 cparasitic c=40f
 xc1qn q1n 0 cparasitic c=40f
 
-.tran 2p 10.5n
+.tran 2p 16.5n uic
 .control
 set noaskquit
 run
@@ -126,27 +124,27 @@ let d1i = v(i1p) - v(i1n)
 let d1q = v(q1p) - v(q1n)
 
 * reset state
-meas tran rst_i4 avg d4i from=1.2n to=1.5n
-meas tran rst_q4 avg d4q from=1.2n to=1.5n
-meas tran rst_i1 avg d1i from=1.2n to=1.5n
-meas tran rst_q1 avg d1q from=1.2n to=1.5n
+meas tran rst_i4 avg d4i from=7.2n to=7.5n
+meas tran rst_q4 avg d4q from=7.2n to=7.5n
+meas tran rst_i1 avg d1i from=7.2n to=7.5n
+meas tran rst_q1 avg d1q from=7.2n to=7.5n
 
-* periods and phases in the window 3.5 to 6.5 ns
-meas tran a8 when d8=0 rise=1 td=3.5n
-meas tran b8 when d8=0 rise=9 td=3.5n
-meas tran a4i when d4i=0 rise=1 td=3.5n
-meas tran b4i when d4i=0 rise=5 td=3.5n
-meas tran a4q when d4q=0 rise=1 td=3.5n
-meas tran b4q when d4q=0 rise=5 td=3.5n
-meas tran a2ei when d2ei=0 rise=1 td=3.5n
-meas tran b2ei when d2ei=0 rise=3 td=3.5n
-meas tran a2eq when d2eq=0 rise=1 td=3.5n
-meas tran a2oi when d2oi=0 rise=1 td=3.5n
-meas tran b2oi when d2oi=0 rise=3 td=3.5n
-meas tran a2oq when d2oq=0 rise=1 td=3.5n
-meas tran a1i when d1i=0 rise=1 td=3.5n
-meas tran b1i when d1i=0 rise=2 td=3.5n
-meas tran a1q when d1q=0 rise=1 td=3.5n
+* periods and phases in the window 9.5 to 12.5 ns
+meas tran a8 when d8=0 rise=1 td=9.5n
+meas tran b8 when d8=0 rise=9 td=9.5n
+meas tran a4i when d4i=0 rise=1 td=9.5n
+meas tran b4i when d4i=0 rise=5 td=9.5n
+meas tran a4q when d4q=0 rise=1 td=9.5n
+meas tran b4q when d4q=0 rise=5 td=9.5n
+meas tran a2ei when d2ei=0 rise=1 td=9.5n
+meas tran b2ei when d2ei=0 rise=3 td=9.5n
+meas tran a2eq when d2eq=0 rise=1 td=9.5n
+meas tran a2oi when d2oi=0 rise=1 td=9.5n
+meas tran b2oi when d2oi=0 rise=3 td=9.5n
+meas tran a2oq when d2oq=0 rise=1 td=9.5n
+meas tran a1i when d1i=0 rise=1 td=9.5n
+meas tran b1i when d1i=0 rise=2 td=9.5n
+meas tran a1q when d1q=0 rise=1 td=9.5n
 let period8_ps = (b8 - a8) / 8 * 1e12
 let period4_ps = (b4i - a4i) / 4 * 1e12
 let period4q_ps = (b4q - a4q) / 4 * 1e12
@@ -165,14 +163,14 @@ let phase1_deg = (lag1 - period1_ps * 1e-12 * floor(lag1 / (period1_ps * 1e-12))
 let odd_lag_ps = (lag2oe - period2e_ps * 1e-12 * floor(lag2oe / (period2e_ps * 1e-12))) * 1e12
 
 * swings at the 8 and 4 ghz outputs
-meas tran ck8_max max v(ck8p) from=3.5n to=6.5n
-meas tran ck8_min min v(ck8p) from=3.5n to=6.5n
-meas tran i4_max max v(i4p) from=3.5n to=6.5n
-meas tran i4_min min v(i4p) from=3.5n to=6.5n
-meas tran i1_max max v(i1p) from=3.5n to=6.5n
-meas tran i1_min min v(i1p) from=3.5n to=6.5n
+meas tran ck8_max max v(ck8p) from=9.5n to=12.5n
+meas tran ck8_min min v(ck8p) from=9.5n to=12.5n
+meas tran i4_max max v(i4p) from=9.5n to=12.5n
+meas tran i4_min min v(i4p) from=9.5n to=12.5n
+meas tran i1_max max v(i1p) from=9.5n to=12.5n
+meas tran i1_min min v(i1p) from=9.5n to=12.5n
 let vsupply = v(vcc)
-let vccv = vsupply[0]
+let vccv = vsupply[length(vsupply) - 1]
 let ck8_swing_mv = (ck8_max - ck8_min) * 1000
 let ck8_high_below_vcc_mv = (vccv - ck8_max) * 1000
 let i4_swing_mv = (i4_max - i4_min) * 1000
@@ -180,42 +178,42 @@ let i4_high_below_vcc_mv = (vccv - i4_max) * 1000
 let i1_swing_mv = (i1_max - i1_min) * 1000
 
 * first pulses after the release: width of the first high phase against half the period
-meas tran f4r when d4i=0 rise=1 td=1.55n
-meas tran f4f when d4i=0 fall=1 td=1.55n
-meas tran f1r when d1i=0 rise=1 td=1.55n
-meas tran f1f when d1i=0 fall=1 td=1.55n
-meas tran f4pk max d4i from=1.55n to=2.2n
+meas tran f4r when d4i=0 rise=1 td=7.55n
+meas tran f4f when d4i=0 fall=1 td=7.55n
+meas tran f1r when d1i=0 rise=1 td=7.55n
+meas tran f1f when d1i=0 fall=1 td=7.55n
+meas tran f4pk max d4i from=7.55n to=8.2n
 let first4_width_pct = (f4f - f4r) / (period4_ps * 0.5e-12) * 100
 let first1_width_pct = (f1f - f1r) / (period1_ps * 0.5e-12) * 100
 let first4_peak_mv = f4pk * 1000
 
-* clock_en low from 6.55 ns: outp must stay low and the tree stop
-meas tran stop_max max d8 from=8.5n to=9.5n
-meas tran stop_last when d8=0 fall=last from=6n to=9.5n
-meas tran restart when d8=0 rise=1 td=9.55n
-meas tran stop_pp pp d8 from=8.5n to=9.5n
-meas tran first_fall when d8=0 fall=1 td=9.55n
+* clock_en low from 12.55 ns: outp must stay low and the tree stop
+meas tran stop_max max d8 from=14.5n to=15.5n
+meas tran stop_last when d8=0 fall=last from=12n to=15.5n
+meas tran restart when d8=0 rise=1 td=15.55n
+meas tran stop_pp pp d8 from=14.5n to=15.5n
+meas tran first_fall when d8=0 fall=1 td=15.55n
 let stop_max_mv = stop_max * 1000
-let stop_after_ps = (stop_last - 6.55n) * 1e12
-let restart_ps = (restart - 9.55n) * 1e12
+let stop_after_ps = (stop_last - 12.55n) * 1e12
+let restart_ps = (restart - 15.55n) * 1e12
 let stop_swing_mv = stop_pp * 1000
 let first8_width_pct = (first_fall - restart) / (period8_ps * 0.5e-12) * 100
 
 * largest base-collector forward bias and vce of the tails, reset and gate devices
 let bc1w = v(vbt) - v(xd84.mts)
-meas tran bc1 max bc1w from=0.3n to=10.5n
+meas tran bc1 max bc1w from=6.3n to=16.5n
 let bc2w = v(xd84.tb) - v(xd84.ois)
-meas tran bc2 max bc2w from=0.3n to=10.5n
+meas tran bc2 max bc2w from=6.3n to=16.5n
 let bc3w = v(xd84.tb) - v(xd84.oqs)
-meas tran bc3 max bc3w from=0.3n to=10.5n
+meas tran bc3 max bc3w from=6.3n to=16.5n
 let bc4w = v(xbuf.tb) - v(xbuf.os)
-meas tran bc4 max bc4w from=0.3n to=10.5n
+meas tran bc4 max bc4w from=6.3n to=16.5n
 let bc5w = v(vbt) - v(xbuf.gs)
-meas tran bc5 max bc5w from=0.3n to=10.5n
+meas tran bc5 max bc5w from=6.3n to=16.5n
 let bc6w = v(xd21.tb) - v(xd21.ois)
-meas tran bc6 max bc6w from=0.3n to=10.5n
+meas tran bc6 max bc6w from=6.3n to=16.5n
 let bc7w = v(ck8p) - v(xd84.mds)
-meas tran bc7 max bc7w from=0.3n to=10.5n
+meas tran bc7 max bc7w from=6.3n to=16.5n
 let soa_bc_mv = bc1 * 1000
 if bc2 > soa_bc_mv / 1000
   let soa_bc_mv = bc2 * 1000
@@ -236,13 +234,13 @@ if bc7 > soa_bc_mv / 1000
   let soa_bc_mv = bc7 * 1000
 end
 let ce1w = v(xd84.mrc) - v(xd84.mts)
-meas tran ce1 max ce1w from=0.3n to=10.5n
+meas tran ce1 max ce1w from=6.3n to=16.5n
 let ce2w = v(xbuf.gy) - v(xbuf.gs)
-meas tran ce2 max ce2w from=0.3n to=10.5n
+meas tran ce2 max ce2w from=6.3n to=16.5n
 let ce3w = v(xbuf.cpx) - v(xbuf.cvs)
-meas tran ce3 max ce3w from=0.3n to=10.5n
+meas tran ce3 max ce3w from=6.3n to=16.5n
 let ce4w = v(xd84.ois) - 0
-meas tran ce4 max ce4w from=0.3n to=10.5n
+meas tran ce4 max ce4w from=6.3n to=16.5n
 let soa_vce_mv = ce1 * 1000
 if ce2 > soa_vce_mv / 1000
   let soa_vce_mv = ce2 * 1000
@@ -255,10 +253,10 @@ if ce4 > soa_vce_mv / 1000
 end
 
 * supply currents
-meas tran ibuf avg i(vccb) from=3.5n to=6.5n
-meas tran i8 avg i(vcc8) from=3.5n to=6.5n
-meas tran i4 avg i(vcc4) from=3.5n to=6.5n
-meas tran i2 avg i(vcc2) from=3.5n to=6.5n
+meas tran ibuf avg i(vccb) from=9.5n to=12.5n
+meas tran i8 avg i(vcc8) from=9.5n to=12.5n
+meas tran i4 avg i(vcc4) from=9.5n to=12.5n
+meas tran i2 avg i(vcc2) from=9.5n to=12.5n
 let buffer_ma = -ibuf * 1000
 let div84_ma = -i8 * 1000
 let div42_ma = -i4 * 500
