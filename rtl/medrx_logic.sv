@@ -131,7 +131,10 @@ module medrx_logic (
     );
 
     // codes, count and limits are copied to cfg_clk continuously and keep their last copy while clk250 is stopped
-    toggle_bridge #(.WIDTH(68)) status_bridge (
+    toggle_bridge #(
+        .WIDTH(68),
+        .RESET_DATA({7'd0, 16'd0, 24'd0, 6'd32, 6'd32, 5'd16, 4'd8})
+    ) status_bridge (
         .source_clk(clk250), .source_rst_n(fast_rst_n), .send(1'b1),
         .source_data({fast_limits, fast_error_count, offset_eo, offset_do, offset_ee, offset_de,
                       ref_code, tap_code, ctle_code, term_trim}),

@@ -1,5 +1,6 @@
 module toggle_bridge #(
-    parameter int WIDTH = 8
+    parameter int               WIDTH      = 8,
+    parameter logic [WIDTH-1:0] RESET_DATA = '0
 ) (
     input  logic             source_clk,
     input  logic             source_rst_n,
@@ -55,7 +56,7 @@ module toggle_bridge #(
         if (!target_rst_n) begin
             acknowledge <= 1'b0;
             updated     <= 1'b0;
-            target_data <= '0;
+            target_data <= RESET_DATA;
         end else begin
             updated <= received;
             if (received) begin
