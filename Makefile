@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes eye clean figures crossed crossed-runs
+.PHONY: all deps test lane signoff check plots codes eye clean figures crossed crossed-runs logic trace
 
 all: test
 
@@ -37,6 +37,12 @@ clean:
 eye:
 	signoff sim signoff/medrx.toml lane --corner typical
 	cp build/signoff/medrx.sim.lane/spec/lane/typical/eye.png doc/eye_summer_typical.png
+
+logic:
+	$(PYTHON) -m medrx.logic_bench --folder build/logic
+
+trace:
+	$(PYTHON) -m medrx.logic_bench --folder build/logic --trace doc/training_trace.png
 
 figures:
 	signoff sim $(MODEL_CONFIG) model --corner typical

@@ -26,6 +26,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def parse_unknown(text):
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise LogicError("the reset test printed no single unknown_outputs line")
+    return int(found[0])
+
+
+def case_counts(outcome):
+    try:
+        return {name: int(outcome["cases"][name]["failures"]) for name in CASES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise LogicError(f"results lack the case {error}") from None
+
+
 def reset_test(folder):
     require("iverilog", "vvp")
     image = folder / "reset_test.vvp"
@@ -36,20 +50,18 @@ def reset_test(folder):
         raise LogicError(f"icarus build failed: {compiled.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
-    if ran.returncode != 0 or len(found) != 1:
-        raise LogicError("the reset test printed no unknown_outputs")
-    return int(found[0])
+    if ran.returncode != 0:
+        raise LogicError(f"the reset test stopped with {ran.returncode}")
+    return parse_unknown(ran.stdout)
 
 
 def self_check(folder, figures):
     results = run_tests(folder, "test_logic", {"LOGIC_FIGURES": figures})
     try:
         outcome = json.loads(results.read_text())
-        counts = {name: int(outcome["cases"][name]["failures"]) for name in CASES}
-    except (ValueError, KeyError, TypeError) as error:
+    except ValueError as error:
         raise LogicError(f"unreadable results in {results}: {error}") from None
-    return counts, outcome
+    return case_counts(outcome), outcome
 
 
 def plot_trace(trace, path):
