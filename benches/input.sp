@@ -8,9 +8,9 @@ ven bias_en 0 {vdd}
 Xbias bias_en vbt vcc vdd vss bias
 Xwvbt vbt vss cparasitic c=200f
 
-* A 1 Tohm shunt on every node lets the operating point converge at -40 C on high supplies, where
-* one trim code in sixteen otherwise failed gmin and source stepping.
-.option rshunt=1e12
+* The operating point of some trim codes failed gmin and source stepping at -40 C on high supplies
+* with the Sparse solver, and KLU finds every one.
+.option klu
 
 * 100 ohm differential port, dc set for the far-end driver's common mode of vcc - 0.2 v
 vportp portp 0 dc {vcc-0.43} ac 0.5
