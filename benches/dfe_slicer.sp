@@ -32,8 +32,10 @@ Vypwl ypwl 0 pwl(0p 0 16.2p -0.15 31.2p 0.035 78.8p 0.035 93.8p 0.15 141.2p 0.15
 + 453.8p -0.035 468.8p -0.15 516.2p -0.15 531.2p 0.035 578.8p 0.035 593.8p 0.15 641.2p 0.15 656.2p -0.035
 + 703.8p -0.035 718.8p -0.15 766.2p -0.15 781.2p 0.035 828.8p 0.035 843.8p 0.15 891.2p 0.15 906.2p -0.035
 + 953.8p -0.035 968.8p -0.15 1016.2p -0.15 1031.2p 0.035 1078.8p 0.035)
-Bdp dps 0 V = v(vcc) - 0.2 + (v(ydc) + v(ypwl))/2
-Bdn dns 0 V = v(vcc) - 0.2 - (v(ydc) + v(ypwl))/2
+Vuse use 0 1
+Vyset yset 0 pulse(0 0 0 15p 15p 1n 2n)
+Bdp dps 0 V = v(vcc) - 0.2 + (v(ydc) + v(ypwl)*v(use) + v(yset))/2
+Bdn dns 0 V = v(vcc) - 0.2 - (v(ydc) + v(ypwl)*v(use) + v(yset))/2
 Rdp dps dp 190
 Rdn dns dn 190
 
@@ -200,6 +202,56 @@ let slicer_q_swing_mv = 1000*qswing
 let slicer_tap_swing_mv = -1000*sswing
 print slicer_clk_q_rise_ps slicer_clk_q_fall_ps slicer_loop_rise_ps slicer_loop_fall_ps
 print slicer_q_swing_mv slicer_tap_swing_mv
+
+* setup
+* Each run holds the input at -150 mV and steps it to +35 mV with a 15 ps edge (and the mirror
+* image), 1 ps later than the run before, ahead of the closing edge near 305 ps. Setup is the
+* shortest time from 90 percent of the step at the pins to the closing edge for which this and
+* every earlier run decide right.
+alter Vuse dc=0
+set setup_rise = 1
+set setup_fall = 1
+set open_rise = 1
+set open_fall = 1
+foreach d 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 -1 -2 -3 -4 -5 -6
+  let td = 1e-12*(276 - $d)
+  alter @vyset[pulse] = [ -0.15 0.035 $&td 15p 15p 1n 2n ]
+  tran 0.2p 360p
+  let ckd = v(ckp) - v(ckn)
+  let qd = v(qp) - v(qn)
+  let yin = v(dp) - v(dn)
+  meas tran tc when ckd=0 fall=3
+  meas tran t90 when yin=0.0165 rise=1
+  meas tran qend find qd at=350p
+  let x = tc - t90
+  if qend > 0
+    if $open_rise > 0
+      set setup_rise = "$&x"
+    end
+  else
+    set open_rise = 0
+  end
+  let td = 1e-12*(276 - $d)
+  alter @vyset[pulse] = [ 0.15 -0.035 $&td 15p 15p 1n 2n ]
+  tran 0.2p 360p
+  let ckd = v(ckp) - v(ckn)
+  let qd = v(qp) - v(qn)
+  let yin = v(dp) - v(dn)
+  meas tran tc when ckd=0 fall=3
+  meas tran t90 when yin=-0.0165 fall=1
+  meas tran qend find qd at=350p
+  let x = tc - t90
+  if qend < 0
+    if $open_fall > 0
+      set setup_fall = "$&x"
+    end
+  else
+    set open_fall = 0
+  end
+end
+let slicer_setup_rise_ps = 1e12*$setup_rise
+let slicer_setup_fall_ps = 1e12*$setup_fall
+print slicer_setup_rise_ps slicer_setup_fall_ps
 
 .endc
 

@@ -43,6 +43,10 @@ CONVERTER_LATENCY = 1.6e-9
 STOP_AFTER = 1.0e-9
 MAX_STEP = 2e-12
 WORD_READ = 1e-9
+LOOP_STEP = 0.25e-12
+SLICER_SETUP = 17.3e-12
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 # characterisation
 CHARACTERISE_STOP = 6.0e-9
@@ -57,6 +61,13 @@ LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
 ERROR_LANES = ["erre", "erro"]
 WORD = [f"w{index}" for index in range(8)]
 SUMMERS = {"even": ("xdfe.sep", "xdfe.sen"), "odd": ("xdfe.sop", "xdfe.son")}
+DATA_SLICERS = {"even": ("xdfe.qep", "xdfe.qen"), "odd": ("xdfe.qop", "xdfe.qon")}
+SUMMER_CELLS = {"even": "xdfe.xsume", "odd": "xdfe.xsumo"}
+
+# summer devices by the output they pull down: main pair, tap pair, complement pair
+SUMMER_PLUS = ["xq2", "xq3", "xqs1"]
+SUMMER_MINUS = ["xq1", "xq4", "xqs2"]
+TAP_PAIR = ("xq3", "xq4")
 
 # fixed by the design: stream position of each output's sample within its group of 8 bits, and
 # for the 1:8 of lane e0 the ck1g sample that each word output presents, counted from the ck1g
@@ -209,19 +220,36 @@ def ac_deck(levels, boosts, standins, prefix):
     return "\n".join(lines) + "\n"
 
 
+def emitter_current(path, device):
+    return f"@q.xslice.{SUMMER_CELLS[path]}.{device}.qnpn13g2[ie]"
+
+
+def emitter_key(path, device):
+    return emitter_current(path, device).replace("xslice.", "")
+
+
 def lane_deck(sent, levels, clock_phase, standins, output, stop):
     body = ["Xslice " + " ".join(SLICE_PORTS) + " slice",
             "Xclocks ck1g ck500 ck250 cmos_reset_n vdd vss cmos_clocks",
             "Xdemux8 e0 ck1g ck500 ck250 " + " ".join(WORD) + " vdd vss cmos_demux8"]
     body += [f"Xload{name} {name} ck1g vdd vss stage1_inputs" for name in LANES + ERROR_LANES if name != "e0"]
     probes = (["padp", "padn", "ck1g", "ck250", "c8p", "c8n", "vbt"] + LANES + ERROR_LANES + WORD
-              + [node for pair in SUMMERS.values() for node in pair])
+              + [node for pair in SUMMERS.values() for node in pair]
+              + [node for pair in DATA_SLICERS.values() for node in pair])
     probes = [node if node in SLICE_PORTS + WORD + ["ck250"] else f"xslice.{node}" for node in probes]
+    currents = [emitter_current(path, device) for path in SUMMERS for device in SUMMER_PLUS + SUMMER_MINUS]
     lines = ["* medrx lane", ".option klu rshunt=1e12", *includes(standins, cmos=True),
              channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
     lines += powered_bench(sent, levels, clock_phase, stop)
     lines += release("cmos_reset_n", CMOS_RESET_RELEASE)
-    lines += body + tran_control(stop, output, probes)
+    lines += body
+    # Every supply, level and reference starts at zero, so the operating point is the zero state
+    # and uic skips a costly solve of it. Only the vectors that the analysis reads are kept.
+    lines += [f".tran 1p {stimulus.grid_time(stop)} 0 {MAX_STEP:g} uic",
+              ".control", "save " + " ".join(probes + currents + ["vvcc#branch", "vvdd#branch"]), "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {output} " + " ".join([f"v({node})" for node in probes] + currents) + " i(Vvcc) i(Vvdd)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -374,7 +402,39 @@ def settling(t, v, until):
     return float(grid[off[-1]]) if off.size else float(grid[0])
 
 
-def analyse(waves, sent, pulse, codes, vcc, vdd):
+def dfe_loop(waves, start, stop, temp):
+    """Loop margins of both paths, and the time constants of their summer outputs.
+
+    Closing edges are the c8 crossings (even on c8 falling, odd on c8 rising) between start and
+    stop. Each summer output is fitted against its own devices' emitter currents on a LOOP_STEP
+    grid, with the tap pair modelled from the other data slicer's output.
+    """
+    t = waves["time"]
+    grid = np.arange(start, stop, LOOP_STEP)
+    clock = waves["v(c8p)"] - waves["v(c8n)"]
+    closing = {"even": crossings(t, clock, 0.0, rising=False), "odd": crossings(t, clock, 0.0, rising=True)}
+    closing = {path: edges[(edges > start + UI) & (edges < stop - 2 * UI)] for path, edges in closing.items()}
+    vt = BOLTZMANN * (temp + 273.15) / CHARGE
+
+    def on_grid(name):
+        return np.interp(grid, t, waves[name])
+
+    margins, taus = {}, {}
+    for path, other in [("even", "odd"), ("odd", "even")]:
+        plus, minus = SUMMERS[path]
+        current = {device: on_grid(emitter_key(path, device)) for device in SUMMER_PLUS + SUMMER_MINUS}
+        driven = (sum(current[device] for device in SUMMER_PLUS if device not in TAP_PAIR)
+                  - sum(current[device] for device in SUMMER_MINUS if device not in TAP_PAIR))
+        tail = float(np.mean(current[TAP_PAIR[0]] + current[TAP_PAIR[1]]))
+        qp, qn = DATA_SLICERS[other]
+        decision = on_grid(f"v({qp})") - on_grid(f"v({qn})")
+        share, taus[path] = measure.tap_share(grid, on_grid(f"v({plus})") - on_grid(f"v({minus})"), driven,
+                                              decision, tail, vt)
+        margins[path] = measure.loop_margins(grid, share, decision, closing[path], closing[other], SLICER_SETUP)
+    return margins, taus
+
+
+def analyse(waves, sent, pulse, codes, vcc, vdd, temp):
     t = waves["time"]
     t_first = DATA_START + pulse["t_sample"]
     edges = crossings(t, waves["v(ck1g)"], vdd / 2)
@@ -429,6 +489,10 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
     decisive_mismatches = measure.error_pairing(*[[values[index] for index in decisive]
                                                   for values in (pairs_data, pairs_error, pairs_summer)], ref_mv)
 
+    # dfe loop over the compared bits
+    loop, taus = dfe_loop(waves, t_first - UI, t_first + (len(sent) - WARMUP_BITS) * UI, temp)
+    loop_margin, _, _ = measure.worst_loop_margin(loop)
+
     eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
     energy = measure.energy_pj({"vcc": -waves["i(vvcc)"][window], "vdd": -waves["i(vvdd)"][window]},
                                {"vcc": vcc, "vdd": vdd}, t[window], BITRATE)
@@ -454,6 +518,10 @@ def analyse(waves, sent, pulse, codes, vcc, vdd):
         "first_bit_pad_ns": 1e9 * first_pad,
         "settle_margin_ns": 1e9 * (first_pad - max(settle_vbt, settle_vcc, first_edge)),
         "clock_swing_mv": 1e3 * swing,
+        "dfe_loop_margin_ps": 1e12 * loop_margin,
+        **{f"dfe_loop_margin_{path}_{edge}_ps": 1e12 * loop[path][edge][0] for path in loop for edge in ("rise", "fall")},
+        **{f"dfe_loop_tap_{path}_ps": 1e12 * max(loop[path][edge][1] for edge in ("rise", "fall")) for path in loop},
+        **{f"summer_tau_{path}_ps": 1e12 * taus[path] for path in taus},
     }
 
 
@@ -549,7 +617,7 @@ def main(argv=None):
     stop = DATA_START + len(sent) * UI + pulse["t_pad"] + CONVERTER_LATENCY + STOP_AFTER
     run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt", stop), folder, "lane")
     waves = {name.replace("xslice.", ""): values for name, values in read_waves(folder / "lane.txt").items()}
-    figures = analyse(waves, sent, pulse, codes, vcc, vdd)
+    figures = analyse(waves, sent, pulse, codes, vcc, vdd, float(os.environ["SIGNOFF_TEMP"]))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     plot_eye(waves, sent, pulse, folder / "eye.png",
              f"summer outputs, {COMPARED_BITS} PRBS7 bits, schematic, {corner}")

@@ -302,3 +302,129 @@ def error_pairing(data_bits, error_bits, summer_samples, ref_mv):
         raise ValueError("data_bits, error_bits and summer_samples differ in length")
     expected = (summer_samples > ref_mv).astype(int)
     return int(np.count_nonzero(expected != error_bits))
+
+
+TAP_SETTLED = 0.8
+
+
+def _uniform(t):
+    t = _times("t", t)
+    step = np.diff(t)
+    if not np.allclose(step, step[0], rtol=1e-6, atol=0):
+        raise ValueError("t must be a uniform grid")
+    return t, step[0]
+
+
+def _low_pass(u, step, tau):
+    """First-order low pass of u on a uniform grid, started at rest on u[0]."""
+    a = np.exp(-step / tau)
+    y = np.empty_like(u)
+    y[0] = u[0]
+    for n in range(1, u.size):
+        y[n] = a * y[n - 1] + (1 - a) * 0.5 * (u[n] + u[n - 1])
+    return y
+
+
+def load_time_constant(t, v, current):
+    """(r, tau) of a node held by a parallel rc and driven by current, so that v + tau dv/dt =
+    r current + a constant, fitted by least squares over a uniform grid t."""
+    t, step = _uniform(t)
+    v, current = _numbers("v", v), _numbers("current", current)
+    if not v.size == current.size == t.size:
+        raise ValueError("t, v and current differ in length")
+    slope = np.gradient(v, step)
+    columns = np.column_stack([current, -slope, np.ones_like(v)])
+    scale = np.max(np.abs(columns), axis=0)
+    if np.any(scale == 0):
+        raise ValueError("v or current does not move")
+    (r, tau, _), *_ = np.linalg.lstsq(columns / scale, v, rcond=None)
+    r, tau = r / scale[0], tau / scale[1]
+    if not (r > 0 and tau > 0):
+        raise ValueError("the output does not follow its driving current through an rc load")
+    return float(r), float(tau)
+
+
+def tap_share(t, v, driven, decision, tail, vt):
+    """(share, tau): the tap pair's part of a summer output as a fraction of its full swing, and the
+    output's time constant.
+
+    The tap pair splits its tail as tanh(decision / 2 vt), where decision is the differential
+    voltage at its bases, because its emitters are joined. Its terminal currents are not used,
+    because they carry the base-emitter charging current of a pair switched by 250 mV. v is the
+    differential output and driven the differential current of every other device that pulls the
+    output down (plus side less minus side), on a uniform grid t. tail carries the sign of driven.
+    The share runs from -1 to +1 and follows the split through the output's own rc, which is fitted
+    with the tap pair's modelled current added to driven.
+    """
+    t, step = _uniform(t)
+    decision = _numbers("decision", decision)
+    if decision.size != t.size:
+        raise ValueError("t and decision differ in length")
+    tail, vt = _scalar("tail", tail, positive=False), _scalar("vt", vt)
+    split = np.tanh(decision / (2 * vt))
+    _, tau = load_time_constant(t, v, _numbers("driven", driven) + tail * split)
+    return _low_pass(split, step, tau), tau
+
+
+def loop_margins(t, share, decision, closing, other_closing, setup):
+    """Worst DFE loop margin for a tap that rises and for one that falls, in seconds.
+
+    At each closing edge of this path whose tap differs from that of its previous closing edge,
+    the tap (share, on the uniform grid t) must pass TAP_SETTLED of its swing towards the other
+    path's decision, read from that slicer's differential output (decision) at this edge. The
+    margin is the time from that instant to the closing edge, less the slicer's setup. A tap that
+    is not there by the edge gives a negative margin, counted up to one more other-path interval.
+    Returns {"rise": (margin, delay), "fall": (margin, delay)}, where delay runs from the other
+    path's last closing edge to the settled tap.
+    """
+    t, _ = _uniform(t)
+    share, decision = _numbers("share", share), _numbers("decision", decision)
+    if not share.size == decision.size == t.size:
+        raise ValueError("t, share and decision differ in length")
+    closing, other_closing = _times("closing", closing), _times("other_closing", other_closing)
+    setup = _scalar("setup", setup, positive=False)
+
+    target = np.sign(np.interp(closing, t, decision))
+    if np.any(target == 0):
+        raise ValueError("the other slicer is undecided at a closing edge")
+    worst = {}
+    for k in range(1, closing.size):
+        if target[k] == target[k - 1]:
+            continue
+        before = other_closing[other_closing < closing[k]]
+        if before.size == 0 or before[-1] <= closing[k - 1]:
+            raise ValueError("the closing edges of the two paths do not interleave")
+        edge, other = closing[k], before[-1]
+        towards = target[k] * share - TAP_SETTLED
+        index = np.nonzero((towards[1:] >= 0) & (towards[:-1] < 0))[0]
+        arrivals = t[index] - towards[index] * (t[index + 1] - t[index]) / (towards[index + 1] - towards[index])
+        last = np.searchsorted(t, edge, side="right") - 1
+        if towards[last] >= 0:
+            earlier = arrivals[(arrivals > closing[k - 1]) & (arrivals <= edge)]
+            when = earlier[-1] if earlier.size else closing[k - 1]
+        else:
+            later = arrivals[(arrivals > edge) & (arrivals <= 2 * edge - other)]
+            when = later[0] if later.size else 2 * edge - other
+        direction = "rise" if target[k] > 0 else "fall"
+        margin = edge - when - setup
+        if direction not in worst or margin < worst[direction][0]:
+            worst[direction] = (float(margin), float(when - other))
+    if set(worst) != {"rise", "fall"}:
+        raise ValueError("the tap does not switch both ways at the closing edges")
+    return worst
+
+
+def worst_loop_margin(paths):
+    """(margin, path, edge) of the smallest margin over paths, each mapping "rise" and "fall" to a
+    (margin, delay) pair as loop_margins returns them."""
+    if not isinstance(paths, Mapping) or not paths:
+        raise ValueError("paths must map each path to its margins")
+    found = None
+    for path, margins in paths.items():
+        if not isinstance(margins, Mapping) or set(margins) != {"rise", "fall"}:
+            raise ValueError(f"margins of path {path} must hold rise and fall")
+        for edge in ("rise", "fall"):
+            margin = _scalar(f"margin of {path} {edge}", margins[edge][0], positive=False)
+            if found is None or margin < found[0]:
+                found = (margin, path, edge)
+    return found

@@ -296,3 +296,113 @@ def test_error_pairing_counts_mismatches():
 def test_error_pairing_rejects_bad_input(data, errors, summer, ref):
     with pytest.raises(ValueError):
         measure.error_pairing(data, errors, summer, ref)
+
+
+# dfe loop
+
+STEP = 0.25e-12
+
+
+def low_pass(u, tau):
+    a = np.exp(-STEP / tau)
+    y = np.empty_like(u)
+    y[0] = u[0]
+    for n in range(1, u.size):
+        y[n] = a * y[n - 1] + (1 - a) * 0.5 * (u[n] + u[n - 1])
+    return y
+
+
+def loop(delay_rise=20e-12, delay_fall=20e-12, tau=5e-12, seed=3):
+    """Summer output of a path whose other slicer decides a fixed delay after its own closing edge,
+    with random data on the main pair, and the closing edges of both paths."""
+    rng = np.random.default_rng(seed)
+    t = np.arange(0, 6e-9, STEP)
+    closing = 200e-12 + 2 * UI * np.arange(45)
+    other = closing - UI
+    bits = rng.integers(0, 2, other.size)
+    times, levels = [0.0], [-0.25]
+    for edge, bit in zip(other, bits):
+        when = edge + (delay_rise if bit else delay_fall)
+        times += [when - 0.25e-12, when + 0.25e-12]
+        levels += [levels[-1], 0.5 * bit - 0.25]
+    decision = np.interp(t, times, levels)
+    tail = -100e-6
+    main = np.interp(t, UI * np.arange(100), 400e-6 * (rng.integers(0, 2, 100) - 0.5))
+    v = 190.0 * low_pass(main + tail * np.tanh(decision / (2 * VT)), tau)
+    return t, v, main, decision, tail, closing, other
+
+
+VT = 0.0257
+
+
+def test_load_time_constant_known_answer():
+    t, v, main, decision, tail, *_ = loop(tau=5e-12)
+    r, tau = measure.load_time_constant(t, v, main + tail * np.tanh(decision / (2 * VT)))
+    assert r == pytest.approx(190.0, rel=0.01) and tau == pytest.approx(5e-12, rel=0.03)
+
+
+def test_loop_margin_known_answer():
+    t, v, main, decision, tail, closing, other = loop()
+    share, tau = measure.tap_share(t, v, main, decision, tail, VT)
+    margins = measure.loop_margins(t, share, decision, closing, other, 10e-12)
+    expected = UI - 20e-12 - tau * np.log(10) - 10e-12
+    assert margins["rise"][0] == pytest.approx(expected, abs=0.3e-12)
+    assert margins["fall"][0] == pytest.approx(expected, abs=0.3e-12)
+    assert margins["rise"][1] == pytest.approx(20e-12 + 5e-12 * np.log(10), abs=0.3e-12)
+
+
+def test_loop_margin_tells_the_edges_apart():
+    t, v, main, decision, tail, closing, other = loop(delay_rise=25e-12, delay_fall=15e-12)
+    share, _ = measure.tap_share(t, v, main, decision, tail, VT)
+    margins = measure.loop_margins(t, share, decision, closing, other, 10e-12)
+    late = UI - 5e-12 * np.log(10) - 10e-12
+    assert margins["rise"][0] == pytest.approx(late - 25e-12, abs=0.3e-12)
+    assert margins["fall"][0] == pytest.approx(late - 15e-12, abs=0.3e-12)
+
+
+def test_loop_margin_of_a_tap_that_arrives_late_is_negative():
+    t, v, main, decision, tail, closing, other = loop(delay_rise=50e-12, delay_fall=50e-12)
+    share, _ = measure.tap_share(t, v, main, decision, tail, VT)
+    margins = measure.loop_margins(t, share, decision, closing, other, 10e-12)
+    assert margins["rise"][0] == pytest.approx(UI - 50e-12 - 5e-12 * np.log(10) - 10e-12, abs=0.3e-12)
+    assert margins["rise"][0] < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_loop_margin_of_two_paths_in_either_order(order):
+    paths = {"even": {"rise": (12e-12, 30e-12), "fall": (20e-12, 25e-12)},
+             "odd": {"rise": (15e-12, 28e-12), "fall": (8e-12, 40e-12)}}
+    ordered = dict(list(paths.items())[::order])
+    assert measure.worst_loop_margin(ordered) == (8e-12, "odd", "fall")
+    swapped = {"even": paths["odd"], "odd": paths["even"]}
+    assert measure.worst_loop_margin(dict(list(swapped.items())[::order])) == (8e-12, "even", "fall")
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "uniform", "constant", "interleave", "vt", "sign"])
+def test_loop_margin_rejects_garbled_input(change):
+    t, v, main, decision, tail, closing, other = loop()
+    vt = VT
+    if change == "nan":
+        v[1000] = np.nan
+    if change == "short":
+        decision = decision[:-1]
+    if change == "uniform":
+        t = t.copy()
+        t[5] += 0.1e-12
+    if change == "constant":
+        decision = np.full(t.size, 0.25)
+    if change == "interleave":
+        other = closing + 2 * UI
+    if change == "vt":
+        vt = None
+    if change == "sign":
+        v = -v
+    with pytest.raises(ValueError):
+        share, _ = measure.tap_share(t, v, main, decision, tail, vt)
+        measure.loop_margins(t, share, decision, closing, other, 10e-12)
+
+
+@pytest.mark.parametrize("paths", [{}, {"even": {"rise": (1e-12, 1e-12)}}, {"even": {"rise": (None, 0), "fall": (1e-12, 0)}}, None])
+def test_worst_loop_margin_rejects_garbled_input(paths):
+    with pytest.raises(ValueError):
+        measure.worst_loop_margin(paths)
