@@ -16,7 +16,7 @@ CASES = ("training", "offset_calibration", "idle_wake", "control_order", "untrai
 FIGURES = ROOT / "tb" / "figures_typical.json"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 SHOWN = ("training_eye_mv", "training_best_eye_mv", "training_eye_share", "training_boost", "training_tap",
-         "training_ref", "training_cycles", "training_active_bits", "training_active_errors", "idle_wake_wake_bits",
+         "training_ref", "training_cycles", "training_active_bits", "training_active_errors", "idle_wake_wake_bits", "idle_wake_wake_ns",
          "untrainable_best_eye_mv", "untrainable_cycles_to_fault", "fault_idle_eye_share")
 
 

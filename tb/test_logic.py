@@ -94,8 +94,9 @@ async def training(dut):
                           "calibration did not start"):
             return
         await lane.wait_for(dut.mute, 0, CALIBRATION_TIMEOUT + 64)
-        lane.recording = True
         training_start = lane.cycle
+        await lane.cfg_cycles(3)
+        lane.recording = True
         locked = await lane.wait_for(dut.locked, 1, TRAINING_TIMEOUT + 64)
         lane.recording = False
         if not case.check(locked, f"not locked, state {(await lane.status())['state']}"):
@@ -157,11 +158,13 @@ async def idle_wake(dut):
 
         # wake with the retained codes
         dut.idle.value = 0
+        woken = cocotb_time()
         started = await codes_at(lane, dut.clock_en, 1, BIAS_WAIT + 100)
         if not case.check(started is not None, "clock_en did not rise at wake"):
             return
         case.check(started == stopped, f"codes at wake {started} differ from {stopped}")
         case.check(await lane.wait_for(dut.locked, 1, 200), "not locked after wake")
+        case.figures["wake_ns"] = (cocotb_time() - woken) / 1000
         shared["idle_edges"] = lane.edges[edges_from:]
         case.check(not any(name == "mute" for _, name, _ in shared["idle_edges"]), "wake went through calibration")
         await clean_bits(lane, case, "wake")

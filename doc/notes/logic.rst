@@ -1,0 +1,322 @@
+Receive logic
+=============
+
+``medrx_logic`` (``rtl/``) forms the 128-bit word, checks the PRBS7, trains the slice and
+sequences its power states. It has two clock domains. The word path, the checker, the LMS and the
+offset calibration run on clk250, which stops in idle. The registers and the sequencer run on
+cfg_clk (125 MHz from the host), which keeps running. Every code leaves a clk250 register, so a code
+holds its value while clk250 is stopped and all bits of a step switch on one edge.
+
+=======================  ===  ======  ===================================================
+Port                     Dir  Width   Notes
+=======================  ===  ======  ===================================================
+clk250                   in   1       from the CMOS dividers, stops in idle
+cfg_clk                  in   1       125 MHz, asynchronous to clk250
+rst_n                    in   1       asserted asynchronously, released per domain
+data                     in   64      clk250, data[8 * lane + j] is w_j of lanes e0 to o3
+error                    in   2       clk250, error samples of the bits at places 62, 63
+word, word_clk           out  128, 1  word changes as word_clk falls
+cfg_addr, cfg_wdata      in   8, 16   cfg_clk
+cfg_write, cfg_read      in   1       cfg_clk, one cycle each
+cfg_rdata                out  16      valid the cycle after cfg_read
+idle                     in   1       asynchronous
+term_trim                out  4       clk250 register, never adapted
+ctle_code                out  5       clk250 register (boost)
+tap_code, ref_code       out  6       clk250 registers, unsigned
+offset_de to offset_eo   out  6       clk250 registers, two's complement
+bias_en, clock_en        out  1       cfg_clk registers
+divider_reset_n, mute    out  1       cfg_clk registers
+locked, fault            out  1       cfg_clk registers
+=======================  ===  ======  ===================================================
+
+Clocks and crossings
+--------------------
+
+``rst_n`` resets both domains at once and is released through a two-flop reset synchroniser in
+each. The clk250 domain therefore stays in reset until clk250 first runs, which holds its reset
+codes (trim 8, boost 16, tap 32, ref 32, offsets 0) on the pins. Register writes are taken from the
+third cfg_clk rising edge after ``rst_n`` is released.
+
+Every signal between the domains crosses in one of three ways.
+
+=============================  =================  =============================================
+Signal                         Direction          Crossing
+=============================  =================  =============================================
+calibrate, adapt, run          cfg_clk to clk250  two-flop synchroniser each, changed one at a time
+error count clear              cfg_clk to clk250  toggle through a two-flop synchroniser
+code writes                    cfg_clk to clk250  toggle handshake carrying index and code (9 bits)
+frozen, settled, clean run     clk250 to cfg_clk  two-flop synchroniser each
+calibration done and at limit  clk250 to cfg_clk  two-flop synchroniser each
+training done                  clk250 to cfg_clk  two-flop synchroniser
+codes, error count, limits     clk250 to cfg_clk  toggle handshake, sent again as soon as acknowledged
+idle                           pin to cfg_clk     two-flop synchroniser
+=============================  =================  =============================================
+
+A handshake register is loaded with its toggle and is not written again until the acknowledge
+returns, so the far side samples it without a synchroniser. The copy of the codes on the cfg_clk
+side is refreshed every few cycles while clk250 runs and keeps its last value while it is stopped.
+Its reset value equals the reset codes. The done flags are separate for calibration and training
+because a flag left from the previous mode would otherwise be seen for a few cycles after the mode
+changes.
+
+Word path and bit map
+---------------------
+
+The 64 bits of each clk250 cycle are put in arrival order. Lane e3 gives place 0 of each group of
+eight, then o3, e1, o1, e2, o2, e0 and o0 (place 7), and w_j forms group j, so ``data[8 * lane + j]``
+is the bit at place ``8 * j + order(lane)``. The even error slicer's sample belongs to place 62 (e0,
+w7) and the odd one's to place 63 (o0, w7).
+
+A phase flop divides clk250 by two and is word_clk. The earlier cycle is held and the word register
+is loaded with both cycles (``word[0]`` earliest) on the edge where word_clk falls. From the clk250
+edge that samples a bit to the rising word_clk edge that presents it takes at most two clk250
+cycles (128 UI).
+
+The LMS, the calibration and the checker use the same 64 bits after one more register.
+
+PRBS7 checker
+-------------
+
+The checker predicts every bit as b[k-6] xor b[k-7] from the bits received, with the last seven
+bits of the previous cycle, so it needs no seed and locks after seven bits. Each mismatch counts
+(one bit error shows as three), and the 16-bit count saturates. A group of 64 bits is clean when it
+has no mismatch and is not all zero, because all zeros satisfies the recursion. Eight clean groups
+in a row raise the clean run flag. The count is cleared by a register command and whenever
+training reaches active. The first group after ``run`` rises is not counted, because the seven
+held bits are stale.
+
+LMS
+---
+
+Sign-sign LMS works on the error samples of bits decided as one. With e the error sample and a the
+decisions as +1 and -1, each qualifying sample adds to three accumulators:
+
+==============  ======================  =========  ======================================
+Code            Adds                    Threshold  Reason for the sign
+==============  ======================  =========  ======================================
+ref             e[k]                    32         the one level above the threshold raises it
+tap             e[k] a[k-1]             32         a residual h1 raises it
+boost           e[k] a[k-2]             64         a residual h2 raises the boost
+==============  ======================  =========  ======================================
+
+Both DACs raise the slicer threshold as their code rises, and the tap subtracts ``tap * a[k-1]``,
+so these signs drive ref to the one level, the tap to cancel h1 and the boost to a zero h2. When an
+accumulator reaches plus or minus its threshold its code moves one step (none at the end of the
+range) and the accumulator restarts from zero. A settled code therefore dithers by one step at most.
+Each clk250 cycle carries two error samples, so an accumulator moves by at most 2 a cycle.
+
+Training always starts from boost 16, tap 32 and ref 32, loaded as calibration ends. Progress is
+judged in windows of 1024 clk250 cycles. Training is done after two windows in a row in which each
+of the three codes stayed within one step and every group of 64 bits was clean. A code that rests
+at the end of its range is not an error by itself. At typical the tap ends at 0, because h1 is
+negative above boost 19 and the tap can only subtract.
+
+The LMS keeps adapting in active. It stops when ``adapt`` falls, and ``frozen`` is raised only when
+calibrate, adapt and run are all low in the clk250 domain.
+
+Offset calibration
+------------------
+
+Calibration runs with ``mute`` asserted, which silences the CTLE input stage, and with tap and ref
+forced to 0 as it starts. Each slicer's offset code moves by the sign of its ones minus zeros: the
+data slicers add ones minus zeros of their 32 bits a cycle against a threshold of 256, and the error
+slicers add plus or minus one a cycle against a threshold of 32. Calibration is done after one window
+of 1024 cycles in which each offset code stayed within one step. If any of them rests at the end of
+its range, calibration ends in the fault state.
+
+Sequencer
+---------
+
+================  =====  ==================================================================
+State             Code   Action
+================  =====  ==================================================================
+reset             0      all outputs low
+bias_wait         1      bias_en high, waits the bias wait setting
+release           2      divider_reset_n high with the clock stopped
+calibrate         3      clock_en high, mute and calibrate high
+train             4      adapt and run high
+active            5      locked high, LMS adapting
+freeze            6      calibrate, adapt and run low, waits for frozen
+clock_stop        7      clock_en low
+divider_reset     8      divider_reset_n low
+idle              9      bias_en low
+wake_check        10     clock_en high, run high, waits for a clean run
+fault             11     fault high, LMS stopped, bias and clock as they were
+================  =====  ==================================================================
+
+After reset the sequencer goes through bias wait, release, calibration and training. Training ends
+in active or, at its time-out, in the fault state. Idle is acted on in active and in the fault
+state only. A request in any other state waits until one of them is reached.
+
+Idle entry freezes the LMS and waits for its acknowledge, then drops clock_en, so the clock buffer
+stops every divided clock cleanly. divider_reset_n is asserted four cfg_clk cycles later and bias_en
+drops four cycles after that. Wake raises bias_en, waits the bias wait setting, releases the dividers
+while the clock is still stopped and raises clock_en four cycles later, so every divider starts on
+the same first edge. From active the codes are kept and wake goes to active through the wake check
+without retraining. From the fault state the codes are marked untrained and wake goes through
+calibration and training. The retrain command takes active or the fault state through the same
+stop with the bias left on, and then through calibration and training.
+
+===========================================  =================  ===================
+Interval                                     cfg_clk cycles     Time
+===========================================  =================  ===================
+frozen seen to clock_en low                  1                  8 ns
+clock_en low to divider_reset_n low          4                  32 ns
+divider_reset_n low to bias_en low           4                  32 ns
+bias_en high to divider_reset_n high         bias wait (40)     320 ns
+divider_reset_n high to clock_en high        4                  32 ns
+===========================================  =================  ===================
+
+The bias wait of 40 cycles covers the 300 ns in which bias and clock buffers settle to 1 percent.
+Every wait has a time-out.
+
+=================  ===========================  ==================================
+Wait               Time-out                     On expiry
+=================  ===========================  ==================================
+calibration        setting x 64, 4096 cycles    fault, cause 1
+training           setting x 64, 16384 cycles   fault, cause 3 or 4
+freeze             32 cycles                    stop continues, codes untrained, cause 5
+wake check         128 cycles                   fault, cause 6
+=================  ===========================  ==================================
+
+=====  ==================  ===============================================================
+Cause  Name                Meaning
+=====  ==================  ===============================================================
+0      none                cleared when training reaches active
+1      calibration time    an offset code still moved at the calibration time-out
+2      calibration range   an offset code settled at the end of its range
+3      training moving     a training code still moved at the time-out
+4      training errors     the codes settled, but the checker saw errors or no clean data
+5      freeze time         the LMS did not acknowledge its freeze (clk250 not running)
+6      wake time           no clean run within the wake check
+=====  ==================  ===============================================================
+
+Registers
+---------
+
+Addresses not listed here, and the read-only registers, refuse every write. A write with a value out
+of range, or a code write while the previous one has not reached clk250, is refused as well. A
+refused write changes nothing except its status flag, which stays set until cleared through
+``control``.
+
+=======  ===================  ====  ===========================================  ===========
+Address  Name                 Mode  Contents                                     Reset
+=======  ===================  ====  ===========================================  ===========
+0x00     control              W     bit 0 retrain, bit 1 clear error count,      reads 0
+                                    bit 2 clear refusal flags, others 0
+0x01     status               R     see below
+0x02     fault                R     bits 3:0 cause, bits 10:4 codes at the end   0
+                                    of their range when the fault was entered
+                                    (boost, tap, ref, ode, oee, odo, oeo)
+0x03     errors               R     checker error count, saturating              0
+0x04     bias_wait            RW    1 to 1023 cfg_clk cycles                     40
+0x05     calibration_timeout  RW    1 to 65535, units of 64 cfg_clk cycles       64
+0x06     training_timeout     RW    1 to 65535, units of 64 cfg_clk cycles       256
+0x10     trim                 RW    0 to 15                                      8
+0x11     boost                RW    0 to 31                                      16
+0x12     tap                  RW    0 to 63                                      32
+0x13     ref                  RW    0 to 63                                      32
+0x14     ode                  RW    -32 to 31, sign-extended to 16 bits          0
+0x15     oee                  RW    as ode                                       0
+0x16     odo                  RW    as ode                                       0
+0x17     oeo                  RW    as ode                                       0
+=======  ===================  ====  ===========================================  ===========
+
+Code registers read the cfg_clk copy, so a written code reads back once it has reached clk250 and
+the next copy has returned. A write to a code overrides it at once, and the LMS or the calibration
+moves it again from there if it is running. The trim is written at test and is never adapted.
+
+====  =================  =====================================================
+Bits  Name               Meaning
+====  =================  =====================================================
+3:0   state              sequencer state code
+4     locked             in active
+5     fault              in the fault state
+6     trained            codes trained and kept
+7     load busy          a code write has not reached clk250 yet
+8     refused address    write to an unmapped or read-only address
+9     refused value      write with a value out of range
+10    refused busy       code write while the previous one was pending
+11    clean              eight clean groups in a row
+12    settled            every code of the running loop within one step over the last window
+====  =================  =====================================================
+
+Verification
+------------
+
+The logic bench (``python3 -m medrx.logic_bench``, bench ``logic``, ``make logic``) builds the logic
+once in Verilator and runs the cases below through cocotb around ``medrx.model.Slice`` with the model
+table at typical (``tb/figures_typical.json``). The slice sees the codes at the logic's pins and its
+decisions reach the logic two clk250 cycles later. clk250 runs only while clock_en is high and
+the dividers are out of reset, slightly off 250 MHz so that its edges walk through every phase of
+cfg_clk. The bench then runs the reset test in Icarus (``tb/reset_test.sv``), which drives a small
+integer slice through training, idle and wake, a retrain, a fault and an idle in the fault state,
+and counts every output port that is unknown at any edge of either clock after ``rst_n`` is released.
+
+=====================  ==============================================================================
+Case                   Checks
+=====================  ==============================================================================
+training               from mid codes to active, eye (``peak_eye_mv``) at least 90 percent of the
+                       best code set (``best_codes``), each code within one step over 2048 cycles in
+                       active, no checker error in 20,480 bits or more
+offset_calibration     slicer offsets of -25 to +25 mV (two sets of four), every offset code within
+                       one code of the code whose threshold is nearest zero
+idle_wake              idle from active keeps every code, clk250 stops, wake returns to active with
+                       the same codes without calibration and counts no error; idle asked for during
+                       training waits for active and then keeps the trained codes through idle and wake
+control_order          LMS frozen before clock_en drops, order and spacing of clock_en,
+                       divider_reset_n and bias_en at idle entry and wake, as in the table above
+untrainable            the slice behind a further pole of 4 UI (about 22 dB more loss at 8 GHz), whose
+                       peak-distortion eye is closed at every code, ends in the fault state within
+                       the training time-out with cause 3 or 4 in the fault register
+fault_idle             idle asked for during that training is served in the fault state, codes
+                       marked untrained, and the wake onto the typical slice calibrates, trains and
+                       ends in active with an eye of at least 90 percent of the best
+register_refusal       unmapped and read-only addresses, out-of-range codes, settings and command
+                       bits, and a code write while one is pending are refused, set their flag and
+                       change no register
+=====================  ==============================================================================
+
+Results of ``make trace`` (logic bench, model at typical, seeds fixed):
+
+=================================================  ====================
+Figure                                             Value
+=================================================  ====================
+Codes at active (boost, tap, ref)                  26, 0, 27
+Eye of those codes, model (mVppd)                  154.8
+Best eye, exhaustive search (boost 29, tap 0)      156.9
+Training from its start to active (clk250 cycles)  5132 (20.5 us)
+Checker errors in active                           0 in 21,952 bits
+Wake from idle released to locked                  436 ns
+Untrainable slice, best eye (mVppd)                -178.3
+Untrainable slice, training to fault (cfg_clk)     16385, cause 4
+Failures in each case, unknown outputs             0
+=================================================  ====================
+
+The LMS stops short of the zero of h2 (boost 29). Near it the 1.3 mV of h2 at boost 26 moves the
+sign of the error little against about 20 mV of other ISI, so the boost accumulator rarely reaches
+its threshold, and training is judged settled there. The trace of this training is in
+``doc/training_trace.png``.
+
+``medrx.train`` uses the same harness to train the logic on any corner's table for the lane
+testbench and writes the codes in the format of ``tests/cases/lane_codes.toml``.
+
+The planted fault ``tests/faults/logic_clock_before_release.patch`` raises clock_en before the
+dividers are released at wake. It fails the control_order case (three failures) and leaves every
+other case at 0.
+
+Design failures
+---------------
+
+Code read-back before the first clock
+   The cfg_clk copy of the codes reset to zero, so the code registers read 0 until clk250 had run
+   once, while the pins held the reset codes. The copy now resets to the reset codes.
+
+Writes lost at the release of reset
+   A register write in the first two cfg_clk cycles after ``rst_n`` rose was lost, because the
+   cfg_clk domain is still held by its reset synchroniser. This is kept, and the reset test and the
+   bench wait four cycles before the first write.
+
+Lane order as an unpacked parameter
+   Icarus does not accept an unpacked array parameter, so the lane order is a packed 24-bit
+   constant.
