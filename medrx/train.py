@@ -80,6 +80,7 @@ def train(figures_path, folder, seed=1):
     from medrx.model import Figures
 
     figures_path = Path(figures_path).resolve()
+    shown = figures_path.relative_to(ROOT) if figures_path.is_relative_to(ROOT) else figures_path
     figures = Figures.load(figures_path)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -89,7 +90,7 @@ def train(figures_path, folder, seed=1):
         raise LogicError(f"training did not reach active: {outcome.get('state')}, cause {outcome.get('cause')}")
     codes = {name: int(outcome["codes"][name]) for name in ("boost", "tap", "ref", "ode", "oee", "odo", "oeo")}
     codes["trim"] = figures.trim
-    write_codes(folder / "codes.toml", codes, figures.trim, figures_path)
+    write_codes(folder / "codes.toml", codes, figures.trim, shown)
     return codes
 
 
