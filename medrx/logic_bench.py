@@ -79,7 +79,7 @@ def plot_trace(trace, path):
         axis.step(updates, [row[column] for row in trace], where="post", label=label)
     axis.set_xlabel("LMS updates (error samples)")
     axis.set_ylabel("code")
-    axis.set_title("Training from mid codes, logic bench, model at typical")
+    axis.set_title("Training from boost 16, tap 0, ref 32, logic bench, model at typical")
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()

@@ -33,7 +33,7 @@ module adaptation #(
 );
 
     localparam logic [4:0] BOOST_START = 5'd16;
-    localparam logic [5:0] TAP_START   = 6'd32;
+    localparam logic [5:0] TAP_RESET   = 6'd32;
     localparam logic [5:0] REF_START   = 6'd32;
 
     logic                   calibrate_before;
@@ -123,12 +123,14 @@ module adaptation #(
 
     assign load_select = load ? 8'b1 << load_index : 8'b0;
 
-    // calibration runs with tap and ref at zero, and training always starts from mid codes
+    // calibration runs with tap and ref at zero. Training starts from mid boost and ref with the tap
+    // still at zero, because a mid tap of 64 mV can exceed the main cursor and break the decisions
+    // that the lms relies on.
     assign boost_load  = calibration_end || load_select[1];
-    assign tap_load    = calibration_start || calibration_end || load_select[2];
+    assign tap_load    = calibration_start || load_select[2];
     assign ref_load    = calibration_start || calibration_end || load_select[3];
     assign boost_value = calibration_end ? BOOST_START : load_code[4:0];
-    assign tap_value   = calibration_start ? 6'd0 : calibration_end ? TAP_START : load_code;
+    assign tap_value   = calibration_start ? 6'd0 : load_code;
     assign ref_value   = calibration_start ? 6'd0 : calibration_end ? REF_START : load_code;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
@@ -147,7 +149,7 @@ module adaptation #(
     );
 
     adaptive_code #(.WIDTH(6), .SIGNED(1'b0), .STEP_WIDTH(3), .THRESHOLD(TAP_THRESHOLD),
-                    .RESET_CODE(TAP_START)) tap_code (
+                    .RESET_CODE(TAP_RESET)) tap_code (
         .clk(clk250), .rst_n, .enable(lms_enable), .step(tap_step), .clear(mode_change),
         .load(tap_load), .load_code(tap_value), .window_start,
         .code(tap), .at_limit(limits[1]), .steady(steady[1])

@@ -105,7 +105,8 @@ accumulator reaches plus or minus its threshold its code moves one step (none at
 range) and the accumulator restarts from zero. A settled code therefore dithers by one step at most.
 Each clk250 cycle carries two error samples, so an accumulator moves by at most 2 a cycle.
 
-Training always starts from boost 16, tap 32 and ref 32, loaded as calibration ends. Progress is
+Training always starts from the mid boost and reference codes (boost 16, ref 32), loaded as
+calibration ends, with the tap still at the 0 that calibration set. Progress is
 judged in windows of 1024 clk250 cycles. Training is done after two windows in a row in which each
 of the three codes stayed within one step and every group of 64 bits was clean. A code that rests
 at the end of its range is not an error by itself. At typical the tap ends at 0, because h1 is
@@ -256,9 +257,9 @@ and counts every output port that is unknown at any edge of either clock after `
 =====================  ==============================================================================
 Case                   Checks
 =====================  ==============================================================================
-training               from mid codes to active, eye (``peak_eye_mv``) at least 90 percent of the
-                       best code set (``best_codes``), each code within one step over 2048 cycles in
-                       active, no checker error in 20,480 bits or more
+training               from boost 16, tap 0 and ref 32 to active, eye (``peak_eye_mv``) at least
+                       90 percent of the best code set (``best_codes``), each code within one step
+                       over 2048 cycles in active, no checker error in 20,480 bits or more
 offset_calibration     slicer offsets of -25 to +25 mV (two sets of four), every offset code within
                        one code of the code whose threshold is nearest zero
 idle_wake              idle from active keeps every code, clk250 stops, wake returns to active with
@@ -282,10 +283,10 @@ Results of ``make trace`` (logic bench, model at typical, seeds fixed):
 =================================================  ====================
 Figure                                             Value
 =================================================  ====================
-Codes at active (boost, tap, ref)                  26, 0, 27
-Eye of those codes, model (mVppd)                  154.8
+Codes at active (boost, tap, ref)                  25, 0, 27
+Eye of those codes, model (mVppd)                  153.8
 Best eye, exhaustive search (boost 29, tap 0)      156.9
-Training from its start to active (clk250 cycles)  5132 (20.5 us)
+Training from its start to active (clk250 cycles)  4107 (16.4 us)
 Checker errors in active                           0 in 21,952 bits
 Wake from idle released to locked                  436 ns
 Untrainable slice, best eye (mVppd)                -178.3
@@ -293,9 +294,10 @@ Untrainable slice, training to fault (cfg_clk)     16385, cause 4
 Failures in each case, unknown outputs             0
 =================================================  ====================
 
-The LMS stops short of the zero of h2 (boost 29). Near it the 1.3 mV of h2 at boost 26 moves the
+The LMS stops short of the zero of h2 (boost 29). Near it the 1.8 mV of h2 at boost 25 moves the
 sign of the error little against about 20 mV of other ISI, so the boost accumulator rarely reaches
-its threshold, and training is judged settled there. The trace of this training is in
+its threshold, and training is judged settled there. Over 2048 cycles in active the boost moved
+between 25 and 26 and the reference level between 26 and 27. The trace of this training is in
 ``doc/training_trace.png``.
 
 ``medrx.train`` uses the same harness to train the logic on any corner's table for the lane
@@ -307,6 +309,13 @@ other case at 0.
 
 Design failures
 ---------------
+
+Training from a mid tap
+   Training first started with the tap at its mid code (64 mV). On a slice with 60 percent of the
+   typical pulse and twice its noise (main cursor about 55 mV) the tap then exceeded the main
+   cursor, the decisions locked into a pattern of their own, and the LMS ran the tap up to 37 and
+   ended in the fault state with cause 4. The tap now starts at 0, where the decisions follow the
+   data whenever the eye without the DFE is open, and the same slice trains to active.
 
 Code read-back before the first clock
    The cfg_clk copy of the codes reset to zero, so the code registers read 0 until clk250 had run
