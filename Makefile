@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes eye clean figures crossed crossed-runs logic trace
+.PHONY: all deps test lane signoff check plots codes eye clean figures margin-plot crossed crossed-runs logic trace
 
 all: test
 
@@ -61,3 +61,7 @@ crossed-runs: $(addprefix crossed@,$(CROSSED_RUNS))
 
 crossed@%:
 	signoff sim benches/crossed.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) -j 1 --out build/signoff/corners.sim.$(subst @,.,$*)
+
+margin-plot:
+	signoff sim $(MODEL_CONFIG) model --corner slow
+	$(PYTHON) -m medrx.bench plot $(MODEL_RUNS)/slow/figures.json doc/margin_slow.png

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from medrx import channel, measure, stimulus
+from medrx import channel, measure, model, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = stimulus.UI
@@ -53,9 +53,10 @@ CLOCK_HIGH_BELOW_VCC = 0.75
 CLOCK_LOW_BELOW_VCC = 1.0
 SLICER_EDGE = 5e-12
 LARGE_INPUT = 0.15
-TIMING_INPUT = 0.02
-SENSITIVITY_INPUTS = [0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3]
-APERTURE_OFFSETS = np.arange(-15e-12, 12.1e-12, 3e-12)
+TIMING_INPUT = 0.035
+SENSITIVITY_INPUTS = [4e-3, 6e-3, 8e-3, 10e-3, 12e-3, 14e-3, 16e-3, 18e-3, 20e-3, 24e-3, 28e-3, 32e-3]
+APERTURE_INPUT = 0.035
+APERTURE_OFFSETS = np.arange(-40e-12, 0.1e-12, 4e-12)
 READ_AFTER = 0.8 * UI
 
 # clock path
@@ -232,20 +233,24 @@ def trim_code(folder):
 # front end
 
 def front_end_deck(trim, boosts, prefix):
-    """Small-signal response from the driver's differential current to the pads and the even summer.
+    """Small-signal admittance at the pads and gain from the pads to the even summer, per boost code.
 
-    The driver sends zeros and the tap pairs' inputs sit at one level, so the tap adds no signal.
-    Each tap dac keeps one step on, because a dac with every cell off leaves the tap pair's
-    emitters floating and the operating point fails. Each summer is loaded by the data inputs of
-    its two slicers in their tracking half.
+    The channel is not in the deck, because with its ladder every boost code's operating point
+    needed true gmin stepping at the slow corner (about 9 CPU seconds a code). It is put back in
+    front_end_pulses from the same ladder evaluated as a two-port. The pads are driven from the
+    driver's pull-ups and the channel's DC resistance, with the driver sending zeros, and the tap
+    pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
+    because a dac with every cell off leaves the tap pair's emitters floating and the operating
+    point fails. Each summer is loaded by the data inputs of its two slicers in their tracking half.
     """
     current = stimulus.DRIVER_CURRENT
+    series = channel.R_DC * channel.LENGTH
     lines = ["* medrx front end ac", ".option sparse rshunt=1e12", *includes(["frontend"]),
-             f'.include "{SUMMER_LOADS}"', channel.spice_netlist(), "Xchannel txp txn padp padn channel",
-             *supply_lines(), *bias_lines(),
+             f'.include "{SUMMER_LOADS}"', *supply_lines(), *bias_lines(),
              f"Itxp txp 0 DC {current:.6g} AC -1", "Itxn txn 0 DC 0 AC 1",
              f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
-             f"Ctxp txp 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}", f"Ctxn txn 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}",
+             f"Rchp txp chp {series:.6g}", f"Rchn txn chn {series:.6g}",
+             "Vpadp chp padp DC 0", "Vpadn chn padn DC 0",
              "Vtap tapmid 0 DC {vcc-0.125}", f"Rtapp tapmid tapp {CML_RESISTANCE:g}", f"Rtapn tapmid tapn {CML_RESISTANCE:g}"]
     lines += static_levels(code_levels("trim", trim, 4) | code_levels("boost", 0, 5) | code_levels("tap", 1) | {"mute": 0})
     taps = " ".join(bits("tap", 6))
@@ -259,8 +264,24 @@ def front_end_deck(trim, boosts, prefix):
     for boost in boosts:
         control += alter_levels(code_levels("boost", boost, 5), vdd)
         control += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_STEP * AC_POINTS:g}",
-                    f"wrdata {prefix}{boost}.txt v(sep) - v(sen) v(padp) - v(padn)", "destroy"]
+                    f"wrdata {prefix}{boost}.txt v(sep) - v(sen) v(padp) - v(padn) i(Vpadp) - i(Vpadn)", "destroy"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def through_channel(f, summer, pad, current):
+    """Summer and pad responses to an odd-mode current at the far end, through the channel ladder.
+
+    summer and pad are the differential voltages and current the differential pad current of the
+    deck, which give the pads' odd-mode admittance and the gain from pads to summer. The far end
+    is the driver's pull-up and pin capacitance, and the channel is one line of the pair (its odd
+    mode), so the pad voltage of each line is half the differential one.
+    """
+    admittance = current / pad
+    gain = summer / pad
+    a, b, c, d = (channel.ladder_network(f, end_caps=False).a[:, i, j] for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    source = 1 / stimulus.DRIVER_RESISTANCE + 2j * np.pi * f * stimulus.DRIVER_PIN_CAPACITANCE
+    line = 1 / (source * (a + b * admittance) + c + d * admittance)
+    return gain * 2 * line, 2 * line
 
 
 def front_end_pulses(path):
@@ -271,7 +292,8 @@ def front_end_pulses(path):
     constant of about -0.4 mV. The record before BASELINE_END, which the channel's delay leaves
     empty, gives that constant, and it is taken off.
     """
-    f, (summer, pad) = read_ac(path)
+    f, (summer, pad, current) = read_ac(path)
+    summer, pad = through_channel(f, summer, pad, current)
     edge = float(stimulus.on_grid(stimulus.DRIVER_EDGE * stimulus.RAMP_PER_20_80))
     scale = stimulus.DRIVER_CURRENT / 2
     t, v = measure.pulse_response(f, scale * summer, UI, edge, PULSE_STEP)
@@ -289,12 +311,12 @@ def output_noise(f, transfer, bandwidth=NOISE_BANDWIDTH, rms=INPUT_NOISE):
     return rms * np.sqrt(np.trapezoid(power, grid) / bandwidth)
 
 
-def front_end(folder, trim, boosts):
+def front_end(folder, trim, boosts, tap_limit):
     """Pulses at the even summer output for each boost code on one time axis, with sampling instants,
-    pad arrival and output noise."""
+    pad arrival and output noise. tap_limit (V) is the largest h1 that the tap can take off."""
     cpu = run_ngspice(front_end_deck(trim, boosts, "ac_boost"), folder, "front_end")
     raw = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
-    samples = {boost: float(stimulus.sampling_phase(t, v, UI)) for boost, (t, v, *_) in raw.items()}
+    samples = {boost: model.sampling_instant(t, v, UI, tap_limit) for boost, (t, v, *_) in raw.items()}
     start = float(np.floor((min(samples.values()) - STORE_BEFORE) / STORE_STEP) * STORE_STEP)
     tail = start + STORE_STEP * int(np.ceil((max(samples.values()) + TAIL_AFTER - start) / STORE_STEP))
     axis = np.concatenate([np.arange(start, tail - STORE_STEP / 2, STORE_STEP),
@@ -312,8 +334,9 @@ def front_end(folder, trim, boosts):
 
 # summer and slicer thresholds
 
-# states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high
-DC_STATES = [(0, 0, 1, 1), (31, 63, 1, 1), (-32, 32, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
+# states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high. The reference
+# step is taken below code 63, whose threshold passes the summer's output range at the slow corner.
+DC_STATES = [(0, 0, 1, 1), (31, 40, 1, 1), (-32, 8, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
 SWEPT_STATES = 3
 
 
@@ -402,22 +425,219 @@ def dfe_dc(folder):
     weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
     return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
             "offset_mv_per_code": (data[31] - data[-32]) / 63,
-            "ref_mv_per_code": (error[63] - error[32]) / 31,
+            "ref_mv_per_code": (error[40] - error[8]) / 32,
             "tap_mv_per_code": (weight[63] - weight[1]) / 62,
             "summer_gain_db": float(20 * np.log10(abs(gain))),
             "cpu": cpu}
 
 
+# slicer timing, sensitivity and aperture
+
+def slicer_pattern():
+    """Cycles of the slicer transient: (kind, value, input at the closing edge, step time or None).
+
+    An input with no step time moves during the hold phase of the cycle before. The timing cycles
+    step from a large input of the other sign to a small one half a UI before the closing edge,
+    as data does, and the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the
+    given offset from it.
+    """
+    cycles = []
+    for _ in range(2):
+        cycles += [("swing", -1, -LARGE_INPUT, None), ("timing", 1, TIMING_INPUT, -UI / 2),
+                   ("swing", 1, LARGE_INPUT, None), ("timing", -1, -TIMING_INPUT, -UI / 2)]
+    for amplitude in SENSITIVITY_INPUTS:
+        cycles += [("sensitivity", amplitude, amplitude, None), ("sensitivity", -amplitude, -amplitude, None)]
+    for offset in APERTURE_OFFSETS:
+        cycles += [("aperture", offset, APERTURE_INPUT, offset)]
+    return cycles
+
+
+def slicer_deck(output, first_closing, half):
+    """Data slicer clocked at 8 GHz, its input from the summer's load resistance, loaded by its slave
+    latch and the other path's summer tap pair, whose own outputs carry that path's slicer inputs."""
+    vcc = corner()["vcc"]
+    cycles = slicer_pattern()
+    high, low = vcc - CLOCK_HIGH_BELOW_VCC, vcc - CLOCK_LOW_BELOW_VCC
+    ramp = float(stimulus.on_grid(stimulus.CLOCK_EDGE * stimulus.RAMP_PER_20_80))
+    times, levels = [0.0], [high]
+    for n in range(len(cycles) + 1):
+        closing = first_closing + 2 * half * n
+        times += [closing - ramp / 2, closing + ramp / 2, closing + half - ramp / 2, closing + half + ramp / 2]
+        levels += [high, low, low, high]
+    stop = first_closing + 2 * half * len(cycles) + half
+
+    # input: each value holds from the hold phase before its cycle; aperture cycles step near closing
+    edge = float(stimulus.on_grid(SLICER_EDGE))
+    input_times, input_levels = [0.0], [-LARGE_INPUT]
+    for n, (kind, _, value, offset) in enumerate(cycles):
+        closing = first_closing + 2 * half * n
+        move = closing - 2 * half + half / 3
+        if kind == "aperture":
+            input_times += [move, move + edge, closing + offset - edge / 2, closing + offset + edge / 2]
+            input_levels += [input_levels[-1], -value, -value, value]
+        elif offset is not None:
+            input_times += [closing + offset - edge / 2, closing + offset + edge / 2]
+            input_levels += [input_levels[-1], value]
+        else:
+            input_times += [move, move + edge]
+            input_levels += [input_levels[-1], value]
+    lines = ["* medrx slicer timing", ".option sparse", *includes(), f'.include "{SUMMER_LOADS}"',
+             *supply_lines(), *bias_lines(),
+             *pwl_lines("Vckp", "ckp_src", "0", times, levels),
+             *pwl_lines("Vckn", "ckn_src", "0", times, [high + low - level for level in levels]),
+             f"Rckp ckp_src ckp {stimulus.CLOCK_RESISTANCE:g}", f"Rckn ckn_src ckn {stimulus.CLOCK_RESISTANCE:g}",
+             "Vy_cm y_cm 0 DC {vcc-0.2}",
+             *pwl_lines("Vy", "yp_src", "y_cm", input_times, [level / 2 for level in input_levels]),
+             "Eyn yn_src y_cm yp_src y_cm -1", "Rdp yp_src dp 190", "Rdn yn_src dn 190",
+             f"Xdut dp dn ckp ckn qp qn {' '.join(['vss'] * 12)} vbt vcc vdd vss slicer",
+             "Xwqp qp vss cparasitic c=10f", "Xwqn qn vss cparasitic c=10f",
+             "Xslave qp qn ckn ckp sqp sqn vbt vcc vss cml_latch",
+             "Vtin tin_src 0 DC {vcc-0.3}", f"Rtin tin_src tin {CTLE_RESISTANCE / 2:g}", "Vhi hi 0 DC {vdd}",
+             "Xtap tin tin qp qn sump sumn hi hi hi hi hi hi vbt vcc vdd vss summer",
+             "Xwsp sump vss cparasitic c=6f", "Xwsn sumn vss cparasitic c=6f",
+             "Xloadd sump sumn vbt vcc vss slicer_inputs", "Xloade sump sumn vbt vcc vss slicer_inputs",
+             f".tran 0.5p {stimulus.grid_time(stop)} 0 1p",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "let clock = v(ckp) - v(ckn)", "let q = v(qp) - v(qn)", "let tap = v(sump) - v(sumn)",
+             "let y = v(dp) - v(dn)", f"wrdata {output} clock q tap y", ".endc", ".end"]
+    return "\n".join(lines) + "\n", cycles
+
+
+def pwl_lines(name, plus, minus, times, values):
+    points = " ".join(f"{stimulus.grid_time(float(stimulus.on_grid(t)))} {v:.6g}" for t, v in zip(times, values))
+    return [f"{name} {plus} {minus} PWL({points})"]
+
+
+def slicer_timing(folder):
+    """Clock to output, tap delay and rise at the loading summer, sensitivity and aperture."""
+    half = UI
+    first = float(stimulus.on_grid(3 * UI))
+    deck, cycles = slicer_deck("slicer.txt", first, half)
+    cpu = run_ngspice(deck, folder, "slicer")
+    waves = read_waves(Path(folder) / "slicer.txt")
+    t = waves["time"]
+    clock, q, tap = waves["clock"], waves["q"], waves["tap"]
+    closings = crossings(t, clock, 0.0, rising=False)
+    if closings.size < len(cycles):
+        raise ValueError("the slicer clock shows too few closing edges")
+    closings = closings[:len(cycles)]
+    held = np.interp(closings + READ_AFTER, t, q)
+    swing = np.median(np.abs(held[[n for n, cycle in enumerate(cycles) if cycle[0] == "swing"]]))
+
+    # clock to output and the tap at the loading summer, worst of both senses
+    delays, taps, rises = [], [], []
+    for n, (kind, sense, _, _) in enumerate(cycles):
+        if kind != "timing":
+            continue
+        window = (t > closings[n] - half) & (t < closings[n] + 2 * half)
+        delays.append(crossings(t[window], q[window], 0.0)[-1] - closings[n])
+        before, after = np.interp([closings[n] - half, closings[n] + 1.8 * half], t, tap)
+        level = lambda share: before + share * (after - before)
+        times = [crossings(t[window], tap[window], level(share))[-1] for share in (0.1, 0.5, 0.9)]
+        taps.append(times[1] - closings[n])
+        rises.append(times[2] - times[0])
+
+    # sensitivity: the smallest input, after a decision of the other sign, from which every larger
+    # one is held at half the swing
+    passed = {}
+    for n, (kind, amplitude, _, _) in enumerate(cycles):
+        if kind == "sensitivity":
+            good = np.sign(held[n]) == np.sign(amplitude) and abs(held[n]) >= swing / 2
+            passed[abs(amplitude)] = passed.get(abs(amplitude), True) and bool(good)
+    sizes = sorted(passed)
+    if not passed[sizes[-1]]:
+        raise ValueError(f"the slicer does not resolve {1e3 * sizes[-1]:g} mV within the hold phase")
+    sensitivity = sizes[-1]
+    for size in reversed(sizes):
+        if not passed[size]:
+            break
+        sensitivity = size
+
+    # aperture: the spread of input step times that leave the held output short of half the swing,
+    # and the step time that the decision follows
+    offsets = np.array([cycle[1] for cycle in cycles if cycle[0] == "aperture"])
+    outputs = np.array([held[n] for n, cycle in enumerate(cycles) if cycle[0] == "aperture"])
+    if not (outputs[-1] < 0 < outputs[0]):
+        raise ValueError("the aperture sweep does not cover the sampling instant")
+    fine = np.linspace(offsets[0], offsets[-1], 1001)
+    shares = np.interp(fine, offsets, outputs) / swing
+    unresolved = fine[np.abs(shares) < 0.5]
+    aperture = float(unresolved[-1] - unresolved[0]) if unresolved.size else float(offsets[1] - offsets[0])
+    instant = float(fine[np.argmin(np.abs(shares))])
+    return {"clock_to_output_s": float(max(delays)), "tap_delay_s": float(max(taps)),
+            "tap_rise_s": float(max(rises)), "sensitivity_mv": 1e3 * sensitivity,
+            "aperture_s": aperture, "sampling_offset_s": instant, "held_swing_mv": 1e3 * float(swing), "cpu": cpu}
+
+
+# clock buffer delay
+
+def clock_deck(output):
+    """The clock path from power-up with the bias, loaded by both paths' latches; no channel or front end.
+
+    The summers' inputs sit at the ctle's output common mode through its load resistance.
+    """
+    vcc = corner()["vcc"]
+    codes = code_levels("tap", 1) | code_levels("ref", 0)
+    for name in ("ode", "oee", "odo", "oeo"):
+        codes |= code_levels(name, 0, signed=True)
+    ports = bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
+    lines = ["* medrx clock path", ".option klu rshunt=1e12", *includes(["dfe", "clocking"]),
+             *supply_lines(ramp=True), *bias_lines(powered=True),
+             f"Vclock_cm clock_cm 0 PWL(0 0 {stimulus.grid_time(POWER_UP)} {vcc - CLOCK_BELOW_VCC:g})"]
+    lines += stimulus.clock_lines("ck8p", "ck8n", 0.0, CLOCK_SWING, 0.0, CLOCK_STOP, reference="clock_cm").splitlines()
+    lines += static_levels(codes, powered=True)
+    lines += [f"Vreset reset_src 0 PWL(0 0 {stimulus.grid_time(POWER_UP)} 0 {stimulus.grid_time(CLOCK_START - 0.5e-9)} 0 "
+              f"{stimulus.grid_time(CLOCK_START - 0.45e-9)} {{vdd}})", "Rreset reset_src reset_n 100",
+              f"Vclock_en clock_en_src 0 PWL(0 0 {stimulus.grid_time(CLOCK_START)} 0 "
+              f"{stimulus.grid_time(CLOCK_START + 50e-12)} {{vdd}})", "Rclock_en clock_en_src clock_en 100",
+              f"Vcm cm_src 0 {ramp_to('vcc-0.3')}", f"Rcmp cm_src cp {CTLE_RESISTANCE / 2:g}",
+              f"Rcmn cm_src cn {CTLE_RESISTANCE / 2:g}",
+              f"Xdfe cp cn c8p c8n dep den eep een dop don eop eon {' '.join(ports)} vbt vcc vdd vss dfe",
+              "Xclocking ck8p ck8n c8p c8n c4ip c4in c4qp c4qn c2ep c2en c2op c2on ck1g clock_en reset_n vbt vcc vdd vss clocking",
+              f".tran 1p {stimulus.grid_time(CLOCK_STOP)} 0 {MAX_STEP:g}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {output} v(c8p) v(c8n) v(vbt)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_delay(folder):
+    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI.
+
+    Only edges whose cycle swings within FULL_SWING of the last cycle count, because a clock that
+    starts late shows runt edges at another delay.
+    """
+    cpu = run_ngspice(clock_deck("clock.txt"), folder, "clock")
+    waves = read_waves(Path(folder) / "clock.txt")
+    t = waves["time"]
+    clock = waves["v(c8p)"] - waves["v(c8n)"]
+    rises = crossings(t, clock, 0.0, rising=True)
+    rises = rises[rises > CLOCK_START + CLOCK_SETTLE]
+    swing = np.array([np.ptp(clock[(t > rise - 2 * UI) & (t <= rise)]) for rise in rises])
+    rises = rises[swing >= FULL_SWING * swing[-1]] if rises.size else rises
+    if rises.size < 3:
+        raise ValueError("the clock buffer output does not run at full swing")
+    return float(np.median(np.mod(rises, 2 * UI))), cpu
+
+
 # whole corner
 
-def training_figures(folder, generated_by):
-    """The subset that training and the clock phase need: trim, front end per code and dac transfers."""
-    from medrx.model import BOOST_CODES, Figures
+def characterise(folder, generated_by, slicer=True):
+    """Figures of the corner. Without slicer, only what training and the clock phase need: trim,
+    front end per boost code, dac transfers and the clock buffer's delay."""
 
     trim, leg, cpu_trim = trim_code(folder)
-    response = front_end(folder, trim, range(BOOST_CODES))
     dc = dfe_dc(folder)
-    return Figures(
+    response = front_end(folder, trim, range(model.BOOST_CODES), 1e-3 * (model.TAP_CODES - 1) * max(dc["tap_mv_per_code"], 0.0))
+    delay, cpu_clock = clock_delay(folder)
+    cpu = {"trim": cpu_trim, "front_end": response["cpu"], "dfe_dc": dc["cpu"], "clock": cpu_clock}
+    timing = {}
+    if slicer:
+        timing = slicer_timing(folder)
+        cpu["slicer"] = timing.pop("cpu")
+    notes = {"leg_27c_ohm": leg, "summer_gain_db": dc["summer_gain_db"], "cpu_s": cpu}
+    if timing:
+        notes["held_swing_mv"] = timing.pop("held_swing_mv")
+    return model.Figures(
         corner=corner()["name"], ui=UI, pulse_start=response["start"], pulse_step=response["step"],
         tail_start=response["tail_start"], tail_step=response["tail_step"],
         pulses_mv={boost: 1e3 * pulse for boost, pulse in response["pulses"].items()},
@@ -425,6 +645,4 @@ def training_figures(folder, generated_by):
         tap_mv_per_code=dc["tap_mv_per_code"], ref_mv_per_code=dc["ref_mv_per_code"],
         offset_mv_per_code=dc["offset_mv_per_code"], threshold_zero_mv=dc["threshold_zero_mv"],
         error_threshold_zero_mv=dc["error_threshold_zero_mv"], trim=trim, generated_by=generated_by,
-        pad_arrival_s=response["pad"],
-        notes={"leg_27c_ohm": leg, "summer_gain_db": dc["summer_gain_db"],
-               "cpu_s": {"trim": cpu_trim, "front_end": response["cpu"], "dfe_dc": dc["cpu"]}})
+        clock_delay_s=delay, pad_arrival_s=response["pad"], notes=notes, **timing)

@@ -47,9 +47,11 @@ class Figures:
     trim: int
     generated_by: str
     clock_to_output_s: float | None = None
+    tap_delay_s: float | None = None
     tap_rise_s: float | None = None
     sensitivity_mv: float | None = None
     aperture_s: float | None = None
+    sampling_offset_s: float | None = None
     clock_delay_s: float | None = None
     pad_arrival_s: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
@@ -71,8 +73,9 @@ class Figures:
             raise ValueError("pulses must share one time axis")
         numbers = [self.ui, self.pulse_start, self.pulse_step, self.tail_start, self.tail_step, self.tap_mv_per_code, self.ref_mv_per_code,
                    self.offset_mv_per_code, self.threshold_zero_mv, self.error_threshold_zero_mv]
-        numbers += [value for value in (self.clock_to_output_s, self.tap_rise_s, self.sensitivity_mv,
-                                        self.aperture_s, self.clock_delay_s) if value is not None]
+        numbers += [value for value in (self.clock_to_output_s, self.tap_delay_s, self.tap_rise_s, self.sensitivity_mv,
+                                        self.aperture_s, self.sampling_offset_s, self.clock_delay_s)
+                    if value is not None]
         numbers += list(self.sampling_s.values()) + list(self.noise_mv.values())
         if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in numbers):
             raise ValueError("figures hold a missing or non-finite number")
@@ -141,9 +144,9 @@ class Figures:
 
     def tap_settled(self):
         """Share of the tap step reached at the next sampling instant, one UI after the closing edge."""
-        if self.clock_to_output_s is None or self.tap_rise_s is None:
+        if self.tap_delay_s is None or self.tap_rise_s is None:
             return 1.0
-        return float(transition(self.ui - self.clock_to_output_s, self.tap_rise_s))
+        return float(transition(self.ui - self.tap_delay_s, self.tap_rise_s))
 
 
 def transition(t, rise):
@@ -151,6 +154,36 @@ def transition(t, rise):
     width = rise / 0.5903
     x = np.clip(np.asarray(t, dtype=float) / width + 0.5, 0.0, 1.0)
     return 0.5 - 0.5 * np.cos(np.pi * x)
+
+
+def sampling_instant(t, pulse, ui, tap_limit):
+    """Centre of the inner eye: the middle of the main cursor times whose inner level is at least
+    half its highest.
+
+    The tap can take off a positive h1 up to tap_limit (same unit as pulse) and nothing of a
+    negative one. The peak of the inner level is often a cusp where a cursor crosses zero, and a
+    phase set there loses timing margin to jitter on its steep side. The eye is asymmetric, and
+    its width at zero is far wider than what the slicer's sensitivity and the noise leave, so the
+    centre is taken at half height. The search covers one ui either side of the pulse's peak in
+    steps of t's grid.
+    """
+    t = np.asarray(t, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    peak = t[np.argmax(pulse)]
+    step = t[1] - t[0]
+    candidates = np.arange(peak - ui, peak + ui + step / 2, step)
+    offsets = np.arange(-int((peak - t[0]) / ui) - 1, int((t[-1] - peak) / ui) + 2)
+    cursors = np.interp(candidates[:, None] + ui * offsets[None, :], t, pulse, left=0.0, right=0.0)
+    main = cursors[:, offsets == 0][:, 0]
+    first = cursors[:, offsets == 1][:, 0]
+    rest = np.abs(cursors[:, (offsets != 0) & (offsets != 1)]).sum(axis=1)
+    level = main - rest - np.abs(first - np.clip(first, 0.0, tap_limit))
+    best = int(np.argmax(level))
+    closed = np.nonzero(level <= level[best] / 2)[0]
+    later, earlier = closed[closed > best], closed[closed < best]
+    right = later[0] if later.size else candidates.size - 1
+    left = earlier[-1] if earlier.size else 0
+    return float((candidates[left] + candidates[right]) / 2)
 
 
 def check_codes(codes):
@@ -210,24 +243,37 @@ def aperture_filter(figures, boost):
     return pulse
 
 
-def opening_mv(figures, codes, phases):
-    """Distance (mV) from the trimmed threshold to the 1e-12 contour at each phase offset (s).
+def contour(figures, codes, phases):
+    """(inner level, sigma, deterministic loss) in mV at each phase offset (s) from the sampling instant.
 
-    The inner level of a one is taken through the slicer's aperture, less its sensitivity and the
-    residual offset. Noise and jitter add as Gaussians, the jitter through the slope of the inner
-    level at that phase, so the contour narrows where the eye's edge is steep.
+    The inner level of a one is taken through the slicer's aperture. Noise and jitter add as
+    Gaussians, the jitter through the slope of the inner level at that phase, so the contour
+    narrows where the eye's edge is steep. The slicer's sensitivity and the residual offset after
+    trim are lost from the level outright.
     """
     boost, tap = codes["boost"], codes["tap"]
+    phases = np.asarray(phases, dtype=float)
     pulse = aperture_filter(figures, boost)
-    axis = figures.time_axis()
     n = np.arange(-PRECURSORS, figures.postcursors(boost) + 1)
-    times = figures.sampling_s[boost] + np.asarray(phases, dtype=float)[:, None] + n[None, :] * figures.ui
-    cursors = np.interp(times, axis, pulse, left=0.0, right=0.0)
+    times = figures.sampling_s[boost] + phases[:, None] + n[None, :] * figures.ui
+    cursors = np.interp(times, figures.time_axis(), pulse, left=0.0, right=0.0)
     cursors[:, PRECURSORS + 1] -= figures.tap_mv_per_code * tap * figures.tap_settled()
     level = cursors[:, PRECURSORS] - (np.abs(cursors).sum(axis=1) - np.abs(cursors[:, PRECURSORS]))
-    slope = np.gradient(level, phases) if len(phases) > 1 else np.zeros(1)
+    slope = np.gradient(level, phases) if phases.size > 1 else np.zeros(1)
     sigma = np.hypot(figures.noise_mv[boost], JITTER_RMS * slope)
-    return level - Q * sigma - (figures.sensitivity_mv or 0.0) - figures.residual_offset_mv()
+    return level, sigma, (figures.sensitivity_mv or 0.0) + figures.residual_offset_mv()
+
+
+def opening_mv(figures, codes, phases):
+    """Distance (mV) from the trimmed threshold to the 1e-12 contour at each phase offset (s)."""
+    level, sigma, loss = contour(figures, codes, phases)
+    return level - Q * sigma - loss
+
+
+def error_rate(figures, codes, phases):
+    """Estimated one-sided error rate of the data slicer at its trimmed threshold at each phase."""
+    level, sigma, loss = contour(figures, codes, phases)
+    return norm.sf((level - loss) / sigma)
 
 
 def margins(figures, codes):
@@ -264,8 +310,8 @@ def summer_waves(figures, codes, sent, times):
 
     Bit k is launched at k UI. The driver holds the first bit's level before it, as the lane's
     driver does. The tap at each summer follows the other path's data slicer, which decides at its
-    closing edges, one UI apart on alternate paths, and reaches the summer clock_to_output_s later
-    with tap_rise_s from 10 to 90 percent.
+    closing edges, one UI apart on alternate paths. The tap is half way tap_delay_s after the edge
+    and rises in tap_rise_s from 10 to 90 percent.
     """
     boost = codes["boost"]
     symbols = 2.0 * np.asarray(sent, dtype=float) - 1.0
@@ -283,7 +329,7 @@ def summer_waves(figures, codes, sent, times):
 
     # tap feedback from the other path's decisions
     weight = figures.tap_mv_per_code * codes["tap"]
-    delay = figures.clock_to_output_s or 0.0
+    delay = figures.tap_delay_s or 0.0
     rise = figures.tap_rise_s or 0.0
     closing = figures.sampling_s[boost] + ui * np.arange(symbols.size)
     waves = {}

@@ -179,3 +179,13 @@ def test_codes_out_of_range_fail():
         model.margins(figures, codes(tap=64))
     with pytest.raises(ValueError):
         model.Slice(figures).run(codes(ode=32), np.zeros(4, dtype=int))
+
+
+def test_sampling_instant_is_the_eye_centre():
+    t = np.arange(0, 20 * UI, STEP)
+    pulse = 100.0 * np.exp(-0.5 * ((t - 5 * UI) / (0.6 * UI)) ** 2)
+    assert model.sampling_instant(t, pulse, UI, tap_limit=0.0) == pytest.approx(5 * UI, abs=STEP)
+    # the tap opens the eye on its early side, where h1 grows, so the centre moves early
+    assert model.sampling_instant(t, pulse, UI, tap_limit=126.0) < 5 * UI - 0.05 * UI
+    # a triangle's inner level is open from -UI/2 to UI/2 around its peak
+    assert model.sampling_instant(t, triangle(100.0)(t - 7 * UI), UI, tap_limit=0.0) == pytest.approx(7 * UI, abs=STEP)

@@ -1,0 +1,209 @@
+Peak-distortion model
+=====================
+
+The model (``medrx/model.py``) describes the receive slice at the summer output, where the slicers
+decide. It takes the block figures of one corner (``medrx.model.Figures``), which the bench
+``model`` measures on the corner's netlist (``medrx/characterise.py``), and gives the margins at an
+estimated error rate of 1e-12, the eye that the lane testbench should see, and a bit-level slice
+(``Slice``) around which the logic is trained.
+
+Figures
+-------
+
+Every figure comes from a simulation of the schematic at the corner. The table lives in
+``figures.json`` in the bench's run folder, and the one of the typical corner is kept in
+``tb/figures_typical.json`` (``make figures``).
+
+=========================  ==========================================================  ============
+Figure                     Meaning                                                     Run
+=========================  ==========================================================  ============
+pulses_mv                  response of the even summer output to one +1 symbol, for    front_end
+                           every boost code, launched at 0 (1 ps steps to 16 UI after
+                           the main cursor, 10 ps steps to 110 UI)
+sampling_s                 main cursor time of each boost code (eye centre, below)     front_end
+noise_mv                   rms at the summer of 1 mV rms at the pads (below)           front_end
+tap_mv_per_code            tap taken off the summer output after a one, a code        dfe_dc
+ref_mv_per_code            rise of the error slicer's threshold, a level code          dfe_dc
+offset_mv_per_code         rise of a slicer's threshold, an offset code                dfe_dc
+threshold_zero_mv          data slicer threshold at codes 0 (half an offset step)      dfe_dc
+error_threshold_zero_mv    error slicer threshold at codes 0                           dfe_dc
+tap_delay_s, tap_rise_s    closing edge to half the tap step at the other summer's     slicer
+                           output, and its 10 to 90 percent rise
+clock_to_output_s          closing edge to the zero crossing of the slicer output      slicer
+sensitivity_mv             smallest input that overturns a held decision of the other  slicer
+                           sign to half the swing within the hold phase
+aperture_s                 spread of input step times that leave the decision short    slicer
+                           of half the swing
+sampling_offset_s          input step time, from the closing edge, that the decision   slicer
+                           follows
+clock_delay_s              c8 rising against the bench clock source, modulo 2 UI        clock
+trim                       termination code nearest 43 ohm at 27 C on the corner's     trim
+                           process
+=========================  ==========================================================  ============
+
+Signs are kept as measured. A tap, reference or offset DAC built with the wrong sign gives a
+negative step, and the model then moves the threshold or the tap the wrong way.
+
+Equations
+---------
+
+Bit k is launched at k UI. With a[k] = +1 for a one and -1 for a zero, and p(t) the pulse of the
+boost code, the summer output is
+
+    y(t) = sum over k of a[k] p(t - k UI) - w T q(t)
+
+where w is ``tap_mv_per_code``, T the tap code and q(t) the other path's data slicer output in
+units of its decision. The cursors are h[n] = p(t_s + n UI) at the code's sampling instant t_s.
+The tap takes w T s off h1, where s is the share of the tap step reached one UI after the closing
+edge (a raised-cosine edge of ``tap_rise_s``, half way at ``tap_delay_s``).
+
+A slicer decides sign(y - threshold) with
+
+    threshold = threshold_zero + ref_step x ref + offset_step x offset + input offset
+
+(ref is 0 for the data slicers).
+
+The inner level of a one at a phase offset u from t_s is
+
+    L(u) = h0(u) - sum over n not 0 of |h_n(u)|
+
+with h1 replaced by h1 - w T s. The peak-distortion eye (``peak_eye_mv``) is 2 L(0), and
+``best_codes`` searches every boost and tap code for its largest value.
+
+The slicer sees the pulse through its aperture, taken as the mean over a window of ``aperture_s``.
+Noise and jitter add as Gaussians:
+
+    sigma(u)^2 = noise_mv^2 + (1 ps x dL/du)^2
+
+The jitter term grows on the edges of the eye. The level that is left at 1e-12 is
+
+    D(u) = L(u) - Q sigma(u) - sensitivity - residual offset
+
+with Q = 7.03 (one-sided normal tail of 1e-12) and the residual offset after trim taken as half an
+offset step. The voltage margin is D(0), which is how far the data slicer's threshold can move
+from its trimmed value either way, and the timing margin is the smaller distance from u = 0 to a
+zero of D on either side, in UI. The estimated error rate at a phase is the normal tail of
+(L - sensitivity - residual offset) / sigma.
+
+Noise. The 1 mV rms at the pads is taken as white from 0 to 16 GHz (one bit rate) and shaped by
+the gain from the pads to the summer output. That band holds the CTLE's peaking (12.6 GHz at the
+top code) and stops where the summer and the slicer's input roll off. The output noise is
+1 mV x sqrt(mean of |H(f)|^2 over 0 to 16 GHz).
+
+Sampling instant. Each code's instant is the centre of its inner eye at half height: the middle of
+the phases at which L, with the tap taking off any positive h1 up to its 126 mV, is at least half
+its highest value. The highest point is often a cusp where a cursor crosses zero, and a phase set
+there loses timing margin on the steep side. The eye is also asymmetric, and its width at zero is
+far wider than what the slicer's sensitivity and the noise leave.
+
+Lane eye. ``lane_eye`` superposes the pulse for exactly the bits that the lane sends, with the
+driver holding the first bit's level before them, subtracts the tap waveform that follows the
+other path's decisions, and measures each summer output over one UI around each of its own bits
+from the given start with ``medrx.measure.eye``, as the lane testbench measures its transistor
+eye. The worse of the two paths is taken.
+
+Slice. ``Slice.run`` decides each bit from the cursors at the sampling instant, the previous data
+decision through the tap, the four slicers' thresholds and, when seeded, Gaussian noise of
+``noise_mv`` drawn once a bit and shared by the path's data and error slicers. The channel's memory
+and the last decision are kept between calls. Precursors of bits not yet passed to ``run`` count
+as zero.
+
+Characterisation
+----------------
+
+Every run includes the corner's header and netlist, takes ``vbt`` from the ``bias`` block and loads
+each block with its next stage.
+
+==========  =======================================================================================
+Run         Deck
+==========  =======================================================================================
+trim        pads, termination and CTLE with the summers' main pairs, driven through 50 ohm a side,
+            leg resistance of the 16 codes at 10 MHz and 27 C
+dfe_dc      even summer driven through 200 ohm, its data and error slicers held transparent, each
+            slicer output loaded by a transparent slave latch and the other summer's tap pair; one
+            nested DC sweep over the codes (thresholds by a cubic through the sweep), the tap at
+            codes 1 and 63 in both senses
+front_end   pads, termination, CTLE, both summers and the data inputs of their slicers, driven
+            from the driver's pull-ups; AC of every boost code from 100 MHz to 40 GHz in 100 MHz
+            steps, giving the pads' admittance and the gain to the even summer
+slicer      data slicer at 8 GHz from the bench clock through 50 ohm, input through 190 ohm,
+            output loaded by its slave latch and the other summer's tap pair
+clock       clock buffer and dividers with both paths' latches from power-up, clock_en at 3 ns,
+            no channel or front end, 4.5 ns
+==========  =======================================================================================
+
+The channel is applied to the front-end AC in Python, from the same ladder that ngspice runs
+(``medrx.channel.ladder_network``), as a two-port between the driver's pull-up with its pin
+capacitance and the pads' admittance. The pulse comes from ``medrx.measure.pulse_response``, with
+the driver's edge. The AC step sets a 10 ns record, which holds the channel's tail.
+
+The lane testbench needs only ``characterise(folder, generated_by, slicer=False)``: trim, front
+end, DAC transfers and clock delay.
+
+Results
+-------
+
+Model on schematic figures, bench ``model`` (``python3 -m medrx.bench model``) at each corner,
+with the codes of ``best_codes``, the reference at h0 and the offsets at 0. Delays are in ps,
+cursors in mV at the sampling instant.
+
+===============================================  ======================  =====================  =====================  =====================
+Figure                                           typical                 slow                   cold                   fast                 
+===============================================  ======================  =====================  =====================  =====================
+Boost and tap codes                              27, 0                   26, 0                  21, 0                  23, 0
+Voltage margin (mV)                              58.5                    43.9                   56.9                   51.5
+Timing margin (UI)                               0.202                   0.154                  0.195                  0.217
+Peak-distortion eye (mVppd)                      160.7                   138.2                  156.9                  149.7
+h-1, h0, h1, h2                                  0.6, 111.2, -10.1, 0.1  1.3, 88.4, -0.6, -5.5  0.7, 101.6, -5.8, 0.1  0.3, 104.4, -2.3, 5.7
+Noise at the summer (mV rms)                     1.32                    0.77                   1.27                   1.55
+Tap step (mV a code)                             2.08                    2.14                   1.92                   2.03
+Reference step (mV a code)                       4.11                    4.57                   3.63                   3.67
+Offset step (mV a code)                          1.026                   1.143                  0.907                  0.917
+Threshold at codes 0 (mV)                        0.52                    0.56                   0.48                   0.48
+Slicer sensitivity (mV)                          12                      18                     12                     12
+Slicer aperture (ps)                             2.1                     5.3                    2.2                    2.0
+Sampling offset (ps)                             -6.0                    -3.5                   -6.0                   -6.0
+Slicer output zero crossing (ps)                 -8.6                    -1.8                   -4.6                   -13.5
+Tap half way, 10 to 90 percent (ps)              0.6, 41.8               10.3, 67.2             6.6, 41.8              -6.3, 32.7
+Clock buffer delay (ps)                          24.6                    31.9                   27.5                   18.4
+Termination trim code                            7                       14                     14                     1
+CPU: trim, dfe_dc, front_end, clock, slicer (s)  7, 15, 26, 52, 23       6, 42, 62, 57, 38      5, 19, 32, 58, 31      8, 41, 53, 69, 34
+CPU of the whole bench (s)                       126                     207                    149                    208
+===============================================  ======================  =====================  =====================  =====================
+
+The slicer's output zero crossing and the tap's half-way point are negative where they come before
+the closing edge, because the output follows the input while the latch is transparent. The aperture
+sweep steps the input every 4 ps, so the aperture and the sampling offset are known to about that
+step. The sensitivity is found on a 2 mV grid up to 20 mV and a 4 mV grid above.
+
+The margin scan at the slow corner is in ``doc/margin_slow.png`` (``make margin-plot``, from the
+same bench's run at the slow corner).
+
+Design notes
+------------
+
+Front end with the channel in the deck. With the channel's ladder in the AC deck, every boost
+code's operating point failed Newton and took true gmin stepping at the slow corner, about 9 CPU
+seconds a code (291 CPU seconds for the 32 codes). Without the ladder the operating point
+converged directly, so the ladder was taken out of the deck and applied as a two-port. The pulses
+agree with those of the deck with the ladder to 0.01 mV (typical, boost 0, 20 and 29).
+
+Pulse baseline. ``medrx.measure.pulse_response`` takes the real part of the lowest frequency as
+the DC value. The channel's 1.5 ns delay turns that phase by about 54 degrees at 100 MHz, so every
+pulse sat on a constant of -0.36 mV. Summed over 110 cursors in peak distortion that is about
+40 mV. The constant is taken from the record before 1 ns, which the channel's delay leaves empty,
+and subtracted.
+
+Pulse tail. The cursors fall below 0.1 mV only after 28 UI, and the tail beyond 30 UI still sums
+to about 3 mV, so the pulse is kept to 110 UI.
+
+Reference DAC at code 63. At the slow corner the error slicer's threshold at level code 63
+(280 mV) lies beyond the summer's output for a 450 mV input swing, so the DC sweep found no
+crossing. The reference step is taken between codes 8 and 40.
+
+Slicer sensitivity. A latch held in one state needs a clearly larger input to overturn than its
+offset suggests. Its output starts the transparent phase at the full held swing and does not cross
+zero within the half period for a small input, so the latch regenerates back to the old decision.
+At the typical corner 10 mV of the other sign was not resolved and 12 mV was. The model takes this
+as a loss of the level, since the worst case of peak distortion has the previous decision of the
+same path opposite.
