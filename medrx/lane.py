@@ -44,7 +44,7 @@ STOP_AFTER = 1.0e-9
 MAX_STEP = 2e-12
 WORD_READ = 1e-9
 LOOP_STEP = 0.25e-12
-SLICER_SETUP = 17.3e-12
+SLICER_SETUP = 21.4e-12   # worst of the slicer testbench, slow corner, rising input
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 

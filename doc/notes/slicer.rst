@@ -55,23 +55,27 @@ edges, input through 190 ohm at vcc - 0.2 V, outputs loaded by a ``cml_latch``, 
 at code 63 and 10 fF of wire a side. The timing input puts each sampled bit at +-35 mV right after
 a -+150 mV bit of the other path. Clock-to-output runs from the closing clock crossing to half the
 final output swing. The loop delay runs from the closing clock crossing to 90 percent of the tap
-step at the loading summer's output. Thresholds are found with the latch held transparent.
+step at the loading summer's output. Thresholds are found with the latch held transparent. Setup
+is the shortest time from 90 percent of an input step at the pins (-150 mV to +35 mV with a 15 ps
+edge, and its mirror image) to the closing clock crossing for which that run and every run with an
+earlier step decide right, found in 1 ps steps.
 
-========================================  ===========  ===========  ===========
-Figure                                    typical      slow         cold
-========================================  ===========  ===========  ===========
-Clock-to-output (ps)                      18.1         34.6         20.6
-Loop delay to 90 percent of the tap (ps)  21.6         44.6         24.9
-Output swing, held (mV differential)      243          164          238
-Threshold at codes 0 (mV)                 0.51         0.54         0.47
-Level step (mV a code)                    4.03         4.43         3.62
-Level code 63 (mV)                        254.2        279.9        228.5
-Offset step (mV a code)                   1.01         1.11         0.90
-Offset codes -32 and +31 (mV)             -31.7, 31.7  -34.9, 34.9  -28.5, 28.5
-vcc current (mA)                          1.25         1.15         1.08
-========================================  ===========  ===========  ===========
+========================================  ===========  ===========  ===========  ===========
+Figure                                    typical      slow         cold         fast
+========================================  ===========  ===========  ===========  ===========
+Clock-to-output (ps)                      18.1         34.6         20.6         9.6
+Loop delay to 90 percent of the tap (ps)  21.6         44.6         24.9         11.3
+Setup, rising and falling step (ps)       17.3, 16.3   21.4, 20.4   20.2, 20.2   13.3, 13.3
+Output swing, held (mV differential)      243          164          238          249
+Threshold at codes 0 (mV)                 0.51         0.54         0.47         0.47
+Level step (mV a code)                    4.03         4.43         3.62         3.59
+Level code 63 (mV)                        254.2        279.9        228.5        226.4
+Offset step (mV a code)                   1.01         1.11         0.90         0.90
+Offset codes -32 and +31 (mV)             -31.7, 31.7  -34.9, 34.9  -28.5, 28.5  -28.2, 28.2
+vcc current (mA)                          1.25         1.15         1.08         1.36
+========================================  ===========  ===========  ===========  ===========
 
-The vdd current is leakage only (below 1 nA).
+The vdd current is leakage only (below 1 nA, and 8 nA at the fast corner).
 
 Limits
 ------
@@ -81,6 +85,11 @@ follow a 16 Gb/s input during the transparent phase, and the ladder takes 0.25 m
 
 Clock-to-output at the slow corner exceeds the 22 ps share of the loop that the plan gives it. The
 loop still closes, because the tap settles faster than its 20 ps share (see the DFE loop note).
+
+The setup is 13 to 21 ps against the 10 ps of the plan. While transparent, the slicer follows its
+input through its 250 ohm loads, so a change at the input must come about two output time
+constants before the closing edge for a small bit after a large bit of the other sign to be decided
+right. The lane testbench subtracts the worst figure (21.4 ps) in its DFE loop margin.
 
 At the slow corner the held output reaches only 164 mV differential 49 ps after the closing edge,
 so the slave latch and the tap pair see a slow, small decision where a small bit follows a large
