@@ -335,8 +335,9 @@ def front_end(folder, trim, boosts, tap_limit):
 # summer and slicer thresholds
 
 # states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high. The reference
-# step is taken below code 63, whose threshold passes the summer's output range at the slow corner.
-DC_STATES = [(0, 0, 1, 1), (31, 40, 1, 1), (-32, 8, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
+# step is taken between low codes, whose thresholds stay inside the summer's output range even
+# when its gain is low.
+DC_STATES = [(0, 0, 1, 1), (31, 20, 1, 1), (-32, 4, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
 SWEPT_STATES = 3
 
 
@@ -425,7 +426,7 @@ def dfe_dc(folder):
     weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
     return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
             "offset_mv_per_code": (data[31] - data[-32]) / 63,
-            "ref_mv_per_code": (error[40] - error[8]) / 32,
+            "ref_mv_per_code": (error[20] - error[4]) / 16,
             "tap_mv_per_code": (weight[63] - weight[1]) / 62,
             "summer_gain_db": float(20 * np.log10(abs(gain))),
             "cpu": cpu}

@@ -197,9 +197,10 @@ and subtracted.
 Pulse tail. The cursors fall below 0.1 mV only after 28 UI, and the tail beyond 30 UI still sums
 to about 3 mV, so the pulse is kept to 110 UI.
 
-Reference DAC at code 63. At the slow corner the error slicer's threshold at level code 63
+Reference DAC at high codes. At the slow corner the error slicer's threshold at level code 63
 (280 mV) lies beyond the summer's output for a 450 mV input swing, so the DC sweep found no
-crossing. The reference step is taken between codes 8 and 40.
+crossing. With a summer of half the gain, code 40 was out of reach too. The reference step is
+taken between codes 4 and 20.
 
 Slicer sensitivity. A latch held in one state needs a clearly larger input to overturn than its
 offset suggests. Its output starts the transparent phase at the full held swing and does not cross
