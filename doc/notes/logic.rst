@@ -110,7 +110,7 @@ calibration ends, with the tap still at the 0 that calibration set. Progress is
 judged in windows of 1024 clk250 cycles. Training is done after two windows in a row in which each
 of the three codes stayed within one step and every group of 64 bits was clean. A code that rests
 at the end of its range is not an error by itself. At typical the tap ends at 0, because h1 is
-negative above boost 19 and the tap can only subtract.
+negative above boost 21 and the tap can only subtract.
 
 The LMS keeps adapting in active. It stops when ``adapt`` falls, and ``frozen`` is raised only when
 calibrate, adapt and run are all low in the clk250 domain.
@@ -283,21 +283,21 @@ Results of ``make trace`` (logic bench, model at typical, seeds fixed):
 =================================================  ====================
 Figure                                             Value
 =================================================  ====================
-Codes at active (boost, tap, ref)                  25, 0, 27
-Eye of those codes, model (mVppd)                  153.8
-Best eye, exhaustive search (boost 29, tap 0)      156.9
+Codes at active (boost, tap, ref)                  26, 0, 27
+Eye of those codes, model (mVppd)                  159.6
+Best eye, exhaustive search (boost 27, tap 0)      160.7
 Training from its start to active (clk250 cycles)  4107 (16.4 us)
 Checker errors in active                           0 in 21,952 bits
 Wake from idle released to locked                  436 ns
-Untrainable slice, best eye (mVppd)                -178.3
+Untrainable slice, best eye (mVppd)                -178.4
 Untrainable slice, training to fault (cfg_clk)     16385, cause 4
 Failures in each case, unknown outputs             0
 =================================================  ====================
 
-The LMS stops short of the zero of h2 (boost 29). Near it the 1.8 mV of h2 at boost 25 moves the
-sign of the error little against about 20 mV of other ISI, so the boost accumulator rarely reaches
-its threshold, and training is judged settled there. Over 2048 cycles in active the boost moved
-between 25 and 26 and the reference level between 26 and 27. The trace of this training is in
+The LMS stops one code short of the zero of h2 (boost 27). Near it the 0.6 mV of h2 at boost 26
+moves the sign of the error little against about 20 mV of other ISI, so the boost accumulator rarely
+reaches its threshold, and training is judged settled there. Over 2048 cycles in active the boost
+stayed at 26 and the reference level moved between 26 and 27. The trace of this training is in
 ``doc/training_trace.png``.
 
 ``medrx.train`` uses the same harness to train the logic on any corner's table for the lane
