@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test lane signoff check plots codes eye clean figures margin-plot crossed crossed-runs logic trace
+.PHONY: all deps test lane code-step signoff check plots codes eye clean figures margin-plot crossed crossed-runs logic trace
 
 all: test
 
@@ -17,6 +17,9 @@ test:
 
 lane:
 	signoff sim signoff/medrx.toml lane --corner $(CORNER)
+
+code-step:
+	signoff sim signoff/medrx.toml code_step --corner typical
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -37,9 +37,9 @@ BEFORE = 4
 FIT_CURSORS = range(0, 3)
 
 # (bit, code, value, skewed, bits after) in time order; bit None sets the code at power-up.
-# A boost change takes 15 to 20 ns to settle, because the level shifters pull the switch gates up
-# slowly, so the run holds boost 15 from power-up and only the tap changes between the tap steps
-# and the boost steps. Each tap step starts a run of three equal bits, which an over-large tap
+# The ctle level shifters pull the switch gates of the large legs up over many ns, so a boost change
+# would not settle within the run. The run holds boost 15 from power-up, and only the tap changes
+# between the tap steps and the boost steps. Each tap step starts a run of three equal bits, which an over-large tap
 # hurts most.
 SEQUENCE = [
     (None, "tap", 31, False, None),

@@ -119,6 +119,19 @@ channel's 150 mVppd up. At low frequency the output reaches 225 to 272 mVppd for
 the pad can see, so a 600 mVppd output at dc is out of reach of any input the pad delivers. No
 transient check of large-signal linearity with boost has been run.
 
+The level shifters pull a switch gate up through their weak latch PMOS alone, so the large legs turn
+on slowly. In the code-step testbench (typical), 2.75 ns after the step from boost 15 to 16, the
+gates of bits 0 to 3 had fallen to vss while the gate of bit 4 had reached only 0.68 V. The boost
+therefore passed through its lowest codes for several ns, and the sampled summer output moved
+by up to 54 mV. The step made no error at tap 3. The lane testbench powers up at boost 20 and
+compares bits from about 8.5 ns, so its compared bits arrive while the gates of bit 4 are still
+rising.
+
+The fix is a vcc-level inverter after each level shifter, sized to the gates of its leg, so that
+every gate moves within about 1 ns in both directions, and bits 3 and 4 built as three thermometer
+legs of 8 units, so that a step from 15 to 16 turns one leg on and at most the three binary legs
+below it off. Neither is built yet.
+
 Design notes
 ------------
 

@@ -78,3 +78,17 @@ node's charging current flowed through the tap pair into the load. The slicer te
 typical corner showed the tap step at the summer output overshoot to 0.2 V against 0.125 V and
 take more than 40 ps to settle. Fewer, larger cells cut the overshoot to about 25 percent, and the
 cascode under the tap pair removed the rest.
+
+A tap step across the binary major transition (31 to 32 and back) glitches towards code 63. A
+cell whose bit rises conducts almost at once. A cell whose bit falls first conducts more, because
+the falling gate pulls the drain of its switch below vss through the gate-drain capacitance, and
+then goes on conducting until its own current has charged that drain back up. For a moment the old
+cells and the new one conduct together. At code 31 the tap already over-cancels h1, so the bits
+that repeat the bit before them set an eye of only 63 mVppd, and the glitch moves the sampled
+summer output by 56 to 60 mV. The code-step testbench (typical) made one error at each of its two
+tap steps, on such a bit, while every static bit at tap 31 and 32 was decided correctly.
+
+The fix is to drive the fifteen 42 uA cells of bits 2 to 5, and their complement cells, from a
+registered thermometer code (a 4-to-15 decoder ahead of the clk250 register), so that a step across
+the transition turns one cell on and at most the two binary cells below it off. It is not built
+yet.
