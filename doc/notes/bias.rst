@@ -56,6 +56,16 @@ still reach the device below, so they do not change the bias. Note that in idle 
 of the core is off with its base at vss and its collector at vcc, so its Vce exceeds vce_max in
 that state (not in operation).
 
+In idle every CML output rests at vcc, so the pairs' emitters float up to vcc less the Vbe of
+a leaking junction, and each tail, whose base this block holds at vss, takes 1.84 to 2.15 V of
+Vce (``soa`` testbench, schematic). The same holds for the 1 : 8 device of the core and for the
+devices in other blocks that set a reference from ``vbt``, which reach the full vcc. A trickle
+on ``vbt`` does not help, because the emitters fall by only one Vbe per decade of current. The
+chosen direction is an LV NMOS foot under every tail unit's emitter resistor, gated by ``vbt``,
+with a pull-up from the foot node to vdd, and the same foot in this block's replica, so that
+every unit still carries the replica's current. It is not built yet. The operating-area note
+gives the figures of each attempt.
+
 Decks that start the slice from its DC operating point give the bias loops a ``.nodeset`` and
 ``.option rshunt=1e12``, without which the cold operating point of the divider tree does not
 converge. The ``clk_bias`` testbench instead ramps every supply from zero and starts the transient

@@ -114,6 +114,14 @@ fast and lowered the mute isolation to 17 dB, so it was not kept. Steering the t
 switches stacked under the input pair was estimated to run out of base-collector headroom at the
 cold corner and was not simulated.
 
+In the whole slice (``soa`` testbench, schematic) the replica tail reaches 1.69, 1.64, 1.47 and
+1.76 V of Vce while the ctle runs unmuted (typical, slow, cold, fast), and every tail reaches
+1.85 to 2.14 V in idle, with the ``bias`` block off and the pads at vterm. The input pair's
+base-collector junction is forward biased by 0.38 to 0.41 V there, because the pads see up to
+740 mVppd at low frequency from the far-end driver, against the 400 mVppd of the sweep above.
+The cause and the chosen direction of the fix, a switched foot under every tail, are described
+in the operating-area note.
+
 The linear range of 600 mVppd at the output holds at high frequency, where the boost brings the
 channel's 150 mVppd up. At low frequency the output reaches 225 to 272 mVppd for the 400 mVppd that
 the pad can see, so a 600 mVppd output at dc is out of reach of any input the pad delivers. No
