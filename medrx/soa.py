@@ -5,8 +5,6 @@ so a device added to a block is measured without an edit here.
 """
 
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,16 +18,18 @@ PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice"]
 HBT = "npn13g2"
 KIT_DEVICES = {HBT, "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil",
                "cap_cmim", "cparasitic", "dantenna", "dpantenna", "diodevdd_2kv", "diodevss_2kv",
-               "diodevdd_4kv", "diodevss_4kv", "stage1_inputs"}
+               "diodevdd_4kv", "diodevss_4kv"}
 GROUND = {"0", "gnd"}
 
-# running: bias on, dividers in reset and the clock stopped at the operating point, then released
+# running: power-up with the clock held, then dividers released and clock and data started
 RESET_RELEASE = 4.0e-9
 CLOCK_RUN = 4.0e-9
 DATA_START = 4.0e-9
 CLOCK_START = 4.2e-9
 RUN_SAVED = 3.8e-9
 RUN_STOP = 5.4e-9
+
+# With a 20 ps step the transient stopped at 3.36 ns on the bias follower (typical), so keep 5 ps.
 MAX_STEP = 5e-12
 
 # Every node gets a shunt to vss, or the floating emitters of idle pairs leave no operating point.

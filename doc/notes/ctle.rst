@@ -122,6 +122,13 @@ base-collector junction is forward biased by 0.38 to 0.41 V there, because the p
 The cause and the chosen direction of the fix, a switched foot under every tail, are described
 in the operating-area note.
 
+A 100 kohm rppd bleed from the replica pair's emitters to vss, which runs about 8 uA through
+each replica device into both loads alike, brought the running replica tail from 1.69 to 1.59 V
+at typical and from 1.76 to 1.67 V at fast (``soa``). The ``ctle`` testbench moved by less than
+0.01 dB in boost and gain, the mute gain stayed at -94 dB and the vcc current rose by 15 uA
+(typical and fast). The fast corner needs the replica devices a further 0.08 V up their Vbe,
+which at -40 C takes roughly 0.4 mA a side, so the bleed was not kept.
+
 The linear range of 600 mVppd at the output holds at high frequency, where the boost brings the
 channel's 150 mVppd up. At low frequency the output reaches 225 to 272 mVppd for the 400 mVppd that
 the pad can see, so a 600 mVppd output at dc is out of reach of any input the pad delivers. No

@@ -112,7 +112,8 @@ bias            Vce: follower XQf, 1 : 8 device XQ2.        Vce: 1 : 8 device XQ
 ==============  ==========================================  =========================================
 
 In operation the Vce rule is broken by the ctle's mute replica tail, which is off whenever the
-ctle is not muted and sits under the replica pair's floating emitters (1.64 to 1.76 V), by the
+ctle is not muted and sits under the replica pair's floating emitters (1.64 to 1.76 V, a bleed
+that was tried on it is described in the ctle note), by the
 1 GHz converter at the fast corner (1.66 V) and by the bias block's follower at the fast corner
 (1.62 V). The base-collector rule is broken at every corner. The ctle's input pair reaches 0.38
 to 0.41 V because at low frequency the pads see up to 740 mVppd (16 mA of driver current into
