@@ -105,5 +105,5 @@ gate of bits 0 to 3 stood at 2.47 V, so boost 15 had settled. At the step down t
 had reached only 0.68 V, so the step down started from a boost near its lowest codes rather than a
 settled 16, and its window shows the recovery from the step up as much as its own effect.
 
-The run took 663 CPU seconds: 93 for the clock characterisation, 4 for the ac run and 565 for the
-transient to 19.8 ns.
+The run took 676 CPU seconds: 109 for the clock characterisation, 3 for the ac run and 562 for the
+transient to 19.8 ns. An earlier run of the same deck on the shared machine took 663 s.
