@@ -22,8 +22,8 @@ Sequence
 
 The run powers up at tap 31 and boost 15. The tap part keeps boost 15, and the boost part runs at
 the lane's tap of 3. The boost is not changed between the parts, because the gates of the large
-boost legs rise slowly (see the CTLE notes), so a boost change would not settle within the run. Only the tap moves from 31 to 3
-between the parts, in a settling window that the totals leave out.
+boost legs rise slowly (see the CTLE notes), so a boost change would not settle within the run.
+Only the tap moves from 31 to 3 between the parts, in a settling window that the totals leave out.
 
 =====  ==========  ================  =============================================================
 Bit    Time (ns)   Step              Edges
