@@ -24,6 +24,7 @@ SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
 AC_STEP = 100e6
 AC_POINTS = 400
 PULSE_STEP = 0.25e-12
+RETRY_SPLIT = 0.55
 BASELINE_END = 1.0e-9
 NOISE_BANDWIDTH = 16e9
 INPUT_NOISE = 1e-3
@@ -58,6 +59,9 @@ SENSITIVITY_INPUTS = [4e-3, 6e-3, 8e-3, 10e-3, 12e-3, 14e-3, 16e-3, 18e-3, 20e-3
 APERTURE_INPUT = 0.035
 APERTURE_OFFSETS = np.arange(-40e-12, 0.1e-12, 4e-12)
 READ_AFTER = 0.8 * UI
+
+# bias
+VBT_START = 0.9
 
 # clock path
 CLOCK_SWING = 0.5
@@ -122,16 +126,23 @@ def static_levels(levels, powered=False):
 
 
 def bias_lines(powered=False):
-    return static_levels({"bias_en": 1}, powered) + ["Xbias bias_en vbt vcc vdd vss bias",
-                                                     "Xwvbt vbt vss cparasitic c=200f"]
+    lines = static_levels({"bias_en": 1}, powered) + ["Xbias bias_en vbt vcc vdd vss bias",
+                                                      "Xwvbt vbt vss cparasitic c=200f"]
+    if powered:
+        return lines
+
+    # the operating point of the dfe at the cold corner failed every stepping method until vbt
+    # was given a starting value near its running level
+    return lines + [f".nodeset v(vbt)={VBT_START:g}"]
 
 
 def alter_levels(levels, vdd):
     return [f"alter V{name} dc = {vdd if level else 0}" for name, level in levels.items()]
 
 
-def run_ngspice(deck, folder, name):
-    """Run one deck in folder and return its CPU seconds; a failed run raises."""
+def run_ngspice(deck, folder, name, strict=True):
+    """Run one deck in folder and return its CPU seconds; a failed run raises. When not strict,
+    only a run that ngspice itself ends with an error raises, and the caller checks its outputs."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
@@ -139,8 +150,8 @@ def run_ngspice(deck, folder, name):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
-    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small",
-                                                          "no such vector", "doAnalyses: ", "Error:"])
+    failed = status != 0 or strict and any(word in text for word in ["simulation(s) aborted", "Timestep too small",
+                                                                     "no such vector", "doAnalyses: ", "Error:"])
     if failed:
         raise RuntimeError(f"ngspice failed on {name}; see {log}")
     cpu = usage.ru_utime + usage.ru_stime
@@ -232,14 +243,17 @@ def trim_code(folder):
 
 # front end
 
-def front_end_deck(trim, boosts, prefix):
+def front_end_deck(trim, boosts, prefix, split=0.5):
     """Small-signal admittance at the pads and gain from the pads to the even summer, per boost code.
 
     The channel is not in the deck, because with its ladder every boost code's operating point
     needed true gmin stepping at the slow corner (about 9 CPU seconds a code). It is put back in
     front_end_pulses from the same ladder evaluated as a two-port. The pads are driven from the
-    driver's pull-ups and the channel's DC resistance, with the driver sending zeros, and the tap
-    pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
+    driver's pull-ups and the channel's DC resistance. The driver's current is split evenly, so
+    the front end is linearised at the middle of the data swing, where the inner eye lies; with
+    the driver sending zeros, the DC level compresses the CTLE and the summer and h0 reads 15
+    percent low. An exact balance can leave Newton without a solution (boost 4 at the fast corner),
+    and split moves it. The tap pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
     because a dac with every cell off leaves the tap pair's emitters floating and the operating
     point fails. Each summer is loaded by the data inputs of its two slicers in their tracking half.
     """
@@ -247,7 +261,7 @@ def front_end_deck(trim, boosts, prefix):
     series = channel.R_DC * channel.LENGTH
     lines = ["* medrx front end ac", ".option sparse rshunt=1e12", *includes(["frontend"]),
              f'.include "{SUMMER_LOADS}"', *supply_lines(), *bias_lines(),
-             f"Itxp txp 0 DC {current:.6g} AC -1", "Itxn txn 0 DC 0 AC 1",
+             f"Itxp txp 0 DC {current * split:.6g} AC -1", f"Itxn txn 0 DC {current * (1 - split):.6g} AC 1",
              f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
              f"Rchp txp chp {series:.6g}", f"Rchn txn chn {series:.6g}",
              "Vpadp chp padp DC 0", "Vpadn chn padn DC 0",
@@ -314,7 +328,14 @@ def output_noise(f, transfer, bandwidth=NOISE_BANDWIDTH, rms=INPUT_NOISE):
 def front_end(folder, trim, boosts, tap_limit):
     """Pulses at the even summer output for each boost code on one time axis, with sampling instants,
     pad arrival and output noise. tap_limit (V) is the largest h1 that the tap can take off."""
-    cpu = run_ngspice(front_end_deck(trim, boosts, "ac_boost"), folder, "front_end")
+    for boost in boosts:
+        (Path(folder) / f"ac_boost{boost}.txt").unlink(missing_ok=True)
+    cpu = run_ngspice(front_end_deck(trim, boosts, "ac_boost"), folder, "front_end", strict=False)
+
+    # a code whose operating point failed gets a run of its own, 10 percent off the balance
+    for boost in boosts:
+        if not (Path(folder) / f"ac_boost{boost}.txt").exists():
+            cpu += run_ngspice(front_end_deck(trim, [boost], "ac_boost", RETRY_SPLIT), folder, f"front_end_{boost}")
     raw = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
     samples = {boost: model.sampling_instant(t, v, UI, tap_limit) for boost, (t, v, *_) in raw.items()}
     start = float(np.floor((min(samples.values()) - STORE_BEFORE) / STORE_STEP) * STORE_STEP)
@@ -509,6 +530,27 @@ def pwl_lines(name, plus, minus, times, values):
     return [f"{name} {plus} {minus} PWL({points})"]
 
 
+def slicer_sensitivity(cycles, held, swing):
+    """Smallest input, after a decision of the other sign, from which every larger one is held at
+    half the swing, with the held output of each cycle."""
+    passed = {}
+    for n, (kind, amplitude, _, _) in enumerate(cycles):
+        if kind == "sensitivity":
+            good = np.sign(held[n]) == np.sign(amplitude) and abs(held[n]) >= swing / 2
+            passed[abs(amplitude)] = passed.get(abs(amplitude), True) and bool(good)
+    if not passed:
+        raise ValueError("no sensitivity cycles")
+    sizes = sorted(passed)
+    if not passed[sizes[-1]]:
+        raise ValueError(f"the slicer does not resolve {1e3 * sizes[-1]:g} mV within the hold phase")
+    sensitivity = sizes[-1]
+    for size in reversed(sizes):
+        if not passed[size]:
+            break
+        sensitivity = size
+    return sensitivity
+
+
 def slicer_timing(folder):
     """Clock to output, tap delay and rise at the loading summer, sensitivity and aperture."""
     half = UI
@@ -538,21 +580,7 @@ def slicer_timing(folder):
         taps.append(times[1] - closings[n])
         rises.append(times[2] - times[0])
 
-    # sensitivity: the smallest input, after a decision of the other sign, from which every larger
-    # one is held at half the swing
-    passed = {}
-    for n, (kind, amplitude, _, _) in enumerate(cycles):
-        if kind == "sensitivity":
-            good = np.sign(held[n]) == np.sign(amplitude) and abs(held[n]) >= swing / 2
-            passed[abs(amplitude)] = passed.get(abs(amplitude), True) and bool(good)
-    sizes = sorted(passed)
-    if not passed[sizes[-1]]:
-        raise ValueError(f"the slicer does not resolve {1e3 * sizes[-1]:g} mV within the hold phase")
-    sensitivity = sizes[-1]
-    for size in reversed(sizes):
-        if not passed[size]:
-            break
-        sensitivity = size
+    sensitivity = slicer_sensitivity(cycles, held, swing)
 
     # aperture: the spread of input step times that leave the held output short of half the swing,
     # and the step time that the decision follows
@@ -602,22 +630,25 @@ def clock_deck(output):
 
 
 def clock_delay(folder):
-    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI.
+    cpu = run_ngspice(clock_deck("clock.txt"), folder, "clock")
+    waves = read_waves(Path(folder) / "clock.txt")
+    return buffer_delay(waves["time"], waves["v(c8p)"] - waves["v(c8n)"], CLOCK_START + CLOCK_SETTLE), cpu
+
+
+def buffer_delay(t, clock, after):
+    """Delay of the clock buffer, c8 rising after the given time against the source's rising edges
+    at 0 mod 2 UI.
 
     Only edges whose cycle swings within FULL_SWING of the last cycle count, because a clock that
     starts late shows runt edges at another delay.
     """
-    cpu = run_ngspice(clock_deck("clock.txt"), folder, "clock")
-    waves = read_waves(Path(folder) / "clock.txt")
-    t = waves["time"]
-    clock = waves["v(c8p)"] - waves["v(c8n)"]
     rises = crossings(t, clock, 0.0, rising=True)
-    rises = rises[rises > CLOCK_START + CLOCK_SETTLE]
+    rises = rises[rises > after]
     swing = np.array([np.ptp(clock[(t > rise - 2 * UI) & (t <= rise)]) for rise in rises])
     rises = rises[swing >= FULL_SWING * swing[-1]] if rises.size else rises
     if rises.size < 3:
         raise ValueError("the clock buffer output does not run at full swing")
-    return float(np.median(np.mod(rises, 2 * UI))), cpu
+    return float(np.median(np.mod(rises, 2 * UI)))
 
 
 # whole corner

@@ -124,8 +124,9 @@ dfe_dc      even summer driven through 200 ohm, its data and error slicers held 
             nested DC sweep over the codes (thresholds by a cubic through the sweep), the tap at
             codes 1 and 63 in both senses
 front_end   pads, termination, CTLE, both summers and the data inputs of their slicers, driven
-            from the driver's pull-ups; AC of every boost code from 100 MHz to 40 GHz in 100 MHz
-            steps, giving the pads' admittance and the gain to the even summer
+            from the driver's pull-ups with its current split evenly; AC of every boost code from
+            100 MHz to 40 GHz in 100 MHz steps, giving the pads' admittance and the gain to the
+            even summer
 slicer      data slicer at 8 GHz from the bench clock through 50 ohm, input through 190 ohm,
             output loaded by its slave latch and the other summer's tap pair
 clock       clock buffer and dividers with both paths' latches from power-up, clock_en at 3 ns,
@@ -188,6 +189,16 @@ seconds a code (291 CPU seconds for the 32 codes). Without the ladder the operat
 converged directly, so the ladder was taken out of the deck and applied as a two-port. The pulses
 agree with those of the deck with the ladder to 0.01 mV (typical, boost 0, 20 and 29).
 
+Operating point of the AC runs. The lane's first AC pulse read h0 at 99.7 mV against 114.7 mV from
+a transient pulse run (typical, boost 20). That AC run was linearised with the driver sending
+zeros, where the DC level at the pads compresses the CTLE and the summer. With the driver's current
+split evenly, which is the middle of the data swing where the inner eye lies, the same deck gives
+h0 of 114.7 mV (97.9 mV with zeros), and 131.4 mV against 111.2 mV at boost 27. The front-end run
+now uses the balanced point. The sampling instant moved by 1.6 ps between the two. At the fast
+corner the exact balance left boost 4 without an operating point (every stepping method failed,
+also with KLU), so a code whose run fails is run again on its own with the driver's current split
+55 to 45.
+
 Pulse baseline. ``medrx.measure.pulse_response`` takes the real part of the lowest frequency as
 the DC value. The channel's 1.5 ns delay turns that phase by about 54 degrees at 100 MHz, so every
 pulse sat on a constant of -0.36 mV. Summed over 110 cursors in peak distortion that is about
@@ -208,3 +219,9 @@ zero within the half period for a small input, so the latch regenerates back to 
 At the typical corner 10 mV of the other sign was not resolved and 12 mV was. The model takes this
 as a loss of the level, since the worst case of peak distortion has the previous decision of the
 same path opposite.
+
+Operating point of the DC deck. With the summer loads of the planted fault at half their
+resistance, the DC deck's operating point at the cold corner failed gmin stepping, source stepping
+and the transient operating point, on the bias block. A starting value of 0.9 V on ``vbt``
+(``.nodeset``), near its running level, lets it converge directly, and every deck that starts from
+an operating point now sets it.

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from medrx import channel, characterise
+
+
+def test_zero_crossing_of_a_line():
+    x = np.linspace(-1, 1, 21)
+    assert characterise.zero_crossing(x, 2 * (x - 0.37)) == pytest.approx(0.37, abs=1e-9)
+    assert characterise.zero_crossing(x, -(x + 0.21)) == pytest.approx(-0.21, abs=1e-9)
+
+
+def test_zero_crossing_missing_fails():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        characterise.zero_crossing(x, x + 1)
+
+
+def test_output_noise_of_a_flat_gain():
+    f = 100e6 * np.arange(1, 401)
+    assert characterise.output_noise(f, np.full(f.size, 2.0 + 0j)) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_output_noise_of_half_the_band():
+    f = 100e6 * np.arange(1, 401)
+    gain = np.where(f <= 8e9, 1.0, 0.0) + 0j
+    assert characterise.output_noise(f, gain) == pytest.approx(1e-3 * np.sqrt(0.5), rel=0.01)
+
+
+def test_channel_at_low_frequency_is_its_dc_resistance():
+    # a 50 ohm load on each line, driven from the 50 ohm pull-up through the ladder's DC resistance
+    f = np.array([1e6, 2e6])
+    pad = np.ones(f.size, dtype=complex)
+    summer, pad_out = characterise.through_channel(f, 3 * pad, pad, pad / 50)
+    series = channel.R_DC * channel.LENGTH
+    line = (50 * (50 + series) / (100 + series)) * 50 / (50 + series)
+    assert abs(pad_out[0]) == pytest.approx(2 * line, rel=0.02)
+    assert summer[0] == pytest.approx(3 * pad_out[0])
+
+
+def test_read_printed_finds_and_misses(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("leg_0 = 42.5\nnoise\nleg_1 = 41.0 ohm\n")
+    assert characterise.read_printed(log, ["leg_0", "leg_1"]) == {"leg_0": 42.5, "leg_1": 41.0}
+    with pytest.raises(ValueError):
+        characterise.read_printed(log, ["leg_2"])
+
+
+def test_garbled_ac_file_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1 2\n3 4\n")
+    with pytest.raises(ValueError):
+        characterise.read_ac(path)
+
+
+def test_crossings_by_edge():
+    t = np.linspace(0, 2e-9, 20001)
+    v = np.sin(2 * np.pi * 1e9 * t + 0.3)
+    rising = characterise.crossings(t, v, 0.0, rising=True)
+    falling = characterise.crossings(t, v, 0.0, rising=False)
+    first_rise = (2 * np.pi - 0.3) / (2 * np.pi * 1e9)
+    assert rising[0] == pytest.approx(first_rise, abs=1e-13)
+    assert falling[0] == pytest.approx(first_rise - 0.5e-9, abs=1e-13)
+
+
+def test_buffer_delay_skips_runt_edges():
+    ui = characterise.UI
+    t = np.arange(0, 4e-9, 0.1e-12)
+    delay = 23e-12
+    swing = np.where(t < 2e-9, 0.2, 1.0)
+    clock = swing * np.sin(2 * np.pi * (t - delay) / (2 * ui))
+    # runt cycles early on sit at another phase
+    clock = np.where(t < 2e-9, 0.2 * np.sin(2 * np.pi * (t - 40e-12) / (2 * ui)), clock)
+    assert characterise.buffer_delay(t, clock, 0.5e-9) == pytest.approx(delay, abs=0.2e-12)
+
+
+def test_buffer_delay_without_a_running_clock_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        characterise.buffer_delay(t, np.zeros(t.size) - 0.1, 0.5e-9)
+
+
+def sensitivity_cycles(amplitudes):
+    return [("sensitivity", sign * size, sign * size, None) for size in amplitudes for sign in (1, -1)]
+
+
+def test_slicer_sensitivity_is_the_smallest_resolved_input():
+    cycles = sensitivity_cycles([4e-3, 8e-3, 12e-3, 16e-3])
+    held = np.array([-0.25, -0.25, -0.25, -0.25, 0.2, -0.25, 0.25, -0.25])
+    assert characterise.slicer_sensitivity(cycles, held, 0.25) == 12e-3
+    # a resolved small input below an unresolved larger one does not count
+    held = np.array([0.25, -0.25, -0.25, -0.25, 0.2, -0.25, 0.25, -0.25])
+    assert characterise.slicer_sensitivity(cycles, held, 0.25) == 12e-3
+
+
+def test_slicer_that_never_resolves_fails():
+    cycles = sensitivity_cycles([4e-3, 8e-3])
+    with pytest.raises(ValueError):
+        characterise.slicer_sensitivity(cycles, np.full(4, -0.25), 0.25)
