@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vcc}
 xbias vdd vbt vcc vdd 0 bias
 
-* the bias loops need a start point and a shunt conductance for the cold operating point (slow still fails)
+* the bias loops need a start point and a shunt conductance for the cold operating point
 .nodeset v(xbias.gp)={vcc-1.1} v(xbias.gc)={vcc-1.1} v(xbias.a)=0.8 v(xbias.r)=1.85 v(vbt)=0.95 v(xbias.c3)=1.7 v(xbias.e4)=0.75
 .option rshunt=1e12
 

@@ -151,7 +151,8 @@ Design notes
   switched start-up made it worse and broke the transient at the slow corner (``clk_latch``).
   A testbench that starts from idle and wakes the bias fails instead when the clocks start, at
   every corner. The switched start-up stays, the testbenches give the bias a ``.nodeset`` and
-  ``.option rshunt=1e12``, which bring in the cold corner, and the slow corner stays open.
+  ``.option rshunt=1e12``, which bring in the cold corner. ``clk_latch`` later converged at the slow
+  corner, and ``clk_tree`` now powers up from zero at every corner (see the corners note).
 - From a 100 ps ramp of vcc, vdd and ``bias_en`` together, ``vbt`` took 74 ns to settle to
   1 percent (``clk_bias`` power-up case, typical), and 130 ns after a wake. The start-up injected
   a few microamperes into the core, which had to charge about 1 pF of 24 by 2 um mirror gates,

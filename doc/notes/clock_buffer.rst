@@ -76,9 +76,11 @@ First high phase, of half a period (%)     99.3       99.1       none       99.0
 vcc current (mA)                           7.2        6.4        none       8.1
 =========================================  =========  =========  =========  =========
 
-The cold corner gives no figures, because the operating point of ``clk_tree`` does not converge
-there with either this or the previous version of the buffer. The bias block's nodes are the ones
-that fail.
+The cold column is empty because this run started from an operating point, which does not
+converge at cold with the bias block in the deck. ``clk_tree`` now ramps its supplies from zero, as
+the lane does, and runs at every corner. Its cold figures (8 GHz swing 282 mV) are in the corners
+note, and its typical, slow and fast figures agree with this table within a few millivolts and
+picoseconds.
 
 Start-up is checked on the analog body of the lane, with the ``lane`` bench's characterise deck of
 each corner. All supplies ramp from zero in 300 ps, ``reset_n`` rises at 4.0 ns and ``clock_en``

@@ -67,9 +67,10 @@ First 4 GHz high phase after release (%)   99         none       97         85
 2 to 1 vcc current (mA)                    3.07       none       2.71       3.43
 =========================================  =========  =========  =========  =========
 
-The slow corner gives no figures, because the operating point of ``clk_tree`` does not converge
-there (see ``cml_latch``). An earlier version of the divider, whose output tails hung from ``vbt``,
-divided correctly at the slow corner in the same testbench.
+The slow column is empty because this run started from an operating point, which did not
+converge at the slow corner. ``clk_tree`` now ramps its supplies from zero and runs at every
+corner. Its slow figures (4 GHz swing 245 mV, 8 to 4 I to Q 88.9 degrees, 2 to 1 period 1000.0 ps)
+are in the corners note.
 
 The first high phase after the release is given as a percentage of half the period. It is
 shortened, but never a runt, because the release is not synchronised to the clock and the latch

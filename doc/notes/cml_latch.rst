@@ -35,14 +35,14 @@ latches still divides by 2 with at least 125 mV single-ended swing.
 =================================  =========  =========  =========  =========
 Figure                             typical    slow       cold       fast
 =================================  =========  =========  =========  =========
-Clock-to-Q (ps)                    10.3       none       11.3       8.3
-Output swing, peak to peak (mV)    297        none       295        304
-Maximum toggle rate (GHz)          40         none       40         56 or more
-vcc current (mA)                   0.77       none       0.70       0.85
+Clock-to-Q (ps)                    10.3       12.9       11.3       8.3
+Output swing, peak to peak (mV)    297        288        295        304
+Maximum toggle rate (GHz)          40         24         40         56 or more
+vcc current (mA)                   0.77       0.69       0.70       0.85
 =================================  =========  =========  =========  =========
 
-The slow corner gives no figures, because the testbench's operating point does not converge
-there (see the notes below).
+The slow column comes from a later run of the same testbench (``benches/crossed.toml``), whose
+operating point converged at the slow corner.
 
 The swing figure includes the overshoot above vcc from the clock feedthrough. The clock pair's
 emitters dip by about 0.1 V at every clock crossing, so the tail's base-collector junction sees its
@@ -56,4 +56,4 @@ Design notes
   operating point at the slow corner (ngspice reports a time step too small at the bias core's
   diode). Starting from idle and waking the bias does not help either, because the transient
   then fails when the clocks start, at every corner, and it also fails with an ideal ``vbt``
-  source. The slow corner of ``clk_latch`` is therefore open.
+  source. A later run converged at the slow corner and gives the slow column above.
