@@ -370,10 +370,11 @@ def loop_margins(t, share, decision, closing, other_closing, setup):
     """Worst DFE loop margin for a tap that rises and for one that falls, in seconds.
 
     At each closing edge of this path whose tap differs from that of its previous closing edge,
-    the tap (share, on the uniform grid t) must pass TAP_SETTLED of its swing towards the other
-    path's decision, read from that slicer's differential output (decision) at this edge. The
-    margin is the time from that instant to the closing edge, less the slicer's setup. A tap that
-    is not there by the edge gives a negative margin, counted up to one more other-path interval.
+    the tap (share, on the uniform grid t) must pass TAP_SETTLED towards the other path's
+    decision, which is 90 percent of its step from -1 to +1. The decision is read from that
+    slicer's differential output (decision) at this edge. The margin is the time from that
+    instant to the closing edge, less the slicer's setup. A tap that is not there by the edge
+    gives a negative margin, counted up to one more other-path interval.
     Returns {"rise": (margin, delay), "fall": (margin, delay)}, where delay runs from the other
     path's last closing edge to the settled tap.
     """

@@ -86,3 +86,37 @@ slicer (more tail current in the latch, or a lighter output load) is the way to 
 
 The base-collector forward bias peaks at 0.38 V in the error slicer's clock pair at the cold
 corner, against the 0.4 V limit, with the error slicer's reference at 60 mV.
+
+Margin in the lane
+------------------
+
+The lane testbench reads the loop margin from its own waveforms, at every closing edge of its 127
+compared bits where the tap changes sign (see the lane testbench notes for the method). It counts
+from the instant at which the tap's share of the summer output has passed 90 percent of its step,
+and it subtracts the slicer setup of 21.4 ps, the worst figure of the slicer testbench. The project's
+row ``dfe_loop_margin`` holds the worst margin at 10 ps or more.
+
+Schematic (transistor) simulation, testbench ``lane``, codes of ``tests/cases/lane_codes.toml`` (tap
+code 3).
+
+=================================================  ============  ============  ============  ============
+Figure                                             typical       slow          cold          fast
+=================================================  ============  ============  ============  ============
+Margin, worse path and tap sign (ps)               41.2          27.6          22.9          44.5
+Worse path and tap sign                            even, fall    even, rise    odd, fall     even, fall
+Other closing edge to settled tap, worst (ps)      -0.9          12.4          18.9          -4.0
+Summer output time constant, even and odd (ps)     4.8, 4.9      5.8, 5.9      5.6, 5.8      4.0, 4.1
+=================================================  ============  ============  ============  ============
+
+The slow run printed its margin with an earlier setup of 17.3 ps, and its figure above is read from
+the same waveforms with 21.4 ps.
+
+The margin in the lane is far larger than in this testbench. The lane's eye at the summer output is
+155 to 202 mVppd, and the slicer follows its input while transparent, so the other slicer's output
+has mostly crossed zero before its own closing edge, and the tap settles at most 19 ps after that
+edge. This testbench's input leaves the eye nearly closed without the tap, so its worst transitions
+give the slicer a small input at the closing edge. Its worst delay at the slow corner (56.4 ps)
+leaves 6.1 ps, which the measured setup of 21.4 ps more than uses up, although the testbench still
+decides its 127 bits without error there. The lane therefore proves the loop for its own channel
+and codes, and this testbench, which ran before the later clock buffer and divider changes, remains
+the harder case.

@@ -40,7 +40,73 @@ The lane prints, from its own waveforms, when vbt and the vcc current have settl
 the 1 ns running mean is more than 1 percent from its value at the last compared bit), the first
 ck1g edge, and the margin from the latest of these to the first compared bit at the pads, which
 the project's row ``lane_settled`` holds above zero. It also prints the single-ended clock swing at
-the slicers and the CPU time of each run.
+the slicers, the DFE loop margin and the CPU time of each run.
+
+The transient starts from the zero state (``uic``), because every supply, code level and reference
+of the bench starts at zero, and it keeps only the vectors that the analysis reads.
+
+DFE loop margin
+---------------
+
+The margin of the one-UI loop is read at every closing edge of the compared bits at which the tap
+of that path changes sign. The even data slicer closes on c8 falling and the odd one on c8 rising.
+The tap pair splits its tail as tanh(q / 2 Vt), where q is the other data slicer's differential
+output at its bases, because its emitters are joined. Its terminal currents are not used, because
+a pair switched by 250 mV carries a base-emitter charging current as large as its tail. The summer
+output follows the split through its own RC, whose time constant is fitted by least squares over
+the compared bits to the output voltage and the emitter currents of the main and complement pairs,
+with the modelled tap pair added. The tap has settled when its share of the output has passed 90
+percent of its step towards the new decision. The margin is the time from that instant to the
+closing edge of the path, less the slicer setup of 21.4 ps (the worst figure of the slicer
+testbench, slow corner, rising input).
+
+The lane prints the worst margin over both paths and both signs of the tap
+(``dfe_loop_margin_ps``), the margin of each path and sign, the worst delay from the other path's
+closing edge to the settled tap, and the time constant of each summer output. The split is read
+from the slicer output, so the margin is read at any tap code, including 0.
+
+CPU time
+--------
+
+A profile of the transient (``rusage all`` after the run, cold corner, 19.05 ns) took 889 CPU
+seconds, 81 percent of them in device evaluation and 10 percent in matrix factoring. It made 11,624
+time points, of which the 2 ps maximum step alone needs 9,525, with 4.4 Newton iterations a point.
+The power-up costs about as much a nanosecond as the data (200 CPU seconds for the first 5 ns,
+against 47 a nanosecond over the whole run), so the transient's CPU time follows its length. That
+length is set by the settling of vbt and the vcc current before the first compared bit, which the
+bias block governs (see the design failures below).
+
+===============================================  ======  ==========  =========  ===========
+Attempt                                          Corner  Before (s)  After (s)  Kept
+===============================================  ======  ==========  =========  ===========
+Only the analysed vectors kept, start from the   cold    216         200        yes
+zero state (first 5 ns of the transient)
+Gear integration, same tolerances (first 5 ns)   cold    200         198        no
+Stop 0.5 ns earlier (cut from the waveforms)     cold    889         about 865  no
+Fewer warm-up bits, data earlier                 all                            no
+===============================================  ======  ==========  =========  ===========
+
+Both runs of each pair in the first two rows ran side by side on the same machine, because the CPU
+time of one run moves by several percent with the load of the machine. Keeping only the analysed
+vectors also cuts the memory from 464 MB to 148 MB. A stop 0.5 ns earlier keeps every figure at
+every corner, but the full 1:8 loses its last word when the stop moves by 0.8 ns at the cold
+corner, and the gain is under 3 percent. The warm-up bits are sent while the bias settles, so fewer
+of them move nothing, and the data cannot start earlier while the vcc current settles at 8.4 ns
+(slow) and 9.8 ns (cold). The channel's memory would allow fewer warm-up bits, because at the
+summer output no cursor after the sixth exceeds 1 percent of the main cursor, and all cursors after
+the sixteenth add up to 1.1 percent (cold) and 1.7 percent (slow) of it.
+
+With these changes the bench ran as follows, one corner at a time, on a machine loaded with about
+ten processes on eight cores (``signoff sim``, bench ``lane``).
+
+============  ============  ====  ======  ===========
+CPU (s)       Characterise  ac    Lane    Whole bench
+============  ============  ====  ======  ===========
+typical       114.2         4.9   780.8   901.8
+slow          104.1         19.9  760.1   886.3
+cold          105.8         4.1   923.7   1035.2
+fast          108.5         3.9   864.4   978.8
+============  ============  ====  ======  ===========
 
 Bit map
 -------
@@ -130,3 +196,30 @@ Error pairing
    whose sample is one fall to 113 mV, against a nominal reference of 108 mV (code 27 at 4 mV a
    code). The pairing check still compares with the nominal reference, so its decisive pairs are
    not all decided correctly yet, and the row stands in ``signoff/pending``.
+
+Late settling of the vcc current
+   At the cold corner the vcc current settles to 1 percent at 9.8 ns, 1.3 ns after the first
+   compared bit reaches the pads, and the row ``lane_settled`` fails there. Data activity is not
+   the cause. A run of the front end, DFE, clocks and bias with the driver idle and without the
+   CMOS 1:8, extended to 12 ns at the cold corner, shows the same fall of vbt, from 0.988 V at
+   8 ns to 0.981 V at 11 ns. In a lane run with each block's vcc fed through its own 0 V source,
+   the current of every CML block follows vbt, and the bias block's own current falls from 1.1 mA
+   at 4 ns to 0.41 mA at 9.5 ns. Over that time the collector of the bias block's output follower
+   (node ``fc``) stays clamped near 1.48 V, 0.40 V below the follower's base, until about 7 ns,
+   and then rises to 2.17 V by 9.5 ns as the clamp releases. The core's gate line (``gp``) also
+   still drifts, by 47 mV between 4 and 11.4 ns. At the slow corner vbt overshoots to 0.869 V at
+   5.5 ns and decays to 0.857 V by 9 ns, and the vcc current falls with it from 60.4 mA to
+   56.4 mA, so it settles at 8.4 ns. Moving the data later would cost about 45 CPU seconds a
+   nanosecond at every corner, so the bench timing is kept. The fix belongs in the bias block,
+   whose follower must leave the power-up surge without a late release of its collector clamp,
+   and whose core must settle within about 5 ns at every corner.
+
+Phase of the 1 GHz divider after reset
+   At the slow corner, a run that solves the operating point at t = 0 and a run that starts from
+   the zero state (``uic``) give the same vbt within 10 uV and the same c8 edges within 0.1 fs up to
+   7 ns, but ck1g starts inverted. In the first run ck1g falls right after the divider resets are
+   released at 4 ns with the clock stopped, and in the second it stays high. A difference at the
+   level of numerical noise decides it, so the resets do not set the phase of the divide-by-2 that
+   makes ck1g at that corner. The lane finds its alignment by search, so the bit check is not
+   affected, but the words of the 1:8 that fall after the warm-up change (7 bits and 134 UI of
+   latency from the zero state, against 8 bits and 142 UI in the last whole CI run).
