@@ -94,42 +94,65 @@ XMdm tail1 mute vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 XMpr tailr muteh vbt vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; passes vbt, base current only
 XMdr tailr muteb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the replica tail off
 
-* level shifters to vcc-level gate drive
+* level shifters and gate drivers
+* Every device of a bit carries the multiplier of its leg, so each unit of switches has its own
+* identical shifter and driver, and all bits of a code step move together.
+* The latch pull-up is slow, so the driver's first inverter trips low and pulls up weakly, which
+* delays the falling gate by about as much as the rising gate waits for the latch.
 XMpib0 boost0b boost0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnib0 boost0b boost0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
-XMnab0 gateb0 boost0 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
-XMnbb0 gate0 boost0b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab0
-XMpab0 gateb0 gate0 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-XMpbb0 gate0 gateb0 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+XMnab0 shiftb0 boost0 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; overpowers the pull-up at 1.14 v gate drive and 105 c
+XMnbb0 shift0 boost0b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matches XMnab0
+XMpab0 shiftb0 shift0 vcc vcc sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; latch pull-up, weak so the pull-down wins
+XMpbb0 shift0 shiftb0 vcc vcc sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; matches XMpab0
+XMnd0 drive0 shift0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; low threshold for the slow rising shift
+XMpd0 drive0 shift0 vcc vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, balances the two gate edges
+XMng0 gate0 drive0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two switches and wire within about 100 ps at typical
+XMpg0 gate0 drive0 vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMng0 in drive
 
-XMpib1 boost1b boost1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
-XMnib1 boost1b boost1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
-XMnab1 gateb1 boost1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
-XMnbb1 gate1 boost1b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab1
-XMpab1 gateb1 gate1 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-XMpbb1 gate1 gateb1 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+XMpib1 boost1b boost1 vdd vdd sg13_lv_pmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 2 units of XMpib0
+XMnib1 boost1b boost1 vss vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2 units of XMnib0
+XMnab1 shiftb1 boost1 vss vss sg13_hv_nmos w=4u l=0.45u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 2 units of XMnab0
+XMnbb1 shift1 boost1b vss vss sg13_hv_nmos w=4u l=0.45u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 2 units of XMnbb0
+XMpab1 shiftb1 shift1 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2 units of XMpab0
+XMpbb1 shift1 shiftb1 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2 units of XMpbb0
+XMnd1 drive1 shift1 vss vss sg13_hv_nmos w=1u l=0.45u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 2 units of XMnd0
+XMpd1 drive1 shift1 vcc vcc sg13_hv_pmos w=0.5u l=0.45u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 2 units of XMpd0
+XMng1 gate1 drive1 vss vss sg13_hv_nmos w=1u l=0.45u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 2 units of XMng0
+XMpg1 gate1 drive1 vcc vcc sg13_hv_pmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 2 units of XMpg0
 
-XMpib2 boost2b boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
-XMnib2 boost2b boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
-XMnab2 gateb2 boost2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
-XMnbb2 gate2 boost2b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab2
-XMpab2 gateb2 gate2 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-XMpbb2 gate2 gateb2 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+XMpib2 boost2b boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 4 units of XMpib0
+XMnib2 boost2b boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 4 units of XMnib0
+XMnab2 shiftb2 boost2 vss vss sg13_hv_nmos w=4u l=0.45u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4 units of XMnab0
+XMnbb2 shift2 boost2b vss vss sg13_hv_nmos w=4u l=0.45u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4 units of XMnbb0
+XMpab2 shiftb2 shift2 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 4 units of XMpab0
+XMpbb2 shift2 shiftb2 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 4 units of XMpbb0
+XMnd2 drive2 shift2 vss vss sg13_hv_nmos w=1u l=0.45u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 4 units of XMnd0
+XMpd2 drive2 shift2 vcc vcc sg13_hv_pmos w=0.5u l=0.45u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 4 units of XMpd0
+XMng2 gate2 drive2 vss vss sg13_hv_nmos w=1u l=0.45u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 4 units of XMng0
+XMpg2 gate2 drive2 vcc vcc sg13_hv_pmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 4 units of XMpg0
 
-XMpib3 boost3b boost3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
-XMnib3 boost3b boost3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
-XMnab3 gateb3 boost3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
-XMnbb3 gate3 boost3b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab3
-XMpab3 gateb3 gate3 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-XMpbb3 gate3 gateb3 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+XMpib3 boost3b boost3 vdd vdd sg13_lv_pmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 8 units of XMpib0
+XMnib3 boost3b boost3 vss vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 8 units of XMnib0
+XMnab3 shiftb3 boost3 vss vss sg13_hv_nmos w=4u l=0.45u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 8 units of XMnab0
+XMnbb3 shift3 boost3b vss vss sg13_hv_nmos w=4u l=0.45u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 8 units of XMnbb0
+XMpab3 shiftb3 shift3 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 8 units of XMpab0
+XMpbb3 shift3 shiftb3 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 8 units of XMpbb0
+XMnd3 drive3 shift3 vss vss sg13_hv_nmos w=1u l=0.45u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 8 units of XMnd0
+XMpd3 drive3 shift3 vcc vcc sg13_hv_pmos w=0.5u l=0.45u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 8 units of XMpd0
+XMng3 gate3 drive3 vss vss sg13_hv_nmos w=1u l=0.45u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 8 units of XMng0
+XMpg3 gate3 drive3 vcc vcc sg13_hv_pmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 8 units of XMpg0
 
-XMpib4 boost4b boost4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
-XMnib4 boost4b boost4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
-XMnab4 gateb4 boost4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
-XMnbb4 gate4 boost4b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnab4
-XMpab4 gateb4 gate4 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-XMpbb4 gate4 gateb4 vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
-
+XMpib4 boost4b boost4 vdd vdd sg13_lv_pmos w=1u l=0.13u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 16 units of XMpib0
+XMnib4 boost4b boost4 vss vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 16 units of XMnib0
+XMnab4 shiftb4 boost4 vss vss sg13_hv_nmos w=4u l=0.45u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 16 units of XMnab0
+XMnbb4 shift4 boost4b vss vss sg13_hv_nmos w=4u l=0.45u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 16 units of XMnbb0
+XMpab4 shiftb4 shift4 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 16 units of XMpab0
+XMpbb4 shift4 shiftb4 vcc vcc sg13_hv_pmos w=0.5u l=0.5u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 16 units of XMpbb0
+XMnd4 drive4 shift4 vss vss sg13_hv_nmos w=1u l=0.45u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 16 units of XMnd0
+XMpd4 drive4 shift4 vcc vcc sg13_hv_pmos w=0.5u l=0.45u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 16 units of XMpd0
+XMng4 gate4 drive4 vss vss sg13_hv_nmos w=1u l=0.45u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 16 units of XMng0
+XMpg4 gate4 drive4 vcc vcc sg13_hv_pmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 16 units of XMpg0
 XMpim muteb mute vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnim muteb mute vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnam mutehn mute vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
@@ -149,9 +172,25 @@ XCwe4 e2n vss cparasitic c=2f
 XCwt1 tail1 vss cparasitic c=2f
 XCwt2 tailr vss cparasitic c=2f
 XCwc cmin vss cparasitic c=2f
-XCwg0 gate0 vss cparasitic c=3f
-XCwg1 gate1 vss cparasitic c=3f
+* gate lines grow with the leg, shifter nodes with the units
+XCwg0 gate0 vss cparasitic c=2.25f
+XCwg1 gate1 vss cparasitic c=2.5f
 XCwg2 gate2 vss cparasitic c=3f
-XCwg3 gate3 vss cparasitic c=3f
-XCwg4 gate4 vss cparasitic c=3f
+XCwg3 gate3 vss cparasitic c=4f
+XCwg4 gate4 vss cparasitic c=6f
+XCws0 shift0 vss cparasitic c=0.5f
+XCwsb0 shiftb0 vss cparasitic c=0.5f
+XCwd0 drive0 vss cparasitic c=0.5f
+XCws1 shift1 vss cparasitic c=1f
+XCwsb1 shiftb1 vss cparasitic c=1f
+XCwd1 drive1 vss cparasitic c=1f
+XCws2 shift2 vss cparasitic c=2f
+XCwsb2 shiftb2 vss cparasitic c=2f
+XCwd2 drive2 vss cparasitic c=2f
+XCws3 shift3 vss cparasitic c=4f
+XCwsb3 shiftb3 vss cparasitic c=4f
+XCwd3 drive3 vss cparasitic c=4f
+XCws4 shift4 vss cparasitic c=8f
+XCwsb4 shiftb4 vss cparasitic c=8f
+XCwd4 drive4 vss cparasitic c=8f
 .ends ctle
