@@ -50,8 +50,15 @@ in dB changes least. The off-state capacitance of the legs (the bottom-plate nod
 lowest boost. A longer or shorter bias resistor both raise it, so the bias resistors are sized at
 the minimum of that curve.
 
-Each code bit and ``mute`` reach the vcc domain through a level shifter: an LV inverter on vdd and a
-cross-coupled HV PMOS latch with HV NMOS pull-downs.
+Each code bit reaches the vcc domain through a level shifter (an LV inverter on vdd and a
+cross-coupled HV PMOS latch with HV NMOS pull-downs), followed by two HV inverters on vcc that drive
+the switch gates. Every device of a bit carries the multiplier of its leg, so each unit of switches
+has a shifter and driver of its own and every bit of a code step takes the same path. The latch
+pulls a node up through a weak PMOS, because its pull-downs have only a vdd-level gate. The first
+inverter is therefore built with a low threshold and a weak pull-up, which delays a falling gate by
+about as much as a rising gate waits for the latch. No part of the shifters draws static current.
+``mute`` keeps a plain level shifter, because its outputs drive only the small pass devices of the
+tails.
 
 Mute
 ----
@@ -103,6 +110,32 @@ sit under the floating emitters of their pairs.
 The input capacitance at 8 GHz is 6 fF a pin at the lowest code and 9 fF at the highest (typical,
 differential drive), against a budget of 25 fF.
 
+Switch gate timing
+------------------
+
+Schematic (transistor) simulation, testbench ``ctle_gates``. The ctle and the termination (trim 7)
+sit on a 50 ohm far end at the pad common mode, with ``vbt`` from the ``bias`` block and the
+summer pairs of the ``ctle`` testbench on the outputs. The supplies rise from zero in 300 ps, and
+each code bit comes from a source through 100 ohm with 50 ps edges. The code powers up at 20, then
+steps to 15, to 16 and back to 15 at intervals of 40 ns. A time runs from the start of the code edge
+(or of the supply ramp) until the gate has crossed 90 percent of its swing. The skew is the spread
+of the five gates' mid-swing crossings within the step 15 to 16 or 16 to 15, whichever is larger.
+
+=============================================  ========  ========  ========  ========
+Figure                                         typical   slow      cold      fast
+=============================================  ========  ========  ========  ========
+Slowest rising gate, 15 to 16 and back (ps)    626       924       701       437
+Slowest falling gate, 15 to 16 and back (ps)   602       907       700       420
+Skew among the gates of one step (ps)          21.6      23.4      57.4      19.8
+Gates of boost 20 after power-up (ps)          535       691       576       429
+Termination trim gate after power-up (ps)      795       1111      816       590
+ngspice time of the run (s)                    36        38        44        39
+=============================================  ========  ========  ========  ========
+
+The termination's trim shifters drive the gate of one HV PMOS a bit directly, and its largest gate
+(trim bit 3, off at trim 7) reaches its level about 1.1 ns after power-up at the slow corner. The
+trim is static after test, so those shifters were left as they are.
+
 Open issues
 -----------
 
@@ -134,19 +167,6 @@ channel's 150 mVppd up. At low frequency the output reaches 225 to 272 mVppd for
 the pad can see, so a 600 mVppd output at dc is out of reach of any input the pad delivers. No
 transient check of large-signal linearity with boost has been run.
 
-The level shifters pull a switch gate up through their weak latch PMOS alone, so the large legs turn
-on slowly. In the code-step testbench (typical), 2.75 ns after the step from boost 15 to 16, the
-gates of bits 0 to 3 had fallen to vss while the gate of bit 4 had reached only 0.68 V. The boost
-therefore passed through its lowest codes for several ns, and the sampled summer output moved
-by up to 54 mV. The step made no error at tap 3. The lane testbench powers up at boost 20 and
-compares bits from about 8.5 ns, so its compared bits arrive while the gates of bit 4 are still
-rising.
-
-The fix is a vcc-level inverter after each level shifter, sized to the gates of its leg, so that
-every gate moves within about 1 ns in both directions, and bits 3 and 4 built as three thermometer
-legs of 8 units, so that a step from 15 to 16 turns one leg on and at most the three binary legs
-below it off. Neither is built yet.
-
 Design notes
 ------------
 
@@ -171,3 +191,18 @@ reference.
 
 Without the band-limiting capacitors the top code peaked at 15 GHz, 2.5 dB above its 8 GHz gain at
 16 GHz (typical). The capacitors were added and the degeneration resized to keep both boost rows.
+
+The first level shifters drove the switch gates from the latch directly, so a gate rose through
+one latch PMOS of 0.5 um by 1 um and fell through an HV NMOS with a vdd-level gate. In the
+``ctle_gates`` testbench the gate of bit 4 then took 15.7, 22.0, 14.7 and 11.4 ns to rise (typical,
+slow, cold, fast), the slowest falling gate took 3.8, 6.8, 4.9 and 2.2 ns, and the gates of boost
+20 took as long as bit 4 after power-up. A boost step therefore passed through the lowest codes
+for several ns, and the lane testbench compared its first bits while the boost was still rising.
+Two HV inverters were added after each latch, and every bit's shifter and driver were scaled with
+its leg. A chain that scaled only its last inverters with the leg was tried first and left the
+large bits behind the small ones, because the fanout of each stage differed from bit to bit. The
+``ctle`` testbench gave the same figures before and after the change at every corner, to the digits
+shown, and the ``input`` testbench the same trim codes and return loss. At the slow corner the
+``input`` run is voided both before and after, because the operating point of other trim codes
+fails at 105 C (code 3 before the change, codes 5, 7 and 11 after it), while code 14, the one that
+the search chooses, converges.
