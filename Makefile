@@ -32,7 +32,8 @@ plots:
 	$(PYTHON) -m medrx.channel --plot doc/channel_loss.png
 
 codes:
-	signoff sim benches/codes.toml codes --corner typical
+	$(PYTHON) -m medrx.train tb/figures_typical.json --folder build/train
+	cp build/train/codes.toml tests/cases/lane_codes.toml
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from medrx import channel, lane, measure, stimulus
+from medrx import channel, characterise, lane, measure, stimulus
 
 UI = lane.UI
 WIDTHS = {"tap": 6, "boost": 5}
@@ -20,6 +20,7 @@ WIDTHS = {"tap": 6, "boost": 5}
 CODE_EDGE = 30e-12
 CODE_RESISTANCE = 100
 SKEW = 5e-12
+TAP_LIMIT = 0.126   # largest h1 the tap takes off, for the sampling instant (V)
 
 # A tap cell turns on faster than it turns off, and a ctle level shifter pulls a switch gate down
 # faster than it pulls one up. A skewed step therefore leads with the bits that push each dac
@@ -311,8 +312,10 @@ def main(argv=None):
     sent = stimulus.prbs7(SENT_BITS)
 
     # clock phase by the lane's rule, at the boost of the run
-    delay, pulses, _ = lane.characterise(folder, levels, [initial["boost"]], standins=False)
-    pulse = lane.pulse_figures(*pulses[initial["boost"]])
+    trim, _, _ = characterise.trim_code(folder)
+    response = characterise.front_end(folder, trim, [initial["boost"]], TAP_LIMIT)
+    delay, _ = characterise.clock_delay(folder)
+    pulse = {"t_sample": response["samples"][initial["boost"]], "t_pad": response["pad"][initial["boost"]]}
     phase = lane.clock_phase_for(pulse["t_sample"], delay)
     print(f"clock_phase_ps = {1e12 * phase:.2f}")
     t_first = lane.DATA_START + pulse["t_sample"]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from medrx import channel, measure, stimulus
+from medrx import channel, characterise, measure, model, stimulus, train
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -27,8 +27,8 @@ SETTLE_WINDOW = 1e-9
 CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
 STANDINS = ROOT / "benches" / "standins" / "standins.spice"
 LOADS = ROOT / "benches" / "lane_loads.spice"
-SUMMER_LOADS = ROOT / "benches" / "summer_loads.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+GENERATED_BY = "python3 -m medrx.lane (bench lane), the subset that training and the clock phase need"
 PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice", "cmos_flop", "cmos_stage1", "cmos_demux8", "cmos_clocks"]
 
 # timing of a run, every instant on the bench grid
@@ -42,19 +42,13 @@ DATA_START = 5.0e-9
 CONVERTER_LATENCY = 1.6e-9
 STOP_AFTER = 1.0e-9
 MAX_STEP = 2e-12
+CLOCK_SETTLE = 0.4e-9
 WORD_READ = 1e-9
 LOOP_STEP = 0.25e-12
 SLICER_SETUP = 21.4e-12   # worst of the slicer testbench, slow corner, rising input
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# characterisation
-CHARACTERISE_STOP = 6.0e-9
-FULL_SWING = 0.9
-CLOCK_SETTLE = 0.4e-9
-AC_STEP = 50e6
-AC_POINTS = 2000
-PULSE_STEP = 0.25e-12
 
 # converter outputs, error lanes and word outputs of the 1:8
 LANES = ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3"]
@@ -96,13 +90,7 @@ def signed_code_bits(value, count):
 def read_codes(path=CODES):
     with open(path, "rb") as stream:
         codes = tomllib.load(stream)["codes"]
-    levels = {}
-    for name, count in [("trim", 4), ("boost", 5), ("tap", 6), ("ref", 6)]:
-        levels.update(zip(bits(name, count), code_bits(codes[name], count)))
-    for name in ["ode", "oee", "odo", "oeo"]:
-        levels.update(zip(bits(name, 6), signed_code_bits(codes[name], 6)))
-    levels["mute"] = 0
-    return codes, levels
+    return codes, levels_of(codes)
 
 
 def with_boost(levels, boost):
@@ -172,52 +160,6 @@ def tran_control(stop, output, probes, extra=()):
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vvcc) i(Vvdd)",
             *extra, ".endc", ".end"]
-
-
-def characterise_deck(levels, standins, output):
-    """Short transient of the analog body with an idle driver, for the clock buffer's delay."""
-    lines = ["* medrx lane characterisation", ".option klu rshunt=1e12", *includes(standins, cmos=False),
-             channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
-    lines += powered_bench([0] * 8, levels, 0.0, CHARACTERISE_STOP)
-    lines += analog_body()
-    lines += tran_control(CHARACTERISE_STOP, output, ["c8p", "c8n", "vbt"])
-    return "\n".join(lines) + "\n"
-
-
-def ac_deck(levels, boosts, standins, prefix):
-    """Small-signal response from the driver's differential current to the pads and the even summer.
-
-    The driver sends zeros, and the tap pair's inputs sit at one level, so the tap adds no signal.
-    Its dac keeps at least one step on, because a dac with every cell off leaves the tap pair's
-    emitters floating and the operating point fails. Each summer is loaded by the data inputs of
-    its two slicers, and each boost code in turn gets its own operating point and ac run.
-    """
-    current = stimulus.DRIVER_CURRENT
-    lines = ["* medrx lane ac", ".option sparse rshunt=1e12", *includes(standins, cmos=False),
-             f'.include "{SUMMER_LOADS}"', channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
-    lines += [f"V{name} {name} 0 DC {{{level}}}" for name, level in SUPPLIES.items()] + ["Vss vss 0 0"]
-    lines += [f"Itxp txp 0 DC {current:.6g} AC -1", "Itxn txn 0 DC 0 AC 1",
-              f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
-              f"Ctxp txp 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}", f"Ctxn txn 0 {stimulus.DRIVER_PIN_CAPACITANCE:.6g}"]
-    lines += ["Vtap tapmid 0 DC {vcc-0.125}", "Rtapp tapmid tapp 250", "Rtapn tapmid tapn 250"]
-    lines += static_levels(levels | {"tap0": 1, "bias_en": 1}, powered=False)
-    taps = " ".join(bits("tap", 6))
-    lines += [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
-              f"Xsume cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer",
-              f"Xsumo cp cn tapp tapn sop son {taps} vbt vcc vdd vss summer",
-              "Xloadde sep sen vbt vcc vss slicer_inputs", "Xloadee sep sen vbt vcc vss slicer_inputs",
-              "Xloaddo sop son vbt vcc vss slicer_inputs", "Xloadeo sop son vbt vcc vss slicer_inputs",
-              "Xbias bias_en vbt vcc vdd vss bias", "Xwvbt vbt vss cparasitic c=200f"]
-    control = [".control", "set wr_singlescale"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for boost in boosts:
-        for name, level in with_boost(levels, boost).items():
-            if name.startswith("boost"):
-                control.append(f"alter V{name} dc = {vdd if level else 0}")
-        control += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_STEP * AC_POINTS:g}",
-                    f"wrdata {prefix}{boost}.txt v(sep) - v(sen) v(padp) - v(padn)"]
-    lines += control + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def emitter_current(path, device):
@@ -299,52 +241,9 @@ def sample(t, v, times, level):
     return (np.interp(times, t, v) > level).astype(int)
 
 
-def clock_delay(waves):
-    """Delay of the clock buffer, c8 rising against the source's rising edges at 0 mod 2 UI.
-
-    Only edges whose cycle swings within FULL_SWING of the last cycle count, because a clock that
-    starts late shows runt edges at another delay.
-    """
-    t = waves["time"]
-    clock = waves["v(c8p)"] - waves["v(c8n)"]
-    rises = crossings(t, clock, 0.0, rising=True)
-    rises = rises[rises > t[0] + 2 * UI]
-    swing = np.array([np.ptp(clock[(t > rise - 2 * UI) & (t <= rise)]) for rise in rises])
-    rises = rises[swing >= FULL_SWING * swing[-1]] if rises.size else rises
-    if rises.size < 3:
-        raise ValueError("the clock buffer output does not run at full swing in the characterisation")
-    return float(np.median(np.mod(rises, 2 * UI)))
-
-
-def front_end_pulses(path):
-    """Pulse responses at the even summer output and at the pads from one ac file, launched at 0."""
-    f, (summer, pad) = read_ac(path)
-    edge = float(stimulus.on_grid(stimulus.DRIVER_EDGE * stimulus.RAMP_PER_20_80))
-    scale = stimulus.DRIVER_CURRENT / 2
-    t, v = measure.pulse_response(f, scale * summer, UI, edge, PULSE_STEP)
-    _, v_pad = measure.pulse_response(f, scale * pad, UI, edge, PULSE_STEP)
-    return t, v, v_pad
-
-
-def pulse_figures(t, pulse, pad_pulse):
-    """Main-cursor time and cursors at the summer output and the pulse's arrival at the pad."""
-    t_sample = stimulus.sampling_phase(t, pulse, UI)
-    cursors = np.interp(t_sample + UI * np.arange(-2, 6), t, pulse)
-    return {"t_sample": t_sample, "t_pad": float(t[np.argmax(pad_pulse)]), "cursors": cursors}
-
-
 def clock_phase_for(t_sample, delay):
     """Source phase that puts the even slicer's closing edge (c8 falling) on bit 0's main cursor."""
     return float(stimulus.on_grid(np.mod(DATA_START + t_sample - UI - delay, 2 * UI)))
-
-
-def characterise(folder, levels, boosts, standins):
-    """Clock buffer delay from a short transient, and front-end pulses from ac at each boost code."""
-    cpu = run_ngspice(characterise_deck(levels, standins, "characterise.txt"), folder, "characterise")
-    delay = clock_delay(read_waves(Path(folder) / "characterise.txt"))
-    cpu += run_ngspice(ac_deck(levels, boosts, standins, "ac_boost"), folder, "ac")
-    pulses = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
-    return delay, pulses, cpu
 
 
 def received(waves, names, times, level):
@@ -434,7 +333,7 @@ def dfe_loop(waves, start, stop, temp):
     return margins, taus
 
 
-def analyse(waves, sent, pulse, codes, vcc, vdd, temp):
+def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp):
     t = waves["time"]
     t_first = DATA_START + pulse["t_sample"]
     edges = crossings(t, waves["v(ck1g)"], vdd / 2)
@@ -470,24 +369,26 @@ def analyse(waves, sent, pulse, codes, vcc, vdd, temp):
                 t_out.append(words[m])
                 t_pad.append(DATA_START + position * UI + pulse["t_pad"])
 
-    # error pairing against the summer output less the reference, at each error bit's data bit
+    # error pairing against the summer output less each error slicer's threshold, at its data bit
     errors_at = received(waves, ERROR_LANES, edges, vdd / 2)
-    ref_mv = 4.0 * codes["ref"]
-    pairs_data, pairs_error, pairs_summer = [], [], []
+    mismatches, decisive_mismatches, pairs, decisive_pairs = 0, 0, 0, 0
     for name, path_bits in [("erre", "even"), ("erro", "odd")]:
         plus, minus = SUMMERS[path_bits]
+        threshold = thresholds[path_bits]
+        data, error, summer = [], [], []
         for n in range(edges.size):
             position = 8 * n + ERROR_ORDER[name] - shift
             if WARMUP_BITS <= position < len(sent):
                 when = t_first + position * UI
-                summer = np.interp(when, t, waves[f"v({plus})"] - waves[f"v({minus})"])
-                pairs_data.append(sent[position])
-                pairs_error.append(errors_at[name][n])
-                pairs_summer.append(1e3 * summer)
-    mismatches = measure.error_pairing(pairs_data, pairs_error, pairs_summer, ref_mv)
-    decisive = [index for index, value in enumerate(pairs_summer) if abs(value - ref_mv) >= PAIRING_MARGIN_MV]
-    decisive_mismatches = measure.error_pairing(*[[values[index] for index in decisive]
-                                                  for values in (pairs_data, pairs_error, pairs_summer)], ref_mv)
+                data.append(sent[position])
+                error.append(errors_at[name][n])
+                summer.append(1e3 * np.interp(when, t, waves[f"v({plus})"] - waves[f"v({minus})"]))
+        decisive = [index for index, value in enumerate(summer) if abs(value - threshold) >= PAIRING_MARGIN_MV]
+        mismatches += measure.error_pairing(data, error, summer, threshold)
+        decisive_mismatches += measure.error_pairing(*[[values[index] for index in decisive]
+                                                       for values in (data, error, summer)], threshold)
+        pairs += len(error)
+        decisive_pairs += len(decisive)
 
     # dfe loop over the compared bits
     loop, taus = dfe_loop(waves, t_first - UI, t_first + (len(sent) - WARMUP_BITS) * UI, temp)
@@ -507,9 +408,9 @@ def analyse(waves, sent, pulse, codes, vcc, vdd, temp):
         "eye_mv": min(eye[0] for eye in eyes),
         "eye_ui": min(eye[1] for eye in eyes),
         "pairing_mismatches": mismatches,
-        "pairing_pairs": len(pairs_error),
+        "pairing_pairs": pairs,
         "pairing_decisive_mismatches": decisive_mismatches,
-        "pairing_decisive_pairs": len(decisive),
+        "pairing_decisive_pairs": decisive_pairs,
         "latency_transistor_ui": latency,
         "energy_pj": energy,
         "settle_vbt_ns": 1e9 * settle_vbt,
@@ -523,43 +424,6 @@ def analyse(waves, sent, pulse, codes, vcc, vdd, temp):
         **{f"dfe_loop_tap_{path}_ps": 1e12 * max(loop[path][edge][1] for edge in ("rise", "fall")) for path in loop},
         **{f"summer_tau_{path}_ps": 1e12 * taus[path] for path in taus},
     }
-
-
-def residual_isi(cursors):
-    h0, h1 = cursors[2], cursors[3]
-    return (np.abs(cursors).sum() - abs(h0) - max(h1, 0.0)) / h0
-
-
-def choose_codes(folder, standins, output):
-    """Codes for the lane, chosen at typical from the pulse response at the summer output.
-
-    The boost code is the one whose pulse has the least residual ISI over h0: the sum of |h_k| for
-    k not 0, less h1 where h1 is positive, because the tap cancels only a positive h1. The tap is
-    h1 in 2 mV steps, the reference level h0 in 4 mV steps, the trim the code that puts the
-    termination legs nearest 43 ohm at 27 C, and every offset code is zero because the lane has
-    no mismatch.
-    """
-    base, levels = read_codes(CODES)
-    _, pulses, _ = characterise(folder, levels, range(32), standins)
-    cursors = {boost: pulse_figures(*pulses[boost])["cursors"] for boost in pulses}
-    write_codes(base, cursors, output)
-
-
-def write_codes(base, cursors_by_boost, output):
-    for boost, cursors in cursors_by_boost.items():
-        print(f"boost{boost}_residual = {residual_isi(cursors):.4f}")
-    boost = min(cursors_by_boost, key=lambda code: residual_isi(cursors_by_boost[code]))
-    cursors = cursors_by_boost[boost]
-    codes = {"trim": base["trim"], "boost": boost,
-             "tap": int(min(63, max(0, round(1e3 * cursors[3] / 2.0)))),
-             "ref": int(min(63, max(0, round(1e3 * cursors[2] / 4.0)))),
-             "ode": 0, "oee": 0, "odo": 0, "oeo": 0}
-    lines = ["# generated by python3 -m medrx.lane --choose-codes (make codes) at the typical corner",
-             f"# residual isi {residual_isi(cursors):.3f} of h0; h0 {1e3 * cursors[2]:.1f} mV, h1 {1e3 * cursors[3]:.1f} mV",
-             "[codes]"] + [f"{name} = {value}" for name, value in codes.items()]
-    Path(output).write_text("\n".join(lines) + "\n")
-    for name, value in codes.items():
-        print(f"code_{name} = {value}")
 
 
 def plot_eye(waves, sent, pulse, path, title):
@@ -593,35 +457,63 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def levels_of(codes):
+    levels = {}
+    for name, count in [("trim", 4), ("boost", 5), ("tap", 6), ("ref", 6)]:
+        levels.update(zip(bits(name, count), code_bits(codes[name], count)))
+    for name in ["ode", "oee", "odo", "oeo"]:
+        levels.update(zip(bits(name, 6), signed_code_bits(codes[name], 6)))
+    levels["mute"] = 0
+    return levels
+
+
+def error_thresholds(figures, codes):
+    """Threshold (mV) of each path's error slicer at the summer output, from the corner's dac transfers."""
+    return {path: figures.error_threshold_zero_mv + figures.ref_mv_per_code * codes["ref"]
+            + figures.offset_mv_per_code * codes[offset] for path, offset in (("even", "oee"), ("odd", "oeo"))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the leaf blocks")
-    parser.add_argument("--codes", default=str(CODES))
-    parser.add_argument("--choose-codes", action="store_true", help="write the codes file from ac runs at this corner")
+    parser.add_argument("--codes", help="run with the codes of this file in place of the trained ones")
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if options.choose_codes:
-        return choose_codes(folder, options.standins, options.codes)
-
     vcc, vdd = float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"])
-    codes, levels = read_codes(options.codes)
     sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
 
-    delay, pulses, _ = characterise(folder, levels, [codes["boost"]], options.standins)
-    pulse = pulse_figures(*pulses[codes["boost"]])
-    print("cursors_mv = " + " ".join(f"{1e3 * value:.1f}" for value in pulse["cursors"]))
-    print(f"clock_delay_ps = {1e12 * delay:.2f}")
-    phase = clock_phase_for(pulse["t_sample"], delay)
+    # what training and the clock phase need, then the logic trained on the model of this corner
+    figures = characterise.characterise(folder, GENERATED_BY, slicer=False)
+    figures.save(folder / "figures.json")
+    if options.codes:
+        codes, _ = read_codes(options.codes)
+    else:
+        codes = train.train(folder / "figures.json", folder / "train")
+    levels = levels_of(codes)
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+    boost = codes["boost"]
+    pulse = {"t_sample": figures.sampling_s[boost], "t_pad": figures.pad_arrival_s[boost]}
+    print("cursors_mv = " + " ".join(f"{value:.1f}" for value in figures.cursors_mv(boost)[:model.PRECURSORS + 6]))
+    print(f"clock_delay_ps = {1e12 * figures.clock_delay_s:.2f}")
+    phase = clock_phase_for(pulse["t_sample"], figures.clock_delay_s)
     print(f"clock_phase_ps = {1e12 * phase:.2f}")
 
     stop = DATA_START + len(sent) * UI + pulse["t_pad"] + CONVERTER_LATENCY + STOP_AFTER
     run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt", stop), folder, "lane")
     waves = {name.replace("xslice.", ""): values for name, values in read_waves(folder / "lane.txt").items()}
-    figures = analyse(waves, sent, pulse, codes, vcc, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    results = analyse(waves, sent, pulse, error_thresholds(figures, codes), vcc, vdd, float(os.environ["SIGNOFF_TEMP"]))
+
+    # the model's eye over exactly the lane's bits, from the same start
+    model_mv, model_ui = model.lane_eye(figures, codes, sent, WARMUP_BITS)
+    results["model_eye_mv"] = model_mv
+    results["model_eye_ui"] = model_ui
+    results["model_error_pct"] = 100 * abs(model_mv - results["eye_mv"]) / results["eye_mv"]
+
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     plot_eye(waves, sent, pulse, folder / "eye.png",
              f"summer outputs, {COMPARED_BITS} PRBS7 bits, schematic, {corner}")
-    for name, value in figures.items():
+    for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_total_s = {cpu_seconds():.1f}")
 

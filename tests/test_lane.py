@@ -36,13 +36,6 @@ def test_crossings_of_a_sine_by_edge():
     assert falling[0] == pytest.approx(first_rise - 0.5e-9, abs=1e-13)
 
 
-def test_residual_counts_a_negative_first_postcursor():
-    cursors = np.array([0.0, 1.0, 10.0, 2.0, 1.0, 0.0, 0.0, 0.0])
-    assert lane.residual_isi(cursors) == pytest.approx(0.2)
-    cursors[3] = -2.0
-    assert lane.residual_isi(cursors) == pytest.approx(0.4)
-
-
 def test_garbled_codes_file_fails(tmp_path):
     path = tmp_path / "codes.toml"
     path.write_text("[codes]\ntrim = 7\nboost = 40\n")
@@ -79,27 +72,6 @@ def test_settling_of_an_exponential():
     assert lane.settling(t, -v, 20e-9) == pytest.approx(expected, abs=0.02e-9)
 
 
-def test_clock_delay_ignores_runt_edges():
-    t = np.arange(0, 7e-9, 0.1e-12)
-    delay, runt = 27e-12, 60e-12
-    swing = np.where(t < 5e-9, 0.01, 0.2)
-    shift = np.where(t < 5e-9, runt, delay)
-    waves = {"time": t, "v(c8p)": swing * np.sin(2 * np.pi * 8e9 * (t - shift)), "v(c8n)": np.zeros_like(t)}
-    assert lane.clock_delay(waves) == pytest.approx(delay, abs=0.2e-12)
-    waves["v(c8p)"] = np.where(t < 6.8e-9, waves["v(c8p)"] * 0.01, waves["v(c8p)"])
-    with pytest.raises(ValueError):
-        lane.clock_delay(waves)
-
-
-def test_clock_delay_of_a_delayed_clock():
-    t = np.arange(0, lane.CLOCK_START + 2e-9, 0.1e-12)
-    delay = 27e-12
-    waves = {"time": t, "v(c8p)": 0.2 * np.sin(2 * np.pi * 8e9 * (t - delay)), "v(c8n)": np.zeros_like(t)}
-    assert lane.clock_delay(waves) == pytest.approx(delay, abs=0.2e-12)
-    waves["v(c8p)"] = -waves["v(c8p)"]
-    assert lane.clock_delay(waves) == pytest.approx(delay + lane.UI, abs=0.2e-12)
-
-
 def test_clock_phase_puts_the_falling_edge_on_the_cursor():
     t_sample, delay = 1504e-12, 25e-12
     phase = lane.clock_phase_for(t_sample, delay)
@@ -125,3 +97,21 @@ def test_word_anchor_is_the_last_rising_edge():
     index = lane.word_anchors(t, ck1g, 0.6, edges, words)
     assert edges[index] == pytest.approx([4.25e-9, 8.25e-9], abs=2e-12)
     assert list(index) == [8, 16]
+
+
+def test_error_thresholds_follow_the_corner_dacs():
+    class Figures:
+        error_threshold_zero_mv = 0.5
+        ref_mv_per_code = 4.0
+        offset_mv_per_code = 1.0
+    codes = {"ref": 27, "oee": -3, "oeo": 2}
+    assert lane.error_thresholds(Figures, codes) == {"even": pytest.approx(105.5), "odd": pytest.approx(110.5)}
+
+
+def test_levels_of_trained_codes():
+    codes = {"trim": 7, "boost": 20, "tap": 3, "ref": 27, "ode": -1, "oee": 0, "odo": 0, "oeo": 31}
+    levels = lane.levels_of(codes)
+    assert [levels[f"boost{index}"] for index in range(5)] == [0, 0, 1, 0, 1]
+    assert [levels[f"ode{index}"] for index in range(6)] == [1] * 6
+    assert [levels[f"oeo{index}"] for index in range(6)] == [1, 1, 1, 1, 1, 0]
+    assert levels["mute"] == 0
