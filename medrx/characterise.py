@@ -24,7 +24,8 @@ SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
 AC_STEP = 100e6
 AC_POINTS = 400
 PULSE_STEP = 0.25e-12
-RETRY_SPLIT = 0.55
+SPLIT = 0.55
+RETRY_SPLIT = 0.6
 BASELINE_END = 1.0e-9
 NOISE_BANDWIDTH = 16e9
 INPUT_NOISE = 1e-3
@@ -243,7 +244,7 @@ def trim_code(folder):
 
 # front end
 
-def front_end_deck(trim, boosts, prefix, split=0.5):
+def front_end_deck(trim, boosts, prefix, split=SPLIT):
     """Small-signal admittance at the pads and gain from the pads to the even summer, per boost code.
 
     The channel is not in the deck, because with its ladder every boost code's operating point
@@ -252,8 +253,8 @@ def front_end_deck(trim, boosts, prefix, split=0.5):
     driver's pull-ups and the channel's DC resistance. The driver's current is split evenly, so
     the front end is linearised at the middle of the data swing, where the inner eye lies; with
     the driver sending zeros, the DC level compresses the CTLE and the summer and h0 reads 15
-    percent low. An exact balance can leave Newton without a solution (boost 4 at the fast corner),
-    and split moves it. The tap pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
+    percent low. The split is 55 to 45, because an exact balance left Newton without a solution
+    (boost 4 at the fast corner). The tap pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
     because a dac with every cell off leaves the tap pair's emitters floating and the operating
     point fails. Each summer is loaded by the data inputs of its two slicers in their tracking half.
     """
@@ -332,7 +333,7 @@ def front_end(folder, trim, boosts, tap_limit):
         (Path(folder) / f"ac_boost{boost}.txt").unlink(missing_ok=True)
     cpu = run_ngspice(front_end_deck(trim, boosts, "ac_boost"), folder, "front_end", strict=False)
 
-    # a code whose operating point failed gets a run of its own, 10 percent off the balance
+    # a code whose operating point failed gets a run of its own, further off the balance
     for boost in boosts:
         if not (Path(folder) / f"ac_boost{boost}.txt").exists():
             cpu += run_ngspice(front_end_deck(trim, [boost], "ac_boost", RETRY_SPLIT), folder, f"front_end_{boost}")
@@ -358,7 +359,7 @@ def front_end(folder, trim, boosts, tap_limit):
 # states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high. The reference
 # step is taken between low codes, whose thresholds stay inside the summer's output range even
 # when its gain is low.
-DC_STATES = [(0, 0, 1, 1), (31, 20, 1, 1), (-32, 4, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
+DC_STATES = [(0, 0, 1, 1), (31, 8, 1, 1), (-32, 0, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
 SWEPT_STATES = 3
 
 
@@ -447,7 +448,7 @@ def dfe_dc(folder):
     weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
     return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
             "offset_mv_per_code": (data[31] - data[-32]) / 63,
-            "ref_mv_per_code": (error[20] - error[4]) / 16,
+            "ref_mv_per_code": (error[8] - error[0]) / 8,
             "tap_mv_per_code": (weight[63] - weight[1]) / 62,
             "summer_gain_db": float(20 * np.log10(abs(gain))),
             "cpu": cpu}

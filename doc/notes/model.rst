@@ -124,7 +124,7 @@ dfe_dc      even summer driven through 200 ohm, its data and error slicers held 
             nested DC sweep over the codes (thresholds by a cubic through the sweep), the tap at
             codes 1 and 63 in both senses
 front_end   pads, termination, CTLE, both summers and the data inputs of their slicers, driven
-            from the driver's pull-ups with its current split evenly; AC of every boost code from
+            from the driver's pull-ups with its current split 55 to 45; AC of every boost code from
             100 MHz to 40 GHz in 100 MHz steps, giving the pads' admittance and the gain to the
             even summer
 slicer      data slicer at 8 GHz from the bench clock through 50 ohm, input through 190 ohm,
@@ -148,34 +148,39 @@ Model on schematic figures, bench ``model`` (``python3 -m medrx.bench model``) a
 with the codes of ``best_codes``, the reference at h0 and the offsets at 0. Delays are in ps,
 cursors in mV at the sampling instant.
 
-===============================================  ======================  =====================  =====================  =====================
-Figure                                           typical                 slow                   cold                   fast                 
-===============================================  ======================  =====================  =====================  =====================
-Boost and tap codes                              27, 0                   26, 0                  21, 0                  23, 0
-Voltage margin (mV)                              58.5                    43.9                   56.9                   51.5
-Timing margin (UI)                               0.202                   0.154                  0.195                  0.217
-Peak-distortion eye (mVppd)                      160.7                   138.2                  156.9                  149.7
-h-1, h0, h1, h2                                  0.6, 111.2, -10.1, 0.1  1.3, 88.4, -0.6, -5.5  0.7, 101.6, -5.8, 0.1  0.3, 104.4, -2.3, 5.7
-Noise at the summer (mV rms)                     1.32                    0.77                   1.27                   1.55
-Tap step (mV a code)                             2.08                    2.14                   1.92                   2.03
-Reference step (mV a code)                       4.11                    4.57                   3.63                   3.67
-Offset step (mV a code)                          1.026                   1.143                  0.907                  0.917
-Threshold at codes 0 (mV)                        0.52                    0.56                   0.48                   0.48
-Slicer sensitivity (mV)                          12                      18                     12                     12
-Slicer aperture (ps)                             2.1                     5.3                    2.2                    2.0
-Sampling offset (ps)                             -6.0                    -3.5                   -6.0                   -6.0
-Slicer output zero crossing (ps)                 -8.6                    -1.8                   -4.6                   -13.5
-Tap half way, 10 to 90 percent (ps)              0.6, 41.8               10.3, 67.2             6.6, 41.8              -6.3, 32.7
-Clock buffer delay (ps)                          24.6                    31.9                   27.5                   18.4
-Termination trim code                            7                       14                     14                     1
-CPU: trim, dfe_dc, front_end, clock, slicer (s)  7, 15, 26, 52, 23       6, 42, 62, 57, 38      5, 19, 32, 58, 31      8, 41, 53, 69, 34
-CPU of the whole bench (s)                       126                     207                    149                    208
-===============================================  ======================  =====================  =====================  =====================
+===============================================  =======================  ======================  =======================  =====================
+Figure                                           typical                  slow                    cold                     fast
+===============================================  =======================  ======================  =======================  =====================
+Boost and tap codes                              29, 0                    21, 0                   22, 0                    22, 0
+Voltage margin (mV)                              66.3                     63.9                    62.1                     57.0
+Timing margin (UI)                               0.211                    0.179                   0.204                    0.221
+Peak-distortion eye (mVppd)                      182.1                    181.8                   170.5                    162.8
+h-1, h0, h1, h2                                  0.5, 136.1, -20.4, -0.2  1.4, 115.0, -1.1, -1.7  0.6, 115.1, -10.7, -0.1  0.3, 112.7, -1.7, 6.5
+Noise at the summer (mV rms)                     1.75                     1.07                    1.52                     1.70
+Tap step (mV a code)                             2.08                     2.14                    1.92                     2.03
+Reference step (mV a code)                       4.11                     4.57                    3.63                     3.67
+Offset step (mV a code)                          1.026                    1.143                   0.907                    0.917
+Threshold at codes 0 (mV)                        0.52                     0.56                    0.48                     0.48
+Slicer sensitivity (mV)                          12                       18                      12                       12
+Slicer aperture (ps)                             2.1                      5.3                     2.2                      2.0
+Sampling offset (ps)                             -6.0                     -3.5                    -6.0                     -6.0
+Slicer output zero crossing (ps)                 -8.6                     -1.8                    -4.6                     -13.5
+Tap half way, 10 to 90 percent (ps)              0.6, 41.9                10.3, 67.2              6.6, 41.8                -6.3, 32.7
+Clock buffer delay (ps)                          24.6                     31.9                    27.5                     18.4
+Termination trim code                            7                        14                      14                       1
+CPU: trim, dfe_dc, front_end, clock, slicer (s)  10, 13, 48, 54, 25       12, 45, 62, 41, 27      11, 22, 49, 62, 26       14, 32, 64, 70, 26
+CPU of the whole bench (s)                       152                      189                     173                      208
+===============================================  =======================  ======================  =======================  =====================
 
 The slicer's output zero crossing and the tap's half-way point are negative where they come before
 the closing edge, because the output follows the input while the latch is transparent. The aperture
 sweep steps the input every 4 ps, so the aperture and the sampling offset are known to about that
 step. The sensitivity is found on a 2 mV grid up to 20 mV and a 4 mV grid above.
+
+With the codes of ``tests/cases/lane_codes.toml`` (boost 20, tap 3) and the lane's 32 warm-up and
+127 compared bits, ``lane_eye`` gives 186, 198, 181 and 173 mVppd at the typical, slow, cold and
+fast corners, against 181, 202, 188 and 155 mVppd from the lane testbench's last runs on the
+schematic.
 
 The margin scan at the slow corner is in ``doc/margin_slow.png`` (``make margin-plot``, from the
 same bench's run at the slow corner).
@@ -194,10 +199,10 @@ a transient pulse run (typical, boost 20). That AC run was linearised with the d
 zeros, where the DC level at the pads compresses the CTLE and the summer. With the driver's current
 split evenly, which is the middle of the data swing where the inner eye lies, the same deck gives
 h0 of 114.7 mV (97.9 mV with zeros), and 131.4 mV against 111.2 mV at boost 27. The front-end run
-now uses the balanced point. The sampling instant moved by 1.6 ps between the two. At the fast
-corner the exact balance left boost 4 without an operating point (every stepping method failed,
-also with KLU), so a code whose run fails is run again on its own with the driver's current split
-55 to 45.
+now uses the middle of the swing. The sampling instant moved by 1.6 ps between the two. At the
+fast corner the exact balance left boost 4 without an operating point (every stepping method
+failed, also with KLU), so the driver's current is split 55 to 45, and a code whose run still
+fails is run again on its own at 60 to 40.
 
 Pulse baseline. ``medrx.measure.pulse_response`` takes the real part of the lowest frequency as
 the DC value. The channel's 1.5 ns delay turns that phase by about 54 degrees at 100 MHz, so every
@@ -210,8 +215,10 @@ to about 3 mV, so the pulse is kept to 110 UI.
 
 Reference DAC at high codes. At the slow corner the error slicer's threshold at level code 63
 (280 mV) lies beyond the summer's output for a 450 mV input swing, so the DC sweep found no
-crossing. With a summer of half the gain, code 40 was out of reach too. The reference step is
-taken between codes 4 and 20.
+crossing. With a summer of a third of the gain (the planted fault), code 20 was out of reach too.
+The reference step is taken between codes 0 and 8. The DAC is linear enough for that: at the
+typical corner the steps taken between codes 32 and 63, 8 and 40, and 4 and 20 agreed to 0.01
+percent.
 
 Slicer sensitivity. A latch held in one state needs a clearly larger input to overturn than its
 offset suggests. Its output starts the transparent phase at the full held swing and does not cross
