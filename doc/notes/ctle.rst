@@ -132,6 +132,15 @@ Termination trim gate after power-up (ps)      795       1111      816       590
 ngspice time of the run (s)                    36        38        44        39
 =============================================  ========  ========  ========  ========
 
+In the code-step testbench (bench ``code_step``, typical, 127 bits) every gate that the code turns
+on stood at 2.50 V at both boost steps. The step from 15 to 16 moved the sampled summer output by
+25.9 mV and the step back by 30.4 mV, against 53.9 and 13.8 mV with the first shifters, whose
+step back started from a boost that had not settled. Neither boost step made an error, and the eye
+over the static bits was 183 mVppd at boost 15 and 207 mVppd at boost 16 (136 and 119 mVppd
+before). The run took 582 CPU seconds. The lane testbench (bench ``lane``, typical, 127 bits), which
+powers up at boost 20, made no error, and its eye at the summer outputs was 208 mVppd, against
+181 mVppd in the last recorded run before the change.
+
 The termination's trim shifters drive the gate of one HV PMOS a bit directly, and its largest gate
 (trim bit 3, off at trim 7) reaches its level about 1.1 ns after power-up at the slow corner. The
 trim is static after test, so those shifters were left as they are.
