@@ -22,9 +22,8 @@ CODE_RESISTANCE = 100
 SKEW = 5e-12
 TAP_LIMIT = 0.126   # largest h1 the tap takes off, for the sampling instant (V)
 
-# A tap cell turns on faster than it turns off, and a ctle level shifter pulls a switch gate down
-# faster than it pulls one up. A skewed step therefore leads with the bits that push each dac
-# further the way it already goes: cells turning on for the tap, switches turning off for the boost.
+# A tap cell turns on faster than it turns off. A skewed step leads with the bits that push the tap
+# further the way it already goes, and with the switches turning off for the boost.
 LEADING_LEVEL = {"tap": 1, "boost": 0}
 
 # The tap glitch peaks about 75 ps after the code edge starts, so each step starts that long
@@ -38,9 +37,8 @@ BEFORE = 4
 FIT_CURSORS = range(0, 3)
 
 # (bit, code, value, skewed, bits after) in time order; bit None sets the code at power-up.
-# The ctle level shifters pull the switch gates of the large legs up over many ns, so a boost change
-# would not settle within the run. The run holds boost 15 from power-up, and only the tap changes
-# between the tap steps and the boost steps. Each tap step starts a run of three equal bits, which an over-large tap
+# The run holds boost 15 from power-up, and only the tap changes between the tap steps and the
+# boost steps. Each tap step starts a run of three equal bits, which an over-large tap
 # hurts most.
 SEQUENCE = [
     (None, "tap", 31, False, None),

@@ -21,8 +21,9 @@ Sequence
 --------
 
 The run powers up at tap 31 and boost 15. The tap part keeps boost 15, and the boost part runs at
-the lane's tap of 3. The boost is not changed between the parts, because the gates of the large
-boost legs rise slowly (see the CTLE notes), so a boost change would not settle within the run.
+the lane's tap of 3. The boost is not changed between the parts. This order was chosen while the
+gates of the large boost legs still rose over 11 to 22 ns. They now settle within 1 ns (CTLE
+notes), so a boost change between the parts would also settle.
 Only the tap moves from 31 to 3 between the parts, in a settling window that the totals leave out.
 
 =====  ==========  ================  =============================================================
@@ -104,6 +105,12 @@ come from the step, not from either code. The boost steps made no error. At the 
 gate of bits 0 to 3 stood at 2.47 V, so boost 15 had settled. At the step down the gate of bit 4
 had reached only 0.68 V, so the step down started from a boost near its lowest codes rather than a
 settled 16, and its window shows the recovery from the step up as much as its own effect.
+
+The table above was taken before the CTLE's gate drivers were added. A later run of the same bench
+at typical, with the drivers, again made one error at each tap step and none at the boost steps.
+Every gate that the code turns on stood at 2.50 V at both boost steps, the summer disturbance was
+25.9 mV at 15 to 16 and 30.4 mV at 16 to 15, and the static eyes were 183 and 207 mVppd at boost 15
+and 16.
 
 The run took 676 CPU seconds: 109 for the clock characterisation, 3 for the ac run and 562 for the
 transient to 19.8 ns. An earlier run of the same deck on the shared machine took 663 s.
