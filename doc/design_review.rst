@@ -54,17 +54,21 @@ First review
      - high
      - Idle only from active, frozen LMS before reset and clock stop, reverse order at wake,
        clock_en on the clock buffer and reset_n on every CML divider.
-     - logic bench and wake bench. Not yet run. The clock_en and reset_n ports exist in the
-       transistor blocks, and the lane releases the divider resets with clock_en low and raises
-       clock_en 0.5 ns later. The clock buffer now holds c8 below 15 mVpp of clock while clock_en
-       is low, at every corner (``doc/notes/clock_buffer.rst``).
+     - logic bench (bench ``logic``), cases idle_wake, control_order and fault_idle, each held at
+       0 failures by a row of the project's own: met (model at typical). The wake bench is not
+       built yet (``medrx:spec:wake``). The lane releases the divider resets with clock_en low and
+       raises clock_en 0.5 ns later, and the clock buffer holds c8 below 15 mVpp of clock while
+       clock_en is low, at every corner (``doc/notes/clock_buffer.rst``).
    * - R6
      - The offset trim never ran on transistors and the CTLE's own offset sat outside the loop.
      - medium
      - Mute at the CTLE input stage, a wider offset DAC, and the logic's rule run on the mismatch
        bench.
      - offset bench, rows offset_trimmed and offset_untrimmed. Not yet run. The mute at the CTLE
-       input stage is built.
+       input stage is built, the model bench measures the offset DAC's transfer and sign at every
+       corner (1.03, 1.14, 0.91 and 0.92 mV a code, rising threshold with the code), and the logic
+       bench's offset calibration case leaves every slicer at its ideal code from offsets of -25 to
+       +25 mV (model at typical).
    * - R7
      - A 250 mV tap left 48 of 63 codes unused and a 4 mV step cost up to 8 mVppd of eye.
      - medium
@@ -76,8 +80,10 @@ First review
      - A 50 mVppd eye leaves 18 mV one-sided after noise and jitter, below the 20 mV row.
      - medium
      - One-sided margins, and the design aims at 70 mVppd and 0.45 UI at the summer output at slow.
-     - model bench, rows margin_voltage and margin_timing. Not yet run, because the model is not
-       built.
+     - model bench, rows margin_voltage and margin_timing, every corner: 66.3, 63.9, 62.1 and
+       57.0 mV and 0.211, 0.179, 0.204 and 0.221 UI at typical, slow, cold and fast (model on the
+       schematic's block figures, 1 mV rms input noise, 1 ps rms jitter). The scan at slow is
+       ``doc/margin_slow.png``.
    * - R9
      - The planned power was 5.5 pJ/bit and left out the converters' followers.
      - medium
@@ -105,7 +111,11 @@ First review
        largest Vce 1.58 V at fast (converter). The project's rows for these figures are not in
        the configuration yet, and off devices in idle exceed 1.6 V (second review, case 3).
        After its redesign the clock buffer reads at most 0.38 V at cold and 0.301 V at slow (a
-       retiming hold pair), from the lane's analog body with separate supplies, schematic.
+       retiming hold pair), from the lane's analog body with separate supplies, schematic. The
+       ``soa`` bench now holds every CML block running and idle at every corner with rows of the
+       project's own. Running, the base-collector forward bias reaches 0.41 V in the CTLE input
+       pair at typical (from the low-frequency pad swing) and 0.43 to 0.47 V in latch tails at
+       cold, so these rows are listed in ``signoff/pending`` (``doc/notes/operating_area.rst``).
 
 Second review
 -------------
@@ -127,27 +137,36 @@ Second review
      - At wake, release divider_reset_n after the bias settles and before clock_en rises, with the
        clock buffer retiming clock_en so that its first pulse is whole. At idle entry, stop the clock
        before asserting the reset.
-     - Not yet run. The clock buffer retimes clock_en (``benches/clk_tree.sp`` shows whole first
-       pulses). The sequence is the logic's, which is not built, and the wake bench with 8 GHz
-       activity is not built. Listed as ``wake-divider-release``.
+     - logic bench, case control_order: the logic releases divider_reset_n with the clock stopped
+       and raises clock_en four cfg_clk cycles later (met, and the planted logic fault that raises
+       clock_en first is caught there). The clock buffer retimes clock_en (``benches/clk_tree.sp``
+       shows whole first pulses). The wake_order bench on the clocking parent is not built yet
+       (``wake-divider-release``). A lane run at slow showed that the resets do not set the phase
+       of ck1g (``divider-reset-phase``).
    * - S2
      - A settled LMS code dithers across a binary transition (tap 31 to 32, CTLE 15 to 16). A late
        top bit passes the DAC through code 0 for more than one UI, and a bit can fail in live traffic.
      - medium
      - Drive the tap and CTLE elements from registered thermometer codes, so that one step switches
        one element, and step the tap code on transistors with data running.
-     - Not yet run. The tap DAC and the CTLE bank are binary weighted as built, so the case holds
-       for the present circuits. Listed as ``code-step-glitch``.
+     - code_step bench, typical (row code_step): one error at each of the two tap steps in 127 bits,
+       the binary tap DAC glitching towards code 63 by 56 to 60 mV at the summer output, and no
+       error at the boost steps (schematic). The case holds for the tap, and the thermometer drive of
+       its upper cells is not built (``medrx:spec:code_step``, ``code-step-glitch``). The run also
+       found the CTLE's boost switch gates settling over 11 to 22 ns, now 0.4 to 0.9 ns with gate
+       drivers (``ctle_gates`` bench, rows ctle_gate_settle, ctle_gate_powerup, ctle_gate_skew).
    * - S3
      - In idle at 2.625 V and 105 C the tails are off, the pairs' emitters rise, and the tail HBTs and
        the converters' LV gates exceed their voltage limits for as long as the part stays idle.
      - high
      - Isolate the tails with series HV MOS in idle, clamp the converters' LV gates, and check HBT and
        LV MOS voltages in active and idle, at 105 C with high supplies too.
-     - ``benches/ctle.sp`` prints idle_vce_max_v: 1.98, 1.94, 1.68 and 1.94 V at typical, slow,
-       cold and fast (schematic), above 1.6 V, so the case holds. The converters keep their NMOS
-       gates at or below 1.15 V with vbt at vss (``benches/cmos_conv.sp``). Listed as
-       ``idle-soa``.
+     - ``soa`` bench, every corner, rows soa_BLOCK_vce and soa_BLOCK_vbc: every CML block's idle
+       Vce is 1.84 to 2.62 V (schematic), so the case holds. A trickle on vbt, a series HV NMOS under
+       each pair and an LV NMOS foot under each tail were tried, and the foot is the chosen fix, not
+       built yet (``doc/notes/operating_area.rst``, rows ``medrx:spec:soa_*`` in
+       ``signoff/pending``). The converters keep their NMOS gates at or below 1.15 V with vbt at vss
+       (``benches/cmos_conv.sp``).
    * - S4
      - No configuration of kind analog checks DRC and LVS of the drawn summer and slicer, so a
        spacing error in the drawing would pass every row.
@@ -163,8 +182,9 @@ Second review
      - medium
      - The wake bench fails unless the logic's bias wait at the fastest allowed cfg_clk exceeds the
        measured settling at every corner, and the wake time is computed from the actual sequence.
-     - Not yet run, because the logic and the wake bench are not built. The bias settling is
-       measured by ``benches/clk_bias.sp``. Listed as ``wake-bias-wait``.
+     - Not yet run, because the wake bench is not built. The logic's bias wait is 40 cfg_clk
+       cycles (320 ns) by default and can be set in a register. The bias settling is measured by
+       ``benches/clk_bias.sp``. Listed as ``wake-bias-wait``.
 
 Review of the later work
 ------------------------
@@ -193,28 +213,35 @@ Review of the later work
      - high
      - On idle entry clock_en drops before divider_reset_n is asserted. On wake the dividers are
        released with the clock stopped, and clock_en rises after.
-     - The lane bench releases the divider resets at 4.0 ns and raises clock_en at 4.5 ns. The
-       logic bench case and the ``wake_order`` bench are not built yet (``wake-divider-release``
-       in ``signoff/pending``).
+     - logic bench, case control_order (row logic_control_order, met; the logic fault is aimed
+       there). The lane bench releases the divider resets at 4.0 ns and raises clock_en at 4.5 ns.
+       The ``wake_order`` bench is not built yet (``wake-divider-release`` in
+       ``signoff/pending``).
    * - L3
      - The benches first planned add up to more than 120 minutes on a 2-core machine.
      - high
      - The wake row's bench without 8 GHz activity, bit order after wake on the clocking parent alone,
        the code-step bench at typical only, the DFE loop margin read from the lane's waveforms, and
        a CPU table of every bench.
-     - the CPU time of each bench in its log and the wall time that ``.ci/run`` prints at its end.
-       Only the lane, input and ctle benches exist yet.
+     - the CPU time of each bench run, which ``make check`` prints from the runs' logs after
+       ``signoff run`` (``medrx/cpu_table.py``), and the wall time that ``.ci/run`` prints at its
+       end. The wake, wake_order, offset and flow benches do not exist yet.
    * - L4
      - With one failure count for the whole logic bench, a listed miss keeps it failing and the
        logic fault can catch nothing.
      - medium
      - One failure count for each case, each held at 0 by a row of the project's own, and the logic
        fault aimed at the row of the case it breaks.
-     - Not yet run, because the logic is not built (``logic`` and ``fault-logic`` in
-       ``signoff/pending``).
+     - logic bench: seven case counts, each held at 0 by a row of the project's own (logic_training,
+       logic_offset_calibration, logic_idle_wake, logic_control_order, logic_untrainable,
+       logic_fault_idle, logic_register_refusal). The logic fault is aimed at
+       logic_control_order.
    * - L5
      - An idle request during a failed training waits for active, which never comes.
      - medium
      - Idle is served in the fault state with the codes marked untrained, its wake trains again, and a
        register command retrains from the fault state.
-     - Not yet run, because the logic is not built (``logic`` in ``signoff/pending``).
+     - logic bench, cases untrainable and fault_idle (rows logic_untrainable and logic_fault_idle,
+       met, model at typical): an untrainable slice ends in the fault state with cause 4 (training
+       errors) at its time-out, idle is served there, and the wake onto a trainable slice trains to
+       active.
