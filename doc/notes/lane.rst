@@ -190,12 +190,23 @@ Word map
    error-free lane, typical). The anchor is now the last rising ck1g edge.
 
 Error pairing
-   On a typical lane with every data output error-free, the error lanes agree best with the map
-   above (4 of 16 and 3 of 16 raw mismatches for erre and erro, against 4 to 9 for every other
-   position), but the summer samples of bits whose error sample is zero reach 126 mV, and those
-   whose sample is one fall to 113 mV, against a nominal reference of 108 mV (code 27 at 4 mV a
-   code). The pairing check still compares with the nominal reference, so its decisive pairs are
-   not all decided correctly yet, and the row stands in ``signoff/pending``.
+   The pairing check first read the summer output at the closing clock crossing of each data bit.
+   On the typical lane with trained codes (boost 25, tap 0, ref 30), the odd error lane then read
+   zero for five ones whose summer sample was 136 to 142 mV, 12 to 18 mV above the 123.7 mV
+   threshold of its error slicer, and read one only at 149 mV. The even error lane read zero for a
+   one at 132 mV, inside the 10 mV margin. Both paths' closing edges fell within 1 ps of their
+   nominal instants. The error slicers alone, driven at typical by the summer output and c8
+   waveforms of that run, gave all 31 error bits of both lanes, so the slave latches, the error
+   flops and the converters pass the slicer's decisions unchanged.
+
+   Two properties of the clocked slicer add up on these bits (see the slicer notes). It decides on
+   its input about 4 to 6 ps before the clock crossing, and every one of the six bits follows a
+   zero, so the summer output still rises by 3 to 4 mV a picosecond at the crossing. It also keeps
+   a memory of about 5 mV towards its previous decision, which for an error slicer is mostly a
+   zero. Read at the slicer testbench's sampling offset (-5.96 ps at typical), the same waveforms
+   give no decisive mismatch in 21 decisive pairs (12 even, 9 odd). The check must therefore read
+   the summer output at the corner's sampling offset from the closing crossing. The memory stays
+   within the check's 10 mV margin.
 
 Late settling of the vcc current
    At the cold corner the vcc current settles to 1 percent at 9.8 ns, 1.3 ns after the first
