@@ -98,15 +98,15 @@ bit of the other sign.
 The clocked slicer keeps a memory of its previous decision. In a transient of the slicer alone at
 typical (static input through 190 ohm, 8 GHz clock at the lane's levels), the clocked threshold lay
 4 to 5 mV above the held-transparent threshold after a zero and 5 to 6 mV below it after a one, at
-level codes 0 and 30 alike. At the closing crossing the output still leans about 4 mV
-(differential) towards the previous decision, and the latch then needs about 5 mV of output against
-that decision to change it. The slicer also decides on its input about 4 to 6 ps before the closing clock
+level codes 0 and 30 alike. At the closing crossing the output still leans about 4 mV (differential)
+towards the previous decision, and the latch then needs about 5 mV of output against that decision
+to change it. The slicer also decides on its input about 4 to 6 ps before the closing clock
 crossing. An error slicer mostly follows a zero, so a one that rises through the threshold just
-before the crossing is read as a zero up to about 20 mV above the dc threshold (typical lane,
-ref 30). With a muted input and little noise, the decisions can hold over a band of about 10 mV,
-so the offset calibration can stop anywhere within it. The proposed mend is a preamplifier between
-the summer and each error slicer, which divides the memory by its gain and lies outside the DFE
-loop, so its delay does not count.
+before the crossing is read as a zero up to about 20 mV above the dc threshold (typical lane, ref
+30). With a muted input and little noise, the decisions can hold over a band of about 10 mV, so the
+offset calibration can stop anywhere within it. The proposed mend is a preamplifier between the
+summer and each error slicer, which divides the memory by its gain and lies outside the DFE loop, so
+its delay does not count.
 
 With a large reference, the ``dn`` half of the error slicer sits lower, and its clock pair's
 base-collector junction is forward biased by about 0.33 V plus half the reference at -40 C. The
