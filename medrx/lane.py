@@ -28,7 +28,7 @@ CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
 STANDINS = ROOT / "benches" / "standins" / "standins.spice"
 LOADS = ROOT / "benches" / "lane_loads.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-GENERATED_BY = "python3 -m medrx.lane (bench lane), the subset that training and the clock phase need"
+GENERATED_BY = "python3 -m medrx.lane (bench lane)"
 PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice", "cmos_flop", "cmos_stage1", "cmos_demux8", "cmos_clocks"]
 
 # timing of a run, every instant on the bench grid
@@ -483,7 +483,7 @@ def main(argv=None):
     sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
 
     # what training and the clock phase need, then the logic trained on the model of this corner
-    figures = characterise.characterise(folder, GENERATED_BY, slicer=False)
+    figures = characterise.characterise(folder, GENERATED_BY)
     figures.save(folder / "figures.json")
     if options.codes:
         codes, _ = read_codes(options.codes)
@@ -496,7 +496,11 @@ def main(argv=None):
     pulse = {"t_sample": figures.sampling_s[boost], "t_pad": figures.pad_arrival_s[boost]}
     print("cursors_mv = " + " ".join(f"{value:.1f}" for value in figures.cursors_mv(boost)[:model.PRECURSORS + 6]))
     print(f"clock_delay_ps = {1e12 * figures.clock_delay_s:.2f}")
-    phase = clock_phase_for(pulse["t_sample"], figures.clock_delay_s)
+    print(f"sampling_offset_ps = {1e12 * figures.sampling_offset_s:.2f}")
+
+    # The slicer decides a few ps before its closing clock crossing, so the crossing goes that much
+    # after the eye centre, where the pairing check then reads the summer.
+    phase = clock_phase_for(pulse["t_sample"] - figures.sampling_offset_s, figures.clock_delay_s)
     print(f"clock_phase_ps = {1e12 * phase:.2f}")
 
     stop = DATA_START + len(sent) * UI + pulse["t_pad"] + CONVERTER_LATENCY + STOP_AFTER
