@@ -7,7 +7,6 @@ bench up on the behavioural stand-ins in benches/standins/.
 import argparse
 import os
 import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from medrx import channel, characterise, measure, model, stimulus, train
+from medrx.characterise import bits, code_bits, crossings, read_ac, read_waves, run_ngspice, signed_code_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -69,22 +69,6 @@ TAP_PAIR = ("xq3", "xq4")
 LANE_ORDER = {"e3": 0, "o3": 1, "e1": 2, "o1": 3, "e2": 4, "o2": 5, "e0": 6, "o0": 7}
 ERROR_ORDER = {"erre": 6, "erro": 7}
 WORD_SAMPLE = {f"w{index}": index - 14 for index in range(8)}
-
-
-def bits(name, count):
-    return [f"{name}{index}" for index in range(count)]
-
-
-def code_bits(value, count):
-    if not 0 <= value < 2 ** count:
-        raise ValueError(f"code {value} does not fit {count} bits")
-    return [(value >> index) & 1 for index in range(count)]
-
-
-def signed_code_bits(value, count):
-    if not -(2 ** (count - 1)) <= value < 2 ** (count - 1):
-        raise ValueError(f"signed code {value} does not fit {count} bits")
-    return code_bits(value % 2 ** count, count)
 
 
 def read_codes(path=CODES):
@@ -193,48 +177,6 @@ def lane_deck(sent, levels, clock_phase, standins, output, stop):
               f"wrdata {output} " + " ".join([f"v({node})" for node in probes] + currents) + " i(Vvcc) i(Vvdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text(errors="replace")
-    failed = status != 0 or any(word in text for word in ["simulation(s) aborted", "Timestep too small",
-                                                          "no such vector", "doAnalyses: "])
-    if failed:
-        raise RuntimeError(f"ngspice failed on {name}; see {log}")
-    cpu = usage.ru_utime + usage.ru_stime
-    print(f"cpu_{name}_s = {cpu:.1f}")
-    return cpu
-
-
-def read_waves(path):
-    with open(path) as stream:
-        names = stream.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ValueError(f"garbled waveform file {path}")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
-def read_ac(path):
-    """Frequency and the complex responses of an ac wrdata file, a real and an imaginary column each."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 3 or data.shape[1] % 2 != 1:
-        raise ValueError(f"garbled ac file {path}")
-    return data[:, 0], [data[:, 2 * k + 1] + 1j * data[:, 2 * k + 2] for k in range(data.shape[1] // 2)]
-
-
-def crossings(t, v, level, rising=None):
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if rising is not None:
-        index = index[above[index + 1] == rising]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def sample(t, v, times, level):
