@@ -20,10 +20,10 @@ lies on the bench grid.
 Sequence
 --------
 
-The run powers up at tap 31 and boost 15. The tap part keeps boost 15, and the boost part runs at
-a tap of 3, the tap trained at typical when the bench was written. The boost is not changed between the parts. This order was chosen while the
-gates of the large boost legs still rose over 11 to 22 ns. They now settle within 1 ns (CTLE
-notes), so a boost change between the parts would also settle.
+The run powers up at tap 31 and boost 15. The tap part keeps boost 15, and the boost part runs at a
+tap of 3, the tap trained at typical when the bench was written. The boost is not changed between
+the parts. This order was chosen while the gates of the large boost legs still rose over 11 to 22
+ns. They now settle within 1 ns (CTLE notes), so a boost change between the parts would also settle.
 Only the tap moves from 31 to 3 between the parts, in a settling window that the totals leave out.
 
 =====  ==========  ================  =============================================================
