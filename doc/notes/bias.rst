@@ -180,3 +180,35 @@ Design notes
   resistor clamps its drop at one Vbe, and the PMOS switch is 80 um wide. The unit current and the
   swing moved by less than 0.6 uA and 0.6 mV, power-up settling by less than 0.2 ns, and the idle
   current rose by up to 0.7 uA with the wider switch (``clk_bias``, schematic).
+- At the cold corner the lane's vcc current settles to 1 percent at 9.8 ns, after the first
+  compared bit (``lane``, schematic, margin -1.28 ns). A tail unit's current moves by about 7 percent
+  for 1 percent of ``vbt``, so the vcc current settles only once ``vbt`` is within about
+  0.15 percent. An exploratory deck (one block, supplies and ``bias_en`` ramped from zero in
+  300 ps, 240 tail units under 1 kohm rppd loads and 500 fF on ``vbt``) showed three causes at the
+  cold corner. The core leaves its kick 37 percent above its final current and decays with a time
+  constant of about 2.2 ns, because 20 uA drives eight mirror gates (``gp`` drifts by 48 mV from 4
+  to 19 ns, as in the lane). After the power-up surge the replica loop rings at about 1 GHz with
+  6 mV on ``vbt``, because the tail bases put about 2 pF on ``vbt`` near the loop's crossover. The
+  surge, up to 1.6 mA, pulls the follower's collector into the diode clamp, 0.42 V below its base.
+  HBT self-heating adds a slow drift of about 1 mV after 5 ns (unit thermal time constant about
+  4.9 ns), which is within the lane's rule.
+- A trial version settled the block at every corner but is not built, because it moved the lane's
+  DFE loop margin at the cold corner from 22.3 ps to -8.4 ps (one even-path edge, tap delay 48.9 ps
+  against 18.1 ps) and still left the vcc current late. The core ran at 40 uA (1.4 kohm) into two
+  PTAT mirrors instead of four, with a 5 kohm collector resistor on the 1 : 8 device, a 1 kohm
+  rppd resistor in series with the 150 fF capacitor, a 300 ohm follower feed with a 3.3 kohm
+  (0.3 mA) standing load, a 12 fF Vbe loop capacitor and a half-size start-up copy. In
+  ``clk_bias`` the power-up settling became 2.1, 3.0, 2.7 and 1.6 ns and the wake settling 5.5, 6.4,
+  6.4 and 4.9 ns (typical, slow, cold, fast), the unit current rose by 0.8 to 1.5 percent, the
+  follower stayed out of forward bias and the block drew 0.22 to 0.26 mA more. In the ``soa``
+  testbench the follower reached 1.57 V of Vce at the fast corner and no base-collector forward
+  bias at cold, against 1.62 V and 0.46 V. The Vbe loop broke both limits from 1.25 to 1.61 ns
+  after the supply ramp at cold (XQ3 0.58 V forward, XQ5 1.75 V). In the lane at cold ``vbt``
+  settled at 3.00 ns instead of 4.65 ns and the vcc current at 9.25 ns instead of 9.80 ns, with no
+  errors in 127 bits either way. The vcc current still stood 1.3 percent high from 8 to 9 ns, and
+  fell as ``vbt`` dropped by 2 mV between 9 and 10 ns, when the converter outputs start to switch.
+- With a full-size start-up copy and a 24 fF Vbe loop capacitor the same trial left ``vbt`` at
+  0.70 V at 3 ns in the clock deck of the lane's characterisation, and the clock buffer did not reach
+  full swing before that deck ended (cold). A lift of the Vbe loop's gain node by an HV PMOS gated by
+  ``s`` brought ``vbt`` up early, but the loop rang with an 8 um device, and in idle the device
+  fights the node's pull-down.
