@@ -9,8 +9,10 @@ Xbias bias_en vbt vcc vdd vss bias
 Xwvbt vbt vss cparasitic c=200f
 
 * The operating point of some trim codes failed gmin and source stepping at -40 C on high supplies
-* with the Sparse solver, and KLU finds every one.
+* with the Sparse solver, and that of the first code at 105 C with KLU unless vbt starts near its
+* running level.
 .option klu
+.nodeset v(vbt)=0.95
 
 * 100 ohm differential port, dc set for the far-end driver's common mode of vcc - 0.2 v
 vportp portp 0 dc {vcc-0.43} ac 0.5
