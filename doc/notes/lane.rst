@@ -10,24 +10,31 @@ sends 32 warm-up bits and the 127 bits of PRBS7 through the channel.
 Run
 ---
 
-The bench makes three ngspice runs at each corner.
+The bench works in three steps at each corner.
 
-==============  ===========================================================================
-Run             Purpose
-==============  ===========================================================================
-characterise    front end, DFE, clocking and bias from power-up to 5.5 ns with the driver
-                idle. Gives the clock buffer's delay, c8 against the bench clock.
-ac              front end, both summers and the bias, each summer loaded by the data inputs
-                of its two slicers (``benches/summer_loads.spice``). Gives the response from
-                the driver's current to the pads and to the even summer, from which the pulse
-                response is computed (``medrx.measure.pulse_response``).
-lane            the whole lane, stopped 1 ns after the last compared bit can reach the
-                converter outputs.
-==============  ===========================================================================
+===============  ==========================================================================
+Step             Purpose
+===============  ==========================================================================
+characterise     the block figures of the corner, by ``medrx.characterise`` (the same
+                 runs as the model bench): the termination trim at 27 C, the front end's
+                 response to the even summer for every boost code (ac, with the channel
+                 applied as a two-port), the summer and slicer dc transfers, the slicer's
+                 timing and the clock buffer's delay. They are saved as ``figures.json``.
+train            the logic in Verilator, from reset through offset calibration and training
+                 around the model slice with those figures (``medrx.train``). Its codes are
+                 written to ``train/codes.toml``.
+lane             the whole lane with the trained codes, stopped 1 ns after the last
+                 compared bit can reach the converter outputs.
+===============  ==========================================================================
 
-The bench clock's phase puts the even slicer's closing edge (c8 falling) on the main cursor of
-bit 0, by the rule of ``medrx.stimulus.sampling_phase`` applied to the pulse from the ac run. The
-rule is the same at every corner.
+The bench clock's phase puts the even slicer's decision on the centre of bit 0's eye, as the model
+finds it (``medrx.model.sampling_instant``). The slicer decides a few picoseconds before its
+closing clock crossing (``sampling_offset_ps``, from the slicer timing run), so the crossing is
+placed that much after the eye centre. The error-pairing check reads the summer output at the eye
+centre, which is then the decision instant. The model's eye over exactly the lane's bits
+(``medrx.model.lane_eye``) is printed beside the transistor eye, and their difference is
+``model_error_pct``. ``--codes FILE`` runs the lane with the codes of a file in place of training,
+for example ``tests/cases/lane_codes.toml``.
 
 Every transient starts from zero. Supplies, code levels and the clock's common mode ramp up in
 300 ps. The control lines follow the wake order of the logic. The divider resets are released at
