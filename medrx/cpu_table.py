@@ -20,17 +20,18 @@ def run_seconds(text):
 
 
 def table(folder):
-    """Rows (run, seconds, source) of every run.log below folder; a run without a figure reads None."""
+    """Rows (run, seconds, source) of every run's log below folder (run.log of a deck, command.log of
+    a command bench); a run without a figure reads None."""
     folder = Path(folder)
     if not folder.is_dir():
         raise FileNotFoundError(f"no signoff output folder {folder}")
     rows = []
-    for log in sorted(folder.rglob("run.log")):
+    for log in sorted([*folder.rglob("run.log"), *folder.rglob("command.log")]):
         figure = run_seconds(log.read_text(errors="replace"))
         name = str(log.parent.relative_to(folder))
         rows.append((name, *(figure if figure else (None, "no cpu figure"))))
     if not rows:
-        raise ValueError(f"no run.log below {folder}")
+        raise ValueError(f"no run log below {folder}")
     return rows
 
 

@@ -114,7 +114,7 @@ def main():
         print(f"failures_{name} = {counts[name]}")
     print(f"failures = {sum(counts.values())}")
     print(f"unknown_outputs = {unknown}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
     return 0
 
 

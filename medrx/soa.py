@@ -365,7 +365,7 @@ def main():
                 print(f"{block}_{key}_{state}_v = {value:.4f}")
                 print(f"# {block} {key} {state} largest at {path}")
             print(f"{block}_{key}_v = {max(figures.values()):.4f}")
-    print(f"cpu_soa_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_total_s = {lane.cpu_seconds():.1f}")
     return 0
 
 

@@ -17,12 +17,14 @@ def test_no_figure():
 
 
 def test_table(tmp_path):
-    for corner, text in [("slow", "cpu_total_s = 90\n"), ("typical", "cpu_total_s = 30\n"), ("fast", "nothing\n")]:
-        folder = tmp_path / "spec" / "lane" / corner
+    runs = [("lane/slow", "command.log", "cpu_total_s = 90\n"), ("lane/typical", "command.log", "cpu_total_s = 30\n"),
+            ("lane/fast", "command.log", "nothing\n"), ("ctle/typical", "run.log", "Total elapsed time (seconds) = 4.5 \n")]
+    for run, name, text in runs:
+        folder = tmp_path / "spec" / run
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(text)
+        (folder / name).write_text(text)
     rows = {name: seconds for name, seconds, _ in cpu_table.table(tmp_path)}
-    assert rows == {"spec/lane/fast": None, "spec/lane/slow": 90.0, "spec/lane/typical": 30.0}
+    assert rows == {"spec/lane/fast": None, "spec/lane/slow": 90.0, "spec/lane/typical": 30.0, "spec/ctle/typical": 4.5}
 
 
 def test_missing_folder(tmp_path):
