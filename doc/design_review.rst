@@ -38,16 +38,20 @@ First review
      - high
      - A slave latch after every slicer. The odd path runs on the quadrature 4 GHz phase and its own
        4 to 2 divider. Each error sample is carried on its path's clocks and timed as data lane 0.
-     - lane bench, row error_pairing, every corner. Not met yet. On lanes with no data error the
-       error lanes agree best with the designed map, but the check compares with the nominal
-       reference of 4 mV a code and leaves 1, 12, 0 and 0 decisive mismatches at typical, slow,
-       cold and fast (schematic, listed in ``signoff/pending``).
+     - lane bench, row error_pairing, every corner. The check compares each error bit with the
+       summer output less its slicer's threshold from the corner's dc transfers, read at the
+       slicer's decision instant. With the trained codes it leaves 0, 0, 2 and 0 decisive
+       mismatches at typical, slow, cold and fast (schematic). The two at cold come from the
+       slicer's memory of its previous decision (about 5 mV, slicer notes), so the row stays in
+       ``signoff/pending``.
    * - R4
      - A peak-distortion eye reads 29 to 43 percent below the eye of 127 PRBS7 bits.
      - high
      - The model's eye for the comparison runs the pulse response over exactly the bits that the lane
        sends.
-     - lane bench, row model_agreement. Not yet run, because the model is not built.
+     - lane bench, row model_agreement, every corner: the model's eye over the lane's own bits
+       reads 1.5, 3.2, 1.3 and 0.9 percent from the transistor eye at typical, slow, cold and fast
+       (model on the corner's schematic figures against the schematic lane, trained codes).
    * - R5
      - Idle during training, a runt clock edge at idle entry, and dividers restarting in one of
        eight states.
@@ -89,15 +93,15 @@ First review
      - medium
      - Currents and swings scaled to each stage's rate, every converter counted.
      - lane bench, stretch row energy, typical. Schematic: 9.9 pJ/bit at typical (8.2 to 11.6 over
-       the corners), about twice the plan. Each block's share is not measured yet.
+       the corners, trained codes), about twice the plan. Each block's share is not measured yet.
    * - R10
      - The lane runs about 300 UI, not 160, and faults rerun it at four corners.
      - medium
      - A CPU budget for every bench and fault, lane faults aimed at prbs_typical.
-     - the CPU time of each corner's lane (lane log) and the wall time of the CI run, which
-       ``.ci/run`` prints. The whole lane bench took 861 to 1082 CPU s a corner (schematic, eight
-       simulations sharing the machine), against the 15 CPU minutes now planned (see L1). A whole
-       ``.ci/run`` on a clean clone took 1,126 s of wall time on 8 cores.
+     - the CPU time of each bench run, which ``make check`` prints after ``signoff run``, and the
+       wall time of the CI run, which ``.ci/run`` prints. The whole lane bench, with
+       characterisation and training, took 894 to 1117 CPU s a corner (schematic, nine
+       simulations sharing eight cores), against the 15 CPU minutes now planned (see L1).
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.
@@ -206,8 +210,11 @@ Review of the later work
      - Stop 1 ns after the last compared bit can reach the converter outputs, check the full 1:8 on
        the words it has presented by then, characterise by ac and one short transient, compact flops
        in the 1:8, input-device loads on the other lanes, KLU, and print each run's CPU time.
-     - lane bench, the lines ``cpu_characterise_s``, ``cpu_ac_s``, ``cpu_lane_s`` and
-       ``cpu_total_s`` of every corner's log. Figures in the README's results table.
+     - lane bench, the lines ``cpu_trim_s``, ``cpu_dfe_dc_s``, ``cpu_front_end_s``,
+       ``cpu_clock_s``, ``cpu_slicer_s``, ``cpu_lane_s`` and ``cpu_total_s`` of every corner's log.
+       Characterisation takes about 140 s, training about 45 s and the transient 674 to 896 s, so
+       the whole bench is 894 to 1117 CPU s against 900 (``lane-cpu`` in ``signoff/pending``).
+       The transient's length is set by the bias block's settling (lane notes).
    * - L2
      - Releasing the dividers with the clock running can leave the odd 2 GHz clock 4 UI off.
      - high
