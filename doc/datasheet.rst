@@ -33,8 +33,10 @@ offset (four)       6       -32 to +31 mV, two's complement    offset calibratio
 
 The ranges are schematic figures: the trim range from ``benches/fe_termination.sp`` at typical,
 the boost range from ``benches/ctle.sp`` over the four corners, and the DAC transfers, which move
-with the corner (tap 1.91 to 2.04 mV a code, reference 3.6 to 4.4 mV a code, typical, slow and
-cold), from ``benches/dfe_summer.sp`` and ``benches/dfe_slicer.sp``.
+with the corner (tap 1.92 to 2.14 mV a code, reference 3.63 to 4.57 mV a code, offset 0.91 to
+1.14 mV a code over the four corners), from the model bench. The logic trains the boost, tap and
+reference codes and calibrates the four offsets (``doc/notes/logic.rst``). The trim is written at
+test through a register.
 
 Bit order
 ---------
@@ -46,11 +48,22 @@ edge of ck250, in order of arrival from w0 to w7. w0 holds the sample taken at t
 edges before the ck1g rising edge that clocks that ck250 edge (lane testbench, every corner,
 schematic).
 
+The logic takes the eight 1:8 outputs as data[63:0], with data[8 l + j] the word output wj of lane
+l in the order e0, e1, e2, e3, o0, o1, o2, o3. Within one clk250 cycle, data[8 l + j] holds the bit
+at position 8 j + n(l) in order of arrival, where n(l) is the lane's place in the order above (e3
+0, o3 1, e1 2, o1 3, e2 4, o2 5, e0 6, o0 7). error[0] is the even error slicer's decision of the
+bit at position 62 (lane e0, w7) and error[1] the odd error slicer's decision of the bit at
+position 63 (lane o0, w7). The 128-bit word at 125 MHz holds two clk250 cycles in order of arrival,
+word[0] earliest.
+
 Lane results
 ------------
 
-With the codes of ``tests/cases/lane_codes.toml``, the lane testbench carried 127 PRBS7 bits
-through the channel to the eight converter outputs with no error at the typical, slow, cold and
-fast corners (schematic), and the full 1:8 presented its bits without error. The eye at the summer
-outputs was 155 to 202 mVppd and 0.84 to 0.88 UI over the four corners. The figures of each corner
-are in the README's results table, and the testbench is described in ``doc/notes/lane.rst``.
+With the codes that the logic found on the model of each corner, the lane testbench carried 127
+PRBS7 bits through the channel to the eight converter outputs with no error at the typical, slow,
+cold and fast corners (schematic), and the full 1:8 presented its bits without error. The eye at
+the summer outputs was 189 to 206 mVppd and 0.85 to 0.88 UI over the four corners, within 3.2
+percent of the model's eye over the same bits. The peak-distortion model gives margins of 57.0 to
+66.3 mV and 0.179 to 0.221 UI at an estimated 1e-12 with 1 mV rms input noise and 1 ps rms jitter
+(bench model). The figures of each corner are in the README's results table, and the testbench is
+described in ``doc/notes/lane.rst``.
