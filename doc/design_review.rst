@@ -100,8 +100,9 @@ First review
      - A CPU budget for every bench and fault, lane faults aimed at prbs_typical.
      - the CPU time of each bench run, which ``make check`` prints after ``signoff run``, and the
        wall time of the CI run, which ``.ci/run`` prints. The whole lane bench, with
-       characterisation and training, took 894 to 1117 CPU s a corner (schematic, nine
-       simulations sharing eight cores), against the 15 CPU minutes now planned (see L1).
+       characterisation and training, took 845 to 1086 CPU s a corner (schematic), against the 15
+       CPU minutes now planned (see L1). A whole ``.ci/run`` on a clean clone took 1,320 s of wall
+       time on 8 cores and 6,971 CPU s over every bench run and both faults.
    * - R11
      - At -40 C and 2.375 V a stack with its clock pair under the data pair reaches 0.42 V of
        base-collector forward bias.
@@ -212,8 +213,9 @@ Review of the later work
        in the 1:8, input-device loads on the other lanes, KLU, and print each run's CPU time.
      - lane bench, the lines ``cpu_trim_s``, ``cpu_dfe_dc_s``, ``cpu_front_end_s``,
        ``cpu_clock_s``, ``cpu_slicer_s``, ``cpu_lane_s`` and ``cpu_total_s`` of every corner's log.
-       Characterisation takes about 140 s, training about 45 s and the transient 674 to 896 s, so
-       the whole bench is 894 to 1117 CPU s against 900 (``lane-cpu`` in ``signoff/pending``).
+       Characterisation takes about 140 s, training about 45 s and the transient 603 to 847 s, so
+       the whole bench is 845 to 1086 CPU s against 900 in the last CI run (``lane-cpu`` in
+       ``signoff/pending``).
        The transient's length is set by the bias block's settling (lane notes).
    * - L2
      - Releasing the dividers with the clock running can leave the odd 2 GHz clock 4 UI off.

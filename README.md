@@ -41,15 +41,15 @@ devices are silent in transient.
 | Margin from settling to the first compared bit at the pads (ns) | 1.78 | 0.15 | -1.28 | 0.27 |
 | Clock swing at the slicers, single-ended (mV) | 291 | 255 | 312 | 311 |
 | Error-pairing mismatches, decisive pairs | 0 of 28 | 0 of 15 | 2 of 25 | 0 of 27 |
-| CPU time of the whole bench (s) | 915 | 894 | 1067 | 1117 |
+| CPU time of the whole bench (s) | 881 | 845 | 1015 | 1086 |
 
 The settling margin is the time from the latest of vbt and the vcc current settling to 1 percent and
 the first ck1g edge to the first compared bit at the pads. At the cold corner the vcc current
 settles late because of the bias block's start-up (the bias notes give the cause and a trial fix).
 That row, the error pairing where it is missed, the energy and the lane's CPU time stand in
-`signoff/pending`. The eye at typical is in `doc/eye_summer_typical.png`. These figures come from
-one run of the bench at each corner on the committed design, with nine simulations sharing eight
-cores.
+`signoff/pending`. The eye at typical is in `doc/eye_summer_typical.png`. The figures come from a
+whole `bash .ci/run` on a clean clone (8 cores), which ended SIGNOFF OPEN in 1,320 s of wall time,
+with 6,971 CPU s over every bench run and both faults (the CPU table that `make check` prints).
 
 | Model (bench `model`, block figures from the schematic) | typical | slow | cold | fast |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ cores.
 | Timing margin at 1e-12, one-sided (UI) | 0.211 | 0.179 | 0.204 | 0.221 |
 | Peak-distortion eye at the summer output (mVppd) | 182.1 | 181.8 | 170.5 | 162.8 |
 | Output noise from 1 mV rms at the input (mV rms) | 1.75 | 1.07 | 1.52 | 1.70 |
-| CPU time of the bench (s) | 152 | 189 | 173 | 208 |
+| CPU time of the bench (s) | 173 | 212 | 166 | 209 |
 
 The margins are estimates at an error rate of 1e-12, one-sided, with 1 mV rms of input-referred
 noise and 1 ps rms of clock jitter (`doc/notes/model.rst`). The margin scan at slow is in
