@@ -95,7 +95,7 @@ CPU time (s)                         -        -      -      -      25         37
 ===================================  =======  =====  =====  =====  =========  ========  ========  ============  ============
 
 The highest code misses 12 dB at slow_passive by 0.89 dB, and the largest step at fast_passive
-is 0.02 dB short of its limit. The idle tail's Vce (2.21 V at hot_high) is the open issue of the
+is 0.02 dB short of its limit. The idle tail's Vce (2.21 V at hot_high) is the open idle case of the
 CTLE note, which is listed already.
 
 DFE
