@@ -65,10 +65,12 @@ noise and 1 ps rms of clock jitter (`doc/notes/model.rst`). The margin scan at s
 `doc/margin_slow.png` (`make margin-plot`).
 
 The logic (bench `logic`, `make logic`) trains from boost 16, tap 0 and ref 32 around the model at
-typical to boost 26, tap 0 and ref 27, an eye of 159.6 mVppd against 160.7 mVppd for the best code
-set of an exhaustive search of the model, and its checker then counts 0 errors in 21,952 bits. Every
-one of its seven cases has 0 failures, and the reset test in Icarus finds 0 unknown outputs. The
-trace is in `doc/training_trace.png` (`make trace`).
+typical (`tb/figures_typical.json`) to boost 26, tap 0 and ref 31 in 4,107 clk250 cycles, an eye of
+179.9 mVppd against 182.1 mVppd for the best code set of an exhaustive search of the model, and its
+checker then counts 0 errors in 21,952 bits. It wakes from idle to locked in 436 ns, and an
+untrainable slice ends in the fault state at its time-out. Every one of its seven cases has 0
+failures, and the reset test in Icarus finds 0 unknown outputs. The trace is in
+`doc/training_trace.png` (`make trace`, the same run).
 
 | Block figure | typical | slow | cold | fast | Testbench |
 |---|---|---|---|---|---|
