@@ -283,21 +283,21 @@ Results of ``make trace`` (logic bench, model at typical, seeds fixed):
 =================================================  ====================
 Figure                                             Value
 =================================================  ====================
-Codes at active (boost, tap, ref)                  26, 0, 27
-Eye of those codes, model (mVppd)                  159.6
-Best eye, exhaustive search (boost 27, tap 0)      160.7
+Codes at active (boost, tap, ref)                  26, 0, 31
+Eye of those codes, model (mVppd)                  179.9
+Best eye, exhaustive search (boost 29, tap 0)      182.1
 Training from its start to active (clk250 cycles)  4107 (16.4 us)
 Checker errors in active                           0 in 21,952 bits
 Wake from idle released to locked                  436 ns
-Untrainable slice, best eye (mVppd)                -178.4
+Untrainable slice, best eye (mVppd)                -203.4
 Untrainable slice, training to fault (cfg_clk)     16385, cause 4
 Failures in each case, unknown outputs             0
 =================================================  ====================
 
-The LMS stops one code short of the zero of h2 (boost 27). Near it the 0.6 mV of h2 at boost 26
-moves the sign of the error little against about 20 mV of other ISI, so the boost accumulator rarely
-reaches its threshold, and training is judged settled there. Over 2048 cycles in active the boost
-stayed at 26 and the reference level moved between 26 and 27. The trace of this training is in
+The LMS stops three codes short of the zero of h2 (boost 29). h2 falls from 1.4 mV at boost 26 to
+-0.2 mV at boost 29, and near it so small a cursor moves the sign of the error little against about
+20 mV of other ISI, so the boost accumulator rarely reaches its threshold, and training is judged
+settled there. The eye given up is 2.2 mVppd (1.2 percent). The trace of this training is in
 ``doc/training_trace.png``.
 
 ``medrx.train`` uses the same harness to train the logic on any corner's table for the lane
