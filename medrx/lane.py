@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from medrx import channel, characterise, measure, model, stimulus, train
-from medrx.characterise import bits, code_bits, crossings, read_ac, read_waves, run_ngspice, signed_code_bits
+from medrx.characterise import (CLOCK_BELOW_VCC, CLOCK_SETTLE, CLOCK_SWING, MAX_STEP, POWER_UP, bits, code_bits, crossings,
+                                read_waves, run_ngspice, signed_code_bits)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -32,17 +33,12 @@ GENERATED_BY = "python3 -m medrx.lane (bench lane)"
 PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice", "cmos_flop", "cmos_stage1", "cmos_demux8", "cmos_clocks"]
 
 # timing of a run, every instant on the bench grid
-CLOCK_SWING = 0.5
-CLOCK_BELOW_VCC = 0.875
-POWER_UP = 300e-12
 RESET_RELEASE = 4.0e-9
 CLOCK_START = 4.5e-9
 CMOS_RESET_RELEASE = 5.5e-9
 DATA_START = 5.0e-9
 CONVERTER_LATENCY = 1.6e-9
 STOP_AFTER = 1.0e-9
-MAX_STEP = 2e-12
-CLOCK_SETTLE = 0.4e-9
 WORD_READ = 1e-9
 LOOP_STEP = 0.25e-12
 SLICER_SETUP = 21.4e-12   # worst of the slicer testbench, slow corner, rising input
@@ -430,7 +426,9 @@ def main(argv=None):
     if options.codes:
         codes, _ = read_codes(options.codes)
     else:
+        before = cpu_seconds()
         codes = train.train(folder / "figures.json", folder / "train")
+        print(f"cpu_train_s = {cpu_seconds() - before:.1f}")
     levels = levels_of(codes)
     for name, value in codes.items():
         print(f"code_{name} = {value}")

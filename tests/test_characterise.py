@@ -46,6 +46,14 @@ def test_read_printed_finds_and_misses(tmp_path):
         characterise.read_printed(log, ["leg_2"])
 
 
+def test_read_ac_pairs_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e9 0.5 -0.25 2.0 0.0\n2e9 0.4 -0.3 1.5 0.5\n")
+    f, (first, second) = characterise.read_ac(path)
+    assert f.tolist() == [1e9, 2e9]
+    assert first[0] == 0.5 - 0.25j and second[1] == 1.5 + 0.5j
+
+
 def test_garbled_ac_file_fails(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text("1 2\n3 4\n")

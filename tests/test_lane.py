@@ -26,16 +26,6 @@ def test_signed_code_out_of_range_fails():
         lane.signed_code_bits(32, 6)
 
 
-def test_crossings_of_a_sine_by_edge():
-    t = np.linspace(0, 2e-9, 20001)
-    v = np.sin(2 * np.pi * 1e9 * t + 0.3)
-    rising = lane.crossings(t, v, 0.0, rising=True)
-    falling = lane.crossings(t, v, 0.0, rising=False)
-    first_rise = (2 * np.pi - 0.3) / (2 * np.pi * 1e9)
-    assert rising[0] == pytest.approx(first_rise, abs=1e-13)
-    assert falling[0] == pytest.approx(first_rise - 0.5e-9, abs=1e-13)
-
-
 def test_garbled_codes_file_fails(tmp_path):
     path = tmp_path / "codes.toml"
     path.write_text("[codes]\ntrim = 7\nboost = 40\n")
@@ -46,21 +36,6 @@ def test_garbled_codes_file_fails(tmp_path):
 def test_committed_codes_read():
     codes, levels = lane.read_codes()
     assert levels["boost0"] in (0, 1) and len([name for name in levels if name.startswith("tap")]) == 6
-
-
-def test_read_ac_pairs_columns(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("1e9 0.5 -0.25 2.0 0.0\n2e9 0.4 -0.3 1.5 0.5\n")
-    f, (first, second) = lane.read_ac(path)
-    assert f.tolist() == [1e9, 2e9]
-    assert first[0] == 0.5 - 0.25j and second[1] == 1.5 + 0.5j
-
-
-def test_read_ac_garbled_fails(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("1e9 0.5 -0.25 2.0\n2e9 0.4 -0.3 1.5\n")
-    with pytest.raises(ValueError):
-        lane.read_ac(path)
 
 
 def test_settling_of_an_exponential():

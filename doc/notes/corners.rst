@@ -377,6 +377,10 @@ Testbench failures
   solver, so the run was void and those codes kept the previous code's return loss. With KLU
   every code converges, the figures of the codes that converged before are unchanged, and the
   run takes 11 CPU seconds instead of 120. The testbench now asks for KLU.
+- With KLU the input testbench then lost the first trim code's operating point at the slow corner,
+  and with Sparse and a 1 Tohm shunt at the fast corner, once the CTLE's gate drivers were added.
+  A ``.nodeset`` of vbt at 0.95 V, near its running level, lets every code converge with KLU at
+  the four locked corners, with the same return loss and trim codes as before.
 - ``cmos_conv`` and ``cmos_demux`` take ``vbt`` from a fixed 250 uA, so their tail currents stay
   fixed over the res corner instead of following 1/rppd as in the slice. At slow_passive this
   accounts for about 7 points of the duty error. The copy with the bias block fails its
