@@ -125,15 +125,6 @@ def powered_bench(sent, levels, clock_phase, stop, hold=None):
     return lines
 
 
-def analog_body():
-    """Front end, dfe, clocks and bias: what the summer outputs and the clock buffer see."""
-    return [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
-            f"Xdfe cp cn c8p c8n dep den eep een dop don eop eon {' '.join(CODE_PORTS)} vbt vcc vdd vss dfe",
-            "Xclocking ck8p ck8n c8p c8n c4ip c4in c4qp c4qn c2ep c2en c2op c2on ck1g clock_en reset_n vbt vcc vdd vss clocking",
-            "Xbias bias_en vbt vcc vdd vss bias",
-            "Xwvbt vbt vss cparasitic c=200f"]
-
-
 def tran_control(stop, output, probes, extra=()):
     return [f".tran 1p {stimulus.grid_time(stop)} 0 {MAX_STEP:g}",
             ".control", "run",
