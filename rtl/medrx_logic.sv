@@ -15,6 +15,8 @@ module medrx_logic (
     output logic [3:0]   term_trim,
     output logic [4:0]   ctle_code,
     output logic [5:0]   tap_code,
+    output logic [16:0]  tap_enable,
+    output logic [16:0]  tap_complement,
     output logic [5:0]   ref_code,
     output logic [5:0]   offset_de,
     output logic [5:0]   offset_ee,
@@ -101,6 +103,10 @@ module medrx_logic (
         .settled(fast_settled), .calibration_done(fast_calibration_done),
         .calibration_limit(fast_calibration_limit), .training_done(fast_training_done),
         .limits(fast_limits)
+    );
+
+    tap_decoder tap_elements (
+        .clk(clk250), .rst_n(fast_rst_n), .code(tap_code), .enable(tap_enable), .complement(tap_complement)
     );
 
     // crossings

@@ -5,6 +5,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
+from medrx.characterise import TAP_PORTS, tap_levels
 from medrx.model import Slice
 from medrx.stimulus import prbs7
 
@@ -29,6 +30,15 @@ CAUSES = ("none", "calibration_time", "calibration_range", "training_moving", "t
 CODE_PORTS = {"boost": "ctle_code", "tap": "tap_code", "ref": "ref_code", "ode": "offset_de",
               "oee": "offset_ee", "odo": "offset_do", "oeo": "offset_eo"}
 WEIGHTS = 1 << np.arange(64, dtype=object)
+
+
+def tap_words(code):
+    """(enable, complement) of the summers' tap elements for a tap code, as the logic's two
+    17-bit outputs: the bit 0 and bit 1 cells in bits 0 and 1, unit k in bit k + 1."""
+    levels = list(tap_levels(code).values())
+    half = len(TAP_PORTS) // 2
+    return (sum(level << index for index, level in enumerate(levels[:half])),
+            sum(level << index for index, level in enumerate(levels[half:])))
 
 
 def signed6(value):

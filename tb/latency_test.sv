@@ -18,6 +18,8 @@ module latency_test;
     logic [3:0]   term_trim;
     logic [4:0]   ctle_code;
     logic [5:0]   tap_code;
+    logic [16:0]  tap_enable;
+    logic [16:0]  tap_complement;
     logic [5:0]   ref_code;
     logic [5:0]   offset_de;
     logic [5:0]   offset_ee;

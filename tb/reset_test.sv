@@ -18,6 +18,8 @@ module reset_test;
     logic [3:0]   term_trim;
     logic [4:0]   ctle_code;
     logic [5:0]   tap_code;
+    logic [16:0]  tap_enable;
+    logic [16:0]  tap_complement;
     logic [5:0]   ref_code;
     logic [5:0]   offset_de;
     logic [5:0]   offset_ee;
@@ -32,7 +34,7 @@ module reset_test;
 
     medrx_logic dut (.*);
 
-    localparam int OUTPUTS = 18;
+    localparam int OUTPUTS = 20;
 
     logic [OUTPUTS-1:0] seen_unknown = '0;
     bit                 checking = 1'b0;
@@ -110,6 +112,7 @@ module reset_test;
         logic [OUTPUTS-1:0] unknown;
         unknown = {$isunknown(word), $isunknown(word_clk), $isunknown(cfg_rdata),
                    $isunknown(term_trim), $isunknown(ctle_code), $isunknown(tap_code),
+                   $isunknown(tap_enable), $isunknown(tap_complement),
                    $isunknown(ref_code), $isunknown(offset_de), $isunknown(offset_ee),
                    $isunknown(offset_do), $isunknown(offset_eo), $isunknown(bias_en),
                    $isunknown(clock_en), $isunknown(divider_reset_n), $isunknown(mute),

@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from harness import CAUSES, CFG_PERIOD_PS, Lane, untrainable
+from harness import CAUSES, CFG_PERIOD_PS, Lane, tap_words, untrainable
 from medrx.model import Figures, best_codes, peak_eye_mv
 
 FIGURES = Figures.load(os.environ["LOGIC_FIGURES"])
@@ -22,6 +22,7 @@ CHECKED_CYCLES = 320
 DITHER_CYCLES = 2048
 TRAINING_OFFSETS_MV = (3.0, -4.0, -2.0, 1.5)
 CALIBRATION_OFFSETS_MV = ((-25.0, 25.0, -12.5, 7.2), (25.0, -25.0, 16.8, -3.6))
+TAP_WAIT_CYCLES = 40
 
 results = {"cases": {}, "figures": {}}
 shared = {}
@@ -370,6 +371,27 @@ async def register_refusal(dut):
         await lane.cfg_cycles(20)
         case.check(int(dut.term_trim.value) == 5 and await lane.read("trim") == 5, "trim write not applied")
         case.check(not (await lane.status())["load_busy"], "load still busy")
+
+        # every tap code through the override, against the element enables registered after it
+        checked = set()
+        for code in range(64):
+            await lane.write("tap", code)
+            before = None
+            for _ in range(TAP_WAIT_CYCLES):
+                await FallingEdge(dut.clk250)
+                if before == code:
+                    found = (int(dut.tap_enable.value), int(dut.tap_complement.value))
+                    expected = tap_words(code)
+                    case.check(found == expected, f"tap {code} gave enables {found[0]:#07x} and complements "
+                                                  f"{found[1]:#07x}, not {expected[0]:#07x} and {expected[1]:#07x}")
+                    checked.add(code)
+                    break
+                before = int(dut.tap_code.value)
+            for _ in range(TAP_WAIT_CYCLES):
+                if not (await lane.status())["load_busy"]:
+                    break
+        missed = sorted(set(range(64)) - checked)
+        case.check(not missed, f"tap codes never reached: {missed}")
 
     case = Case("register_refusal")
     await guarded(case, body)
