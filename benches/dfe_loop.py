@@ -145,8 +145,8 @@ SOA = [
     ("evenn", "inp", "xse.emitp"), ("evenp", "inn", "xse.emitn"),
     ("evenp", "qoddp", "xse.taptail"), ("evenn", "qoddn", "xse.taptail"),
     ("xse.taptail", "xse.cascb", "xse.dacsum"), ("evenp", "xse.cascb", "xse.compcm"),
-    ("xse.emitp", "vbt", "xse.tailp"), ("xse.dacsum", "vbt", "xse.de5"),
-    ("xse.compcm", "vbt", "xse.ce5"), ("xse.cbc", "vbt", "xse.cbe"),
+    ("xse.emitp", "vbt", "xse.tailp"), ("xse.dacsum", "vbt", "xse.ue1"),
+    ("xse.compcm", "vbt", "xse.ve1"), ("xse.cbc", "vbt", "xse.cbe"),
     # even data slicer
     ("qevenn", "evenp", "xde.emita"), ("qevenp", "xde.vrp", "xde.emita"),
     ("qevenp", "evenn", "xde.emitb"), ("qevenn", "xde.vrn", "xde.emitb"),

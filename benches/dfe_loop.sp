@@ -53,16 +53,15 @@ Rinn inn inns 50
 * codes
 Vlo lo 0 0
 Vhi hi 0 {vdd}
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 0
-Vt5 t5 0 0
+* tap elements: units 1 to 4 make code 16, every other element stays off
+Vu4 u4 0 0
+Vu4c u4c 0 {vdd}
 
 * summers, each tapped by the other path's data slicer
-Xse inp inn qoddp qoddn evenp evenn t0 t1 t2 t3 t4 t5 vbt vcc vdd 0 summer
-Xso inp inn qevenp qevenn oddp oddn t0 t1 t2 t3 t4 t5 vbt vcc vdd 0 summer
+Xse inp inn qoddp qoddn evenp evenn lo lo u4 u4 u4 u4 lo lo lo lo lo lo lo lo lo lo lo
++ hi hi u4c u4c u4c u4c hi hi hi hi hi hi hi hi hi hi hi vbt vcc vdd 0 summer
+Xso inp inn qevenp qevenn oddp oddn lo lo u4 u4 u4 u4 lo lo lo lo lo lo lo lo lo lo lo
++ hi hi u4c u4c u4c u4c hi hi hi hi hi hi hi hi hi hi hi vbt vcc vdd 0 summer
 XCwep evenp 0 cparasitic c=6f
 XCwen evenn 0 cparasitic c=6f
 XCwop oddp 0 cparasitic c=6f
@@ -90,18 +89,14 @@ Xsro eoddp eoddn ckp ckn reoddp reoddn vbt vcc vdd 0 cml_latch
 * tap at 0
 tran 1p 9.4n
 wrdata loop_tap_off.dat v(ckp) v(ckn) v(evenp) v(evenn) v(oddp) v(oddn) v(qevenp) v(qevenn) v(qoddp) v(qoddn)
-wrdata loop_soa_off.dat v(evenn) v(inp) v(xse.emitp) v(evenp) v(inn) v(xse.emitn) v(qoddp) v(xse.taptail) v(qoddn) v(xse.cascb) v(xse.dacsum) v(xse.compcm) v(vbt) v(xse.tailp) v(xse.de5) v(xse.ce5) v(xse.cbc) v(xse.cbe) v(qevenn) v(xde.emita) v(qevenp) v(xde.vrp) v(xde.emitb) v(xde.vrn) v(xde.emitr) v(ckp) v(xde.taila) v(ckn) v(xde.tailb) v(xde.tailea) v(xde.cascb) v(xde.sinkp) v(xde.sinkn) v(xde.efn) v(eevenp) v(xee.emitb) v(eevenn) v(xee.vrn) v(xee.tailb) v(xee.cascb) v(xee.sinkn)
+wrdata loop_soa_off.dat v(evenn) v(inp) v(xse.emitp) v(evenp) v(inn) v(xse.emitn) v(qoddp) v(xse.taptail) v(qoddn) v(xse.cascb) v(xse.dacsum) v(xse.compcm) v(vbt) v(xse.tailp) v(xse.ue1) v(xse.ve1) v(xse.cbc) v(xse.cbe) v(qevenn) v(xde.emita) v(qevenp) v(xde.vrp) v(xde.emitb) v(xde.vrn) v(xde.emitr) v(ckp) v(xde.taila) v(ckn) v(xde.tailb) v(xde.tailea) v(xde.cascb) v(xde.sinkp) v(xde.sinkn) v(xde.efn) v(eevenp) v(xee.emitb) v(eevenn) v(xee.vrn) v(xee.tailb) v(xee.cascb) v(xee.sinkn)
 
 * tap at 16 codes (32 mV), the first post-cursor fitted from the run above
-alter Vt0 dc=0
-alter Vt1 dc=0
-alter Vt2 dc=0
-alter Vt3 dc=0
-alter Vt4 dc=1.2
-alter Vt5 dc=0
+alter Vu4 dc=1.2
+alter Vu4c dc=0
 tran 1p 9.4n
 wrdata loop_tap_on.dat v(ckp) v(ckn) v(evenp) v(evenn) v(oddp) v(oddn) v(qevenp) v(qevenn) v(qoddp) v(qoddn)
-wrdata loop_soa_on.dat v(evenn) v(inp) v(xse.emitp) v(evenp) v(inn) v(xse.emitn) v(qoddp) v(xse.taptail) v(qoddn) v(xse.cascb) v(xse.dacsum) v(xse.compcm) v(vbt) v(xse.tailp) v(xse.de5) v(xse.ce5) v(xse.cbc) v(xse.cbe) v(qevenn) v(xde.emita) v(qevenp) v(xde.vrp) v(xde.emitb) v(xde.vrn) v(xde.emitr) v(ckp) v(xde.taila) v(ckn) v(xde.tailb) v(xde.tailea) v(xde.cascb) v(xde.sinkp) v(xde.sinkn) v(xde.efn) v(eevenp) v(xee.emitb) v(eevenn) v(xee.vrn) v(xee.tailb) v(xee.cascb) v(xee.sinkn)
+wrdata loop_soa_on.dat v(evenn) v(inp) v(xse.emitp) v(evenp) v(inn) v(xse.emitn) v(qoddp) v(xse.taptail) v(qoddn) v(xse.cascb) v(xse.dacsum) v(xse.compcm) v(vbt) v(xse.tailp) v(xse.ue1) v(xse.ve1) v(xse.cbc) v(xse.cbe) v(qevenn) v(xde.emita) v(qevenp) v(xde.vrp) v(xde.emitb) v(xde.vrn) v(xde.emitr) v(ckp) v(xde.taila) v(ckn) v(xde.tailb) v(xde.tailea) v(xde.cascb) v(xde.sinkp) v(xde.sinkn) v(xde.efn) v(eevenp) v(xee.emitb) v(eevenn) v(xee.vrn) v(xee.tailb) v(xee.cascb) v(xee.sinkn)
 .endc
 
 .end

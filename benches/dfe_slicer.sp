@@ -68,7 +68,8 @@ Vhi hi 0 {vdd}
 Bsin sin 0 V = v(vcc) - 0.3
 Rsinp sin sinp 50
 Rsinn sin sinn 50
-Xsum sinp sinn qp qn sump sumn hi hi hi hi hi hi vbt vcc vdd 0 summer
+Xsum sinp sinn qp qn sump sumn hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbt vcc vdd 0 summer
 XCwsp sump 0 cparasitic c=6f
 XCwsn sumn 0 cparasitic c=6f
 XQsdp sdc sump sde 0 npn13G2 Nx=2

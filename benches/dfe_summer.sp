@@ -1,7 +1,7 @@
 * dfe summer testbench: gain, bandwidth, tap dac transfer and sign, output common mode, tap settling
 
-* The tap dac's off cells leave their emitters floating. With the decoder the operating point then
-* fails under Sparse, and at -40 C under KLU with a 1 Tohm shunt, so every node has 10 Gohm.
+* The tap dac's off cells leave their emitters floating. The operating point then failed under
+* Sparse, and at -40 C under KLU with a 1 Tohm shunt, so every node has 10 Gohm.
 .option klu rshunt=1e10
 
 * supplies
@@ -34,20 +34,49 @@ Btapn tapns 0 V = v(vcc) - 0.25*v(tapsel)
 Rtapp tapps tapp 50
 Rtapn tapns tapn 50
 
-* tap code
-* One source carries the code as a number and each bit follows it, so a dc sweep visits every code.
+* tap elements as the logic decodes them
+* One source carries the code as a number and every element follows it, so a dc sweep visits every code.
 Vcode code 0 0
-Bt0 t0 0 V = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
-Bt1 t1 0 V = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
-Bt2 t2 0 V = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
-Bt3 t3 0 V = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
-Bt4 t4 0 V = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
-Bt5 t5 0 V = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+Bb0 b0 0 V = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+Bb1 b1 0 V = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+Bu1 u1 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 1)
+Bu2 u2 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 2)
+Bu3 u3 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 3)
+Bu4 u4 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 4)
+Bu5 u5 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 5)
+Bu6 u6 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 6)
+Bu7 u7 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 7)
+Bu8 u8 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 8)
+Bu9 u9 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 9)
+Bu10 u10 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 10)
+Bu11 u11 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 11)
+Bu12 u12 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 12)
+Bu13 u13 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 13)
+Bu14 u14 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 14)
+Bu15 u15 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 15)
+Bbc0 bc0 0 V = {vdd} - v(b0)
+Bbc1 bc1 0 V = {vdd} - v(b1)
+Buc1 uc1 0 V = {vdd} - v(u1)
+Buc2 uc2 0 V = {vdd} - v(u2)
+Buc3 uc3 0 V = {vdd} - v(u3)
+Buc4 uc4 0 V = {vdd} - v(u4)
+Buc5 uc5 0 V = {vdd} - v(u5)
+Buc6 uc6 0 V = {vdd} - v(u6)
+Buc7 uc7 0 V = {vdd} - v(u7)
+Buc8 uc8 0 V = {vdd} - v(u8)
+Buc9 uc9 0 V = {vdd} - v(u9)
+Buc10 uc10 0 V = {vdd} - v(u10)
+Buc11 uc11 0 V = {vdd} - v(u11)
+Buc12 uc12 0 V = {vdd} - v(u12)
+Buc13 uc13 0 V = {vdd} - v(u13)
+Buc14 uc14 0 V = {vdd} - v(u14)
+Buc15 uc15 0 V = {vdd} - v(u15)
 
 * device under test
 Vccsum vccsum 0 {vcc}
 Vddsum vddsum 0 {vdd}
-Xsum inp inn tapp tapn outp outn t0 t1 t2 t3 t4 t5 vbt vccsum vddsum 0 summer
+Xsum inp inn tapp tapn outp outn b0 b1 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ bc0 bc1 uc1 uc2 uc3 uc4 uc5 uc6 uc7 uc8 uc9 uc10 uc11 uc12 uc13 uc14 uc15 vbt vccsum vddsum 0 summer
 XCwop outp 0 cparasitic c=6f
 XCwon outn 0 cparasitic c=6f
 

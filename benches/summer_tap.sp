@@ -28,15 +28,12 @@ Btapn tapns 0 V = v(vcc) - 0.25*v(tapsel)
 XRtp tapps tapp 0 rppd w=2u l=1.66u
 XRtn tapns tapn 0 rppd w=2u l=1.66u
 
-* tap code
-Vt0 t0 0 0
-Vt1 t1 0 0
-Vt2 t2 0 0
-Vt3 t3 0 0
-Vt4 t4 0 0
-Vt5 t5 0 0
+* tap elements, every enable on one source and every complement on another, code 0 first
+Ven en 0 0
+Venc enc 0 {vdd}
 
-Xsum inp inn tapp tapn outp outn t0 t1 t2 t3 t4 t5 vbt vcc vdd 0 summer
+Xsum inp inn tapp tapn outp outn en en en en en en en en en en en en en en en en en
++ enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc vbt vcc vdd 0 summer
 
 * inputs of the data and error slicers
 Xdata outp outn vbt vcc 0 slicer_inputs
@@ -46,12 +43,8 @@ Xerror outp outn vbt vcc 0 slicer_inputs
 op
 let x = 1000*(v(outp) - v(outn))
 set out0 = "$&x"
-alter Vt0 dc={vdd}
-alter Vt1 dc={vdd}
-alter Vt2 dc={vdd}
-alter Vt3 dc={vdd}
-alter Vt4 dc={vdd}
-alter Vt5 dc={vdd}
+alter Ven dc={vdd}
+alter Venc dc=0
 op
 let tap63_mv = $out0 - 1000*(v(outp) - v(outn))
 print tap63_mv

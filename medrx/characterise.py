@@ -97,6 +97,25 @@ def code_levels(name, value, count=6, signed=False):
     return dict(zip(bits(name, count), (signed_code_bits if signed else code_bits)(value, count)))
 
 
+# The logic decodes the tap code and registers every element of the summers' tap dac: the bit 0
+# and bit 1 cells, units 1 to 15 of bits 2 to 5 in thermometer order, then the same elements of
+# the complement dac.
+TAP_ELEMENTS = ["bit0", "bit1"] + [f"unit{unit}" for unit in range(1, 16)]
+TAP_COMPLEMENTS = ["bitc0", "bitc1"] + [f"unitc{unit}" for unit in range(1, 16)]
+TAP_PORTS = [f"tap{name}" for name in TAP_ELEMENTS + TAP_COMPLEMENTS]
+
+
+def tap_levels(code):
+    """Levels of TAP_PORTS for a tap code, as the logic drives them."""
+    enables = code_bits(code, 6)[:2] + [int(code >> 2 >= unit) for unit in range(1, 16)]
+    return dict(zip(TAP_PORTS, enables + [1 - level for level in enables]))
+
+
+def tap_nets(code, high, low):
+    """TAP_PORTS tied to the nets high and low for a fixed tap code."""
+    return [high if level else low for level in tap_levels(code).values()]
+
+
 def corner():
     return {"name": os.environ.get("SIGNOFF_CORNER", "unknown"),
             "vcc": float(os.environ["SIGNOFF_VCC"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
@@ -291,8 +310,8 @@ def front_end_deck(trim, boosts, prefix, split=SPLIT):
              f"Rchp txp chp {series:.6g}", f"Rchn txn chn {series:.6g}",
              "Vpadp chp padp DC 0", "Vpadn chn padn DC 0",
              "Vtap tapmid 0 DC {vcc-0.125}", f"Rtapp tapmid tapp {CML_RESISTANCE:g}", f"Rtapn tapmid tapn {CML_RESISTANCE:g}"]
-    lines += static_levels(code_levels("trim", trim, 4) | code_levels("boost", 0, 5) | code_levels("tap", 1) | {"mute": 0})
-    taps = " ".join(bits("tap", 6))
+    lines += static_levels(code_levels("trim", trim, 4) | code_levels("boost", 0, 5) | tap_levels(1) | {"mute": 0})
+    taps = " ".join(TAP_PORTS)
     lines += [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
               f"Xsume cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer",
               f"Xsumo cp cn tapp tapn sop son {taps} vbt vcc vdd vss summer",
@@ -411,13 +430,13 @@ def dfe_dc_deck(output, shunt="1e10"):
              f"Rinp in_p inp {CTLE_RESISTANCE:g}", f"Rinn in_n inn {CTLE_RESISTANCE:g}",
              f"Vckp ckp_src 0 DC {{vcc-{CLOCK_HIGH_BELOW_VCC}}}", f"Vckn ckn_src 0 DC {{vcc-{CLOCK_LOW_BELOW_VCC}}}",
              "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50",
-             f"Xsum inp inn tapp tapn yp yn {' '.join(bits('tap', 6))} vbt vcc vdd vss summer",
+             f"Xsum inp inn tapp tapn yp yn {' '.join(TAP_PORTS)} vbt vcc vdd vss summer",
              "Xwyp yp vss cparasitic c=6f", "Xwyn yn vss cparasitic c=6f",
              f"Xdata yp yn ckp ckn dqp dqn {' '.join(bits('ode', 6))} vss vss vss vss vss vss vbt vcc vdd vss slicer",
              f"Xerror yp yn ckp ckn eqp eqn {' '.join(bits('oee', 6) + bits('ref', 6))} vbt vcc vdd vss slicer"]
     for name in ("d", "e"):
         lines += [f"Xslave{name} {name}qp {name}qn ckp ckn {name}sp {name}sn vbt vcc vdd vss cml_latch",
-                  f"Xtap{name} tin tin {name}qp {name}qn {name}tp {name}tn hi hi hi hi hi hi vbt vcc vdd vss summer",
+                  f"Xtap{name} tin tin {name}qp {name}qn {name}tp {name}tn {' '.join(tap_nets(63, 'hi', 'vss'))} vbt vcc vdd vss summer",
                   f"Xw{name}p {name}qp vss cparasitic c=10f", f"Xw{name}n {name}qn vss cparasitic c=10f"]
     lines += ["Vtin tin_src 0 DC {vcc-0.3}", f"Rtin tin_src tin {CTLE_RESISTANCE / 2:g}", "Vhi hi 0 DC {vdd}"]
 
@@ -425,7 +444,7 @@ def dfe_dc_deck(output, shunt="1e10"):
     lines += ["Vselect select 0 DC 0"]
     columns = {}
     for ode, ref, tap, sense in DC_STATES:
-        levels = code_levels("ode", ode, signed=True) | code_levels("ref", ref) | code_levels("tap", tap)
+        levels = code_levels("ode", ode, signed=True) | code_levels("ref", ref) | tap_levels(tap)
         for name, level in levels.items():
             columns.setdefault(name, []).append(vdd * level)
         columns.setdefault("tapp", []).append(vcc - (CML_HIGH_DROP if sense > 0 else CML_LOW_DROP))
@@ -551,7 +570,7 @@ def slicer_deck(output, first_closing, half):
              "Xwqp qp vss cparasitic c=10f", "Xwqn qn vss cparasitic c=10f",
              "Xslave qp qn ckn ckp sqp sqn vbt vcc vdd vss cml_latch",
              "Vtin tin_src 0 DC {vcc-0.3}", f"Rtin tin_src tin {CTLE_RESISTANCE / 2:g}", "Vhi hi 0 DC {vdd}",
-             "Xtap tin tin qp qn sump sumn hi hi hi hi hi hi vbt vcc vdd vss summer",
+             f"Xtap tin tin qp qn sump sumn {' '.join(tap_nets(63, 'hi', 'vss'))} vbt vcc vdd vss summer",
              "Xwsp sump vss cparasitic c=6f", "Xwsn sumn vss cparasitic c=6f",
              "Xloadd sump sumn vbt vcc vss slicer_inputs", "Xloade sump sumn vbt vcc vss slicer_inputs",
              # no operating point at the slow corner unless the feet's gate buffers start on
@@ -644,10 +663,10 @@ def clock_deck(output):
     The summers' inputs sit at the ctle's output common mode through its load resistance.
     """
     vcc = corner()["vcc"]
-    codes = code_levels("tap", 1) | code_levels("ref", 0)
+    codes = tap_levels(1) | code_levels("ref", 0)
     for name in ("ode", "oee", "odo", "oeo"):
         codes |= code_levels(name, 0, signed=True)
-    ports = bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
+    ports = TAP_PORTS + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6)
     lines = ["* medrx clock path", ".option klu rshunt=1e12", *includes(["dfe", "clocking"]),
              *supply_lines(ramp=True), *bias_lines(powered=True),
              f"Vclock_cm clock_cm 0 PWL(0 0 {stimulus.grid_time(POWER_UP)} {vcc - CLOCK_BELOW_VCC:g})"]

@@ -1,5 +1,5 @@
-"""Code-step testbench: the binary tap and boost codes stepped across their major transitions
-while PRBS7 runs through the transistor slice.
+"""Code-step testbench: the tap and boost codes stepped across their major transitions while PRBS7
+runs through the transistor slice.
 
 Run by signoff as the command bench ``code_step``, at the typical corner only.
 """
@@ -16,14 +16,15 @@ from medrx import channel, characterise, lane, measure, stimulus
 UI = lane.UI
 WIDTHS = {"tap": 6, "boost": 5}
 
-# code bit drivers: a clk250 register output through 100 ohm
+# code line drivers: a clk250 register output through 100 ohm
 CODE_EDGE = 30e-12
 CODE_RESISTANCE = 100
 SKEW = 5e-12
 TAP_LIMIT = 0.126   # largest h1 the tap takes off, for the sampling instant (V)
 
-# A tap cell turns on faster than it turns off. A skewed step leads with the bits that push the tap
-# further the way it already goes, and with the switches turning off for the boost.
+# A tap cell turns on faster than it turns off. A skewed tap step lets every enable and complement
+# that rises lead those that fall, so cells turning on overlap those turning off for longer. A
+# skewed boost step lets the switches turning off lead.
 LEADING_LEVEL = {"tap": 1, "boost": 0}
 
 # The tap glitch peaks about 75 ps after the code edge starts, so each step starts that long
@@ -43,15 +44,16 @@ FIT_CURSORS = range(0, 3)
 SEQUENCE = [
     (None, "tap", 31, False, None),
     (None, "boost", 15, False, None),
-    (48, "tap", 32, False, 8),
-    (71, "tap", 31, True, 8),
-    (87, "tap", 3, False, 8),
-    (107, "boost", 16, True, 32),
-    (151, "boost", 15, False, 12),
+    (39, "tap", 32, False, 8),
+    (64, "tap", 31, True, 8),
+    (80, "tap", 3, False, 8),
+    (100, "boost", 16, True, 16),
+    (128, "boost", 15, False, 12),
 ]
-SENT_BITS = 171
-# the first code step comes at bit 48, so this bench keeps the lane's former 32 warm-up bits
-WARMUP_BITS = 32
+SENT_BITS = 148
+# The clocks run from 5.25 ns and the ck1g edges count from 6.05 ns, so 24 warm-up bits
+# leave bit 24 about 1.6 ns of running clock.
+WARMUP_BITS = 24
 
 
 def plan(sequence):
@@ -89,30 +91,37 @@ def step_time(t_first, bit):
     return float(stimulus.on_grid(t_first + bit * UI - STEP_AHEAD))
 
 
-def bit_edges(name, start, end, time, skewed):
-    """(bit index, time, level) of each code bit that changes in a step starting at time."""
-    count = WIDTHS[name]
-    before, after = lane.code_bits(start, count), lane.code_bits(end, count)
+def port_levels(name, code):
+    """Level of each slice port that carries the code: the tap as the logic's element enables and
+    complements, the boost as its bits."""
+    if name == "tap":
+        return characterise.tap_levels(code)
+    return characterise.code_levels(name, code, WIDTHS[name])
+
+
+def line_edges(name, start, end, time, skewed):
+    """(port, time, level) of each code line that changes in a step starting at time."""
+    before, after = port_levels(name, start), port_levels(name, end)
     changes = []
-    for index, (old, new) in enumerate(zip(before, after)):
-        if old == new:
+    for port, new in after.items():
+        if before[port] == new:
             continue
         late = skewed and new != LEADING_LEVEL[name]
-        changes.append((index, float(stimulus.on_grid(time + (SKEW if late else 0.0))), new))
+        changes.append((port, float(stimulus.on_grid(time + (SKEW if late else 0.0))), new))
     return changes
 
 
 def code_sources(initial, events, times):
-    """Sources of the stepped code bits, each rising with the supplies and driven through
+    """Sources of the stepped code lines, each rising with the supplies and driven through
     CODE_RESISTANCE with linear edges of CODE_EDGE from 20 to 80 percent."""
     ramp = float(stimulus.on_grid(CODE_EDGE * stimulus.RAMP_PER_20_80))
     corners = {}
     for name, code in initial.items():
-        for index, level in enumerate(lane.code_bits(code, WIDTHS[name])):
-            corners[f"{name}{index}"] = [(0.0, 0), (lane.POWER_UP, level)]
+        for port, level in port_levels(name, code).items():
+            corners[port] = [(0.0, 0), (lane.POWER_UP, level)]
     for event, time in zip(events, times):
-        for index, when, level in bit_edges(event["name"], event["start"], event["end"], time, event["skewed"]):
-            points = corners[f"{event['name']}{index}"]
+        for port, when, level in line_edges(event["name"], event["start"], event["end"], time, event["skewed"]):
+            points = corners[port]
             if when <= points[-1][0]:
                 raise ValueError("code edges overlap")
             points += [(when, points[-1][1]), (when + ramp, level)]
@@ -130,7 +139,7 @@ PROBES = (["padp", "padn", "ck1g", "c8p", "c8n", "vbt"] + lane.LANES + lane.ERRO
 
 def step_deck(sent, levels, initial, events, times, clock_phase, stop, output):
     """The slice from power-up, every converter output loaded by the first stage of a 1:8."""
-    stepped = {f"{name}{index}" for name in initial for index in range(WIDTHS[name])}
+    stepped = {port for name, code in initial.items() for port in port_levels(name, code)}
     lines = ["* medrx code step", ".option klu rshunt=1e12", *lane.includes(False, cmos=False),
              f'.include "{lane.LOADS}"', channel.spice_netlist(), "Xchannel txp txn padp padn channel"]
     lines += lane.powered_bench(sent, {name: level for name, level in levels.items() if name not in stepped},

@@ -80,7 +80,7 @@ def with_boost(levels, boost):
 
 
 SUPPLIES = {"vcc": "vcc", "vdd": "vdd", "vterm": "vcc", "vtx": "vcc"}
-CODE_PORTS = (bits("tap", 6) + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6))
+CODE_PORTS = (characterise.TAP_PORTS + bits("ref", 6) + bits("ode", 6) + bits("oee", 6) + bits("odo", 6) + bits("oeo", 6))
 SLICE_PORTS = (["padp", "padn", "ck8p", "ck8n"] + LANES + ERROR_LANES + ["ck1g"]
                + bits("trim", 4) + bits("boost", 5) + ["mute"] + CODE_PORTS
                + ["bias_en", "clock_en", "reset_n", "vterm", "vcc", "vdd", "vss"])
@@ -390,8 +390,9 @@ def cpu_seconds():
 
 def levels_of(codes):
     levels = {}
-    for name, count in [("trim", 4), ("boost", 5), ("tap", 6), ("ref", 6)]:
+    for name, count in [("trim", 4), ("boost", 5), ("ref", 6)]:
         levels.update(zip(bits(name, count), code_bits(codes[name], count)))
+    levels.update(characterise.tap_levels(codes["tap"]))
     for name in ["ode", "oee", "odo", "oeo"]:
         levels.update(zip(bits(name, 6), signed_code_bits(codes[name], 6)))
     levels["mute"] = 0

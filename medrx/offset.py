@@ -63,7 +63,7 @@ def instance(name, cell, nodes):
 
 def fixed_levels():
     levels = characterise.code_levels("trim", TRIM, 4) | characterise.code_levels("boost", BOOST, 5)
-    return levels | characterise.code_levels("tap", 0) | characterise.code_levels("ref", 0) | {"mute": 1}
+    return levels | characterise.tap_levels(0) | characterise.code_levels("ref", 0) | {"mute": 1}
 
 
 def code_sources(name, port):

@@ -128,3 +128,35 @@ def test_netlist_label_names_drawn_cells(tmp_path):
     assert characterise.netlist_label(path) == "extracted summer and slicer"
     path.write_text("* ctle\n.subckt ctle a b\n.ends ctle\n")
     assert characterise.netlist_label(path) == "schematic"
+
+
+def test_tap_levels_of_known_codes():
+    units = [f"tapunit{unit}" for unit in range(1, 16)]
+    levels = characterise.tap_levels(38)
+    assert [levels["tapbit0"], levels["tapbit1"]] == [0, 1]
+    assert [levels[name] for name in units] == [1] * 9 + [0] * 6
+    assert levels["tapbitc0"] == 1 and levels["tapbitc1"] == 0 and levels["tapunitc9"] == 0 and levels["tapunitc10"] == 1
+    assert characterise.tap_levels(3)["tapunit1"] == 0 and characterise.tap_levels(4)["tapunit1"] == 1
+    assert set(characterise.tap_levels(0)[name] for name in units) == {0}
+    assert set(characterise.tap_levels(63)[name] for name in units) == {1}
+
+
+def test_tap_levels_weigh_to_the_code():
+    for code in range(64):
+        levels = characterise.tap_levels(code)
+        assert list(levels) == characterise.TAP_PORTS
+        weight = levels["tapbit0"] + 2 * levels["tapbit1"] + 4 * sum(levels[f"tapunit{unit}"] for unit in range(1, 16))
+        assert weight == code
+        for enable, complement in zip(characterise.TAP_PORTS[:17], characterise.TAP_PORTS[17:]):
+            assert levels[complement] == 1 - levels[enable]
+
+
+@pytest.mark.parametrize("code", [64, -1, 2.5, "3", None])
+def test_tap_levels_refuse_a_bad_code(code):
+    with pytest.raises((ValueError, TypeError)):
+        characterise.tap_levels(code)
+
+
+def test_tap_nets_of_a_fixed_code():
+    assert characterise.tap_nets(63, "hi", "vss") == ["hi"] * 17 + ["vss"] * 17
+    assert characterise.tap_nets(1, "hi", "vss")[:3] == ["hi", "vss", "vss"]

@@ -44,37 +44,49 @@ def test_windows_that_overlap_fail():
         code_step.windows(code_step.plan(SEQUENCE), 32, 100)
 
 
-def test_tap_skew_leads_with_the_cells_turning_on():
-    up = code_step.bit_edges("tap", 31, 32, 1e-9, skewed=True)
-    assert [(index, level) for index, _, level in up] == [(0, 0), (1, 0), (2, 0), (3, 0), (4, 0), (5, 1)]
-    assert up[5][1] == pytest.approx(1e-9)
-    assert all(when == pytest.approx(1e-9 + code_step.SKEW) for _, when, _ in up[:5])
-    down = code_step.bit_edges("tap", 32, 31, 1e-9, skewed=True)
-    assert down[5][1] == pytest.approx(1e-9 + code_step.SKEW)
-    assert all(when == pytest.approx(1e-9) for _, when, _ in down[:5])
+def test_tap_skew_leads_with_the_lines_turning_on():
+    up = code_step.line_edges("tap", 31, 32, 1e-9, skewed=True)
+    assert [(port, level) for port, _, level in up] == [
+        ("tapbit0", 0), ("tapbit1", 0), ("tapunit8", 1), ("tapbitc0", 1), ("tapbitc1", 1), ("tapunitc8", 0)]
+    for _, when, level in up:
+        assert when == pytest.approx(1e-9 if level else 1e-9 + code_step.SKEW)
+    down = code_step.line_edges("tap", 32, 31, 1e-9, skewed=True)
+    assert [(port, level) for port, _, level in down] == [
+        ("tapbit0", 1), ("tapbit1", 1), ("tapunit8", 0), ("tapbitc0", 0), ("tapbitc1", 0), ("tapunitc8", 1)]
+    for _, when, level in down:
+        assert when == pytest.approx(1e-9 if level else 1e-9 + code_step.SKEW)
+
+
+def test_tap_step_of_several_units():
+    edges = code_step.line_edges("tap", 31, 3, 1e-9, skewed=False)
+    assert sorted(port for port, _, level in edges if level == 0) == sorted(f"tapunit{unit}" for unit in range(1, 8))
+    assert sorted(port for port, _, level in edges if level == 1) == sorted(f"tapunitc{unit}" for unit in range(1, 8))
 
 
 def test_boost_skew_leads_with_the_switches_turning_off():
-    up = code_step.bit_edges("boost", 15, 16, 1e-9, skewed=True)
-    assert up[4] == (4, pytest.approx(1e-9 + code_step.SKEW), 1)
+    up = code_step.line_edges("boost", 15, 16, 1e-9, skewed=True)
+    assert up[4] == ("boost4", pytest.approx(1e-9 + code_step.SKEW), 1)
+    assert [port for port, _, _ in up[:4]] == ["boost0", "boost1", "boost2", "boost3"]
     assert all(when == pytest.approx(1e-9) and level == 0 for _, when, level in up[:4])
-    down = code_step.bit_edges("boost", 16, 15, 1e-9, skewed=True)
-    assert down[4] == (4, pytest.approx(1e-9), 0)
+    down = code_step.line_edges("boost", 16, 15, 1e-9, skewed=True)
+    assert down[4] == ("boost4", pytest.approx(1e-9), 0)
 
 
 def test_aligned_edges_share_one_instant():
-    edges = code_step.bit_edges("boost", 15, 16, 1e-9, skewed=False)
+    edges = code_step.line_edges("tap", 32, 31, 1e-9, skewed=False)
     assert len({when for _, when, _ in edges}) == 1
 
 
 def test_code_sources_step_on_the_grid():
     events = code_step.plan([(None, "tap", 31, False, None), (40, "tap", 32, False, 8)])
     lines = code_step.code_sources({"tap": 31}, events, [3.0001e-9])
-    tap5 = next(line for line in lines if line.startswith("Vtap5 "))
-    assert tap5 == "Vtap5 tap5_src 0 PWL(0.00p 0 300.00p 0 3000.00p 0 3050.00p {vdd})"
-    tap0 = next(line for line in lines if line.startswith("Vtap0 "))
-    assert tap0.endswith("300.00p {vdd} 3000.00p {vdd} 3050.00p 0)")
-    assert "Rtap0 tap0_src tap0 100" in lines
+    rising = next(line for line in lines if line.startswith("Vtapunit8 "))
+    assert rising == "Vtapunit8 tapunit8_src 0 PWL(0.00p 0 300.00p 0 3000.00p 0 3050.00p {vdd})"
+    falling = next(line for line in lines if line.startswith("Vtapbit0 "))
+    assert falling.endswith("300.00p {vdd} 3000.00p {vdd} 3050.00p 0)")
+    assert next(line for line in lines if line.startswith("Vtapunitc9 ")).endswith("PWL(0.00p 0 300.00p {vdd})")
+    assert "Rtapbit0 tapbit0_src tapbit0 100" in lines
+    assert len([line for line in lines if line.startswith("V")]) == 34
 
 
 def test_code_sources_refuse_overlapping_edges():

@@ -35,7 +35,7 @@ def test_garbled_codes_file_fails(tmp_path):
 
 def test_committed_codes_read():
     codes, levels = lane.read_codes()
-    assert levels["boost0"] in (0, 1) and len([name for name in levels if name.startswith("tap")]) == 6
+    assert levels["boost0"] in (0, 1) and len([name for name in levels if name.startswith("tap")]) == 34
 
 
 def test_settling_of_an_exponential():

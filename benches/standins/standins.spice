@@ -23,8 +23,10 @@ Bop outp 0 V = v(vcc) - 0.3 + v(e) / 2
 Bon outn 0 V = v(vcc) - 0.3 - v(e) / 2
 .ends ctle
 
-.subckt summer inp inn tapp tapn outp outn tap0 tap1 tap2 tap3 tap4 tap5 vbt vcc vdd vss
-Btap t 0 V = 0.002 * ((v(tap0) > 0.6) + 2 * (v(tap1) > 0.6) + 4 * (v(tap2) > 0.6) + 8 * (v(tap3) > 0.6) + 16 * (v(tap4) > 0.6) + 32 * (v(tap5) > 0.6))
+.subckt summer inp inn tapp tapn outp outn bit0 bit1 unit1 unit2 unit3 unit4 unit5 unit6 unit7 unit8 unit9 unit10 unit11 unit12 unit13 unit14 unit15
++ bitc0 bitc1 unitc1 unitc2 unitc3 unitc4 unitc5 unitc6 unitc7 unitc8 unitc9 unitc10 unitc11 unitc12 unitc13 unitc14 unitc15 vbt vcc vdd vss
+Bunits u 0 V = (v(unit1) > 0.6) + (v(unit2) > 0.6) + (v(unit3) > 0.6) + (v(unit4) > 0.6) + (v(unit5) > 0.6) + (v(unit6) > 0.6) + (v(unit7) > 0.6) + (v(unit8) > 0.6) + (v(unit9) > 0.6) + (v(unit10) > 0.6) + (v(unit11) > 0.6) + (v(unit12) > 0.6) + (v(unit13) > 0.6) + (v(unit14) > 0.6) + (v(unit15) > 0.6)
+Btap t 0 V = 0.002 * ((v(bit0) > 0.6) + 2 * (v(bit1) > 0.6) + 4 * v(u))
 Bsum a 0 V = 1.0 * (v(inp) - v(inn)) - v(t) * tanh(20 * (v(tapp) - v(tapn)))
 Rp a b 100
 Cp b 0 80f
