@@ -29,11 +29,11 @@ XRtp tapps tapp 0 rppd w=2u l=1.66u
 XRtn tapns tapn 0 rppd w=2u l=1.66u
 
 * tap elements, every enable on one source and every complement on another, code 0 first
-Ven en 0 0
-Venc enc 0 {vdd}
+Velements elements 0 0
+Vcomplements complements 0 {vdd}
 
-Xsum inp inn tapp tapn outp outn en en en en en en en en en en en en en en en en en
-+ enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc enc vbt vcc vdd 0 summer
+Xsum inp inn tapp tapn outp outn elements elements elements elements elements elements elements elements elements elements elements elements elements elements elements elements elements
++ complements complements complements complements complements complements complements complements complements complements complements complements complements complements complements complements complements vbt vcc vdd 0 summer
 
 * inputs of the data and error slicers
 Xdata outp outn vbt vcc 0 slicer_inputs
@@ -43,8 +43,8 @@ Xerror outp outn vbt vcc 0 slicer_inputs
 op
 let x = 1000*(v(outp) - v(outn))
 set out0 = "$&x"
-alter Ven dc={vdd}
-alter Venc dc=0
+alter Velements dc={vdd}
+alter Vcomplements dc=0
 op
 let tap63_mv = $out0 - 1000*(v(outp) - v(outn))
 print tap63_mv

@@ -397,54 +397,15 @@ def dac_column(frame, cell, collector_channel, collector_net, row, gate_channel)
     switch(frame, width, DAC_RESISTOR_TOP - length - 0.61 - 0.6, lower, gate_channel, gate_net)
 
 
-# code logic on vdd
+# foot gate drive on vdd
 # each column holds a pmos above the gate channel and an nmos below it, as (width, length, drain,
 # gate, source)
 
-FIRST_STAGE = [
-    ((10.8, 0.13, "up4m", "tap5", "vdd"), (2.7, 0.13, "upper4n", "tap5", "vss")),
-    ((10.8, 0.13, "upper4n", "tap4", "up4m"), (2.7, 0.13, "upper4n", "tap4", "vss")),
-    ((6.0, 0.13, "upper8n", "tap5", "vdd"), (3.0, 0.13, "upper8n", "tap5", "vss")),
-    ((6.0, 0.13, "upper12n", "tap5", "vdd"), (6.0, 0.13, "upper12n", "tap5", "up12m")),
-    ((6.0, 0.13, "upper12n", "tap4", "vdd"), (6.0, 0.13, "up12m", "tap4", "vss")),
-    ((7.2, 0.13, "lo1m", "tap3", "vdd"), (1.8, 0.13, "lower1n", "tap3", "vss")),
-    ((7.2, 0.13, "lower1n", "tap2", "lo1m"), (1.8, 0.13, "lower1n", "tap2", "vss")),
-    ((3.6, 0.13, "lower2n", "tap3", "vdd"), (1.8, 0.13, "lower2n", "tap3", "vss")),
-    ((3.6, 0.13, "lower3n", "tap3", "vdd"), (3.6, 0.13, "lower3n", "tap3", "lo3m")),
-    ((3.6, 0.13, "lower3n", "tap2", "vdd"), (3.6, 0.13, "lo3m", "tap2", "vss")),
-    ((0.4, 0.13, "bitn0", "tap0", "vdd"), (0.2, 0.13, "bitn0", "tap0", "vss")),
-    ((0.6, 0.13, "bitn1", "tap1", "vdd"), (0.3, 0.13, "bitn1", "tap1", "vss")),
+LOGIC = [
     ((0.3, 1.0, "footgateb", "vbt", "vdd"), (1.0, 0.13, "footgateb", "vbt", "vss")),
     ((12.0, 0.13, "footgate", "footgateb", "vdd"), (6.0, 0.13, "footgate", "footgateb", "vss")),
 ]
-
-
-def o21ai(out, upper, lower, enable, name, wide, narrow, pulldown):
-    middle, shared = f"{name}m", f"{name}s"
-    return [
-        ((wide, 0.13, middle, upper, "vdd"), (pulldown, 0.13, shared, upper, "vss")),
-        ((wide, 0.13, out, lower, middle), (pulldown, 0.13, shared, lower, "vss")),
-        ((narrow, 0.13, out, enable, "vdd"), (pulldown, 0.13, out, enable, shared)),
-    ]
-
-
-def inverter(out, gate, wide, narrow):
-    return [((wide, 0.13, out, gate, "vdd"), (narrow, 0.13, out, gate, "vss"))]
-
-
-# each element's gate and its complement inverter stand together, in the order of the dac columns
-
-UPPER = ["vss", "upper4n", "upper8n", "upper12n"]
-LOWER = ["vss", "lower1n", "lower2n", "lower3n"]
-ENABLE = ["upper4n", "upper8n", "upper12n", "vdd"]
-ELEMENTS = {
-    "bit0": o21ai("bit0", "bitn0", "vss", "vdd", "b0", 1.25, 0.62, 1.0) + inverter("bitc0", "bit0", 0.5, 0.25),
-    "bit1": o21ai("bit1", "bitn1", "vss", "vdd", "b1", 2.0, 1.0, 1.6) + inverter("bitc1", "bit1", 0.8, 0.4),
-}
-for unit in range(1, 16):
-    ELEMENTS[f"unit{unit}"] = (o21ai(f"unit{unit}", UPPER[unit // 4], LOWER[unit % 4], ENABLE[unit // 4], f"g{unit}",
-                                     5.0, 2.5, 4.0) + inverter(f"unitc{unit}", f"unit{unit}", 2.0, 1.0))
-LOGIC = [column for cell in DACS[0] for column in ELEMENTS[cell[2]]] + FIRST_STAGE
+ELEMENT_PORTS = [cell[2] for dac in DACS for cell in dac]
 
 logic_x = []
 taps_x = []
@@ -458,6 +419,7 @@ for index, column in enumerate(LOGIC):
 taps_x.append(x)
 x_last = x
 RIGHT_TRUNKS = {"vbt": x_last + 4.0, "vss": x_last + 6.5, "vdd": x_last + 9.0, "footgate": x_last + 11.0}
+X_PORTS = x_last + 13.0
 
 # the gate channel shares a level among nets whose spans do not overlap
 
@@ -486,8 +448,9 @@ for x in taps_x:
 for net, x in RIGHT_TRUNKS.items():
     if net in spans:
         reach(net, x, x + 1.0)
-for bit in range(6):
-    reach(f"tap{bit}", spans[f"tap{bit}"][0] - 3.0, spans[f"tap{bit}"][1])
+# every element gate runs on to the right edge, where the logic's registers reach it
+for net in ELEMENT_PORTS:
+    reach(net, spans[net][0], X_PORTS)
 
 levels = []
 level_of = {}
@@ -531,6 +494,10 @@ for index in range(len(DACS[0])):
     if index < len(DACS[0]) - 1:
         ptap(ch3, x + PITCH / 2)
         ptap(ch5, x + PITCH / 2)
+
+
+for net in ELEMENT_PORTS:
+    ch4.add(net, spans[net][0], X_PORTS)
 
 
 def logic_column(frame, kind, device, channel):
@@ -608,8 +575,8 @@ port(ch2, "tapp", False)
 port(ch2, "tapn", True)
 port(ch1, "outp", False)
 port(ch1, "outn", True)
-for bit in range(6):
-    port(ch4, f"tap{bit}", False)
+for net in ELEMENT_PORTS:
+    port(ch4, net, True)
 port(row3, "vbt", True)
 port(ch0, "vcc", False)
 port(ch4, "vdd", True)
@@ -625,4 +592,4 @@ view.load_layout(OUT, "sg13g2")
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.path.join(ROOT, "build", "gds", "summer.png"), 1200, 540)
+view.save_image(os.path.join(ROOT, "build", "gds", "summer.png"), 760, 1000)
