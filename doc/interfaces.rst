@@ -63,7 +63,8 @@ Block          Ports, in order
 pad_esd        pad vcc vss
 termination    inp inn vcc vdd vss trim0 trim1 trim2 trim3
 ctle           inp inn outp outn boost0 .. boost4 mute vbt vcc vdd vss
-summer         inp inn tapp tapn outp outn tap0 .. tap5 vbt vcc vdd vss
+summer         inp inn tapp tapn outp outn bit0 bit1 unit1 .. unit15 bitc0 bitc1 unitc1 .. unitc15
+               vbt vcc vdd vss
 slicer         dp dn ckp ckn qp qn offset0 .. offset5 level0 .. level5 vbt vcc vdd vss
 cml_latch      dp dn ckp ckn qp qn vbt vcc vss
 cml_divider    ckp ckn ip in qp qn reset_n vbt vcc vdd vss
@@ -72,8 +73,10 @@ cml_to_cmos    inp inn out vbt vcc vdd vss
 bias           bias_en vbt vcc vdd vss
 =============  =====================================================================
 
-Code bits are listed least significant first. A latch is transparent while ``ckp`` is above
-``ckn``. Every ``ck`` input and every ``cml_divider`` output is at latch clock levels.
+Code bits are listed least significant first. The summer takes no tap code. Its ports are the
+element enables that the logic decodes from the tap code and their complements (summer notes). A
+latch is transparent while ``ckp`` is above ``ckn``. Every ``ck`` input and every ``cml_divider``
+output is at latch clock levels.
 
 Parasitics
 ----------

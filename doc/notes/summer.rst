@@ -6,16 +6,24 @@ slicers. A degenerated main pair carries the CTLE signal, and a tap pair, fully 
 other path's data slicer, subtracts a current set by a 6-bit DAC. Both pairs share the rppd loads,
 so the tap appears at the output in mV with no further gain.
 
-=============  ======  =============================================================
-Port           Dir     Level
-=============  ======  =============================================================
-inp, inn       in      CTLE output, common mode vcc - 0.3 V, linear to 600 mVppd
-tapp, tapn     in      CML data from the other path's data slicer (``qp``, ``qn``)
-outp, outn     out     common mode vcc - 0.2 V, to the path's data and error slicers
-tap0 .. tap5   in      tap code, vdd CMOS levels, least significant bit first
-vbt            in      tail bias line from ``bias``
-vcc, vdd, vss  supply
-=============  ======  =============================================================
+=================  ======  =============================================================
+Port               Dir     Level
+=================  ======  =============================================================
+inp, inn           in      CTLE output, common mode vcc - 0.3 V, linear to 600 mVppd
+tapp, tapn         in      CML data from the other path's data slicer (``qp``, ``qn``)
+outp, outn         out     common mode vcc - 0.2 V, to the path's data and error slicers
+bit0, bit1         in      enables of the bit 0 and bit 1 cells of the tap DAC, vdd levels
+unit1 .. unit15    in      enables of the 15 unit cells, vdd levels, thermometer order
+bitc0, bitc1       in      enables of the same cells of the complement DAC
+unitc1 .. unitc15  in      enables of the complement DAC's unit cells
+vbt                in      tail bias line from ``bias``
+vcc, vdd, vss      supply
+=================  ======  =============================================================
+
+Each enable drives one switch gate and comes straight from a clk250 register of the logic
+(``tap_enable`` and ``tap_complement``, logic notes). In the slice and the DFE parent the ports
+carry the prefix ``tap`` (``tapbit0``, ``tapunitc15``), and ``medrx.characterise.tap_levels`` gives
+their levels for a tap code in every testbench.
 
 Operation
 ---------
@@ -44,47 +52,27 @@ unit's 0.1 V over the emitter resistor plus a share of the Vbe difference, which
 step therefore moves by about 7 percent between -40 C and 105 C. The LMS adapts the code, and
 the model takes the step from the summer testbench at each corner.
 
-Code decoder
+Tap elements
 ------------
 
-The decoder is static CMOS on vdd inside the summer, written as LV MOS transistors in the kit's gate
-styles. It has two stages, and every DAC element passes through both, the two binary cells
-included, so a code step reaches all the switches within a few picoseconds of each other. An
-inverter after each element drives the element's complement cell.
+The summer holds no logic for the tap code. Unit k is on when bits 5 to 2 of the code, read as a
+number, are at least k, and bits 0 and 1 switch their own cells. The complement DAC takes the
+inverse of every enable. Both are decoded in the logic and leave one flop each, so a code step
+switches every element on one clk250 edge, and no gate of the summer stands between a register and
+a switch.
 
-The first stage forms the thresholds of each bit pair, inverted: a NOR (the pair is at least 1), an
-inverter of the pair's upper bit (at least 2) and a NAND (3). The upper pair is ``tap5`` and
-``tap4``, the lower pair ``tap3`` and ``tap2``. Bits 0 and 1 each pass through an inverter. In the
-second stage every element is an o21ai. Unit k is on when the upper pair exceeds k div 4, or equals
-it while the lower pair reaches k mod 4. The inputs that a unit does not use are tied to the rail
-that leaves its stack intact, so all fifteen units are the same gate with the same delay. The
-binary bits use the same gate with two inputs tied, scaled to their smaller switches.
+=========================  ===============  ==============================================
+Switches                   Width (um)       Reason
+=========================  ===============  ==============================================
+unit cells, both DACs      5, l = 0.13 um   about 6 percent of the 3.5 kohm cell, and a
+                                            small drain that recovers fast at turn-off
+bit 0 and bit 1 cells      1 and 2          in proportion to the cell current, so every
+                                            cell turns off at the same rate
+=========================  ===============  ==============================================
 
-=========================  ===============================  =============================================
-Devices                    Width (um), l = 0.13 um          Reason
-=========================  ===============================  =============================================
-unit switch                5                                about 6 percent of the 3.5 kohm cell, and a
-                                                            small drain that recovers fast at turn-off
-bit 0 and bit 1 switches   1 and 2                          in proportion to the cell current, so every
-                                                            cell turns off at the same rate
-unit o21ai                 NMOS 4, PMOS 5 in series and     drives the switch, the complement inverter
-                           2.5 in parallel                  and 2 fF of wire, with a pull-up weaker
-                                                            than the pull-down (design notes)
-bit 0 and bit 1 o21ai      0.25 and 0.4 of the unit gate    scaled to the switch loads
-complement inverters       1 / 2, and 0.25 / 0.5 and        drive the complement switches
-                           0.4 / 0.8 for the bits
-upper pair, first stage    inverter 3 / 6, NOR and NAND     7 or 8 gate inputs each, the fan-out of the
-                           with the drive of a 2.7 / 5.4    second stage
-                           and a 3 / 6 inverter
-lower pair, first stage    inverter 1.8 / 3.6, NOR and      4 gate inputs each
-                           NAND with the same drive
-bit 0 and bit 1 inverters  0.2 / 0.4 and 0.3 / 0.6          one scaled gate input each
-=========================  ===============================  =============================================
-
-The first-stage gates load the code inputs unequally. ``tap5`` drives 34.5 um of gate width,
-``tap4`` 25.5 um, ``tap3`` 21.6 um, ``tap2`` 16.2 um, ``tap1`` 0.9 um and ``tap0`` 0.6 um, and
-the register paths to them must be matched with these loads. The decoder and the complement inverters
-are 160 LV MOS devices, and they draw only leakage from vdd.
+Each enable port therefore loads its register with one switch gate (5 um of width for a unit, 1 or
+2 um for the binary cells) and the wire to it. The summer draws only the leakage of the foot drive
+from vdd.
 
 Tail foot
 ---------
@@ -124,9 +112,10 @@ vcc current (mA)                            2.18     1.96    1.97    2.37
 ==========================================  =======  ======  ======  ======
 
 Every step lies within 0.1 LSB of the mean, so the DAC is monotonic at every corner. The tap delays
-are measured from the crossing of ``tapp`` and ``tapn`` at code 24. The vdd current is the
+are measured from the crossing of ``tapp`` and ``tapn`` at code 24. The vdd current was the
 decoder's leakage, 13 to 33 nA. These figures were taken while the schematic still carried its
-estimated wire loads, which the extraction has since replaced (see Layout).
+estimated wire loads, which the extraction has since replaced (see Layout), and while the decoder
+stood inside the summer. The decoder takes no part in any of them but the vdd current.
 
 Design notes
 ------------
@@ -148,25 +137,29 @@ and the glitch moved the sampled summer output by 56 to 60 mV. The code-step tes
 made one error at each of its two tap steps, on such a bit, while every static bit at tap 31 and 32
 was decided correctly.
 
-Bits 2 to 5 therefore became thermometer units, decoded inside the summer so that its ports did not
-change. A step across 31 to 32 now exchanges one unit for the two binary cells, and what is left of
-the glitch comes from the same turn-off and from the relative timing of the elements. Three choices
-keep it small:
+Bits 2 to 5 therefore became thermometer units. A step across 31 to 32 now exchanges one unit for
+the two binary cells, and what is left of the glitch comes from the same turn-off and from the
+relative timing of the elements. The switches are half the width of the binary version's (6 percent
+of the cell resistor rather than 3), because a smaller drain is pulled less far below vss and
+recovers sooner.
 
-- every element passes through the same two gate stages, with the first stage sized to its fan-out,
-- the switches are half the width of the binary version's (6 percent of the cell resistor rather
-  than 3), because a smaller drain is pulled less far below vss and recovers sooner,
-- the element gates pull up more weakly than they pull down, which delays the cells that turn on
-  against those that turn off.
+The first thermometer version decoded the code inside the summer, so that its ports did not change.
+It had two static CMOS stages on vdd (NOR, inverter and NAND of each bit pair, then one o21ai an
+element with a pull-up weaker than its pull-down) and an inverter for every complement cell, 160
+LV MOS devices a summer. Every transistor run of the slice evaluated them at every time step, and in
+the drawn summer they stood in a row beside the DAC, which made the block 564 um wide and the
+element gate wires up to 400 um long. The decoder and the complement drive were therefore moved
+into the logic (logic notes), which registers every enable and complement on clk250, and the
+summer's code ports became the element enables.
 
 The code-step notes give the disturbance that remains. A trial that also pulled each off cell's
 switch drain up to vdd less a threshold (an LV NMOS gated by the element's complement) left the
 disturbance where it was and did not help the operating point below, so it was not kept.
 
-The decoders cost simulation time. With both summers' decoders the code-step transient took 862
-CPU s against 562 s, and the lane testbench (typical, ``signoff sim`` with the lane bench) took 1470
-CPU s in all, of which 966 s for the transient, with 0 errors in 127 bits, an eye of 206 mVppd and
-0.87 UI, the trained tap at 0 and a DFE loop margin of 44.5 ps, as before.
+The decoders inside the summers cost simulation time. With both of them the code-step transient
+took 862 CPU s against 562 s with the binary DAC, and the lane testbench (typical, ``signoff sim``
+with the lane bench) took 1470 CPU s in all, of which 966 s for the transient, with 0 errors in 127
+bits, an eye of 206 mVppd and 0.87 UI, the trained tap at 0 and a DFE loop margin of 44.5 ps.
 
 The off cells' emitters float, as in the binary DAC, but there are now 34 of them instead of 12.
 The ``dfe_summer`` operating points failed under Sparse at typical, and under KLU with a 1 Tohm
@@ -193,16 +186,16 @@ The summer is drawn by ``layout/summer.py`` with the kit's KLayout PCells (npn13
 sg13_lv_nmos and sg13_lv_pmos, ptap1 and ntap1), placed and wired by the script. ``make layout``
 writes ``build/gds/summer.gds`` and ``make layout-plot`` copies its picture to
 ``doc/layout_summer.png``. Each device of the schematic, with every ``m`` counted, is one drawn
-device (48 HBTs, 46 rppd, one rhigh and 204 MOS). The foot ``XMf`` is drawn as six 20 um
-transistors, one under each tail unit, so the extraction lists 299 devices where the schematic
-has 286 lines.
+device (48 HBTs, 46 rppd, one rhigh and 44 MOS). The foot ``XMf`` is drawn as six 20 um
+transistors, one under each tail unit, so the layout holds 139 devices where the schematic has 126
+lines.
 
 .. image:: ../layout_summer.png
 
 Floorplan
 ~~~~~~~~~
 
-The block is 564 um wide and 245 um tall. The analog part is built in rows, from the top:
+The block is 187 um wide and 245 um tall (45,977 um\ :sup:`2`). It is built in rows, from the top:
 
 #. vcc track, the two loads and the cascode's base resistors (54 um and 38 um, standing at the
    left edge),
@@ -215,10 +208,10 @@ The block is 564 um wide and 245 um tall. The analog part is built in rows, from
 #. the gate channel,
 #. the complement DAC row, mirrored about the gate channel.
 
-The code logic (decoder, complement drive and the foot's gate drive, 82 PMOS and 82 NMOS) stands
-in one row to the right of the DAC rows, its PMOS above the gate channel and its NMOS below. Each
-element's o21ai stands next to the inverter that drives its complement cell, in the order of the
-DAC columns, and the first decoder stage comes last. An ntap and a ptap sit every eight columns.
+The foot's gate drive (two PMOS and two NMOS) stands to the right of the DAC rows, its PMOS above
+the gate channel and its NMOS below, with an ntap and a ptap beside it. Every element gate runs on
+its own level of the gate channel from its switch to the right edge, where it is labelled as a
+port, so the logic's registers reach all 34 switches from one side.
 
 Metal3 tracks run across the channels between the rows. A connection from the row below a channel
 rises to its track on Metal2 and one from the row above drops on Metal4, so the stubs of the two
@@ -263,45 +256,45 @@ Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
 The schematic no longer carries estimated wire loads. The extraction (Magic, capacitance only)
-supplies them, 4.19 pF in all (``summer.wiring_fF``), most of it on the logic's wires. The nets
-that carried an estimate, and the logic's longest wires:
+supplies them, 992 fF in all (``summer.wiring_fF``, ``signoff run signoff/summer.toml``), against
+4.19 pF while the decoder stood beside the DAC. The nets that carried an estimate:
 
-=====================  ===========  ==================
-Net                    Estimate     Extracted
-=====================  ===========  ==================
-outp, outn             4 fF         8.9, 8.2 fF
-emitp, emitn           3 fF         16.9, 15.1 fF
-taptail                3 fF         9.5 fF
-dacsum                 3 fF         53.0 fF
-cascb                  2 fF         40.6 fF
-compcm                 3 fF         64.5 fF
-unit1 to unit15        2 fF         66 to 115 fF
-unitc1 to unitc15      2 fF         46 to 78 fF
-bit0, bitc0            2 fF         62.5, 48.6 fF
-upper4n, lower1n       none         196, 163 fF
-=====================  ===========  ==================
+=====================  ===========  ========================  ==================
+Net                    Estimate     Extracted, with decoder   Extracted
+=====================  ===========  ========================  ==================
+outp, outn             4 fF         8.9, 8.2 fF               8.9, 8.2 fF
+emitp, emitn           3 fF         16.9, 15.1 fF             16.9, 15.1 fF
+taptail                3 fF         9.5 fF                    9.5 fF
+dacsum                 3 fF         53.0 fF                   53.0 fF
+cascb                  2 fF         40.6 fF                   40.6 fF
+compcm                 3 fF         64.5 fF                   64.5 fF
+unit1 to unit15        2 fF         66 to 115 fF              13.9 to 21.7 fF
+unitc1 to unitc15      2 fF         46 to 78 fF               9.0 to 25.7 fF
+bit0, bitc0            2 fF         62.5, 48.6 fF             24.5, 25.0 fF
+bit1, bitc1            2 fF                                   12.9, 7.3 fF
+=====================  ===========  ========================  ==================
 
 The emitter tracks run across all six tail units. The DAC nodes ``dacsum`` and ``compcm`` span
 the 120 um arrays, and ``compcm`` also runs down the left edge to the complement row. Both sit
 below a common-base stage, which hides them from the outputs (``dacsum`` with the cascode's
 1/gm gives about 2 ps). Of the output's extracted load, 2.0 fF lies between ``outp`` and ``outn``.
 
-The element gates carry 30 to 60 times the estimate, because the logic stands beside the DAC rows
-and every gate wire runs from its element to its column, up to 400 um. The decoder was sized for
-the estimate, so its edges on the extracted summer are slower than on the schematic.
-The code-step testbench with the extracted summer (``signoff sim`` of bench ``code_step`` with
-the summer's layout added to the project's configuration, typical, 127 bits, 1,053 CPU s) made
-no error. The summer's disturbance grew from 6.6 to 9.9 mV at the tap step 31 to 32 and from 14.2
-to 20.1 mV at 32 to 31, and the static eyes at tap 31 and 32 fell from 64 and 83 mVppd to 60 and
-73 mVppd. A decoder placed under the DAC columns, one element beside each switch, would shorten
-these wires to tens of um.
+The element gates carry what the register outputs in the logic must drive inside the block: one
+switch and a Metal3 level of 35 to 160 um to the right edge, 7 to 26 fF. With the decoder beside
+the DAC rows they carried 30 to 60 times the estimate, because every gate wire ran from its o21ai
+to its column, up to 400 um. The code-step testbench with that extracted summer (``signoff sim`` of
+bench ``code_step`` with the summer's layout added to the project's configuration, typical, 127
+bits, 1,053 CPU s) made no error, while the summer's disturbance grew from 6.6 to 9.9 mV at the tap
+step 31 to 32 and from 14.2 to 20.1 mV at 32 to 31, and the static eyes at tap 31 and 32 fell from
+64 and 83 mVppd to 60 and 73 mVppd. The code-step notes give the figures with the enables driven
+from registers.
 
 Checks
 ~~~~~~
 
 ``signoff run signoff/summer.toml`` passes every check. The kit's KLayout deck finds no DRC
-violation (antenna and density rules are not run). LVS matches 286 devices (parallel devices
-merged) and 16 ports. The project's row holds the tap at code 63 to 101 to 151 mV (63 steps of
+violation (antenna and density rules are not run). LVS matches 126 devices (parallel devices
+merged) and 44 ports. The project's row holds the tap at code 63 to 101 to 151 mV (63 steps of
 2 mV within 20 percent) on the extracted summer at every corner.
 
 Testbench ``summer_tap``: inputs at the CTLE's common mode through the CTLE's load resistors,
@@ -321,22 +314,25 @@ fast       133.3 mV      133.3 mV      61.2 GHz      81.1 GHz      7.1 ps       
 
 The columns give the schematic (sch.) without wire loads and the extracted layout (ext.). Settle
 is the time from the crossing of ``tapp`` and ``tapn`` (15 ps edges) to 90 percent of the output
-step at code 63.
+step at code 63. The extracted columns are those of the summer without its decoder (``signoff run
+signoff/summer.toml``), which equal the figures of the summer with it to the digits shown. The
+schematic columns were taken with the decoder.
 
 The tap is a DC figure and does not move. The bandwidth rises after extraction because the
 emitter capacitance of the degenerated main pair lifts the gain at high frequency more than the
 added output load lowers it (peaking stays below 0.02 dB). The tap settles about 2 ps later, from
 the extra load on ``taptail`` and on the outputs.
 
-In the lane at the typical corner, with the extracted summer in both paths and the codes trained
-on the model (boost 26, tap 0, ref 30), the 127 PRBS7 bits had no error, the worse path's eye was
-208 mVppd and 0.87 UI and the DFE loop margin was 42.2 ps (``signoff sim`` of the lane bench with
-the summer's layout added to the project's configuration, corner typical). The run took 2,010 CPU
-s, 1,212 s of them in the transient, on a machine loaded with other runs: the clocking
-characterisation, which holds no summer, took 125 s against 56 s in an earlier run.
+In the lane at the typical corner, with the extracted summer (decoder still inside) in both paths
+and the codes trained on the model (boost 26, tap 0, ref 30), the 127 PRBS7 bits had no error, the
+worse path's eye was 208 mVppd and 0.87 UI and the DFE loop margin was 42.2 ps (``signoff sim`` of
+the lane bench with the summer's layout added to the project's configuration, corner typical). The
+run took 2,010 CPU s, 1,212 s of them in the transient, on a machine loaded with other runs: the
+clocking characterisation, which holds no summer, took 125 s against 56 s in an earlier run.
 
 The planted layout fault ``layout_summer_tap_crossed`` wires ``tapn`` to the tap transistor on
-``outp`` and ``tapp`` to the one on ``outn``. LVS refuses it.
+``outp`` and ``tapp`` to the one on ``outn``. LVS refuses it (``signoff run signoff/summer.toml``,
+faults).
 
 Drawing failures
 ~~~~~~~~~~~~~~~~
@@ -363,7 +359,8 @@ LVS, 48 HBTs against 22 merged             Each DAC cell and tail unit had its o
                                            30 um off centre; both now sit at the centre
                                            (9.5 fF).
 Element gates at 154 to 180 fF             The complement inverters stood at the far end of the
-                                           logic row; each now stands beside its o21ai, and the
+                                           logic row; each then stood beside its o21ai, and the
                                            channel's levels are narrower and further apart
-                                           (66 to 115 fF).
+                                           (66 to 115 fF). With the decoder in the logic they
+                                           carry 7 to 26 fF.
 =========================================  ===================================================
