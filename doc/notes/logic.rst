@@ -23,6 +23,8 @@ idle                     in   1       asynchronous
 term_trim                out  4       clk250 register, never adapted
 ctle_code                out  5       clk250 register (boost)
 tap_code, ref_code       out  6       clk250 registers, unsigned
+tap_enable               out  17      clk250 registers, the summers' tap DAC elements
+tap_complement           out  17      clk250 registers, the complement DAC's elements
 offset_de to offset_eo   out  6       clk250 registers, two's complement
 bias_en, clock_en        out  1       cfg_clk registers
 divider_reset_n, mute    out  1       cfg_clk registers
@@ -114,6 +116,29 @@ negative above boost 21 and the tap can only subtract.
 
 The LMS keeps adapting in active. It stops when ``adapt`` falls, and ``frozen`` is raised only when
 calibrate, adapt and run are all low in the clk250 domain.
+
+Tap elements
+------------
+
+The tap DAC of each summer has a bit 0 cell, a bit 1 cell and fifteen equal units that bits 5 to 2
+switch in thermometer order, and a complement DAC of the same elements that takes the inverse
+(summer notes). ``tap_decoder`` decodes ``tap_code`` into the element enables and registers them
+and their complements on clk250. The summers take both words as static levels and hold no logic.
+
+==============  ===================  ======================================================
+Bit             Element              On when
+==============  ===================  ======================================================
+0               bit 0 cell           ``tap_code[0]``
+1               bit 1 cell           ``tap_code[1]``
+k + 1           unit k (1 to 15)     ``tap_code[5:2]`` is at least k
+==============  ===================  ======================================================
+
+``tap_complement`` is the inverse of ``tap_enable`` bit for bit. Every enable and every complement
+leaves a flop of its own, and no gate follows it, so a code step moves all 34 switch gates on one
+clk250 edge, apart from the skew of the flop outputs and their wires. The elements follow
+``tap_code`` one clk250 cycle later and reset to those of tap 32, the reset code. The tap register,
+its read-back and its write at 0x12 still act on ``tap_code``, which stays a port. The flow's SDC
+gives both words the output window of the other codes.
 
 Offset calibration
 ------------------
@@ -277,7 +302,10 @@ fault_idle             idle asked for during that training is served in the faul
                        ends in active with an eye of at least 90 percent of the best
 register_refusal       unmapped and read-only addresses, out-of-range codes, settings and command
                        bits, and a code write while one is pending are refused, set their flag and
-                       change no register
+                       change no register. Then every tap code from 0 to 63 is written at 0x12, and
+                       once ``tap_code`` has held it for a clk250 cycle, ``tap_enable`` and
+                       ``tap_complement`` must equal the levels that
+                       ``medrx.characterise.tap_levels`` gives the testbenches for that code.
 =====================  ==============================================================================
 
 Results of ``make trace`` (logic bench, model at typical, seeds fixed):
@@ -304,6 +332,9 @@ settled there. The eye given up is 2.2 mVppd (1.2 percent). The trace of this tr
 
 ``medrx.train`` uses the same harness to train the logic on any corner's table for the lane
 testbench and writes the codes in the format of ``tests/cases/lane_codes.toml``.
+
+With unit k decoded as on above k rather than at k, in a copy of the logic, the register_refusal
+case counted 60 failures (codes 4 to 63) and every other case none.
 
 The planted fault ``tests/faults/logic_clock_before_release.patch`` raises clock_en before the
 dividers are released at wake. It fails the control_order case (three failures) and leaves every
