@@ -1,6 +1,4 @@
-module tap_decoder #(
-    parameter logic [5:0] RESET_CODE = 6'd32
-) (
+module tap_decoder (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [5:0]  code,
@@ -18,12 +16,14 @@ module tap_decoder #(
         return result;
     endfunction
 
-    // Every enable and every complement has a flop of its own, so all the summers' switches move on
-    // one clk250 edge and no gate stands between a flop and its switch.
+    // Every enable and complement leaves a flop of its own with no gate behind it, so one clk250
+    // edge moves all the summers' switches. The kit has no flop that sets, and a set flop is built
+    // as a reset flop with an inverter at its output, so both words reset to zero: every element of
+    // both dacs stays off until clk250 first runs.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable     <= elements(RESET_CODE);
-            complement <= ~elements(RESET_CODE);
+            enable     <= '0;
+            complement <= '0;
         end else begin
             enable     <= elements(code);
             complement <= ~elements(code);
