@@ -44,16 +44,16 @@ FIT_CURSORS = range(0, 3)
 SEQUENCE = [
     (None, "tap", 31, False, None),
     (None, "boost", 15, False, None),
-    (39, "tap", 32, False, 8),
-    (64, "tap", 31, True, 8),
-    (80, "tap", 3, False, 8),
-    (100, "boost", 16, True, 16),
-    (128, "boost", 15, False, 12),
+    (33, "tap", 32, False, 8),
+    (57, "tap", 31, True, 8),
+    (69, "tap", 3, False, 8),
+    (89, "boost", 16, True, 16),
+    (117, "boost", 15, False, 12),
 ]
-SENT_BITS = 148
-# The clocks run from 5.25 ns and the ck1g edges count from 6.05 ns, so 24 warm-up bits
-# leave bit 24 about 1.6 ns of running clock.
-WARMUP_BITS = 24
+SENT_BITS = 129
+# 16 warm-up bits give the first compared bit 16 UI of channel history and more than 2 ns of
+# running clock.
+WARMUP_BITS = 16
 
 
 def plan(sequence):
@@ -338,7 +338,9 @@ def main(argv=None):
     for label, kind, start, end in rows:
         print(f"window {label} ({kind}): bits {start} to {end}")
 
-    stop = lane.DATA_START + len(sent) * UI + pulse["t_pad"] + lane.CONVERTER_LATENCY + lane.STOP_AFTER
+    # The ck1g edge that reads the last bit comes about 0.8 ns after that bit reaches the pads, so
+    # the run ends at the converter latency without the lane's further margin.
+    stop = lane.DATA_START + len(sent) * UI + pulse["t_pad"] + lane.CONVERTER_LATENCY
     deck = step_deck(sent, levels, initial, events, times, phase, stop, "code_step.txt")
     lane.run_ngspice(deck, folder, "code_step")
     waves = {name.replace("xslice.", ""): values for name, values in lane.read_waves(folder / "code_step.txt").items()}
