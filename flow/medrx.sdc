@@ -27,7 +27,7 @@ set_output_delay {*}$word_side -max 2.0 $word_outputs
 set_output_delay {*}$word_side -min 0.0 -add_delay $word_outputs
 
 # codes have no clock at the DACs, and the window keeps every bit of one step within 2 ns of its clk250 edge
-set code_outputs [get_ports {term_trim[*] ctle_code[*] tap_code[*] ref_code[*] offset_de[*] offset_ee[*] offset_do[*] offset_eo[*]}]
+set code_outputs [get_ports {term_trim[*] ctle_code[*] tap_code[*] tap_enable[*] tap_complement[*] ref_code[*] offset_de[*] offset_ee[*] offset_do[*] offset_eo[*]}]
 set_output_delay {*}$word_side -max 2.0 $code_outputs
 set_output_delay {*}$word_side -min 0.0 -add_delay $code_outputs
 
