@@ -136,9 +136,20 @@ k + 1           unit k (1 to 15)     ``tap_code[5:2]`` is at least k
 ``tap_complement`` is the inverse of ``tap_enable`` bit for bit. Every enable and every complement
 leaves a flop of its own, and no gate follows it, so a code step moves all 34 switch gates on one
 clk250 edge, apart from the skew of the flop outputs and their wires. The elements follow
-``tap_code`` one clk250 cycle later and reset to those of tap 32, the reset code. The tap register,
-its read-back and its write at 0x12 still act on ``tap_code``, which stays a port. The flow's SDC
-gives both words the output window of the other codes.
+``tap_code`` one clk250 cycle later. The tap register, its read-back and its write at 0x12 still
+act on ``tap_code``, which stays a port.
+
+Both words reset to zero, so every element of both DACs is off from ``rst_n`` until clk250 first
+runs, while ``tap_code`` shows the reset code 32. The kit has no flop with a set input, and a first
+version that reset the elements to those of tap 32 came out of synthesis with an inverter behind
+each of the 17 flops that reset high. Until clk250 has run for three cycles the summers therefore
+carry no tap or complement current, and each output sits higher by 0.33 mA across its 190 ohm load
+(about 60 mV). Calibration starts only after that, because ``calibrate`` crosses into clk250
+through a synchroniser that is held by the same reset.
+
+The flow's SDC gives both words the output window of the other codes. In the routed logic (``make
+flow``) each of the 34 outputs is a ``sg13g2_dfrbpq_1`` whose output passes only the ``sg13g2_buf_1``
+that the flow puts on every output port.
 
 Offset calibration
 ------------------
