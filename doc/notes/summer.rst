@@ -314,9 +314,9 @@ fast       133.3 mV      133.3 mV      61.2 GHz      81.1 GHz      7.1 ps       
 
 The columns give the schematic (sch.) without wire loads and the extracted layout (ext.). Settle
 is the time from the crossing of ``tapp`` and ``tapn`` (15 ps edges) to 90 percent of the output
-step at code 63. The extracted columns are those of the summer without its decoder (``signoff run
-signoff/summer.toml``), which equal the figures of the summer with it to the digits shown. The
-schematic columns were taken with the decoder.
+step at code 63. Both columns are those of the summer without its decoder (``signoff run
+signoff/summer.toml``, and the command above with ``--schematic`` at the four corners), and they
+equal the figures of the summer with it to the digits shown.
 
 The tap is a DC figure and does not move. The bandwidth rises after extraction because the
 emitter capacitance of the degenerated main pair lifts the gain at high frequency more than the
