@@ -47,10 +47,10 @@ SEQUENCE = [
     (33, "tap", 32, False, 8),
     (57, "tap", 31, True, 8),
     (69, "tap", 3, False, 8),
-    (89, "boost", 16, True, 16),
-    (117, "boost", 15, False, 12),
+    (89, "boost", 16, True, 12),
+    (113, "boost", 15, False, 8),
 ]
-SENT_BITS = 129
+SENT_BITS = 121
 # 16 warm-up bits give the first compared bit 16 UI of channel history and more than 2 ns of
 # running clock.
 WARMUP_BITS = 16
