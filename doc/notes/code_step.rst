@@ -2,7 +2,8 @@ Code-step testbench
 ===================
 
 A settled sign-sign LMS dithers by one step. The CTLE boost bank is binary weighted, and the tap
-DAC is binary in bits 0 and 1 and thermometer coded in bits 2 to 5 (summer notes). The code-step
+DAC is binary in bits 0 and 1 and thermometer coded in bits 2 to 5, with its element enables
+decoded and registered in the logic (summer and logic notes). The code-step
 testbench (``medrx/code_step.py``, bench ``code_step``) steps each code across its binary major
 transition (tap 31 to 32, boost 15 to 16) and back while PRBS7 runs, and counts the errors that
 the steps make. It runs at the typical corner only.
@@ -14,9 +15,11 @@ each of the ten converter outputs is loaded by the input devices of a first 1:2 
 power-up, and the clock phase is set by the lane's rule from a characterisation at the boost of the
 run. Trim, reference and offsets come from ``tests/cases/lane_codes.toml``.
 
-Each stepped code bit is driven as a clk250 register output: a source through 100 ohm with linear
-edges of 30 ps from 20 to 80 percent, which rises with the supplies at power-up. Every step instant
-lies on the bench grid.
+Every line of a stepped code is driven as a clk250 register output: a source through 100 ohm with
+linear edges of 30 ps from 20 to 80 percent, which rises with the supplies at power-up. For the tap
+these are the 34 element enables and complements that the logic registers (``tapbit0`` to
+``tapunitc15``), with their levels from ``medrx.characterise.tap_levels``, and for the boost its five
+bits. Every step instant lies on the bench grid.
 
 Sequence
 --------
@@ -30,31 +33,35 @@ Only the tap moves from 31 to 3 between the parts, in a settling window that the
 =====  ==========  ================  =============================================================
 Bit    Time (ns)   Step              Edges
 =====  ==========  ================  =============================================================
-48     9.4310      tap 31 to 32      aligned
-71     10.8685     tap 32 to 31      bits 0 to 4 rise, tap5 falls 5 ps later
-87     11.8685     tap 31 to 3       aligned, settling window
-107    13.1185     boost 15 to 16    bits 0 to 3 fall, boost4 rises 5 ps later
-151    15.8685     boost 16 to 15    aligned
+33     8.4893      tap 31 to 32      aligned
+57     9.9893      tap 32 to 31      bit0, bit1 and unitc8 rise, unit8, bitc0 and bitc1 fall 5 ps
+                                     later
+69     10.7393     tap 31 to 3       aligned, settling window
+89     11.9893     boost 15 to 16    bits 0 to 3 fall, boost4 rises 5 ps later
+113    13.4893     boost 16 to 15    aligned
 =====  ==========  ================  =============================================================
 
 One step of each code has aligned edges and the other a skew of 5 ps in the worse order. A tap
-cell turns on faster than it turns off (see the summer notes), so the binary tap DAC glitched
-towards code 63, and the skewed tap step lets the rising bits lead. A level shifter pulls a switch gate down faster
-than it pulls it up, so the boost passes through low codes, and the skewed boost step lets the
-falling bits lead.
+cell turns on faster than it turns off (see the summer notes), so the skewed tap step lets every
+enable and complement that rises lead those that fall, which stretches the time in which old and
+new cells conduct together. A level shifter pulls a switch gate down faster than it pulls it up, so
+the boost passes through low codes, and the skewed boost step lets the falling bits lead.
 
 Each step starts 75 ps ahead of the sampling instant of its bit, where the glitch of the binary tap
-DAC peaked at the summer output. The summer's code decoder adds two gate delays, so the thermometer
-DAC moves about one bit later, still inside the step window. Each tap step starts a run of three equal bits, the pattern that an over-large tap
-closes. The first 32 bits are warm-up as in the lane.
+DAC peaked at the summer output. The enables reach the switches straight from their registers, as
+the bits of the binary DAC did. Each tap step starts a run of three equal bits, the pattern that an
+over-large tap closes. The first 16 bits are warm-up, which gives the first compared bit 16 UI of
+channel history and more than 2 ns of running clock.
 
 Windows and figures
 -------------------
 
-A step window runs from 4 bits ahead of the step to 8 bits after a tap step, 32 after the boost
-step up and 12 after the boost step down. Static windows fill the bits between and carry the code
-in force. The decisions are read at the eight data converter outputs on the ck1g edges and aligned with
-the lane's alignment over all compared bits.
+A step window runs from 4 bits ahead of the step to 8 bits after a tap step or the boost step
+down and 12 after the boost step up, whose switch gates settle within 1 ns (CTLE notes). Static
+windows fill the bits between and carry the code in force. The decisions are read at the eight data
+converter outputs on the ck1g edges and aligned with the lane's alignment over all compared bits.
+The transient ends at the lane's converter latency (1.6 ns) after the last bit reaches the pads,
+about 0.6 ns after the ck1g edge that reads it.
 
 ======================  ========================================================================
 Figure                  Meaning

@@ -373,3 +373,9 @@ Writes lost at the release of reset
 Lane order as an unpacked parameter
    Icarus does not accept an unpacked array parameter, so the lane order is a packed 24-bit
    constant.
+
+Inverters behind the tap element flops
+   The tap elements first reset to those of tap 32. The kit has no flop with a set input, so
+   synthesis built each of the 17 flops that reset high as a reset flop between two inverters, and
+   those outputs reached the summers one gate later than the others. Both words now reset to zero,
+   and every output comes from a flop.

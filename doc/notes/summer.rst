@@ -330,6 +330,9 @@ the lane bench with the summer's layout added to the project's configuration, co
 run took 2,010 CPU s, 1,212 s of them in the transient, on a machine loaded with other runs: the
 clocking characterisation, which holds no summer, took 125 s against 56 s in an earlier run.
 
+The tap testbench first named the source of every enable ``Ven``, which the bias enable already
+used, and ngspice stopped at every corner. The sources are now ``Velements`` and ``Vcomplements``.
+
 The planted layout fault ``layout_summer_tap_crossed`` wires ``tapn`` to the tap transistor on
 ``outp`` and ``tapp`` to the one on ``outn``. LVS refuses it (``signoff run signoff/summer.toml``,
 faults).
