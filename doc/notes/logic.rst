@@ -376,6 +376,6 @@ Lane order as an unpacked parameter
 
 Inverters behind the tap element flops
    The tap elements first reset to those of tap 32. The kit has no flop with a set input, so
-   synthesis built each of the 17 flops that reset high as a reset flop between two inverters, and
-   those outputs reached the summers one gate later than the others. Both words now reset to zero,
+   synthesis built each of the 17 flops that reset high as a reset flop of the inverse with an
+   inverter at its output, and those outputs reached the summers one gate later than the others. Both words now reset to zero,
    and every output comes from a flop.
