@@ -3,9 +3,11 @@ wake_order: clocking parent through two stops and restarts in the sequencer's or
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * one cfg_clk period is 8 ns and the sequencer spaces each step by four of them
+* the deck spaces each step by one period, the shortest the sequencer could give, because the
+* bench clock must run through every wait and the four-period waits tripled the transient
 * clock_en rises half a bench clock period off the grid of its falls, which leaves the dividers
 * in different states at the two stops at every corner
-.param period=125p spacing=32n hold=8n late={period/2}
+.param period=125p spacing=8n hold=8n late={period/2}
 .param start0={8n+late} stop1={8n+20*period}
 .param assert1={stop1+spacing} release1={assert1+hold} start1={release1+spacing+late} stop2={release1+spacing+21*period}
 .param assert2={stop2+spacing} release2={assert2+hold} start2={release2+spacing+late} finish={start2+2.75n}
@@ -98,6 +100,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wake_order.txt bench c8 c4i c4q c2e c2o c1 v(ck1g) v(clock_en) v(reset_n) v(vdd)
-rusage totalcputime
+rusage all
 .endc
 .end

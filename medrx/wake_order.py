@@ -19,8 +19,7 @@ RATIOS = {"c4i": 2, "c4q": 2, "c2e": 4, "c2o": 4, "ck1g": 8}
 SLIP = CLOCK_PERIOD / 2
 
 WINDOW = 2.5e-9
-FROZEN_AFTER = 10e-9
-BEFORE_RELEASE = 0.1e-9
+BEFORE_RESET = 0.1e-9
 COLUMNS = ["bench", "c8", "c4i", "c4q", "c2e", "c2o", "v(ck1g)", "v(clock_en)", "v(reset_n)", "v(vdd)"]
 
 
@@ -121,14 +120,18 @@ def figures(waves):
     starts, stops = controls(waves)
     if starts.size != 3 or stops.size != 2:
         raise ValueError(f"clock_en rose {starts.size} times and fell {stops.size} times, against 3 and 2")
-    releases = crossings(waves["time"], waves["v(reset_n)"] - waves["v(vdd)"] / 2, True)
-    if releases.size != 3:
-        raise ValueError(f"reset_n rose {releases.size} times, against 3")
-    result = {f"release_state_{index}": state(waves, release - BEFORE_RELEASE) for index, release in enumerate(releases)}
+    reset = waves["v(reset_n)"] - waves["v(vdd)"] / 2
+    releases = crossings(waves["time"], reset, True)
+    asserts = crossings(waves["time"], reset, False)
+    if releases.size != 3 or asserts.size != 2:
+        raise ValueError(f"reset_n rose {releases.size} times and fell {asserts.size} times, against 3 and 2")
+    if np.any(asserts < stops):
+        raise ValueError("reset_n fell before clock_en")
+    result = {f"release_state_{index}": state(waves, release - BEFORE_RESET) for index, release in enumerate(releases)}
     found = []
     for index in (1, 2):
         result[f"stop_edges_{index}"] = edge_count(waves, starts[index - 1], stops[index - 1])
-        result[f"frozen_state_{index}"] = state(waves, stops[index - 1] + FROZEN_AFTER)
+        result[f"frozen_state_{index}"] = state(waves, asserts[index - 1] - BEFORE_RESET)
         result[f"first_edge_ps_{index}"] = (first_edge(waves["time"], waves["c8"], starts[index]) - starts[index]) * 1e12
         found.append(phases(waves, starts[index]))
         for name, value in found[-1].items():

@@ -187,3 +187,26 @@ def test_missing_release_fails(tmp_path):
     columns["v(reset_n)"] = step(columns["time"], sorted(ASSERT + RELEASE), 0)
     with pytest.raises(ValueError, match="reset_n"):
         wake_order.figures(wake_order.load(write(tmp_path / "w.txt", columns)))
+
+
+def test_frozen_state_is_read_before_the_reset(tmp_path):
+    columns = waves()
+    t = columns["time"]
+    held = (t > ASSERT[0] - 1e-9) & (t < ASSERT[0] + 0.3e-9)
+    columns["c4i"] = np.where(held, 0.25, columns["c4i"])
+    result = wake_order.figures(wake_order.load(write(tmp_path / "w.txt", columns)))
+    assert (result["frozen_state_1"], result["frozen_state_2"]) == (0b10000, 0)
+
+
+def test_reset_before_the_stop_fails(tmp_path):
+    columns = waves()
+    columns["v(reset_n)"] = step(columns["time"], [4e-9] + sorted([STOP[0] - 1e-9, ASSERT[1]] + RELEASE), 0)
+    with pytest.raises(ValueError, match="before clock_en"):
+        wake_order.figures(wake_order.load(write(tmp_path / "w.txt", columns)))
+
+
+def test_missing_assertion_fails(tmp_path):
+    columns = waves()
+    columns["v(reset_n)"] = step(columns["time"], [4e-9, ASSERT[0], RELEASE[0]], 0)
+    with pytest.raises(ValueError, match="reset_n"):
+        wake_order.figures(wake_order.load(write(tmp_path / "w.txt", columns)))
