@@ -183,6 +183,13 @@ def measure_lines(devices, state, last=False):
     return lines
 
 
+def save_lines(devices, per_line=40):
+    """Only the nets of the devices are kept, because a lookup among every vector of the slice
+    made the measurement after the run take about as long as a third of the run."""
+    nodes = sorted({node for device in devices for node in (device.collector, device.base, device.emitter)})
+    return ["save " + " ".join(nodes[start:start + per_line]) for start in range(0, len(nodes), per_line)]
+
+
 def powered_sources(levels):
     lines = [f"V{name} {name} 0 {lane.ramp(level)}" for name, level in lane.SUPPLIES.items()] + ["Vss vss 0 0"]
     return lines + lane.static_levels(levels, powered=True)
@@ -269,7 +276,7 @@ def active_deck(devices, levels):
     lines += clock_from(CLOCK_RUN, RUN_STOP, "clock_cm")
     lines += bench_body()
     control = [f".tran 1p {stimulus.grid_time(RUN_STOP)} {stimulus.grid_time(RUN_SAVED)} {MAX_STEP:g} uic",
-               ".control", "run", "rusage all", *measure_lines(devices, "active"), ".endc", ".end"]
+               ".control", *save_lines(devices), "run", "rusage all", *measure_lines(devices, "active"), ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
