@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
-CORES = 2
+CORES = 1
 CORNERS = ("slow", "fast")
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 

@@ -13,7 +13,7 @@ Running
 ``make flow`` runs the bench through signoff (``signoff sim signoff/medrx.toml flow --corner
 typical``). The script works in ``$SIGNOFF_DIR/orfs``, or in ``build/flow/orfs`` when it is started by
 hand (``--folder`` names another), so nothing is written into the source tree. It calls the ORFS
-Makefile at ``$FLOW_HOME`` (``/opt/orfs/flow`` by default) with ``NUM_CORES=2`` and the targets
+Makefile at ``$FLOW_HOME`` (``/opt/orfs/flow`` by default) with ``NUM_CORES=1`` and the targets
 synth, floorplan, place, cts, route and finish, and keeps the flow's whole output in ``flow.log``.
 It exits non-zero when the flow fails or when a report or figure cannot be read.
 
@@ -159,24 +159,48 @@ and 0 unknown outputs after both, with the same training figures as before.
 Results
 -------
 
-Run ``make flow`` (signoff bench flow, corner typical, ORFS with ``NUM_CORES=2``), extracted
-parasitics of the final report. An earlier run with the same figures took 821 CPU seconds, and
-the difference is the load of the shared machine:
+Run ``make flow`` (``signoff sim signoff/medrx.toml flow --corner typical``, ORFS with
+``NUM_CORES=1``), extracted parasitics of the final report:
 
 =========================================  ======================
 Figure                                     Value
 =========================================  ======================
-Cells without fill (flops)                 5704 (872)
-Design area                                100,305 um2
-Die, core utilisation                      503 um square, 46 %
-Setup slack, slow / fast                   0.379 ns / 1.510 ns
-Hold slack, slow / fast                    0.113 ns / 0.058 ns
+Cells without fill (flops)                 6237 (920)
+Design area                                108,561 um2
+Die, core utilisation                      522 um square, 46 %
+Setup slack, slow / fast                   0.302 ns / 1.408 ns
+Hold slack, slow / fast                    0.144 ns / 0.063 ns
 Detailed-route violations                  0
 Antenna violations (nets, pins)            0, 0
-CPU time, wall time                        866 s, 795 s
+CPU time, wall time                        773 s, 774 s
 =========================================  ======================
 
-The detailed router takes 622 of those CPU seconds, and global routing 64.
+CPU time
+--------
+
+A CI run budgets the flow's CPU time (900 s on this machine), not its wall time, so the flow runs
+OpenROAD and Yosys on one thread. The same run with ``NUM_CORES=2`` gave the same figures in every
+digit above for 871 CPU s and 516 s of wall time. The second thread shortens the detailed router's
+wall time by 46 percent but costs about 16 percent more CPU time in it.
+
+==============================  ============  ============
+Step (CPU s)                    two threads   one thread
+==============================  ============  ============
+Synthesis                       14            16
+Floorplan                       9             9
+Placement                       57            52
+Clock tree and repair           19            18
+Global routing                  74            66
+Detailed routing                635           548
+Final report                    28            28
+Whole bench                     871           773
+==============================  ============  ============
+
+Both runs were made on a machine shared with other runs at a load average of 6 to 7 on 8 cores.
+The detailed router converges at its third iteration (416 CPU s on one thread), and its antenna
+check then inserts one diode, after which the router runs again for 91 CPU s. Global routing had
+already repaired four antenna violations with jumpers. A ratio margin on that repair
+(``repair_antennas -ratio_margin``) could save the second detailed routing, and was not tried.
 
 Design failures
 ---------------
