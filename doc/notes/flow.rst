@@ -181,7 +181,7 @@ CPU time
 A CI run budgets the flow's CPU time (900 s on this machine), not its wall time, so the flow runs
 OpenROAD and Yosys on one thread. The same run with ``NUM_CORES=2`` gave the same figures in every
 digit above for 871 CPU s and 516 s of wall time. The second thread shortens the detailed router's
-wall time by 46 percent but costs about 16 percent more CPU time in it.
+wall time by about 40 percent but costs about 16 percent more CPU time in it.
 
 ==============================  ============  ============
 Step (CPU s)                    two threads   one thread
