@@ -133,7 +133,27 @@ emitters down: before the feet, the ctle's idle tail read 2.111 V with it and 2.
 (typical, the ctle alone). Their level is set by junction leakage, so the idle Vce figures are estimates that may
 read some tens of millivolts low.
 
-A run took 128 to 236 CPU s a corner on a loaded machine (151, 182, 128, 236 at typical, slow, cold and fast).
+The running transient keeps only the collector, base and emitter nets of the measured devices.
+With every vector of the slice kept, finding the largest figures of its 837 devices after the run
+took about 40 CPU s at typical, and with the nets alone about 1 s. The analysis is unchanged, and
+the figures at typical were the same to the last printed digit. The first column below is the
+bench before, with every vector kept.
+
+==============  ===============  ========  ========  ========
+CPU (s)         typical, before  typical   slow      cold
+==============  ===============  ========  ========  ========
+Running deck    146              92        88        103
+Idle parts      28               30        41        29
+Whole bench     178              127       131       132
+==============  ===============  ========  ========  ========
+
+The runs were made on a machine shared with other runs, at a load average of 4 to 7 on 8 cores.
+The running deck is 1,255 time points of the whole slice at the 5 ps step limit, and 760 of them
+lie in the power-up before the saved window. The power-up stays, because the bias follower's
+figure at cold (0.472 V) is read while the slice still powers up at 3.8 ns. Of the idle parts, the
+paths' summers, slicers and latches take 18 to 29 s, most of it gmin stepping at the first point
+of the sweep. KLU gave the same figures for that part in 11 s against 16 s at cold, but its
+operating point failed at slow, so every part keeps the solver order above.
 
 Results
 -------
