@@ -71,7 +71,7 @@ def plot_margins(figures_path, output):
 
 def model_bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    figures = characterise.characterise(folder, GENERATED_BY)
+    figures = characterise.characterise(folder, GENERATED_BY, scope="model")
     figures.save(folder / "figures.json")
 
     codes = model_codes(figures)
@@ -91,7 +91,7 @@ def model_bench():
     print_figure("offset_mv_per_code", figures.offset_mv_per_code)
     print_figure("threshold_zero_mv", figures.threshold_zero_mv)
     print_figure("trim", figures.trim)
-    for name in ("clock_to_output_s", "tap_delay_s", "tap_rise_s", "aperture_s", "sampling_offset_s", "clock_delay_s"):
+    for name in ("clock_to_output_s", "tap_delay_s", "tap_rise_s", "aperture_s", "sampling_offset_s"):
         print_figure(name[:-2] + "_ps", 1e12 * getattr(figures, name))
     print_figure("sensitivity_mv", figures.sensitivity_mv)
 

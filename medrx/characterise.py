@@ -281,10 +281,15 @@ def front_end_deck(trim, boosts, prefix, split=SPLIT):
     (boost 4 at the fast corner). The tap pairs' inputs sit at one level, so the tap adds no signal. Each tap dac keeps one step on,
     because a dac with every cell off leaves the tap pair's emitters floating and the operating
     point fails. Each summer is loaded by the data inputs of its two slicers in their tracking half.
+    A mismatch sample of this deck would draw one set of deviations for both summers.
     """
     current = stimulus.DRIVER_CURRENT
     series = channel.R_DC * channel.LENGTH
-    lines = ["* medrx front end ac", ".option sparse rshunt=1e12", *includes(["frontend"]),
+    # Every boost code's operating point fails direct Newton and takes gmin stepping, which is
+    # most of the run, so the deck skips the direct attempt and solves under KLU. KLU needs the
+    # 1 Gohm shunt for the floating emitters of the dac cells that the tap code turns off, or
+    # the slow corner finds no operating point.
+    lines = ["* medrx front end ac", ".option klu rshunt=1e9 noopiter", *includes(["frontend"]),
              f'.include "{SUMMER_LOADS}"', *supply_lines(), *bias_lines(),
              f"Itxp txp 0 DC {current * split:.6g} AC -1", f"Itxn txn 0 DC {current * (1 - split):.6g} AC 1",
              f"Rtxp vtx txp {stimulus.DRIVER_RESISTANCE:g}", f"Rtxn vtx txn {stimulus.DRIVER_RESISTANCE:g}",
@@ -293,11 +298,12 @@ def front_end_deck(trim, boosts, prefix, split=SPLIT):
              "Vtap tapmid 0 DC {vcc-0.125}", f"Rtapp tapmid tapp {CML_RESISTANCE:g}", f"Rtapn tapmid tapn {CML_RESISTANCE:g}"]
     lines += static_levels(code_levels("trim", trim, 4) | code_levels("boost", 0, 5) | code_levels("tap", 1) | {"mute": 0})
     taps = " ".join(bits("tap", 6))
+    # Both summers see the same inputs, codes and loads, so one instance of two in parallel with
+    # all four slicer loads is the same circuit and takes 40 percent less CPU time.
     lines += [f"Xfrontend padp padn cp cn {' '.join(bits('trim', 4) + bits('boost', 5))} mute vbt vterm vcc vdd vss frontend",
-              f"Xsume cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer",
-              f"Xsumo cp cn tapp tapn sop son {taps} vbt vcc vdd vss summer",
+              f"Xsum cp cn tapp tapn sep sen {taps} vbt vcc vdd vss summer m=2",
               "Xloadde sep sen vbt vcc vss slicer_inputs", "Xloadee sep sen vbt vcc vss slicer_inputs",
-              "Xloaddo sop son vbt vcc vss slicer_inputs", "Xloadeo sop son vbt vcc vss slicer_inputs"]
+              "Xloaddo sep sen vbt vcc vss slicer_inputs", "Xloadeo sep sen vbt vcc vss slicer_inputs"]
     control = [".control", "set wr_singlescale"]
     vdd = corner()["vdd"]
     for boost in boosts:
@@ -361,6 +367,11 @@ def front_end(folder, trim, boosts, tap_limit):
     for boost in boosts:
         if not (Path(folder) / f"ac_boost{boost}.txt").exists():
             cpu += run_ngspice(front_end_deck(trim, [boost], "ac_boost", RETRY_SPLIT), folder, f"front_end_{boost}")
+    return stored_pulses(folder, boosts, tap_limit) | {"cpu": cpu}
+
+
+def stored_pulses(folder, boosts, tap_limit):
+    """Pulses of the front end's ac files on the stored time axis, with instants, noise and pad arrival."""
     raw = {boost: front_end_pulses(Path(folder) / f"ac_boost{boost}.txt") for boost in boosts}
     samples = {boost: model.sampling_instant(t, v, UI, tap_limit) for boost, (t, v, *_) in raw.items()}
     start = float(np.floor((min(samples.values()) - STORE_BEFORE) / STORE_STEP) * STORE_STEP)
@@ -375,39 +386,76 @@ def front_end(folder, trim, boosts, tap_limit):
         noise[boost] = output_noise(f, transfer)
         pad[boost] = float(t[np.argmax(v_pad)])
     return {"start": start, "step": STORE_STEP, "tail_start": tail, "tail_step": TAIL_STEP, "pulses": pulses, "samples": samples,
-            "noise": noise, "pad": pad, "cpu": cpu}
+            "noise": noise, "pad": pad}
 
 
 # summer and slicer thresholds
 
 # states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high. The reference
 # step is taken between low codes, whose thresholds stay inside the summer's output range even
-# when its gain is low.
+# when its gain is low. The first SWEPT_STATES are swept at the input, the rest read at zero input.
 DC_STATES = [(0, 0, 1, 1), (31, 8, 1, 1), (-32, 0, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
 SWEPT_STATES = 3
+RAMP_POINTS = 8
 
 
-def selected(name, values):
-    """Behavioural bench source whose level follows the state selector."""
-    points = ", ".join(f"{state}, {value:g}" for state, value in enumerate(values))
-    return f"B{name} {name}_src 0 V = pwl(v(select), {points})"
+def dc_path(limit=SWEEP_LIMIT / 2, step=SWEEP_STEP / 2, ramp=RAMP_POINTS):
+    """Breakpoints (point, state, input) of one continuous dc path through every state.
+
+    Between states the codes and tap levels move in ramp points at a fixed input, and the input
+    moves in ramp points at a fixed state, so each point starts Newton close to its solution. The
+    swept states run up and down in turn, and the others are read at zero input.
+    """
+    count = int(round(2 * limit / step))
+    path, point = [(0, 0, -limit)], 0
+    for state in range(len(DC_STATES)):
+        here = path[-1][2]
+        if state:
+            point += ramp
+            path.append((point, state, here))
+        if state < SWEPT_STATES:
+            point += count
+            path.append((point, state, -here))
+        elif here:
+            point += ramp
+            path.append((point, state, 0.0))
+    return path
 
 
-def dfe_dc_deck(output, shunt="1e10"):
-    """Even summer with its data and error slicers held transparent, swept at its input for each state.
+def path_points(path, states):
+    """(points, inputs) of each state where the path holds it: its stretches at a fixed state and
+    the breakpoints that end the ramps into it."""
+    found = {state: {} for state in states}
+    for (first, state, start), (last, after, end) in zip(path, path[1:]):
+        if state == after and state in found:
+            found[state].update(zip(range(first, last + 1), np.linspace(start, end, last - first + 1)))
+    for point, state, value in path:
+        if state in found:
+            found[state][point] = value
+    return {state: (np.array(sorted(points)), np.array([points[k] for k in sorted(points)]))
+            for state, points in found.items() if points}
 
-    One nested sweep covers every state, so the operating point is found once. The tap pair is
-    driven fully switched from CML levels through the slicer's load resistance. Each slicer output
-    carries the slave latch (also transparent, since a held latch has no single operating point)
-    and the tap pair of the other path's summer.
+
+def path_source(name, path, values):
+    """Behavioural bench source that follows the path: values[state] at each breakpoint."""
+    points = ", ".join(f"{point}, {values[state]:g}" for point, state, _ in path)
+    return f"B{name} {name} 0 V = pwl(v(path), {points})"
+
+
+def dfe_dc_deck(output, path, shunt="1e10"):
+    """Even summer with its data and error slicers held transparent, driven along one dc path
+    through every state, so the operating point is found once.
+
+    The tap pair is driven fully switched from CML levels through the slicer's load resistance.
+    Each slicer output carries the slave latch (also transparent, since a held latch has no single
+    operating point) and the tap pair of the other path's summer.
     """
     vcc, vdd = corner()["vcc"], corner()["vdd"]
     cml = f"{CML_RESISTANCE:g}"
-    # KLU with a shunt of 1 to 10 Gohm: the dac cells that a code turns off leave floating emitters,
-    # and without it the slow and fast corners found no operating point at tap code 63. The shunt
-    # draws a few nA, below a thousandth of the smallest dac cell.
+    # KLU with a 10 Gohm shunt: the dac cells that a code turns off leave floating emitters. The
+    # shunt draws a few nA, below a thousandth of the smallest dac cell.
     lines = ["* medrx dfe dc", f".option klu rshunt={shunt}", *includes(), *supply_lines(), *bias_lines(),
-             "Vin_cm in_cm 0 DC {vcc-0.3}", "Vin in_p in_cm DC 0", "Ein in_n in_cm in_p in_cm -1",
+             "Vin_cm in_cm 0 DC {vcc-0.3}", "Ein in_n in_cm in_p in_cm -1",
              f"Rinp in_p inp {CTLE_RESISTANCE:g}", f"Rinn in_n inn {CTLE_RESISTANCE:g}",
              f"Vckp ckp_src 0 DC {{vcc-{CLOCK_HIGH_BELOW_VCC}}}", f"Vckn ckn_src 0 DC {{vcc-{CLOCK_LOW_BELOW_VCC}}}",
              "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50",
@@ -421,8 +469,10 @@ def dfe_dc_deck(output, shunt="1e10"):
                   f"Xw{name}p {name}qp vss cparasitic c=10f", f"Xw{name}n {name}qn vss cparasitic c=10f"]
     lines += ["Vtin tin_src 0 DC {vcc-0.3}", f"Rtin tin_src tin {CTLE_RESISTANCE / 2:g}", "Vhi hi 0 DC {vdd}"]
 
-    # state selector and the code and tap levels it sets
-    lines += ["Vselect select 0 DC 0"]
+    # path, input and the code and tap levels along it
+    last = path[-1][0]
+    lines += ["Vpath path 0 DC 0", "Bin in_p in_cm V = pwl(v(path), "
+              + ", ".join(f"{point}, {value:g}" for point, _, value in path) + ")"]
     columns = {}
     for ode, ref, tap, sense in DC_STATES:
         levels = code_levels("ode", ode, signed=True) | code_levels("ref", ref) | code_levels("tap", tap)
@@ -432,16 +482,13 @@ def dfe_dc_deck(output, shunt="1e10"):
         columns.setdefault("tapn", []).append(vcc - (CML_LOW_DROP if sense > 0 else CML_HIGH_DROP))
     for name, values in columns.items():
         resistance = cml if name.startswith("tap") and name[3:4] in "pn" else "100"
-        lines += [selected(name, values), f"R{name} {name}_src {name} {resistance}"]
+        lines += [path_source(f"{name}_src", path, values), f"R{name} {name}_src {name} {resistance}"]
     lines += static_levels(code_levels("oee", 0, signed=True))
     # foot gate buffers start on, or the slow and fast corners find no operating point
     lines += [".nodeset " + " ".join(f"v({cell}.footgate)={{vdd}} v({cell}.footgateb)=0"
                                      for cell in ("xsum", "xdata", "xerror", "xtapd"))]
-    # The tap states ride on the same nested sweep, because a separate operating point of them found
-    # no solution at the slow and fast corners once the tails had their foot.
-    control = [".control", "set wr_singlescale",
-               f"dc Vin {-SWEEP_LIMIT / 2:g} {SWEEP_LIMIT / 2:g} {SWEEP_STEP / 2:g} Vselect 0 {len(DC_STATES) - 1} 1",
-               f"wrdata {output}_sweep.txt v(select) v(yp) - v(yn) v(dqp) - v(dqn) v(eqp) - v(eqn)"]
+    control = [".control", "set wr_singlescale", f"dc Vpath 0 {last} 1",
+               f"wrdata {output}_sweep.txt v(path) v(yp) - v(yn) v(dqp) - v(dqn) v(eqp) - v(eqn)"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
@@ -457,61 +504,69 @@ def zero_crossing(x, y):
 
 def dfe_dc(folder):
     """Thresholds, dac steps with their signs, tap weight and gain at the summer output (mV)."""
-    # Neither shunt finds every corner's operating point, so the second is tried where the first fails.
+    path = dc_path()
+    # a 1 Gohm shunt is the fallback where 10 Gohm finds no operating point
     try:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc"), folder, "dfe_dc")
+        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path), folder, "dfe_dc")
     except RuntimeError:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc", shunt="1e9"), folder, "dfe_dc_retry")
-    waves = np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2)
-    if waves.shape[1] != 5 or waves.shape[0] != len(DC_STATES) * (round(SWEEP_LIMIT / SWEEP_STEP * 2) + 1):
+        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, shunt="1e9"), folder, "dfe_dc_retry")
+    return dc_figures(np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2), path) | {"cpu": cpu}
+
+
+def dc_figures(waves, path):
+    """Figures of the dc path's output: columns point, summer output, data and error slicer outputs."""
+    if waves.ndim != 2 or waves.shape[1] != 5 or waves.shape[0] != path[-1][0] + 1:
         raise ValueError("garbled dc file dfe_dc_sweep.txt")
-    source, state = waves[:, 0], np.round(waves[:, 1]).astype(int)
+    if not np.allclose(waves[:, 0], np.arange(waves.shape[0]), atol=1e-6):
+        raise ValueError("the dc file's points are not the path's")
+    stretches = path_points(path, range(len(DC_STATES)))
     data, error, tap = {}, {}, {}
-    for index, (ode, ref, code, sense) in enumerate(DC_STATES[:SWEPT_STATES]):
-        pick = state == index
-        y = waves[pick, 2]
-        data[ode], error[ref] = 1e3 * zero_crossing(y, waves[pick, 3]), 1e3 * zero_crossing(y, waves[pick, 4])
-        if index == 0:
-            tap[code, sense] = 1e3 * float(CubicSpline(source[pick], y)(0.0))
-            gain = float(CubicSpline(source[pick], y)(0.0, 1)) / 2
-    for index, (_, _, code, sense) in enumerate(DC_STATES[SWEPT_STATES:], SWEPT_STATES):
-        pick = state == index
-        tap[code, sense] = 1e3 * float(CubicSpline(source[pick], waves[pick, 2])(0.0))
+    for state, (ode, ref, code, sense) in enumerate(DC_STATES):
+        points, source = stretches[state]
+        order = np.argsort(source)
+        points, source = points[order], source[order]
+        y = waves[points, 2]
+        if state < SWEPT_STATES:
+            data[ode], error[ref] = 1e3 * zero_crossing(y, waves[points, 3]), 1e3 * zero_crossing(y, waves[points, 4])
+        if state == 0:
+            gain = float(CubicSpline(source, y)(0.0, 1)) / 2
+        zero = np.nonzero(np.isclose(source, 0.0, atol=1e-9))[0]
+        value = y[zero[0]] if zero.size else CubicSpline(source, y)(0.0)
+        tap.setdefault((code, sense), 1e3 * float(value))
     weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
     return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
             "offset_mv_per_code": (data[31] - data[-32]) / 63,
             "ref_mv_per_code": (error[8] - error[0]) / 8,
             "tap_mv_per_code": (weight[63] - weight[1]) / 62,
-            "summer_gain_db": float(20 * np.log10(abs(gain))),
-            "cpu": cpu}
+            "summer_gain_db": float(20 * np.log10(abs(gain)))}
 
 
 # slicer timing, sensitivity and aperture
 
-def slicer_pattern():
+def slicer_pattern(sensitivity=True):
     """Cycles of the slicer transient: (kind, value, input at the closing edge, step time or None).
 
     An input with no step time moves during the hold phase of the cycle before. The timing cycles
     step from a large input of the other sign to a small one half a UI before the closing edge,
     as data does, and the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the
-    given offset from it.
+    given offset from it. Without sensitivity the sensitivity cycles are left out.
     """
     cycles = []
     for _ in range(2):
         cycles += [("swing", -1, -LARGE_INPUT, None), ("timing", 1, TIMING_INPUT, -UI / 2),
                    ("swing", 1, LARGE_INPUT, None), ("timing", -1, -TIMING_INPUT, -UI / 2)]
-    for amplitude in SENSITIVITY_INPUTS:
+    for amplitude in SENSITIVITY_INPUTS if sensitivity else []:
         cycles += [("sensitivity", amplitude, amplitude, None), ("sensitivity", -amplitude, -amplitude, None)]
     for offset in APERTURE_OFFSETS:
         cycles += [("aperture", offset, APERTURE_INPUT, offset)]
     return cycles
 
 
-def slicer_deck(output, first_closing, half):
+def slicer_deck(output, first_closing, half, sensitivity=True):
     """Data slicer clocked at 8 GHz, its input from the summer's load resistance, loaded by its slave
     latch and the other path's summer tap pair, whose own outputs carry that path's slicer inputs."""
     vcc = corner()["vcc"]
-    cycles = slicer_pattern()
+    cycles = slicer_pattern(sensitivity)
     high, low = vcc - CLOCK_HIGH_BELOW_VCC, vcc - CLOCK_LOW_BELOW_VCC
     ramp = float(stimulus.on_grid(stimulus.CLOCK_EDGE * stimulus.RAMP_PER_20_80))
     times, levels = [0.0], [high]
@@ -589,11 +644,12 @@ def slicer_sensitivity(cycles, held, swing):
     return sensitivity
 
 
-def slicer_timing(folder):
-    """Clock to output, tap delay and rise at the loading summer, sensitivity and aperture."""
+def slicer_timing(folder, sensitivity=True):
+    """Clock to output, tap delay and rise at the loading summer, aperture and, with sensitivity,
+    the slicer's sensitivity."""
     half = UI
     first = float(stimulus.on_grid(3 * UI))
-    deck, cycles = slicer_deck("slicer.txt", first, half)
+    deck, cycles = slicer_deck("slicer.txt", first, half, sensitivity)
     cpu = run_ngspice(deck, folder, "slicer")
     waves = read_waves(Path(folder) / "slicer.txt")
     t = waves["time"]
@@ -618,7 +674,7 @@ def slicer_timing(folder):
         taps.append(times[1] - closings[n])
         rises.append(times[2] - times[0])
 
-    sensitivity = slicer_sensitivity(cycles, held, swing)
+    least = slicer_sensitivity(cycles, held, swing) if sensitivity else None
 
     # aperture: the spread of input step times that leave the held output short of half the swing,
     # and the step time that the decision follows
@@ -632,7 +688,7 @@ def slicer_timing(folder):
     aperture = float(unresolved[-1] - unresolved[0]) if unresolved.size else float(offsets[1] - offsets[0])
     instant = float(fine[np.argmin(np.abs(shares))])
     return {"clock_to_output_s": float(max(delays)), "tap_delay_s": float(max(taps)),
-            "tap_rise_s": float(max(rises)), "sensitivity_mv": 1e3 * sensitivity,
+            "tap_rise_s": float(max(rises)), "sensitivity_mv": None if least is None else 1e3 * least,
             "aperture_s": aperture, "sampling_offset_s": instant, "held_swing_mv": 1e3 * float(swing), "cpu": cpu}
 
 
@@ -691,23 +747,28 @@ def buffer_delay(t, clock, after):
 
 # whole corner
 
-def characterise(folder, generated_by, slicer=True):
-    """Figures of the corner. Without slicer, only what training and the clock phase need: trim,
-    front end per boost code, dac transfers and the clock buffer's delay."""
+SCOPES = ("all", "model", "lane")
 
+
+def characterise(folder, generated_by, scope="all"):
+    """Figures of the corner. The model (scope "model") needs every slicer figure and no clock
+    delay. The lane (scope "lane") needs the clock buffer's delay for its clock phase and, of the
+    slicer figures, only the tap's delay and rise and the sampling offset, so its slicer run has
+    no sensitivity cycles. Scope "all" measures both."""
+    if scope not in SCOPES:
+        raise ValueError(f"scope must be one of {', '.join(SCOPES)}, not {scope!r}")
     trim, leg, cpu_trim = trim_code(folder)
     dc = dfe_dc(folder)
     response = front_end(folder, trim, range(model.BOOST_CODES), 1e-3 * (model.TAP_CODES - 1) * max(dc["tap_mv_per_code"], 0.0))
-    delay, cpu_clock = clock_delay(folder)
-    cpu = {"trim": cpu_trim, "front_end": response["cpu"], "dfe_dc": dc["cpu"], "clock": cpu_clock}
-    timing = {}
-    if slicer:
-        timing = slicer_timing(folder)
-        cpu["slicer"] = timing.pop("cpu")
+    cpu = {"trim": cpu_trim, "front_end": response["cpu"], "dfe_dc": dc["cpu"]}
+    delay = None
+    if scope != "model":
+        delay, cpu["clock"] = clock_delay(folder)
+    timing = slicer_timing(folder, sensitivity=scope != "lane")
+    cpu["slicer"] = timing.pop("cpu")
     notes = {"leg_27c_ohm": leg, "summer_gain_db": dc["summer_gain_db"], "cpu_s": cpu,
              "netlist": netlist_label(os.environ["SIGNOFF_NETLIST"])}
-    if timing:
-        notes["held_swing_mv"] = timing.pop("held_swing_mv")
+    notes["held_swing_mv"] = timing.pop("held_swing_mv")
     return model.Figures(
         corner=corner()["name"], ui=UI, pulse_start=response["start"], pulse_step=response["step"],
         tail_start=response["tail_start"], tail_step=response["tail_step"],
