@@ -394,55 +394,57 @@ def stored_pulses(folder, boosts, tap_limit):
 # states of the dc sweep: (ode, ref, tap, tap sense), the tap's sense 1 with tapp high. The reference
 # step is taken between low codes, whose thresholds stay inside the summer's output range even
 # when its gain is low. The first SWEPT_STATES are swept at the input, the rest read at zero input.
-DC_STATES = [(0, 0, 1, 1), (31, 8, 1, 1), (-32, 0, 1, 1), (0, 0, 63, 1), (0, 0, 63, -1), (0, 0, 1, -1)]
+# The upper tap code is 62, which leaves the complement dac's smallest cell on, so the complement
+# pair's common emitter does not float in any state, and the tap code changes only once.
+DC_STATES = [(0, 0, 1, 1), (31, 8, 1, 1), (-32, 0, 1, 1), (0, 0, 1, -1), (0, 0, 62, -1), (0, 0, 62, 1)]
 SWEPT_STATES = 3
-RAMP_POINTS = 8
+RAMP_POINTS = 16
 
 
 def dc_path(limit=SWEEP_LIMIT / 2, step=SWEEP_STEP / 2, ramp=RAMP_POINTS):
-    """Breakpoints (point, state, input) of one continuous dc path through every state.
+    """Breakpoints (point, state, input) of one continuous dc path through every state, and the
+    points (point numbers, inputs) at which each state is read.
 
-    Between states the codes and tap levels move in ramp points at a fixed input, and the input
-    moves in ramp points at a fixed state, so each point starts Newton close to its solution. The
-    swept states run up and down in turn, and the others are read at zero input.
+    The swept states run up and down in turn, with the codes moving between them in ramp points at
+    the end of a sweep. The other states are read at zero input. The tap code steps in one point
+    at the bottom of the sweep (see dfe_dc_deck).
     """
     count = int(round(2 * limit / step))
-    path, point = [(0, 0, -limit)], 0
-    for state in range(len(DC_STATES)):
-        here = path[-1][2]
-        if state:
-            point += ramp
-            path.append((point, state, here))
+    path, reads, point = [(0, 0, -limit)], {}, 0
+
+    def move(state, value, points=ramp):
+        nonlocal point
+        if path[-1][1:] != (state, value):
+            point += points
+            path.append((point, state, value))
+
+    for state, (_, _, tap, _) in enumerate(DC_STATES):
         if state < SWEPT_STATES:
-            point += count
-            path.append((point, state, -here))
-        elif here:
-            point += ramp
-            path.append((point, state, 0.0))
-    return path
+            move(state, path[-1][2])
+            reads[state] = (np.arange(point, point + count + 1), np.linspace(path[-1][2], -path[-1][2], count + 1))
+            move(state, -path[-1][2], count)
+            continue
+        level = -limit if tap != DC_STATES[state - 1][2] else 0.0
+        move(state - 1, level)
+        move(state, level)
+        move(state, 0.0)
+        reads[state] = (np.array([point]), np.array([0.0]))
+    return path, reads
 
 
-def path_points(path, states):
-    """(points, inputs) of each state where the path holds it: its stretches at a fixed state and
-    the breakpoints that end the ramps into it."""
-    found = {state: {} for state in states}
-    for (first, state, start), (last, after, end) in zip(path, path[1:]):
-        if state == after and state in found:
-            found[state].update(zip(range(first, last + 1), np.linspace(start, end, last - first + 1)))
-    for point, state, value in path:
-        if state in found:
-            found[state][point] = value
-    return {state: (np.array(sorted(points)), np.array([points[k] for k in sorted(points)]))
-            for state, points in found.items() if points}
-
-
-def path_source(name, path, values):
-    """Behavioural bench source that follows the path: values[state] at each breakpoint."""
-    points = ", ".join(f"{point}, {values[state]:g}" for point, state, _ in path)
+def path_source(name, path, values, step=False):
+    """Behavioural bench source that follows the path: values[state] at each breakpoint. With step,
+    a new state's value is taken at the first point of the ramp into it."""
+    corners = [(path[0][0], values[path[0][1]])]
+    for (first, state, _), (last, after, _) in zip(path, path[1:]):
+        if step and values[after] != values[state]:
+            corners.append((first + 1, values[after]))
+        corners.append((last, values[after]))
+    points = ", ".join(f"{point}, {value:g}" for point, value in corners)
     return f"B{name} {name} 0 V = pwl(v(path), {points})"
 
 
-def dfe_dc_deck(output, path, shunt="1e10"):
+def dfe_dc_deck(output, path, tap_step, shunt="1e10"):
     """Even summer with its data and error slicers held transparent, driven along one dc path
     through every state, so the operating point is found once.
 
@@ -482,7 +484,8 @@ def dfe_dc_deck(output, path, shunt="1e10"):
         columns.setdefault("tapn", []).append(vcc - (CML_LOW_DROP if sense > 0 else CML_HIGH_DROP))
     for name, values in columns.items():
         resistance = cml if name.startswith("tap") and name[3:4] in "pn" else "100"
-        lines += [path_source(f"{name}_src", path, values), f"R{name} {name}_src {name} {resistance}"]
+        stepped = tap_step and name[:3] == "tap" and name[3:4] not in "pn"
+        lines += [path_source(f"{name}_src", path, values, stepped), f"R{name} {name}_src {name} {resistance}"]
     lines += static_levels(code_levels("oee", 0, signed=True))
     # foot gate buffers start on, or the slow and fast corners find no operating point
     lines += [".nodeset " + " ".join(f"v({cell}.footgate)={{vdd}} v({cell}.footgateb)=0"
@@ -504,25 +507,25 @@ def zero_crossing(x, y):
 
 def dfe_dc(folder):
     """Thresholds, dac steps with their signs, tap weight and gain at the summer output (mV)."""
-    path = dc_path()
-    # a 1 Gohm shunt is the fallback where 10 Gohm finds no operating point
+    path, reads = dc_path()
+    # The tap code's step lost Newton at the fast corner and its ramp at the slow one, so the ramp
+    # is run where the step fails. Both gave the same figures at the cold corner.
     try:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path), folder, "dfe_dc")
+        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=True), folder, "dfe_dc")
     except RuntimeError:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, shunt="1e9"), folder, "dfe_dc_retry")
-    return dc_figures(np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2), path) | {"cpu": cpu}
+        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=False), folder, "dfe_dc_ramp")
+    return dc_figures(np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2), path, reads) | {"cpu": cpu}
 
 
-def dc_figures(waves, path):
+def dc_figures(waves, path, reads):
     """Figures of the dc path's output: columns point, summer output, data and error slicer outputs."""
     if waves.ndim != 2 or waves.shape[1] != 5 or waves.shape[0] != path[-1][0] + 1:
         raise ValueError("garbled dc file dfe_dc_sweep.txt")
     if not np.allclose(waves[:, 0], np.arange(waves.shape[0]), atol=1e-6):
         raise ValueError("the dc file's points are not the path's")
-    stretches = path_points(path, range(len(DC_STATES)))
     data, error, tap = {}, {}, {}
     for state, (ode, ref, code, sense) in enumerate(DC_STATES):
-        points, source = stretches[state]
+        points, source = reads[state]
         order = np.argsort(source)
         points, source = points[order], source[order]
         y = waves[points, 2]
@@ -533,11 +536,11 @@ def dc_figures(waves, path):
         zero = np.nonzero(np.isclose(source, 0.0, atol=1e-9))[0]
         value = y[zero[0]] if zero.size else CubicSpline(source, y)(0.0)
         tap.setdefault((code, sense), 1e3 * float(value))
-    weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 63)}
+    weight = {code: (tap[code, -1] - tap[code, 1]) / 2 for code in (1, 62)}
     return {"threshold_zero_mv": data[0], "error_threshold_zero_mv": error[0],
             "offset_mv_per_code": (data[31] - data[-32]) / 63,
             "ref_mv_per_code": (error[8] - error[0]) / 8,
-            "tap_mv_per_code": (weight[63] - weight[1]) / 62,
+            "tap_mv_per_code": (weight[62] - weight[1]) / 61,
             "summer_gain_db": float(20 * np.log10(abs(gain)))}
 
 

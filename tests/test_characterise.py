@@ -131,35 +131,37 @@ def test_netlist_label_names_drawn_cells(tmp_path):
 
 
 def test_dc_path_moves_state_or_input_and_never_both():
-    path = characterise.dc_path()
-    states = [state for _, state, _ in path]
-    assert sorted(set(states)) == list(range(len(characterise.DC_STATES)))
+    path, reads = characterise.dc_path()
+    assert sorted({state for _, state, _ in path}) == list(range(len(characterise.DC_STATES)))
     for (first, state, start), (last, after, end) in zip(path, path[1:]):
         assert last > first
         assert state == after or start == end
-    stretches = characterise.path_points(path, range(len(characterise.DC_STATES)))
     limit = characterise.SWEEP_LIMIT / 2
     for state in range(characterise.SWEPT_STATES):
-        assert stretches[state][1].min() == pytest.approx(-limit) and stretches[state][1].max() == pytest.approx(limit)
+        assert min(reads[state][1]) == pytest.approx(-limit) and max(reads[state][1]) == pytest.approx(limit)
     for state in range(characterise.SWEPT_STATES, len(characterise.DC_STATES)):
-        assert 0.0 in stretches[state][1]
+        assert reads[state][1].tolist() == [0.0]
 
 
-def dc_waves(path, gain=0.67, threshold=1.5e-3, offset_step=2e-3, ref_step=4e-3, tap_step=2.1e-3, tap_sign=1):
+def input_at(path, point):
+    return float(np.interp(point, [p for p, _, _ in path], [x for _, _, x in path]))
+
+
+def dc_waves(path, reads, gain=0.67, threshold=1.5e-3, offset_step=2e-3, ref_step=4e-3, tap_step=2.1e-3, tap_sign=1):
     """Ideal dc file along the path: the sweep's scale, the path, summer output, data and error slicer outputs."""
-    stretches = characterise.path_points(path, range(len(characterise.DC_STATES)))
-    rows = {point: [point, point, 0.0, 0.0, 0.0] for point in range(path[-1][0] + 1)}
-    for state, (points, inputs) in stretches.items():
+    rows = {point: [point, point, 2 * gain * input_at(path, point), 0.0, 0.0] for point in range(path[-1][0] + 1)}
+    for state, (points, inputs) in reads.items():
         ode, ref, code, sense = characterise.DC_STATES[state]
         for point, x in zip(points, inputs):
+            assert input_at(path, point) == pytest.approx(x)
             y = 2 * gain * x - tap_sign * sense * tap_step * code
             rows[point] = [point, point, y, 5 * (y - threshold - offset_step * ode), 5 * (y - threshold - ref_step * ref)]
     return np.array([rows[point] for point in sorted(rows)], dtype=float)
 
 
 def test_dc_figures_of_an_ideal_summer_and_slicers():
-    path = characterise.dc_path()
-    figures = characterise.dc_figures(dc_waves(path), path)
+    path, reads = characterise.dc_path()
+    figures = characterise.dc_figures(dc_waves(path, reads), path, reads)
     assert figures["threshold_zero_mv"] == pytest.approx(1.5, abs=1e-3)
     assert figures["error_threshold_zero_mv"] == pytest.approx(1.5, abs=1e-3)
     assert figures["offset_mv_per_code"] == pytest.approx(2.0, abs=1e-4)
@@ -169,29 +171,29 @@ def test_dc_figures_of_an_ideal_summer_and_slicers():
 
 
 def test_dc_figures_keep_a_reversed_tap_sign():
-    path = characterise.dc_path()
-    figures = characterise.dc_figures(dc_waves(path, tap_sign=-1, offset_step=1e-3), path)
+    path, reads = characterise.dc_path()
+    figures = characterise.dc_figures(dc_waves(path, reads, tap_sign=-1, offset_step=1e-3), path, reads)
     assert figures["tap_mv_per_code"] == pytest.approx(-2.1, abs=1e-4)
     assert figures["offset_mv_per_code"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_garbled_dc_file_fails():
-    path = characterise.dc_path()
-    waves = dc_waves(path)
+    path, reads = characterise.dc_path()
+    waves = dc_waves(path, reads)
     with pytest.raises(ValueError):
-        characterise.dc_figures(waves[:-1], path)
+        characterise.dc_figures(waves[:-1], path, reads)
     with pytest.raises(ValueError):
-        characterise.dc_figures(waves[:, :4], path)
+        characterise.dc_figures(waves[:, :4], path, reads)
     shifted = waves.copy()
     shifted[:, 0] += 1
     with pytest.raises(ValueError):
-        characterise.dc_figures(shifted, path)
+        characterise.dc_figures(shifted, path, reads)
 
 
 def test_dc_threshold_out_of_the_sweep_fails():
-    path = characterise.dc_path()
+    path, reads = characterise.dc_path()
     with pytest.raises(ValueError):
-        characterise.dc_figures(dc_waves(path, threshold=1.0), path)
+        characterise.dc_figures(dc_waves(path, reads, threshold=1.0), path, reads)
 
 
 def test_lane_slicer_run_leaves_out_the_sensitivity_cycles():
