@@ -552,14 +552,21 @@ def slicer_pattern(sensitivity=True):
     An input with no step time moves during the hold phase of the cycle before. The timing cycles
     step from a large input of the other sign to a small one half a UI before the closing edge,
     as data does, and the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the
-    given offset from it. Without sensitivity the sensitivity cycles are left out.
+    given offset from it.
+
+    Without sensitivity two guard cycles stand in for the sensitivity cycles: the first one's input,
+    which the last timing cycle's tap and output windows reach into, and the last one's, which
+    sets the decision that the first aperture cycle starts from.
     """
     cycles = []
     for _ in range(2):
         cycles += [("swing", -1, -LARGE_INPUT, None), ("timing", 1, TIMING_INPUT, -UI / 2),
                    ("swing", 1, LARGE_INPUT, None), ("timing", -1, -TIMING_INPUT, -UI / 2)]
-    for amplitude in SENSITIVITY_INPUTS if sensitivity else []:
-        cycles += [("sensitivity", amplitude, amplitude, None), ("sensitivity", -amplitude, -amplitude, None)]
+    if sensitivity:
+        for amplitude in SENSITIVITY_INPUTS:
+            cycles += [("sensitivity", amplitude, amplitude, None), ("sensitivity", -amplitude, -amplitude, None)]
+    else:
+        cycles += [("guard", value, value, None) for value in (SENSITIVITY_INPUTS[0], -SENSITIVITY_INPUTS[-1])]
     for offset in APERTURE_OFFSETS:
         cycles += [("aperture", offset, APERTURE_INPUT, offset)]
     return cycles

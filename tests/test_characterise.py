@@ -198,9 +198,14 @@ def test_dc_threshold_out_of_the_sweep_fails():
 
 def test_lane_slicer_run_leaves_out_the_sensitivity_cycles():
     full, lane = characterise.slicer_pattern(), characterise.slicer_pattern(sensitivity=False)
-    assert len(full) == len(lane) + 2 * len(characterise.SENSITIVITY_INPUTS)
-    assert [cycle for cycle in full if cycle[0] != "sensitivity"] == lane
+    timing = [n for n, cycle in enumerate(full) if cycle[0] in ("swing", "timing")]
+    aperture = [n for n, cycle in enumerate(full) if cycle[0] == "aperture"]
     assert not any(cycle[0] == "sensitivity" for cycle in lane)
+    assert len(lane) == len(full) - 2 * len(characterise.SENSITIVITY_INPUTS) + 2
+    assert lane[:len(timing)] == full[:len(timing)] and lane[-len(aperture):] == full[-len(aperture):]
+    # the cycles around the measured ones carry the same inputs in both runs
+    assert lane[len(timing)][2] == full[len(timing)][2]
+    assert lane[-len(aperture) - 1][2] == full[-len(aperture) - 1][2]
 
 
 def test_unknown_scope_fails_before_any_run(tmp_path):

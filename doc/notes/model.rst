@@ -30,13 +30,13 @@ error_threshold_zero_mv    error slicer threshold at codes 0                    
 tap_delay_s, tap_rise_s    closing edge to half the tap step at the other summer's     slicer
                            output, and its 10 to 90 percent rise
 clock_to_output_s          closing edge to the zero crossing of the slicer output      slicer
-sensitivity_mv             smallest input that overturns a held decision of the other  slicer
+sensitivity_mv             smallest input that overturns a held decision of the other  slicer (model)
                            sign to half the swing within the hold phase
 aperture_s                 spread of input step times that leave the decision short    slicer
                            of half the swing
 sampling_offset_s          input step time, from the closing edge, that the decision   slicer
                            follows
-clock_delay_s              c8 rising against the bench clock source, modulo 2 UI        clock
+clock_delay_s              c8 rising against the bench clock source, modulo 2 UI        clock (lane)
 trim                       termination code nearest 43 ohm at 27 C on the corner's     trim
                            process
 =========================  ==========================================================  ============
@@ -121,12 +121,12 @@ trim        pads, termination and CTLE with the summers' main pairs, driven thro
             leg resistance of the 16 codes at 10 MHz and 27 C
 dfe_dc      even summer driven through 200 ohm, its data and error slicers held transparent, each
             slicer output loaded by a transparent slave latch and the other summer's tap pair; one
-            nested DC sweep over the codes (thresholds by a cubic through the sweep), the tap at
-            codes 1 and 63 in both senses
-front_end   pads, termination, CTLE, both summers and the data inputs of their slicers, driven
-            from the driver's pull-ups with its current split 55 to 45; AC of every boost code from
-            100 MHz to 40 GHz in 100 MHz steps, giving the pads' admittance and the gain to the
-            even summer
+            DC sweep along a path through every state (thresholds by a cubic through the sweep),
+            the tap at codes 1 and 63 in both senses read at zero input
+front_end   pads, termination, CTLE, one summer instance of two in parallel with the data inputs
+            of all four slicers, driven from the driver's pull-ups with its current split 55 to
+            45; AC of every boost code from 100 MHz to 40 GHz in 100 MHz steps, giving the pads'
+            admittance and the gain to the even summer
 slicer      data slicer at 8 GHz from the bench clock through 50 ohm, input through 190 ohm,
             output loaded by its slave latch and the other summer's tap pair
 clock       clock buffer and dividers with both paths' latches from power-up, clock_en at 3 ns,
@@ -138,8 +138,33 @@ The channel is applied to the front-end AC in Python, from the same ladder that 
 capacitance and the pads' admittance. The pulse comes from ``medrx.measure.pulse_response``, with
 the driver's edge. The AC step sets a 10 ns record, which holds the channel's tail.
 
-The lane testbench needs only ``characterise(folder, generated_by, slicer=False)``: trim, front
-end, DAC transfers and clock delay.
+The DC path of ``dfe_dc`` holds each state while the input is swept, up in one state and down in
+the next, and between states it moves the code and tap levels in eight steps at a fixed input, so
+every point starts Newton near its solution and the operating point is found only once. The
+swept states read the thresholds, the states after them are reached with the input brought to
+zero and read there.
+
+``characterise(folder, generated_by, scope)`` measures what its caller needs:
+
+=========  =================================================================  ===================
+Scope      Runs                                                               Caller
+=========  =================================================================  ===================
+model      trim, dfe_dc, front_end, slicer with every cycle (43), no clock    bench ``model``
+lane       trim, dfe_dc, front_end, clock, slicer with two guard cycles in    bench ``lane``
+           place of the 24 sensitivity cycles (21)
+all        every run and every slicer cycle                                   default
+=========  =================================================================  ===================
+
+The model's margins use no clock delay, and the lane reads only ``sampling_offset_s``,
+``tap_delay_s`` and ``tap_rise_s`` of the slicer run, so the lane's figures file has no
+sensitivity and the model's none of the clock delay. The lane calls
+``characterise(folder, GENERATED_BY, scope="lane")``.
+
+The guard cycles matter. The last timing cycle's output and tap windows reach one cycle into the
+next, and without guards the first aperture cycle's input step fell inside them: at typical the
+slicer output's zero crossing read 102 ps and the tap's rise 142 ps against -2.9 and 52.8 ps. The
+first guard repeats the input of the first sensitivity cycle and the second that of the last, so
+the timing cycles and the first aperture cycle see the inputs of the full run.
 
 Results
 -------
@@ -184,6 +209,47 @@ schematic.
 
 The margin scan at the slow corner is in ``doc/margin_slow.png`` (``make margin-plot``, from the
 same bench's run at the slow corner).
+
+Characterisation CPU
+--------------------
+
+The model bench's budget is 300 CPU s a corner. Its runs before and after the cuts of the
+characterisation, on the extracted summer and slicer (``signoff sim signoff/medrx.toml model
+--corner typical`` and ``--corner slow``, run folder ``build/signoff/medrx.sim.model/spec/model``),
+are below. Every figure is the model's, from the bench's own output. The machine (8 cores) carried
+a load average of 4.5 to 7.5 during these runs, which raises the CPU time of a run by up to a
+half against an idle machine.
+
+=================================================  =======================  ======================
+Figure                                             typical, before / after  slow, before / after
+=================================================  =======================  ======================
+CPU of trim, dfe_dc, front_end, clock, slicer (s)  13, 62, 202, 108, 70 /   12, 67, 297, 109, 81 /
+                                                   17, 24, 79, none, 88     15, 51, 91, none, 96
+CPU of the whole bench (s)                         518 / 210                568 / 256
+Boost and tap codes                                29, 0 / 29, 0            21, 0 / 21, 0
+Voltage margin (mV)                                61.784 / 61.791          53.370 / 53.378
+Timing margin (UI)                                 0.20073 / 0.20076        0.14837 / 0.14840
+h0, h1 (mV)                                        135.792, -19.997 /       114.928, -0.910 /
+                                                   135.810, -20.005         114.943, -0.914
+Noise at the summer (mV rms)                       1.7421 / 1.7424          1.0710 / 1.0712
+Tap step (mV a code)                               2.16814 / 2.16781        2.22716 / 2.22648
+Reference step (mV a code)                         4.22029 / 4.22025        4.70468 / 4.70468
+Offset step (mV a code)                            2.12989 / 2.13013        2.35109 / 2.35109
+Threshold at codes 0 (mV)                          1.4516 / 1.4018          0.3521 / 0.3521
+Slicer figures, trim code                          unchanged                unchanged
+=================================================  =======================  ======================
+
+Before the cut the dfe_dc deck failed once at typical and ran again with the 1 Gohm shunt. The
+printed 62 s is the second run, and the failed first run is most of the 61 s that the bench's total
+holds beyond the printed runs. No sampling instant or pad arrival moved, and no stored pulse moved
+by more than 0.020 mV, which is the 1 Gohm shunt of the front-end deck (below). The threshold at
+typical moved by 0.05 mV because the old figure came from the 1 Gohm retry and the new one from
+the 10 Gohm deck. The tap step moved by 0.015 percent at typical and 0.03 percent at slow, because
+it is now taken between codes 1 and 62 instead of 1 and 63. The slicer run is the same deck, and
+its figures are the same to the last digit printed.
+
+The lane's characterisation runs the clock deck and the slicer without its 24 sensitivity cycles,
+and no sensitivity figure. Before the cut it took about 600 CPU s a corner in a clean-clone CI run.
 
 Design notes
 ------------
@@ -233,18 +299,31 @@ and the transient operating point, on the bias block. A starting value of 0.9 V 
 (``.nodeset``), near its running level, lets it converge directly, and every deck that starts from
 an operating point now sets it.
 
-Planted faults. The circuit fault that moves a model row first doubled the summer's load current
-(loads at m=3). The summer is now drawn and every bench runs its extraction, so a patch to its
-schematic no longer reaches the model bench. The second drew the bias replica's tail resistor at
-half its length (``tests/faults/circuit_bias_replica.patch``). The replica loop then lowers vbt, but
-the tails fall by about a fifth, not a half, because each tail's Vbe falls with its current: the
-tap, reference and offset steps were 15 to 21 percent lower and margin_voltage 57.0 mV against
-61.8 mV at typical, so the row does not catch it, and it stays as a listed miss in
-``signoff/pending``. The fault that the row catches draws the CTLE's mid-node capacitors 40 um long
-instead of 4 um (``tests/faults/circuit_ctle_midcap.patch``). The first stage's load pole falls
-near 2.5 GHz, the model picks boost 31 and tap 11, and margin_voltage reads 15.0 mV and
-margin_timing 0.094 UI at typical (``signoff sim signoff/medrx.toml model --corner typical`` on a
-patched copy, 609 CPU s on a loaded machine).
+Planted faults. Both circuit faults aimed at the model fail the row ``margin_voltage_typical``,
+the project's own copy of margin_voltage's limit at typical alone, so that each reruns one model
+bench and not four. The circuit fault that moves a model row first doubled the summer's load
+current (loads at m=3). The summer is now drawn and every bench runs its extraction, so a patch to
+its schematic no longer reaches the model bench. The second draws the bias replica's tail resistor
+at half its length (``tests/faults/circuit_bias_replica.patch``). The replica loop then lowers vbt,
+but the tails fall by about a fifth, not a half, because each tail's Vbe falls with its current.
+On a patched copy at typical the tap, reference and offset steps read 1.702, 3.607 and 1.801 mV a
+code (21, 15 and 15 percent low), the model picked boost 28, and the margin read 57.0 mV against
+61.8 mV, so the row does not catch it, and it stays a listed miss in ``signoff/pending``. The
+fault that the row catches draws the CTLE's mid-node capacitors 40 um long instead of 4 um
+(``tests/faults/circuit_ctle_midcap.patch``). The first stage's load pole falls near 2.5 GHz, the
+model picks boost 31 and tap 11, and the margin reads 15.0 mV and margin_timing 0.094 UI at
+typical. Both checks are ``signoff sim signoff/medrx.toml model --corner typical`` on a patched
+copy of the extracted summer and slicer, 198 CPU s for the replica and 197 for the capacitors, on
+a machine with a load average of 5.
+
+The replica fault's model bench at slow stopped in a clean-clone CI run with "ngspice failed on
+dfe_dc_retry". On the patched netlist at slow the nested sweep lost its operating point at the jump
+into the last tap state (tap code 1 after 63, sense reversed), where gmin and source stepping from
+zero failed (ngspice named the bias block's core transistor), and the 1 Gohm retry found no
+operating point at its first point. Each jump of the nested sweep was a new operating point from
+zero, with the emitters of the DAC cells that the new code turns off floating. The DC path reached every state of the patched netlist at slow (76
+CPU s, the tap code's step) and at typical (24 CPU s), with tap, reference and offset steps of
+1.789, 4.097 and 2.026 mV a code at slow.
 
 Operating point of the DC deck after the tail foot and the thermometer tap DAC. The DAC cells that a
 code turns off leave their emitters floating, and the foot gates add nodes that start undefined.
@@ -261,3 +340,42 @@ Newton solve gave NaN in the HBT self-heating, and gmin and source stepping, whi
 solve, failed after it. The deck now skips the direct solve (``noopiter``) and starts with gmin
 stepping, which converged at all four corners in 1 to 8 s, and the slow transient then ran to its
 end. The same option did not help the DC deck, whose sweep at typical stopped in the fifth state.
+
+DC path through the states. In the nested sweep every change of state was a jump of the codes and
+the input together, at which Newton failed and ngspice started gmin stepping again from zero, six
+times a run. At typical the 10 Gohm deck then failed in the fifth state and the 1 Gohm retry
+passed, so the bench paid for two runs. The deck now follows one path (above). Its first version
+ramped every code over eight or 16 points. That passed at typical in 24 CPU s, but at the slow
+corner Newton failed half way up the ramp of the tap code from 1 to 63, with the code levels at
+0.53 to 0.64 V whether the ramp had 8, 16 or 64 points, and gmin stepping from zero failed at
+that point. A fresh operating point at tap code 63 failed at slow, and at typical dynamic gmin
+stepping failed on it. A step of the tap code at zero input failed at typical and slow. A step of
+the tap code at the bottom of the sweep (the summer driven fully to one side) passed at typical,
+slow and cold, and failed at fast, where the ramp passes. The deck therefore steps the tap code
+once, and runs the ramp where the step fails. Cold gave the same figures both ways. The tap states
+come last, so the code changes once, and the upper code is 62, which keeps one cell of the
+complement DAC on.
+
+Front-end operating points. Each boost code's AC run starts with a new operating point, and that
+operating point, not the AC, was the cost: four codes took 20.7 CPU s at one frequency and 23.4
+CPU s at 400 (typical, Sparse). Fewer AC points would therefore save little, and they were not
+kept: every fourth point with the rest interpolated moved the typical margin by 0.24 mV, because
+the gain to the summer has a feature near 200 MHz. Direct Newton fails on every code and gmin
+stepping takes 590 to 920 iterations. Under KLU with ``noopiter`` one operating point took 2.6
+against 4.5 CPU s at typical, but KLU found none at the slow corner until the shunt went from
+1 Tohm to 1 Gohm. Nodesets on every node from one code's operating point did not shorten gmin
+stepping and made the run 13 times longer. The two summers in the deck see the same inputs, codes
+and loads, so one instance of ``m=2`` with all four slicer loads stands for both; its AC matched
+the two instances to 1.3e-5 of the largest value and its operating point took 40 percent less
+CPU time.
+
+Clock delay from an operating point. The clock deck spends most of its 5 ns on the power-up, and
+at slow vbt is still rising at 5 ns (0.81 V at 3 ns, 0.876 V at 5 ns) while the buffer's swing
+grows from 127 to 482 mV over the measured edges. Starting from an operating point with the clock
+held, clock_en high and the dividers in reset would settle the bias, but no operating point of the
+clocking parent with the DFE was found, under KLU with a 1 Tohm, 10 Gohm or 1 Gohm shunt and under
+Sparse with 1 Tohm, each with every foot gate set. The deck is unchanged and runs for the lane only, since the model uses
+no clock delay.
+
+Slicer deck under KLU. At typical the slicer run took 70.8 CPU s under KLU against 70.4 under
+Sparse, with the same figures, and at slow KLU found no operating point. It stays on Sparse.
