@@ -164,7 +164,12 @@ The guard cycles matter. The last timing cycle's output and tap windows reach on
 next, and without guards the first aperture cycle's input step fell inside them: at typical the
 slicer output's zero crossing read 102 ps and the tap's rise 142 ps against -2.9 and 52.8 ps. The
 first guard repeats the input of the first sensitivity cycle and the second that of the last, so
-the timing cycles and the first aperture cycle see the inputs of the full run.
+the timing cycles and the first aperture cycle see the inputs of the full run. With the guards the
+lane's slicer run gave the same clock to output, tap delay and tap rise as the full run at typical
+and slow (extracted summer and slicer, the corner netlists of the model bench's runs above), and a
+sampling offset 0.04 ps (typical) and 0.20 ps (slow) earlier, a twentieth of the aperture sweep's
+4 ps step, with the aperture the same and 0.20 ps wider. A third guard left the typical figures as
+they were. The lane's slicer run took 39 and 40 CPU s against 70 and 81 for the full run.
 
 Results
 -------
