@@ -406,8 +406,9 @@ def dc_path(limit=SWEEP_LIMIT / 2, step=SWEEP_STEP / 2, ramp=RAMP_POINTS):
     points (point numbers, inputs) at which each state is read.
 
     The swept states run up and down in turn, with the codes moving between them in ramp points at
-    the end of a sweep. The other states are read at zero input. The tap code steps in one point
-    at the bottom of the sweep (see dfe_dc_deck).
+    the end of a sweep. The other states are read at zero input. The tap code changes at the top
+    of the sweep, with the summer driven fully to one side, which is where a step of the code found
+    its operating point at every corner.
     """
     count = int(round(2 * limit / step))
     path, reads, point = [(0, 0, -limit)], {}, 0
@@ -424,7 +425,7 @@ def dc_path(limit=SWEEP_LIMIT / 2, step=SWEEP_STEP / 2, ramp=RAMP_POINTS):
             reads[state] = (np.arange(point, point + count + 1), np.linspace(path[-1][2], -path[-1][2], count + 1))
             move(state, -path[-1][2], count)
             continue
-        level = -limit if tap != DC_STATES[state - 1][2] else 0.0
+        level = limit if tap != DC_STATES[state - 1][2] else 0.0
         move(state - 1, level)
         move(state, level)
         move(state, 0.0)
@@ -508,8 +509,8 @@ def zero_crossing(x, y):
 def dfe_dc(folder):
     """Thresholds, dac steps with their signs, tap weight and gain at the summer output (mV)."""
     path, reads = dc_path()
-    # The tap code's step lost Newton at the fast corner and its ramp at the slow one, so the ramp
-    # is run where the step fails. Both gave the same figures at the cold corner.
+    # The tap code steps in one point. Its ramp lost Newton at the slow corner, but it is the
+    # fallback where the step fails, and both gave the same figures to 0.001 percent at fast.
     try:
         cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=True), folder, "dfe_dc")
     except RuntimeError:

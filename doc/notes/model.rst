@@ -326,9 +326,9 @@ dfe_dc_retry". On the patched netlist at slow the nested sweep lost its operatin
 into the last tap state (tap code 1 after 63, sense reversed), where gmin and source stepping from
 zero failed (ngspice named the bias block's core transistor), and the 1 Gohm retry found no
 operating point at its first point. Each jump of the nested sweep was a new operating point from
-zero, with the emitters of the DAC cells that the new code turns off floating. The DC path reached every state of the patched netlist at slow (76
-CPU s, the tap code's step) and at typical (24 CPU s), with tap, reference and offset steps of
-1.789, 4.097 and 2.026 mV a code at slow.
+zero, with the emitters of the DAC cells that the new code turns off floating. The DC path reached
+every state of the patched netlist at slow (57 CPU s) and at typical (24 CPU s), with tap,
+reference and offset steps of 1.789, 4.097 and 2.026 mV a code at slow.
 
 Operating point of the DC deck after the tail foot and the thermometer tap DAC. The DAC cells that a
 code turns off leave their emitters floating, and the foot gates add nodes that start undefined.
@@ -354,12 +354,14 @@ ramped every code over eight or 16 points. That passed at typical in 24 CPU s, b
 corner Newton failed half way up the ramp of the tap code from 1 to 63, with the code levels at
 0.53 to 0.64 V whether the ramp had 8, 16 or 64 points, and gmin stepping from zero failed at
 that point. A fresh operating point at tap code 63 failed at slow, and at typical dynamic gmin
-stepping failed on it. A step of the tap code at zero input failed at typical and slow. A step of
-the tap code at the bottom of the sweep (the summer driven fully to one side) passed at typical,
-slow and cold, and failed at fast, where the ramp passes. The deck therefore steps the tap code
-once, and runs the ramp where the step fails. Cold gave the same figures both ways. The tap states
-come last, so the code changes once, and the upper code is 62, which keeps one cell of the
-complement DAC on.
+stepping failed on it. A step of the tap code at zero input failed at typical and slow. A step at
+the bottom of the sweep (the summer driven fully to one side) passed at typical, slow and cold and
+failed at fast. A step at the top of the sweep, with the tap pair's sense reversed, passed at all
+four corners and on the replica fault's netlist at typical and slow, and that is the deck. The ramp
+stays as the fallback, and at fast and cold, where both pass, the two gave the same figures to
+0.001 percent. The tap states come last, so the code changes once, and the upper code is 62, which keeps one
+cell of the complement DAC on. At typical the path takes 24 CPU s against 62 for each of the two
+runs of the nested sweep.
 
 Front-end operating points. Each boost code's AC run starts with a new operating point, and that
 operating point, not the AC, was the cost: four codes took 20.7 CPU s at one frequency and 23.4
