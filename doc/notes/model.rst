@@ -229,8 +229,8 @@ half against an idle machine.
 Figure                                             typical, before / after  slow, before / after
 =================================================  =======================  ======================
 CPU of trim, dfe_dc, front_end, clock, slicer (s)  13, 62, 202, 108, 70 /   12, 67, 297, 109, 81 /
-                                                   17, 24, 79, none, 88     15, 51, 91, none, 96
-CPU of the whole bench (s)                         518 / 210                568 / 256
+                                                   17, 24, 72, none, 98     13, 39, 70, none, 100
+CPU of the whole bench (s)                         518 / 212                568 / 223
 Boost and tap codes                                29, 0 / 29, 0            21, 0 / 21, 0
 Voltage margin (mV)                                61.784 / 61.791          53.370 / 53.378
 Timing margin (UI)                                 0.20073 / 0.20076        0.14837 / 0.14840
@@ -252,6 +252,9 @@ typical moved by 0.05 mV because the old figure came from the 1 Gohm retry and t
 the 10 Gohm deck. The tap step moved by 0.015 percent at typical and 0.03 percent at slow, because
 it is now taken between codes 1 and 62 instead of 1 and 63. The slicer run is the same deck, and
 its figures are the same to the last digit printed.
+
+At cold and fast the same bench gave 57.61 mV and 0.1945 UI, and 54.56 mV and 0.2141 UI, against
+57.6 mV and 0.194 UI, and 54.6 mV and 0.214 UI before, in 220 and 227 CPU s.
 
 The lane's characterisation runs the clock deck and the slicer without its 24 sensitivity cycles,
 and no sensitivity figure. Before the cut it took about 600 CPU s a corner in a clean-clone CI run.
