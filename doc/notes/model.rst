@@ -321,7 +321,7 @@ fault that the row catches draws the CTLE's mid-node capacitors 40 um long inste
 (``tests/faults/circuit_ctle_midcap.patch``). The first stage's load pole falls near 2.5 GHz, the
 model picks boost 31 and tap 11, and the margin reads 15.0 mV and margin_timing 0.094 UI at
 typical. Both checks are ``signoff sim signoff/medrx.toml model --corner typical`` on a patched
-copy of the extracted summer and slicer, 198 CPU s for the replica and 197 for the capacitors, on
+copy of the extracted summer and slicer, 229 CPU s for the replica and 205 for the capacitors, on
 a machine with a load average of 5.
 
 The replica fault's model bench at slow stopped in a clean-clone CI run with "ngspice failed on
