@@ -229,8 +229,8 @@ half against an idle machine.
 Figure                                             typical, before / after  slow, before / after
 =================================================  =======================  ======================
 CPU of trim, dfe_dc, front_end, clock, slicer (s)  13, 62, 202, 108, 70 /   12, 67, 297, 109, 81 /
-                                                   17, 24, 79, none, 88     15, 51, 91, none, 96
-CPU of the whole bench (s)                         518 / 210                568 / 256
+                                                   17, 24, 72, none, 98     13, 39, 70, none, 100
+CPU of the whole bench (s)                         518 / 212                568 / 223
 Boost and tap codes                                29, 0 / 29, 0            21, 0 / 21, 0
 Voltage margin (mV)                                61.784 / 61.791          53.370 / 53.378
 Timing margin (UI)                                 0.20073 / 0.20076        0.14837 / 0.14840
@@ -252,6 +252,9 @@ typical moved by 0.05 mV because the old figure came from the 1 Gohm retry and t
 the 10 Gohm deck. The tap step moved by 0.015 percent at typical and 0.03 percent at slow, because
 it is now taken between codes 1 and 62 instead of 1 and 63. The slicer run is the same deck, and
 its figures are the same to the last digit printed.
+
+At cold and fast the same bench gave 57.61 mV and 0.1945 UI, and 54.56 mV and 0.2141 UI, against
+57.6 mV and 0.194 UI, and 54.6 mV and 0.214 UI before, in 220 and 227 CPU s.
 
 The lane's characterisation runs the clock deck and the slicer without its 24 sensitivity cycles,
 and no sensitivity figure. Before the cut it took about 600 CPU s a corner in a clean-clone CI run.
@@ -318,7 +321,7 @@ fault that the row catches draws the CTLE's mid-node capacitors 40 um long inste
 (``tests/faults/circuit_ctle_midcap.patch``). The first stage's load pole falls near 2.5 GHz, the
 model picks boost 31 and tap 11, and the margin reads 15.0 mV and margin_timing 0.094 UI at
 typical. Both checks are ``signoff sim signoff/medrx.toml model --corner typical`` on a patched
-copy of the extracted summer and slicer, 198 CPU s for the replica and 197 for the capacitors, on
+copy of the extracted summer and slicer, 229 CPU s for the replica and 205 for the capacitors, on
 a machine with a load average of 5.
 
 The replica fault's model bench at slow stopped in a clean-clone CI run with "ngspice failed on
@@ -326,9 +329,9 @@ dfe_dc_retry". On the patched netlist at slow the nested sweep lost its operatin
 into the last tap state (tap code 1 after 63, sense reversed), where gmin and source stepping from
 zero failed (ngspice named the bias block's core transistor), and the 1 Gohm retry found no
 operating point at its first point. Each jump of the nested sweep was a new operating point from
-zero, with the emitters of the DAC cells that the new code turns off floating. The DC path reached every state of the patched netlist at slow (76
-CPU s, the tap code's step) and at typical (24 CPU s), with tap, reference and offset steps of
-1.789, 4.097 and 2.026 mV a code at slow.
+zero, with the emitters of the DAC cells that the new code turns off floating. The DC path reached
+every state of the patched netlist at slow (57 CPU s) and at typical (24 CPU s), with tap,
+reference and offset steps of 1.789, 4.097 and 2.026 mV a code at slow.
 
 Operating point of the DC deck after the tail foot and the thermometer tap DAC. The DAC cells that a
 code turns off leave their emitters floating, and the foot gates add nodes that start undefined.
@@ -354,12 +357,14 @@ ramped every code over eight or 16 points. That passed at typical in 24 CPU s, b
 corner Newton failed half way up the ramp of the tap code from 1 to 63, with the code levels at
 0.53 to 0.64 V whether the ramp had 8, 16 or 64 points, and gmin stepping from zero failed at
 that point. A fresh operating point at tap code 63 failed at slow, and at typical dynamic gmin
-stepping failed on it. A step of the tap code at zero input failed at typical and slow. A step of
-the tap code at the bottom of the sweep (the summer driven fully to one side) passed at typical,
-slow and cold, and failed at fast, where the ramp passes. The deck therefore steps the tap code
-once, and runs the ramp where the step fails. Cold gave the same figures both ways. The tap states
-come last, so the code changes once, and the upper code is 62, which keeps one cell of the
-complement DAC on.
+stepping failed on it. A step of the tap code at zero input failed at typical and slow. A step at
+the bottom of the sweep (the summer driven fully to one side) passed at typical, slow and cold and
+failed at fast. A step at the top of the sweep, with the tap pair's sense reversed, passed at all
+four corners and on the replica fault's netlist at typical and slow, and that is the deck. The ramp
+stays as the fallback, and at fast and cold, where both pass, the two gave the same figures to
+0.001 percent. The tap states come last, so the code changes once, and the upper code is 62, which keeps one
+cell of the complement DAC on. At typical the path takes 24 CPU s against 62 for each of the two
+runs of the nested sweep.
 
 Front-end operating points. Each boost code's AC run starts with a new operating point, and that
 operating point, not the AC, was the cost: four codes took 20.7 CPU s at one frequency and 23.4
