@@ -87,35 +87,55 @@ decision.
 Results
 -------
 
-Schematic (transistor) simulation, bench ``code_step`` (``signoff sim signoff/medrx.toml code_step
---corner typical``), typical corner, with the thermometer tap DAC. The run compared 127 bits, which
-proves no low error rate.
+Transistor simulation with the extracted summer and slicer and every other block from its
+schematic, bench ``code_step`` (``signoff sim signoff/medrx.toml code_step --corner typical``),
+typical corner, tap elements driven from their registers. The run sent 121 bits and compared 93 of
+them, which proves no low error rate.
 
 ===================  =======  ============================  ===========
 Step                 Errors   Summer disturbance (mV)       Fit (mV)
 ===================  =======  ============================  ===========
-tap 31 to 32         0        6.6                           4.7
-tap 32 to 31         0        14.2                          4.0
-boost 15 to 16       0        26.3                          4.4
-boost 16 to 15       0        30.4                          1.8
+tap 31 to 32         0        15.9                          2.1
+tap 32 to 31         0        12.7                          4.5
+boost 15 to 16       0        27.7                          2.8
+boost 16 to 15       0        28.8                          2.6
 ===================  =======  ============================  ===========
 
 =================  ======  =======  =================  ===========
 Code, static       Bits    Errors   Eye (mVppd)        Eye (UI)
 =================  ======  =======  =================  ===========
-tap 31             16      0        64                 0.81
-tap 32             11      0        83                 0.92
-boost 15           16      0        184                0.91
-boost 16           8       0        207                0.95
+tap 31             13      0        69                 0.89
+tap 32             12      0        64                 0.81
+boost 15           8       0        191                0.92
+boost 16           8       0        197                0.92
 =================  ======  =======  =================  ===========
 
-Every gate that the boost code turns on stood at 2.50 V at both boost steps. The tap disturbance is
-of the order of the fit's own residual, so the steps themselves are hard to tell from the static
-bits. The boost bank stays binary, because its steps made no error.
+Every gate that the boost code turns on stood at 2.50 V at both boost steps. The tap disturbance
+is at most a quarter of the 56.5 and 60.1 mV with which the binary DAC made its errors, and the
+smallest static eye (tap 32) keeps 32 mV a side. It is larger than with the decoder in the summer
+(6.6 and 14.2 mV on the schematic, 9.9 and 20.1 mV extracted, with other windows), whose element
+gates pulled up more weakly than down and so held back the cells turning on. The register outputs
+here rise and fall with the same 30 ps edges. The boost bank stays binary, because its steps made
+no error.
 
-The run took 992 CPU seconds: 105 for the clock characterisation, 23 for the trim and ac runs and
-862 for the transient to 19.8 ns. The transient took 562 s with the binary DAC, because the two
-summers' decoders add 320 LV MOS devices to the deck.
+The run took 695 CPU seconds on a machine shared with four other benches (load about 5 on 8 cores):
+86 for the clock characterisation, 20 for the trim and ac runs and 588 for the transient to 15.67
+ns. Its deck holds 5.3 ns of power-up from zero supplies, about 30 percent of the transient's time
+points, which the lane's start from an operating point would remove.
+
+==============================================  =========  ===========  ==========  ==========
+Run (typical, extracted summer and slicer)      Stop (ns)  Compared     Transient   Total
+                                                           bits         (CPU s)     (CPU s)
+==============================================  =========  ===========  ==========  ==========
+decoder in the summer, 32 warm-up bits          19.8       127                      1,053
+registered enables, 24 warm-up bits             18.36      112          750         855
+16 warm-up bits, steps closer, shorter stop     16.17      101          651         794
+boost windows of 12 and 8 bits after the step   15.67      93           588         695
+==============================================  =========  ===========  ==========  ==========
+
+The first row is the run given in the summer notes. Each later run made no error, and the figures
+above are those of the last. The clock characterisation, the same deck in every run, took 85, 117
+and 86 s in the last three, so the load of the machine moves these figures by tens of seconds.
 
 The binary tap DAC made one error at each tap step in the same bench (typical), with summer
 disturbances of 56.5 mV (31 to 32) and 60.1 mV (32 to 31), while every static bit at tap 31 and 32
