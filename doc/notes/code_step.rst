@@ -112,11 +112,12 @@ boost 16           8       0        197                0.92
 
 Every gate that the boost code turns on stood at 2.50 V at both boost steps. The tap disturbance
 is at most a quarter of the 56.5 and 60.1 mV with which the binary DAC made its errors, and the
-smallest static eye (tap 32) keeps 32 mV a side. It is larger than with the decoder in the summer
-(6.6 and 14.2 mV on the schematic, 9.9 and 20.1 mV extracted, with other windows), whose element
-gates pulled up more weakly than down and so held back the cells turning on. The register outputs
-here rise and fall with the same 30 ps edges. The boost bank stays binary, because its steps made
-no error.
+smallest static eye (tap 32) keeps 32 mV a side. With the decoder in the summer (other windows)
+the step 31 to 32 disturbed the output by 6.6 mV on the schematic and 9.9 mV extracted, against
+15.9 mV here, and the step 32 to 31 by 14.2 and 20.1 mV, against 12.7 mV here. The decoder's element
+gates pulled up more weakly than down and so held back the cells turning on, while the register
+outputs here rise and fall with the same 30 ps edges. The boost bank stays binary, because its
+steps made no error.
 
 The run took 695 CPU seconds on a machine shared with four other benches (load about 5 on 8 cores):
 86 for the clock characterisation, 20 for the trim and ac runs and 588 for the transient to 15.67
