@@ -45,11 +45,11 @@ data slicer and the even error slicer over both runs. The largest Vce is in the 
 pair, and the largest forward bias in the error slicer's clock pair.
 
 Code 16 is set by the element enables of units 1 to 4 and their complements, which the logic
-decodes (summer notes). The deck had gone on probing the emitters of the binary DAC's bit 5 cells
-(``de5``, ``ce5``), which the thermometer DAC no longer has, so the script could not read its
-operating-area figures. It now probes unit 1 of each DAC (``ue1``, ``ve1``), which is on at code 16
-in the tap DAC, and ran at the crossed corner cold_high with no error in 127 bits at tap 16
-(``signoff sim benches/crossed.toml dfe_loop --corner cold_high``).
+decodes (summer notes). The deck still probed the emitters of the binary DAC's bit 5 cells
+(``de5``, ``ce5``) for the operating-area figures, nodes that the thermometer DAC no longer has. It
+now probes unit 1 of each DAC (``ue1``, ``ve1``), which is on at code 16 in the tap DAC, and ran at
+the crossed corner cold_high with no error in 127 bits at tap 16 (``signoff sim
+benches/crossed.toml dfe_loop --corner cold_high``, schematic).
 
 Results
 -------
