@@ -21,7 +21,8 @@ vcc, vdd, vss      supply
 =================  ======  =============================================================
 
 Each enable drives one switch gate and comes straight from a clk250 register of the logic
-(``tap_enable`` and ``tap_complement``, logic notes). In the slice and the DFE parent the ports
+(``tap_enable`` and ``tap_complement``, logic notes). From ``rst_n`` until clk250 has run, every
+enable and complement is low and both DACs are off. In the slice and the DFE parent the ports
 carry the prefix ``tap`` (``tapbit0``, ``tapunitc15``), and ``medrx.characterise.tap_levels`` gives
 their levels for a tap code in every testbench.
 
@@ -43,7 +44,7 @@ turns one unit on or off and at most the two binary cells below it. The DAC sits
 whose base is 0.7 V below vcc, which keeps every cell within about 1.25 V of Vce in operation and
 hides the DAC's collector capacitance from the tap pair's emitters.
 
-A second, equal DAC driven by the inverted code feeds a common-base pair, biased like the cascode,
+A second, equal DAC driven by the complements of the enables feeds a common-base pair, biased like the cascode,
 that splits its current evenly into both loads. The load current is therefore the same at every code,
 and the output common mode does not move with the tap.
 
