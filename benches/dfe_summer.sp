@@ -36,24 +36,25 @@ Rtapn tapns tapn 50
 
 * tap elements as the logic decodes them
 * One source carries the code as a number and every element follows it, so a dc sweep visits every code.
+* Each unit compares against half a step below its count, because ngspice's >= took 15 >= 15 as false.
 Vcode code 0 0
 Bb0 b0 0 V = {vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 Bb1 b1 0 V = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
-Bu1 u1 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 1)
-Bu2 u2 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 2)
-Bu3 u3 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 3)
-Bu4 u4 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 4)
-Bu5 u5 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 5)
-Bu6 u6 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 6)
-Bu7 u7 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 7)
-Bu8 u8 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 8)
-Bu9 u9 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 9)
-Bu10 u10 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 10)
-Bu11 u11 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 11)
-Bu12 u12 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 12)
-Bu13 u13 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 13)
-Bu14 u14 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 14)
-Bu15 u15 0 V = {vdd}*(floor((v(code) + 0.5)/4) >= 15)
+Bu1 u1 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 0.5)
+Bu2 u2 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 1.5)
+Bu3 u3 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 2.5)
+Bu4 u4 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 3.5)
+Bu5 u5 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 4.5)
+Bu6 u6 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 5.5)
+Bu7 u7 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 6.5)
+Bu8 u8 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 7.5)
+Bu9 u9 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 8.5)
+Bu10 u10 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 9.5)
+Bu11 u11 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 10.5)
+Bu12 u12 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 11.5)
+Bu13 u13 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 12.5)
+Bu14 u14 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 13.5)
+Bu15 u15 0 V = {vdd}*(floor((v(code) + 0.5)/4) > 14.5)
 Bbc0 bc0 0 V = {vdd} - v(b0)
 Bbc1 bc1 0 V = {vdd} - v(b1)
 Buc1 uc1 0 V = {vdd} - v(u1)

@@ -72,8 +72,8 @@ bit 0 and bit 1 cells      1 and 2          in proportion to the cell current, s
 =========================  ===============  ==============================================
 
 Each enable port therefore loads its register with one switch gate (5 um of width for a unit, 1 or
-2 um for the binary cells) and the wire to it. The summer draws only the leakage of the foot drive
-from vdd.
+2 um for the binary cells) and the wire to it. The summer's vdd current is now that of the foot's
+pull-up and gate drive, 2.7 uA (``dfe_summer`` at the crossed corner cold_high, schematic).
 
 Tail foot
 ---------
@@ -330,6 +330,11 @@ worse path's eye was 208 mVppd and 0.87 UI and the DFE loop margin was 42.2 ps (
 the lane bench with the summer's layout added to the project's configuration, corner typical). The
 run took 2,010 CPU s, 1,212 s of them in the transient, on a machine loaded with other runs: the
 clocking characterisation, which holds no summer, took 125 s against 56 s in an earlier run.
+
+The ``dfe_summer`` testbench derives each unit's enable from its code source with a B source. A
+first version compared with ``>=``, which ngspice took as false for 15 >= 15, so unit 15 never
+turned on and the sweep showed a step of -4.2 LSB at code 60 (cold_high). The units now compare
+against half a step below their count, and every step lies within 0.05 LSB of the mean there.
 
 The tap testbench first named the source of every enable ``Ven``, which the bias enable already
 used, and ngspice stopped at every corner. The sources are now ``Velements`` and ``Vcomplements``.
