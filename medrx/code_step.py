@@ -40,17 +40,19 @@ FIT_CURSORS = range(0, 3)
 # (bit, code, value, skewed, bits after) in time order; bit None sets the code at power-up.
 # The run holds boost 15 from power-up, and only the tap changes between the tap steps and the
 # boost steps. Each tap step starts a run of three equal bits, which an over-large tap
-# hurts most.
+# hurts most. The PRBS7 seed puts such runs at bits 28 and 48, so each static window ahead of a
+# tap step holds the 8 bits that its fit needs and no more.
 SEQUENCE = [
     (None, "tap", 31, False, None),
     (None, "boost", 15, False, None),
-    (33, "tap", 32, False, 8),
-    (57, "tap", 31, True, 8),
-    (69, "tap", 3, False, 8),
-    (89, "boost", 16, True, 12),
-    (113, "boost", 15, False, 8),
+    (28, "tap", 32, False, 8),
+    (48, "tap", 31, True, 8),
+    (60, "tap", 3, False, 4),
+    (76, "boost", 16, True, 12),
+    (100, "boost", 15, False, 8),
 ]
-SENT_BITS = 121
+SENT_BITS = 108
+SEED = 37
 # 16 warm-up bits give the first compared bit 16 UI of channel history and more than 2 ns of
 # running clock.
 WARMUP_BITS = 16
@@ -318,7 +320,7 @@ def main(argv=None):
     _, levels = lane.read_codes()
     initial = initial_codes(SEQUENCE)
     levels = lane.with_boost(levels, initial["boost"])
-    sent = stimulus.prbs7(SENT_BITS)
+    sent = stimulus.prbs7(SENT_BITS, SEED)
 
     # clock phase by the lane's rule, at the boost of the run
     trim, _, _ = characterise.trim_code(folder)

@@ -182,7 +182,7 @@ def test_committed_sequence_fits_and_starts_each_tap_step_on_a_run():
     events = code_step.plan(code_step.SEQUENCE)
     rows = code_step.windows(events, code_step.WARMUP_BITS, code_step.SENT_BITS)
     assert [row[1] for row in rows].count("step") == 4
-    sent = stimulus.prbs7(code_step.SENT_BITS)
+    sent = stimulus.prbs7(code_step.SENT_BITS, code_step.SEED)
     for event in events:
         if event["name"] == "tap" and abs(event["end"] - event["start"]) == 1:
             bit = event["bit"]
