@@ -23,7 +23,7 @@ PACE_BEFORE = 0.1e-9
 
 # pacing (first corner spacing, doubling time) after each event; a corner costs about four time
 # points, so the spacing is as wide as each event converged with at every corner
-PACE_SUPPLY = (40e-12, 0.25e-9)
+PACE_SUPPLY = (10e-12, 0.25e-9)
 PACE_BIAS = (10e-12, 4e-9)
 PACE_RELEASE = (10e-12, 0.25e-9)
 PACE_CLOCK = (20e-12, 0.25e-9)
