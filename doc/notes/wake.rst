@@ -112,40 +112,71 @@ Schematic (transistor) simulation and RTL, ``signoff sim signoff/medrx.toml wake
 ====================================================  ========  ========  ========  ========
 Figure                                                typical   slow      cold      fast
 ====================================================  ========  ========  ========  ========
-``vbt`` settled after ``bias_en`` (ns)                7.4       8.5       5.0       6.1
-vcc current settled (ns)                              9.9       9.6       13.2      8.2
-Clock buffer driver tail base settled (ns)            3.2       4.6       3.9       2.3
-Clock buffer output common mode settled (ns)          8.5       9.7       13.5      7.1
-Bias and clock buffers settled, latest (ns)           9.9       9.7       13.5      8.2
+``vbt`` settled after ``bias_en`` (ns)                7.6       8.5       4.0       6.3
+vcc current settled (ns)                              10.2      9.4       12.1      8.7
+Clock buffer driver tail base settled (ns)            3.3       4.9       4.2       2.4
+Clock buffer output common mode settled (ns)          10.3      9.5       12.5      8.9
+Bias and clock buffers settled, latest (ns)           10.3      9.5       12.5      8.9
 Bias wait of the logic (ns)                           320       320       320       320
 Clock enable at the retiming master (ns)              0.13      0.22      0.18      0.09
-Clock buffer output after the first period (ns)       0.06      0.08      0.07      0.05
+Clock buffer output after the first period (ns)       0.08      0.10      0.09      0.06
 First clean word after the release, RTL (ns)          389.9     389.9     389.9     389.9
 Locked after the release, RTL (ns)                    432.9     432.9     432.9     432.9
 Wake, row ``wake`` (ns)                               390.1     390.2     390.1     390.0
 Codes retained                                        1         1         1         1
-``vbt`` with every tail on (V)                        0.921     0.855     0.981     0.977
-vcc current with every tail on (mA)                   62.0      56.0      54.1      68.9
-Power with every tail on, clocks stopped (mW)         156.5     134.2     129.4     183.1
+``vbt`` with every tail on (V)                        0.928     0.864     0.987     0.984
+vcc current with every tail on (mA)                   62.1      56.2      54.2      69.1
+Power with every tail on, clocks stopped (mW)         157.2     134.8     130.0     184.0
 Idle current from vcc, from vdd (mA)                  3.59,     3.17,     2.85,     4.17,
                                                       0.30      0.27      0.20      0.36
-Idle power, DC (mW)                                   9.34      7.83      7.00      11.40
-Idle power, transient before ``bias_en`` (mW)         9.40      7.95      7.04      11.44
-Idle share, row ``idle_power`` at typical (%)         5.97      5.84      5.41      6.23
-CPU time: logic, transistor decks, whole bench (s)    36, 188,  37, 194,  37, 151,  33, 178,
-                                                      223       231       188       210
+Idle power, DC (mW)                                   9.34      7.84      7.00      11.41
+Idle power, transient before ``bias_en`` (mW)         9.53      8.12      7.13      11.56
+Idle share, row ``idle_power`` at typical (%)         5.94      5.81      5.39      6.20
 ====================================================  ========  ========  ========  ========
 
-The runs were made on a machine shared by other runs, which raises the CPU figures. The transient
-took 131 to 155 s of them and the idle sweep 18 to 62 s. The bias wait covers the transistors at
-every corner by more than 300 ns, so ``wake_ns`` is the RTL time plus the clock enable's settling.
-The checker counted no error from the end of training through the idle and the wake.
+The bias wait covers the transistors at every corner by more than 300 ns, so ``wake_ns`` is the RTL
+time plus the clock enable's settling. The checker counted no error from the end of training
+through the idle and the wake.
+
+CPU time
+--------
+
+The bench spends its CPU time in three runs: the logic (a Verilator build of about 27 s and the
+run), the idle sweep, whose first point at 0.9 V needs gmin stepping, and the transient. Three
+quarters of the transient's time points lie in the 20 ns after ``bias_en`` (3,416 of 4,870 at
+typical), where the pacing source holds its corners 10 ps apart for 4 ns and 20 ps apart for the
+next 4 ns. Each corner costs about four time points, because ngspice cuts the step after every
+breakpoint to a tenth of the spacing to the next one. The 300 ns of the bias wait take 250 points
+at the 2 ns step.
+
+Wider pacing after ``bias_en``, after the supply ramp and at the release did not converge at every
+corner (see Convergence of the bias follower below), so only the pacing after ``clock_en`` and after
+the clock period starts at 20 ps. That saves 275 of 4,870 time points at typical. At typical every
+figure up to ``clock_en`` came out the same to the last printed digit, and the clock enable settled
+0.6 ps sooner.
+
+==================================  =========  ========  ========  ========  ========
+CPU (s)                             typical,   typical   slow      cold      fast
+                                    before
+==================================  =========  ========  ========  ========  ========
+Logic                               41         30        42        33        30
+Transient                           271        309       280       295       264
+Transient time points               4,870      4,595     4,623     4,604     4,603
+Idle sweep                          47         47        85        34        42
+Whole bench                         358        386       406       361       337
+==================================  =========  ========  ========  ========  ========
+
+The machine was shared with other runs, at a load average of about 4 for the run before and 4 to
+7 for the runs after, and a time point of the transient took 56 ms before and 57 to 67 ms after.
+The time points are therefore the fairer measure of the cut. The bench stays about three times over
+the plan's 120 s a corner. The bias follower's convergence sets the pacing (bias note), and the
+logic's build and the idle sweep alone take 65 to 127 s.
 
 Design failures and findings
 ----------------------------
 
 Idle power over 5 percent
-   The slice draws 3.59 mA from vcc and 0.30 mA from vdd in idle at typical (9.34 mW, 5.97 percent).
+   The slice draws 3.59 mA from vcc and 0.30 mA from vdd in idle at typical (9.34 mW, 5.94 percent).
    DC runs of the ``soa`` testbench's idle parts with their supply currents printed (typical,
    schematic) put 1.19 mA in the clock buffer, 1.89 mA in the four dividers and the 1 GHz converter,
    and 0.26 mA from vcc and 0.13 mA from vdd in each CML 1:4 with its five converters. Almost all of
@@ -174,6 +205,23 @@ Convergence of the bias follower
    (typical). With the drawn summer and slicer the cold corner stopped 4.8 ns after ``bias_en`` with a
    doubling every 2 ns (a clean-clone CI run), and passed with one every 4 ns (390.1 ns to the first
    word, 398 CPU s on a loaded machine, ``signoff sim signoff/medrx.toml wake --corner cold``).
+
+   Wider corners were tried to cut the CPU time, each in a run of the bench's transient:
+
+   ==========================================================  ==========================================
+   Pacing                                                      Result
+   ==========================================================  ==========================================
+   40 ps after ``bias_en`` and at the release                  cold stopped at the release, 340.2 ns
+   40 ps after ``bias_en`` and the supply ramp, 20 ps at       cold passed (2,220 time points, 119 CPU s);
+   ``clock_en`` and the clock period, 10 ps at the release     typical stopped 2.0 ns after ``bias_en``
+   as the row above, doubling every 2 ns after ``bias_en``     cold stopped 3.7 ns after ``bias_en``
+   40 ps after the supply ramp, 20 ps at ``clock_en`` and      slow stopped at 2.3 ns, in idle before
+   the clock period                                            ``bias_en``
+   20 ps at ``clock_en`` and the clock period                  passed at every corner, kept
+   ==========================================================  ==========================================
+
+   Every stop was "timestep too small" at XQf. The stops do not follow the spacing at the instant
+   where they happen, so a pacing that passes at one corner says little about another.
 
 Clock buffer state at a wake with the clock held high
    In idle no latch of the clock buffer has current, so neither holds the enable. When the tails
