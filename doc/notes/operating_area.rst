@@ -139,13 +139,13 @@ took about 40 CPU s at typical, and with the nets alone about 1 s. The analysis 
 the figures at typical were the same to the last printed digit. The first column below is the
 bench before, with every vector kept.
 
-==============  ===============  ========  ========  ========
-CPU (s)         typical, before  typical   slow      cold
-==============  ===============  ========  ========  ========
-Running deck    146              92        88        103
-Idle parts      28               30        41        29
-Whole bench     178              127       131       132
-==============  ===============  ========  ========  ========
+==============  ===============  ========  ========  ========  ========
+CPU (s)         typical, before  typical   slow      cold      fast
+==============  ===============  ========  ========  ========  ========
+Running deck    146              92        88        103       102
+Idle parts      28               30        41        29        35
+Whole bench     178              127       131       132       138
+==============  ===============  ========  ========  ========  ========
 
 The runs were made on a machine shared with other runs, at a load average of 4 to 7 on 8 cores.
 The running deck is 1,255 time points of the whole slice at the 5 ps step limit, and 760 of them
