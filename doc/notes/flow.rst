@@ -199,8 +199,10 @@ Whole bench                     871           773
 Both runs were made on a machine shared with other runs at a load average of 6 to 7 on 8 cores.
 The detailed router converges at its third iteration (416 CPU s on one thread), and its antenna
 check then inserts one diode, after which the router runs again for 91 CPU s. Global routing had
-already repaired four antenna violations with jumpers. A ratio margin on that repair
-(``repair_antennas -ratio_margin``) could save the second detailed routing, and was not tried.
+already repaired four antenna violations with jumpers. A second repair with a ratio margin of 20
+percent (``repair_antennas -ratio_margin 20``, sourced after global routing) found no net to repair,
+so the net that the detailed router repairs is one whose detailed wiring the global router does
+not foresee. The margin cannot save the second routing and was taken out.
 
 Design failures
 ---------------
