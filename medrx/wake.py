@@ -19,14 +19,10 @@ WAKE_AT = 20e-9
 PULSE_AFTER = 5e-9
 OUTPUT_WINDOW = 5e-9
 MAX_STEP = 2e-9
+PACE_STEP = 10e-12
 PACE_BEFORE = 0.1e-9
-
-# pacing (first corner spacing, doubling time) after each event; a corner costs about four time
-# points, so the spacing is as wide as each event converged with at every corner
-PACE_SUPPLY = (10e-12, 0.25e-9)
-PACE_BIAS = (10e-12, 4e-9)
-PACE_RELEASE = (10e-12, 0.25e-9)
-PACE_CLOCK = (20e-12, 0.25e-9)
+PACE_BIAS = 4e-9
+PACE_EDGE = 0.25e-9
 SETTLE_SHARE = 0.01
 FINAL_SHARE = 0.1
 CLOCK_BUFFER = "xslice.xclocking.xckbuf"
@@ -128,20 +124,20 @@ def silent_pads(source):
 
 
 def pacing(events):
-    """A silent source with corners from each event (time, first step, doubling) on, the first step
-    apart at first and twice as far apart after every doubling, up to MAX_STEP.
+    """A silent source with corners from each event (time, doubling) on, PACE_STEP apart at first and
+    twice as far apart after every doubling, up to MAX_STEP.
 
     The bias follower fails to converge when a long step lands on the supply ramp, on a control
     edge or on the settling that follows, so these corners hold the step down there and let it grow
     over the settled stretches.
     """
     corners = set()
-    for event, first, doubling in events:
-        time, step = max(event - PACE_BEFORE, 0.0), first
+    for event, doubling in events:
+        time, step = max(event - PACE_BEFORE, 0.0), PACE_STEP
         while step < MAX_STEP:
             corners.add(float(stimulus.on_grid(time)))
             time += step
-            step = first * 2 ** int((time - event) / doubling) if time > event else first
+            step = PACE_STEP * 2 ** int((time - event) / doubling) if time > event else PACE_STEP
     values = [f"{stimulus.grid_time(time)} {1e-6 * (index % 2):g}" for index, time in enumerate(sorted(corners))]
     lines = ["Vpace pace 0 PWL("] + ["+ " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)] + ["+ )"]
     return lines + ["Rpace pace 0 1k"]
@@ -163,8 +159,7 @@ def wake_deck(levels, bias_wait, spacing, output):
     lines += silent_pads("vtx")
     lines += [f"Vclock_cm clock_cm 0 {lane.ramp(vcc - lane.CLOCK_BELOW_VCC)}"] + clock
     lines += soa.bench_body()
-    lines += pacing([(0.0, *PACE_SUPPLY), (WAKE_AT, *PACE_BIAS), (release, *PACE_RELEASE), (clock_on, *PACE_CLOCK),
-                     (fall, *PACE_CLOCK)])
+    lines += pacing([(0.0, PACE_EDGE), (WAKE_AT, PACE_BIAS)] + [(time, PACE_EDGE) for time in (release, clock_on, fall)])
     probes = ["bias_en", "reset_n", "clock_en", "ck8p", "ck8n", "xslice.vbt", "xslice.c8p", "xslice.c8n",
               f"{CLOCK_BUFFER}.tb", f"{CLOCK_BUFFER}.mp", f"{CLOCK_BUFFER}.mn"]
 

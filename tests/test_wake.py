@@ -202,17 +202,8 @@ def test_echoed_figures_read_and_garbled_fail():
 
 
 def test_pacing_corners_thin_out_after_each_event():
-    lines = wake.pacing([(10e-9, 10e-12, 1e-9)])
+    lines = wake.pacing([(10e-9, 1e-9)])
     corners = [float(word.rstrip("p")) for line in lines[1:-2] for word in line[2:].split()[0::2]]
     steps = np.diff(corners)
     assert steps[0] == pytest.approx(10.0)
     assert steps[-1] > 500.0 and np.all(np.diff(steps) >= -1e-6)
-
-
-def test_each_event_keeps_its_own_first_spacing():
-    lines = wake.pacing([(0.0, 40e-12, 0.25e-9), (10e-9, 10e-12, 4e-9)])
-    corners = np.array([float(word.rstrip("p")) for line in lines[1:-2] for word in line[2:].split()[0::2]])
-    early = np.diff(corners[corners < 200.0])
-    late = np.diff(corners[(corners > 9950.0) & (corners < 10200.0)])
-    assert early[0] == pytest.approx(40.0) and late[0] == pytest.approx(10.0)
-    assert np.all(late == pytest.approx(10.0))
