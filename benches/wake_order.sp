@@ -3,8 +3,8 @@ wake_order: clocking parent through two stops and restarts in the sequencer's or
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * one cfg_clk period is 8 ns and the sequencer spaces each step by four of them
-* the deck spaces each step by one period, the shortest the sequencer could give, because the
-* bench clock must run through every wait and the four-period waits tripled the transient
+* the deck spaces every step by one period, a harder case than four, because the bench clock
+* runs through every wait and four-period waits made the transient 2.5 times as long
 * clock_en rises half a bench clock period off the grid of its falls, which leaves the dividers
 * in different states at the two stops at every corner
 .param period=125p spacing=8n hold=8n late={period/2}

@@ -103,3 +103,13 @@ def test_every_block_of_the_slice_is_found():
     assert all(counts[block] > 0 for block in soa.CELLS)
     assert counts["ctle"] == 11
     assert sum(device.path.startswith("xslice.xdfe.xslave") for device in found) == 4 * 7
+
+
+def test_save_lines_hold_every_net_once():
+    found = devices()
+    lines = soa.save_lines(found, per_line=4)
+    saved = [word for line in lines for word in line.split()[1:]]
+    assert all(line.startswith("save ") and len(line.split()) <= 5 for line in lines)
+    nets = {net for device in found for net in (device.collector, device.base, device.emitter)}
+    assert sorted(saved) == sorted(nets) and len(saved) == len(set(saved))
+    assert "xdut.xfirst.tail" in saved and "vbt" in saved
