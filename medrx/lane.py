@@ -415,7 +415,7 @@ def main(argv=None):
     sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
 
     # what training and the clock phase need, then the logic trained on the model of this corner
-    figures = characterise.characterise(folder, GENERATED_BY)
+    figures = characterise.characterise(folder, GENERATED_BY, scope="lane")
     figures.save(folder / "figures.json")
     if options.codes:
         codes, _ = read_codes(options.codes)
