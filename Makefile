@@ -59,13 +59,13 @@ offset: layout
 	signoff sim benches/offset.toml offset --corner typical --samples 30 -j 2 --out build/signoff/offset
 
 logic:
-	$(PYTHON) -m medrx.logic_bench --folder build/logic
+	$(PYTHON) -m benches.logic --folder build/logic
 
 flow:
 	signoff sim signoff/medrx.toml flow --corner typical
 
 trace:
-	$(PYTHON) -m medrx.logic_bench --folder build/logic --trace doc/training_trace.png
+	$(PYTHON) -m benches.logic --folder build/logic --trace doc/training_trace.png
 
 figures:
 	signoff sim $(MODEL_CONFIG) model --corner typical
@@ -87,4 +87,4 @@ crossed@%:
 
 margin-plot:
 	signoff sim $(MODEL_CONFIG) model --corner slow
-	$(PYTHON) -m medrx.bench plot $(MODEL_RUNS)/slow/figures.json doc/margin_slow.png
+	$(PYTHON) -m benches.model plot $(MODEL_RUNS)/slow/figures.json doc/margin_slow.png

@@ -19,7 +19,7 @@ def shrink(source, target, pixels=512, colours=32):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="run folder of python3 -m medrx.flow")
+    parser.add_argument("folder", type=Path, help="run folder of python3 -m benches.flow")
     parser.add_argument("png", type=Path)
     options = parser.parse_args(argv)
     shrink(options.folder / ROUTING, options.png)

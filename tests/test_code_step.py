@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from medrx import code_step, lane, stimulus
+from medrx import stimulus
+from benches import code_step, lane
 
 SEQUENCE = [(None, "tap", 31, False, None), (None, "boost", 20, False, None),
             (40, "tap", 32, True, 8), (56, "tap", 31, False, 8),

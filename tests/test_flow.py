@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from medrx.flow import (FlowError, antenna_violations, cell_count, corner_slacks, design_area,
+from benches.flow import (FlowError, antenna_violations, cell_count, corner_slacks, design_area,
                         route_violations, worst)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from medrx import lane
+from benches import lane
 
 
 def test_code_bits_least_significant_first():

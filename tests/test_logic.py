@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 from harness import PLACE, decode_status, signed6, untrainable  # noqa: E402
-from medrx.logic_bench import CASES, LogicError, case_counts, parse_unknown  # noqa: E402
+from benches.logic import CASES, LogicError, case_counts, parse_unknown  # noqa: E402
 from medrx.model import Figures, best_codes, peak_eye_mv  # noqa: E402
 from medrx.train import write_codes  # noqa: E402
 

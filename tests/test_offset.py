@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from medrx import offset
+from benches import offset
 
 
 def staircase(threshold_up, threshold_down, steps=np.arange(-6.0, 6.5, 1.0)):

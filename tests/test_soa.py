@@ -1,6 +1,6 @@
 import pytest
 
-from medrx import soa
+from benches import soa
 
 PAIR = """
 * pair on a tail

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from medrx import measure, wake
+from medrx import measure
+from benches import wake
 
 TAU = 2e-9
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from medrx import wake_order
+from benches import wake_order
 
 STEP = 2.5e-12
 VDD = 1.2

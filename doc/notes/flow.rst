@@ -3,7 +3,7 @@ Logic flow
 
 ``medrx_logic`` is placed and routed by the kit's stock OpenROAD flow (ORFS, platform
 ``ihp-sg13g2``) from the RTL in ``rtl/`` to a routed block with extracted parasitics, timed at the
-slow and fast libraries with a 5 percent derate. ``python3 -m medrx.flow`` runs the flow in a
+slow and fast libraries with a 5 percent derate. ``python3 -m benches.flow`` runs the flow in a
 folder of its own and prints the figures of the rows flow_setup, flow_hold and flow_route. The
 flow stops at its final report. The flow's own ``make lvs`` fails as installed and is not run.
 
@@ -49,7 +49,7 @@ flow/post_cts.tcl          reads the SDC again once the tree is built, then repa
 flow/corner_report.tcl     worst slack of each corner on the extracted parasitics
 flow/make_tracks.tcl       routing tracks on the cells' grid
 flow/fastroute.tcl         global-routing layer adjustments
-medrx/flow.py              runs the flow and prints its figures
+benches/flow.py              runs the flow and prints its figures
 medrx/flow_image.py        the layout picture
 =========================  ==========================================================================
 

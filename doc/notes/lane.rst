@@ -1,7 +1,7 @@
 Lane testbench
 ==============
 
-The lane testbench (``medrx/lane.py``, bench ``lane``) runs the corner's transistor netlist from the
+The lane testbench (``benches/lane.py``, bench ``lane``) runs the corner's transistor netlist from the
 pads to the ten converter outputs, with one full CMOS 1:8 on lane e0 and the CMOS dividers. The
 other nine converter outputs are loaded by the input devices of a first 1:2 stage
 (``benches/lane_loads.spice``), one data inverter and one clock inverter each. The far-end driver

@@ -283,7 +283,7 @@ Bits  Name               Meaning
 Verification
 ------------
 
-The logic bench (``python3 -m medrx.logic_bench``, bench ``logic``, ``make logic``) builds the logic
+The logic bench (``python3 -m benches.logic``, bench ``logic``, ``make logic``) builds the logic
 once in Verilator and runs the cases below through cocotb around ``medrx.model.Slice`` with the model
 table at typical (``tb/figures_typical.json``). The slice sees the codes at the logic's pins and its
 decisions reach the logic two clk250 cycles later. clk250 runs only while clock_en is high and

@@ -174,7 +174,7 @@ they were. The lane's slicer run took 39 and 40 CPU s against 70 and 81 for the 
 Results
 -------
 
-Model on schematic figures, bench ``model`` (``python3 -m medrx.bench model``) at each corner,
+Model on schematic figures, bench ``model`` (``python3 -m benches.model model``) at each corner,
 with the codes of ``best_codes``, the reference at h0 and the offsets at 0. Delays are in ps,
 cursors in mV at the sampling instant.
 

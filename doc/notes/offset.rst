@@ -5,7 +5,7 @@ Offset calibration trims each of the four slicers (data and error slicer of the 
 path) with its own 6-bit offset code while the CTLE is muted at its input stage. The input stage's
 tail is then steered to a replica pair whose bases sit at the input common mode, so the offsets of
 the CTLE's second stage, the summer and the slicer all lie inside the loop. The offset testbench
-(bench ``offset``, ``python3 -m medrx.offset``) runs this calibration on the transistors of one
+(bench ``offset``, ``python3 -m benches.offset``) runs this calibration on the transistors of one
 mismatch sample with the logic's own RTL and reports the offsets before and after it, referred to
 the summer output.
 

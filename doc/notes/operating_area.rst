@@ -4,7 +4,7 @@ Operating area
 Every HBT of the slice must keep Vce within the kit's vce_max of 1.6 V at every corner. Its
 base-collector junction may be forward biased by no more than 0.3 V at 105 C and at 27 C, and by
 no more than 0.4 V at -40 C. Both rules hold in operation and in idle. The ``soa`` testbench
-(``python3 -m medrx.soa``) measures both figures for every HBT of the CML blocks and prints, for
+(``python3 -m benches.soa``) measures both figures for every HBT of the CML blocks and prints, for
 each block, the largest value running, the largest value in idle and the larger of the two.
 
 Idle

@@ -5,7 +5,7 @@ A wake from idle has a logic part and a transistor part. The logic counts a fixe
 cfg_clk cycles (320 ns) after it raises ``bias_en``, releases the dividers with the clock stopped,
 raises ``clock_en`` four cycles later and returns to active once the checker sees a clean run. The
 transistors must have settled within that wait, and the clock buffer must pass the first clock edge
-once ``clock_en`` is high. The wake testbench (``python3 -m medrx.wake``, bench ``wake``) counts the
+once ``clock_en`` is high. The wake testbench (``python3 -m benches.wake``, bench ``wake``) counts the
 logic's part in RTL, wakes the bias and the clock buffer on transistors without running the 8 GHz
 clock, and measures the slice's power in idle against its power with every tail on.
 

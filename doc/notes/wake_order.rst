@@ -75,7 +75,7 @@ waits made up more than nine tenths of a 160 ns transient.
 Figures
 -------
 
-The post script (``medrx/wake_order.py``) reads the waveforms that the deck writes. A phase is
+The post script (``benches/wake_order.py``) reads the waveforms that the deck writes. A phase is
 the time of an output's first rising crossing after ``clock_en`` rises, taken from the first rising
 crossing of c8 after ``clock_en`` and reduced modulo the output's period (250 ps for c4i and c4q,
 500 ps for c2e and c2o, 1000 ps for ck1g). Differential outputs cross at zero and ck1g at half of

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from medrx import channel, characterise, stimulus
-from medrx.bench import cpu_seconds, print_figure
+from medrx.report import cpu_seconds, print_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "tb" / "offset_tb.sv", ROOT / "rtl" / "adaptation.sv", ROOT / "rtl" / "adaptive_code.sv"]

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from medrx import channel, characterise, lane, measure, stimulus
+from medrx import channel, characterise, measure, stimulus
+from benches import lane
 
 UI = lane.UI
 WIDTHS = {"tap": 6, "boost": 5}

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from medrx import lane, measure, soa, stimulus, train
+from medrx import measure, stimulus, train
+from benches import lane, soa
 from medrx.characterise import read_waves, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent

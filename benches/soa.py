@@ -9,7 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from medrx import channel, lane, stimulus
+from medrx import channel, stimulus
+from benches import lane
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["ctle", "summer", "slicer", "cml_latch", "cml_divider", "clock_buffer", "cml_to_cmos", "bias"]

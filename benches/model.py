@@ -1,24 +1,14 @@
-"""Command benches run by signoff at each corner: ``python3 -m medrx.bench model``."""
+"""Command benches run by signoff at each corner: ``python3 -m benches.model model``."""
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 from medrx import characterise, model
+from medrx.report import cpu_seconds, print_figure
 
-GENERATED_BY = "python3 -m medrx.bench model (bench model); make figures copies the typical run"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def print_figure(name, value):
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+GENERATED_BY = "python3 -m benches.model model (bench model); make figures copies the typical run"
 
 
 def model_codes(figures):
@@ -99,7 +89,7 @@ def model_bench():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m medrx.bench")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="characterise the corner and run the model (bench model)")
     plot = commands.add_parser("plot", help="margin scan of a figures file")

@@ -4,11 +4,12 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from medrx.report import cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -19,12 +20,6 @@ STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 
 class FlowError(Exception):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read(path):

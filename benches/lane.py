@@ -6,7 +6,6 @@ bench up on the behavioural stand-ins in benches/standins/.
 
 import argparse
 import os
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -16,6 +15,7 @@ import numpy as np
 from medrx import channel, characterise, latency, measure, model, stimulus, train
 from medrx.characterise import (CLOCK_BELOW_VCC, CLOCK_SETTLE, CLOCK_SWING, MAX_STEP, POWER_UP, bits, code_bits, crossings,
                                 read_waves, run_ngspice, signed_code_bits)
+from medrx.report import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -30,7 +30,7 @@ CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
 STANDINS = ROOT / "benches" / "standins" / "standins.spice"
 LOADS = ROOT / "benches" / "lane_loads.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-GENERATED_BY = "python3 -m medrx.lane (bench lane)"
+GENERATED_BY = "python3 -m benches.lane (bench lane)"
 PARENTS = ["frontend", "dfe", "demux2", "demux4", "clocking", "slice", "cmos_flop", "cmos_stage1", "cmos_demux8", "cmos_clocks"]
 
 # timing of a run, every instant on the bench grid
@@ -380,12 +380,6 @@ def plot_eye(waves, sent, pulse, path, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def levels_of(codes):

@@ -4,10 +4,10 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
+from medrx.report import cpu_seconds
 from medrx.train import ROOT, LogicError, run_icarus, run_tests
 
 CASES = ("training", "offset_calibration", "idle_wake", "control_order", "untrainable", "fault_idle",
@@ -17,12 +17,6 @@ RESET_TEST = ROOT / "tb" / "reset_test.sv"
 SHOWN = ("training_eye_mv", "training_best_eye_mv", "training_eye_share", "training_boost", "training_tap",
          "training_ref", "training_cycles", "training_active_bits", "training_active_errors", "idle_wake_wake_bits", "idle_wake_wake_ns",
          "untrainable_best_eye_mv", "untrainable_cycles_to_fault", "fault_idle_eye_share")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def parse_unknown(text):
