@@ -26,7 +26,7 @@ layout-plot: layout
 	cp build/gds/summer.png doc/layout_summer.png
 	cp build/gds/slicer.png doc/layout_slicer.png
 
-lane:
+lane: deps layout
 	signoff sim signoff/medrx.toml lane --corner $(CORNER)
 
 code-step:
