@@ -119,7 +119,7 @@ Clock buffer output common mode settled (ns)          10.3      9.5       12.5  
 Bias and clock buffers settled, latest (ns)           10.3      9.5       12.5      8.9
 Bias wait of the logic (ns)                           320       320       320       320
 Clock enable at the retiming master (ns)              0.13      0.22      0.18      0.09
-Clock buffer output after the first period (ns)       0.08      0.10      0.09      0.06
+Clock buffer output after the first period (ns)       0.08      0.09      0.09      0.06
 First clean word after the release, RTL (ns)          389.9     389.9     389.9     389.9
 Locked after the release, RTL (ns)                    432.9     432.9     432.9     432.9
 Wake, row ``wake`` (ns)                               390.1     390.2     390.1     390.0
@@ -143,34 +143,32 @@ CPU time
 
 The bench spends its CPU time in three runs: the logic (a Verilator build of about 27 s and the
 run), the idle sweep, whose first point at 0.9 V needs gmin stepping, and the transient. Three
-quarters of the transient's time points lie in the 20 ns after ``bias_en`` (3,416 of 4,870 at
-typical), where the pacing source holds its corners 10 ps apart for 4 ns and 20 ps apart for the
+quarters of the transient's time points lie in the 20 ns after ``bias_en`` (about 3,400 of 4,872
+at typical), where the pacing source holds its corners 10 ps apart for 4 ns and 20 ps apart for the
 next 4 ns. Each corner costs about four time points, because ngspice cuts the step after every
 breakpoint to a tenth of the spacing to the next one. The 300 ns of the bias wait take 250 points
 at the 2 ns step.
 
-Wider pacing after ``bias_en``, after the supply ramp and at the release did not converge at every
-corner (see Convergence of the bias follower below), so only the pacing after ``clock_en`` and after
-the clock period starts at 20 ps. That saves 275 of 4,870 time points at typical. At typical every
-figure up to ``clock_en`` came out the same to the last printed digit, and the clock enable settled
-0.6 ps sooner.
+Wider pacing did not converge at every corner (see Convergence of the bias follower below), so the
+bench keeps corners from 10 ps at every event. Corners from 20 ps after ``clock_en`` and after the
+clock period passed at all four corners and saved 277 of 4,872 time points at typical, but once the
+pacing after ``bias_en`` had also been thinned after 8 ns, the typical corner stopped at the clock
+period.
 
-==================================  =========  ========  ========  ========  ========
-CPU (s)                             typical,   typical   slow      cold      fast
-                                    before
-==================================  =========  ========  ========  ========  ========
-Logic                               41         30        42        33        30
-Transient                           271        309       280       295       264
-Transient time points               4,870      4,595     4,623     4,604     4,603
-Idle sweep                          47         47        85        34        42
-Whole bench                         358        386       406       361       337
-==================================  =========  ========  ========  ========  ========
+=========================  ===============  ========  ========  ========  ========
+CPU (s)                    typical, first   typical   slow      cold      fast
+=========================  ===============  ========  ========  ========  ========
+Logic                      41               40        32        33        38
+Transient                  271              304       283       304       300
+Transient time points      4,872            4,872     4,900     4,881     4,874
+Idle sweep                 47               47        74        41        53
+Whole bench                358              391       390       378       391
+=========================  ===============  ========  ========  ========  ========
 
-The machine was shared with other runs, at a load average of about 4 for the run before and 4 to
-7 for the runs after, and a time point of the transient took 56 ms before and 57 to 67 ms after.
-The time points are therefore the fairer measure of the cut. The bench stays about three times over
-the plan's 120 s a corner. The bias follower's convergence sets the pacing (bias note), and the
-logic's build and the idle sweep alone take 65 to 127 s.
+Both typical columns are runs of the same bench, the first at a load average of about 4 on the
+shared 8 cores and the others at 4 to 6, and a time point of the transient took 56 to 62 ms. The
+bench stays about three times over the plan's 120 s a corner. The bias follower's convergence sets
+the pacing (bias note), and the logic's build and the idle sweep alone take 74 to 106 s.
 
 Design failures and findings
 ----------------------------
@@ -217,7 +215,10 @@ Convergence of the bias follower
    as the row above, doubling every 2 ns after ``bias_en``     cold stopped 3.7 ns after ``bias_en``
    40 ps after the supply ramp, 20 ps at ``clock_en`` and      slow stopped at 2.3 ns, in idle before
    the clock period                                            ``bias_en``
-   20 ps at ``clock_en`` and the clock period                  passed at every corner, kept
+   20 ps at ``clock_en`` and the clock period                  passed at every corner, 4,595 to 4,623
+                                                               time points against 4,872 at typical
+   as the row above, and from 8 ns after ``bias_en`` corners   cold passed (3,967 time points); typical
+   from 40 ps doubling every 1 ns                              stopped at the clock period, 377.05 ns
    ==========================================================  ==========================================
 
    Every stop was "timestep too small" at XQf. The stops do not follow the spacing at the instant
