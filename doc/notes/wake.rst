@@ -209,7 +209,7 @@ Convergence of the bias follower
    ==========================================================  ==========================================
    Pacing                                                      Result
    ==========================================================  ==========================================
-   40 ps after ``bias_en`` and at the release                  cold stopped at the release, 340.2 ns
+   40 ps at every event                                        cold stopped at the release, 340.2 ns
    40 ps after ``bias_en`` and the supply ramp, 20 ps at       cold passed (2,220 time points, 119 CPU s);
    ``clock_en`` and the clock period, 10 ps at the release     typical stopped 2.0 ns after ``bias_en``
    as the row above, doubling every 2 ns after ``bias_en``     cold stopped 3.7 ns after ``bias_en``
