@@ -148,8 +148,8 @@ Whole bench     178              127       131       132       138
 ==============  ===============  ========  ========  ========  ========
 
 The runs were made on a machine shared with other runs, at a load average of 4 to 7 on 8 cores.
-The running deck is 1,255 time points of the whole slice at the 5 ps step limit, and 760 of them
-lie in the power-up before the saved window. The power-up stays, because the bias follower's
+The running deck is 1,255 time points of the whole slice at the 5 ps step limit, and at least 760
+of them (3.8 ns at 5 ps) lie in the power-up before the saved window. The power-up stays, because the bias follower's
 figure at cold (0.472 V) is read while the slice still powers up at 3.8 ns. Of the idle parts, the
 paths' summers, slicers and latches take 18 to 29 s, most of it gmin stepping at the first point
 of the sweep. KLU gave the same figures for that part in 11 s against 16 s at cold, but its
