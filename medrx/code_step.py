@@ -41,7 +41,8 @@ FIT_CURSORS = range(0, 3)
 # The run holds boost 15 from power-up, and only the tap changes between the tap steps and the
 # boost steps. Each tap step starts a run of three equal bits, which an over-large tap
 # hurts most. The PRBS7 seed puts such runs at bits 28 and 48, so each static window ahead of a
-# tap step holds the 8 bits that its fit needs and no more.
+# tap step holds the 8 bits that its fit needs and no more, and every static window holds
+# repeated ones, repeated zeros and transitions.
 SEQUENCE = [
     (None, "tap", 31, False, None),
     (None, "boost", 15, False, None),
@@ -52,7 +53,7 @@ SEQUENCE = [
     (100, "boost", 15, False, 8),
 ]
 SENT_BITS = 108
-SEED = 37
+SEED = 53
 # 16 warm-up bits give the first compared bit 16 UI of channel history and more than 2 ns of
 # running clock.
 WARMUP_BITS = 16
