@@ -3,10 +3,10 @@ Code-step testbench
 
 A settled sign-sign LMS dithers by one step. The CTLE boost bank is binary weighted, and the tap
 DAC is binary in bits 0 and 1 and thermometer coded in bits 2 to 5, with its element enables
-decoded and registered in the logic (summer and logic notes). The code-step
-testbench (``medrx/code_step.py``, bench ``code_step``) steps each code across its binary major
-transition (tap 31 to 32, boost 15 to 16) and back while PRBS7 runs, and counts the errors that
-the steps make. It runs at the typical corner only.
+decoded and registered in the logic (summer and logic notes). The code-step testbench
+(``medrx/code_step.py``, bench ``code_step``) steps each code across its binary major transition
+(tap 31 to 32, boost 15 to 16) and back while PRBS7 runs, and counts the errors that the steps
+make. It runs at the typical corner only.
 
 The deck is the lane testbench's without the CMOS 1:8. The far-end driver sends PRBS7 through the
 channel into the slice (front end, both DFE paths, CML 1:4, converters, clocking and bias), and
