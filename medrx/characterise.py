@@ -528,12 +528,17 @@ def zero_crossing(x, y):
 def dfe_dc(folder):
     """Thresholds, dac steps with their signs, tap weight and gain at the summer output (mV)."""
     path, reads = dc_path()
-    # The tap code steps in one point. Its ramp lost Newton at the slow corner, but it is the
-    # fallback where the step fails, and both gave the same figures to 0.001 percent at fast.
-    try:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=True), folder, "dfe_dc")
-    except RuntimeError:
-        cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=False), folder, "dfe_dc_ramp")
+    # The tap code steps in one point. Its ramp lost Newton at the slow corner, but it is the last
+    # fallback, and both gave the same figures to 0.001 percent at fast. Without the summer's
+    # decoder the slow corner's first point needs the 1 Gohm shunt.
+    attempts = [("dfe_dc", True, "1e10"), ("dfe_dc_shunt", True, "1e9"), ("dfe_dc_ramp", False, "1e9")]
+    for name, step, shunt in attempts:
+        try:
+            cpu = run_ngspice(dfe_dc_deck("dfe_dc", path, tap_step=step, shunt=shunt), folder, name)
+            break
+        except RuntimeError:
+            if name == attempts[-1][0]:
+                raise
     return dc_figures(np.loadtxt(Path(folder) / "dfe_dc_sweep.txt", ndmin=2), path, reads) | {"cpu": cpu}
 
 

@@ -299,7 +299,7 @@ takes this up. Keeping the unit density exactly would have taken 13 devices.
 The first version put the fixed cells at three times the unit's density (one and three Nx=10
 devices). Its threshold at codes 0 moved by -2.4 mV (slow), +3.2 mV (cold) and +2.1 mV (fast), and
 once the tails had their foot, the lane's slicer testbench (the characterisation deck of
-``medrx.lane``) found no operating point at typical ("timestep too small" at the bias block's
+``benches.lane``) found no operating point at typical ("timestep too small" at the bias block's
 XQ1), while the same deck converged with the unit cells and with the fixed cells at 1.5 times the
 density. The comparison table below was made with that first version, before the tail foot was
 merged. The final version differs only in the fixed cells.
