@@ -414,8 +414,10 @@ def main(argv=None):
     sent = stimulus.prbs7(WARMUP_BITS + COMPARED_BITS)
 
     # what training and the clock phase need, then the logic trained on the model of this corner
+    before = cpu_seconds()
     figures = characterise.characterise(folder, GENERATED_BY)
     figures.save(folder / "figures.json")
+    print(f"cpu_characterise_s = {cpu_seconds() - before:.1f}")
     if options.codes:
         codes, _ = read_codes(options.codes)
     else:
