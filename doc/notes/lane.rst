@@ -119,6 +119,69 @@ cold          105.8         4.1   923.7   1035.2
 fast          108.5         3.9   864.4   978.8
 ============  ============  ====  ======  ===========
 
+Start from an operating point
+-----------------------------
+
+The transient could carry only the clock start, the warm-up bits and the compared bits if it
+started from a converged operating point of the whole slice with the clock held. In that held
+configuration the bench clock sits at a static differential level through its 50 ohm sources,
+clock_en is low, every CML and CMOS divider is in reset, the far-end driver sends a constant one,
+and the supplies and code levels are at DC. No operating point of the held slice was found at a
+cost that the transient would save, so the lane still powers up from zero (see the design
+failures below). Every attempt ran at typical on the deck of this bench (extracted summer and
+slicer, KLU, ``rshunt=1e12`` unless stated), on a machine shared with four other sets of runs.
+
+=========================================================  ===================================================  ==============
+Attempt                                                    Outcome                                              CPU (s)
+=========================================================  ===================================================  ==============
+Held slice, no nodeset                                     the HBT temperature limiter receives NaN, then       55
+                                                           dynamic and true gmin stepping, source stepping
+                                                           and the transient operating point fail
+Same, ``noopiter``                                         the same failures                                    48
+Nodesets of the bias block from its own ``.op`` (51        the same failures                                    83
+nodes, 0.3 s alone), ``noopiter``
+vcc swept from 0.5 V in 50 mV steps, vterm, vtx and the    the first point fails                                75
+clock common mode tied to it
+Clocking parent and bias alone, no nodeset or the bias's   every method fails                                   7, 12
+Clocking parent and bias, nodesets of every node of a      converges by direct Newton in 20 iterations          13 + 1
+settled run of the same held deck (4 ns, 2 ps steps)
+Held slice, nodesets of the clocking parent as above       every method fails                                   153
+Same without the CMOS parts                                every method fails                                   239
+Held slice, clocking nodesets and the CMOS parts' own      still in true gmin stepping, stopped                 over 370
+``.op`` (3 s alone)
+Settling run of the held slice for nodesets, 20 ps steps   stops at 1.64 ns, time step too small on the bias    51
+                                                           block's output follower
+Same, 2 ps corners of a pacing source to 2.5 ns            stops at 2.09 ns on a data slicer HBT                348
+Same, 2 ps steps to 3 ns, then the operating point from    the run passes (115 s), then direct Newton and       over 950
+its nodesets                                               dynamic gmin fail, true gmin still running after
+                                                           14 minutes, stopped
+Same nodesets with ``itl1=1000``, or with the bias nodes   no solution after 11 and 2 minutes, stopped          over 780
+from its own ``.op``
+Settling run with the supplies ramped over 2 ns, 20 ps     the run passes (52 s), the operating point from      over 120
+steps to 8 ns                                              its nodesets does not converge in 2 minutes
+Front end, clocking parent and bias, nodesets from their   direct Newton and dynamic gmin fail, true gmin       23 + over 120
+own settled run (4 ns, 2 ps steps)                         (Sparse) still running after 2 minutes, stopped
+Same, the channel replaced by its dc resistance            every method fails                                   44
+Same, the CTLE's mute replica emitter held by 1 Mohm to    every method fails, stopped in source stepping       over 40
+vcc
+DFE (inputs through 200 ohm at the CTLE output level),     converges by true gmin stepping                      87 + 44
+clocking parent and bias, nodesets as above
+=========================================================  ===================================================  ==============
+
+The nodesets need the circuit nodes only: on the clocking parent the 356 circuit nodes of a settled
+run lead the solve as well as all 865 nodes with the device-internal and thermal ones, and the
+thermal nodes alone do not. A settled run with other control levels (dividers released) still led
+it, by true gmin stepping. A run continued from a settled state by ``.ic`` and ``uic`` stops at
+its first time point, because the file that ngspice's ``wrnodev`` writes lacks the HBTs' internal
+nodes, and with ``.ic`` alone its clamped solve gave no result in 5 minutes.
+
+A settled run costs about 38 CPU seconds a nanosecond at 2 ps steps, as much as the transient
+spends on the power-up today, but 6.5 CPU seconds a nanosecond with the supplies ramped over 2 ns
+and 20 ps steps. Even that run's state at 8 ns did not lead the whole slice's solve, so the
+obstacle is in the dc problem and not in the distance of the nodesets. The front end is the block that does not converge from its own
+settled state, with or without the channel and with its mute replica's floating emitter held, and
+every whole-slice attempt that holds it fails.
+
 Bit map
 -------
 
@@ -152,7 +215,15 @@ Design failures
 Operating point of the whole slice
    ngspice found no operating point for the front end, the DFE and the clocks together, although
    each converged alone. Gmin stepping, source stepping and the transient operating point all
-   failed. The testbench therefore powers the slice up from zero.
+   failed. The testbench therefore powers the slice up from zero. A later series of attempts with
+   the slice held (clock static, clock_en low, dividers in reset) and nodesets from the blocks'
+   own operating points and from settled runs found none either (see Start from an operating
+   point). The first direct Newton step from zero turns NaN in the HBT temperature limiter, and
+   gmin stepping then reports singular matrices at the dividers' reset cascodes and at internal
+   nodes of the CMOS 1:8.
+   The power-up cannot be shortened instead, because the row ``lane_settled`` needs the vcc
+   current settled before the first compared bit, which the bias block delays to 9.3 ns at the
+   slow corner (see Late settling of the vcc current). Both remain open.
 
 Bias start-up in the power-up
    With the power-up, the first bias block did not bring vbt up within 5 ns, because its core
