@@ -164,6 +164,8 @@ own settled run (4 ns, 2 ps steps)                         (Sparse) still runnin
 Same, the channel replaced by its dc resistance            every method fails                                   44
 Same, the CTLE's mute replica emitter held by 1 Mohm to    every method fails, stopped in source stepping       over 40
 vcc
+Same, the driver's current split 55 to 45 in the held      direct Newton and both gmin stepping methods fail,   over 80
+state and in its settled run                               stopped in source stepping
 DFE (inputs through 200 ohm at the CTLE output level),     converges by true gmin stepping                      87 + 44
 clocking parent and bias, nodesets as above
 =========================================================  ===================================================  ==============
@@ -180,7 +182,9 @@ spends on the power-up today, but 6.5 CPU seconds a nanosecond with the supplies
 and 20 ps steps. Even that run's state at 8 ns did not lead the whole slice's solve, so the
 obstacle is in the dc problem and not in the distance of the nodesets. The front end is the block that does not converge from its own
 settled state, with or without the channel and with its mute replica's floating emitter held, and
-every whole-slice attempt that holds it fails.
+every whole-slice attempt that holds it fails. Its last method, the transient operating point,
+stops on the CTLE's input transistor ``xq1p``, the device on which the first lane's power-up also
+stopped.
 
 Bit map
 -------
