@@ -180,11 +180,11 @@ nodes, and with ``.ic`` alone its clamped solve gave no result in 5 minutes.
 A settled run costs about 38 CPU seconds a nanosecond at 2 ps steps, as much as the transient
 spends on the power-up today, but 6.5 CPU seconds a nanosecond with the supplies ramped over 2 ns
 and 20 ps steps. Even that run's state at 8 ns did not lead the whole slice's solve, so the
-obstacle is in the dc problem and not in the distance of the nodesets. The front end is the block that does not converge from its own
-settled state, with or without the channel and with its mute replica's floating emitter held, and
-every whole-slice attempt that holds it fails. Its last method, the transient operating point,
-stops on the CTLE's input transistor ``xq1p``, the device on which the first lane's power-up also
-stopped.
+obstacle is in the dc problem and not in the distance of the nodesets. The front end is the block
+that does not converge from its own settled state, with or without the channel and with its mute
+replica's floating emitter held, and every whole-slice attempt that holds it fails. Its last
+method, the transient operating point, stops on the CTLE's input transistor ``xq1p``, the device
+on which the first lane's power-up also stopped.
 
 Bit map
 -------
@@ -224,10 +224,10 @@ Operating point of the whole slice
    own operating points and from settled runs found none either (see Start from an operating
    point). The first direct Newton step from zero turns NaN in the HBT temperature limiter, and
    gmin stepping then reports singular matrices at the dividers' reset cascodes and at internal
-   nodes of the CMOS 1:8.
-   The power-up cannot be shortened instead, because the row ``lane_settled`` needs the vcc
-   current settled before the first compared bit, which the bias block delays to 9.3 ns at the
-   slow corner (see Late settling of the vcc current). Both remain open.
+   nodes of the CMOS 1:8. The power-up cannot be shortened instead, because the row
+   ``lane_settled`` needs the vcc current settled before the first compared bit, which the bias
+   block delays to 9.3 ns at the slow corner (see Late settling of the vcc current). Both remain
+   open.
 
 Bias start-up in the power-up
    With the power-up, the first bias block did not bring vbt up within 5 ns, because its core
