@@ -166,6 +166,9 @@ Same, the CTLE's mute replica emitter held by 1 Mohm to    every method fails, s
 vcc
 Same, the driver's current split 55 to 45 in the held      direct Newton and both gmin stepping methods fail,   over 80
 state and in its settled run                               stopped in source stepping
+Same with the channel replaced as well                     the same failures, stopped in source stepping        over 45
+Front end and bias alone, nodesets from their own settled  every method fails                                   58
+run (4 ns, 2 ps steps)
 DFE (inputs through 200 ohm at the CTLE output level),     converges by true gmin stepping                      87 + 44
 clocking parent and bias, nodesets as above
 =========================================================  ===================================================  ==============
