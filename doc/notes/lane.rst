@@ -229,8 +229,10 @@ Operating point of the whole slice
    gmin stepping then reports singular matrices at the dividers' reset cascodes and at internal
    nodes of the CMOS 1:8. The power-up cannot be shortened instead, because the row
    ``lane_settled`` needs the vcc current settled before the first compared bit, which the bias
-   block delays to 9.3 ns at the slow corner (see Late settling of the vcc current). Both remain
-   open.
+   block delays (see Late settling of the vcc current). A lane run at the slow corner on the
+   extracted summer and slicer (``signoff sim``, bench ``lane``) settled vbt at 6.67 ns and the
+   vcc current at 9.28 ns, against the first compared bit at the pads at 10.01 ns, a margin of
+   0.73 ns or 3.6 percent of its 20.6 ns transient. Both remain open.
 
 Bias start-up in the power-up
    With the power-up, the first bias block did not bring vbt up within 5 ns, because its core
