@@ -169,6 +169,12 @@ state and in its settled run                               stopped in source ste
 Same with the channel replaced as well                     the same failures, stopped in source stepping        over 45
 Front end and bias alone, nodesets from their own settled  every method fails                                   58
 run (4 ns, 2 ps steps)
+Front end and bias alone, Sparse, the channel replaced by  converges by dynamic gmin stepping                   1.5
+its dc resistance, driver split 55 to 45, vbt nodeset
+Same with the channel                                      every method fails, stopped in source stepping       over 40
+Held slice, channel replaced and driver split as above,    every method fails (KLU), every stepping method      60, over 200
+vbt nodeset                                                fails and the transient operating point runs on
+                                                           (Sparse), stopped
 DFE (inputs through 200 ohm at the CTLE output level),     converges by true gmin stepping                      87 + 44
 clocking parent and bias, nodesets as above
 =========================================================  ===================================================  ==============
@@ -187,7 +193,12 @@ obstacle is in the dc problem and not in the distance of the nodesets. The front
 that does not converge from its own settled state, with or without the channel and with its mute
 replica's floating emitter held, and every whole-slice attempt that holds it fails. Its last
 method, the transient operating point, stops on the CTLE's input transistor ``xq1p``, the device
-on which the first lane's power-up also stopped.
+on which the first lane's power-up also stopped. The front end converges at once when the
+channel's ladder is replaced by its dc resistance, as in the characterisation's front-end deck,
+so the ladder is what its solve cannot pass. With that replacement the whole slice still fails,
+with singular matrices reported in the CMOS dividers' kit flops, so the next steps are a dc
+form of the channel for the solve (its nodes then set from the dc current) and nodesets for the
+CMOS 1:8 and its clocks from their own operating point, which converges alone in 3 s.
 
 Bit map
 -------
