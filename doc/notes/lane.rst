@@ -189,15 +189,16 @@ nodes, and with ``.ic`` alone its clamped solve gave no result in 5 minutes.
 A settled run costs about 38 CPU seconds a nanosecond at 2 ps steps, as much as the transient
 spends on the power-up today, but 6.5 CPU seconds a nanosecond with the supplies ramped over 2 ns
 and 20 ps steps. Even that run's state at 8 ns did not lead the whole slice's solve, so the
-obstacle is in the dc problem and not in the distance of the nodesets. The front end is the block
-that does not converge from its own settled state, with or without the channel and with its mute
-replica's floating emitter held, and every whole-slice attempt that holds it fails. Its last
-method, the transient operating point, stops on the CTLE's input transistor ``xq1p``, the device
-on which the first lane's power-up also stopped. The front end converges at once when the
-channel's ladder is replaced by its dc resistance, as in the characterisation's front-end deck,
-so the ladder is what its solve cannot pass. With that replacement the whole slice still fails,
-with singular matrices reported in the CMOS dividers' kit flops, so the next steps are a dc
-form of the channel for the solve (its nodes then set from the dc current) and nodesets for the
+obstacle is in the dc problem and not in the distance of the nodesets. With KLU and the driver
+sending a one, the front end does not converge from its own settled state, with or without the
+channel and with its mute replica's floating emitter held, and every whole-slice attempt that
+holds it fails. Its last method, the transient operating point, stops on the CTLE's input
+transistor ``xq1p``, the device on which the first lane's power-up also stopped. Set up as in
+the characterisation's front-end deck (Sparse, the driver's current split 55 to 45, the channel
+replaced by its dc resistance), the front end converges in 1.5 s, and with the channel's ladder
+put back it fails. With the front end so set up the whole slice still fails, and KLU reports
+singular matrices in the CMOS dividers' kit flops. The next steps are therefore a dc form of the
+channel for the solve, with the ladder's nodes then set from its dc current, and nodesets for the
 CMOS 1:8 and its clocks from their own operating point, which converges alone in 3 s.
 
 Bit map
