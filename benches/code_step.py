@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from medrx import channel, characterise, measure, stimulus
+from medrx.report import cpu_seconds
 from benches import lane
 
 UI = lane.UI
@@ -358,7 +359,7 @@ def main(argv=None):
                 float(np.interp(time, waves["time"], waves[f"v(xfrontend.xctle.gate{index})"])) for index in on)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_total_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

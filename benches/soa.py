@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from medrx import channel, stimulus
+from medrx.report import cpu_seconds
 from benches import lane
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -373,7 +374,7 @@ def main():
                 print(f"{block}_{key}_{state}_v = {value:.4f}")
                 print(f"# {block} {key} {state} largest at {path}")
             print(f"{block}_{key}_v = {max(figures.values()):.4f}")
-    print(f"cpu_total_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from medrx import measure, stimulus, train
-from benches import lane, soa
 from medrx.characterise import read_waves, run_ngspice
+from medrx.report import cpu_seconds
+from benches import lane, soa
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "tb" / "figures_typical.json"
@@ -284,13 +285,13 @@ def main():
     _, levels = lane.read_codes()
     try:
         counts = count_wake(folder / "logic")
-        print(f"cpu_logic_s = {lane.cpu_seconds():.1f}")
-        before = lane.cpu_seconds()
+        print(f"cpu_logic_s = {cpu_seconds():.1f}")
+        before = cpu_seconds()
         run_ngspice(wake_deck(levels, 1e-9 * counts["bias_wait_ns"], 1e-9 * counts["spacing_ns"], "wake.txt"),
                     folder, "wake")
         figures = analyse_wake(read_waves(folder / "wake.txt"), vcc, vdd)
         idle_mw, idle_vcc_ma, idle_vdd_ma = idle_power(folder, levels, vcc, vdd)
-        print(f"cpu_transistors_s = {lane.cpu_seconds() - before:.1f}")
+        print(f"cpu_transistors_s = {cpu_seconds() - before:.1f}")
     except (WakeError, train.LogicError, RuntimeError, ValueError, OSError) as error:
         print(f"wake bench: {error}", file=sys.stderr)
         return 1
@@ -312,7 +313,7 @@ def main():
     print(f"idle_vdd_ma = {idle_vdd_ma:.6g}")
     print(f"idle_mw = {idle_mw:.6g}")
     print(f"idle_pct = {100 * idle_mw / figures['active_mw']:.4g}")
-    print(f"cpu_total_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_total_s = {cpu_seconds():.1f}")
     if not counts["codes_retained"]:
         print("wake bench: a code changed between idle and the first clean word", file=sys.stderr)
         return 1
