@@ -171,12 +171,13 @@ packages in `requirements.txt`, and `signoff`, the sign-off tool of this flow. `
 with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
-Set up and run the lane at the typical corner:
+On a fresh machine, one command installs the Python packages, draws the layouts and runs the lane
+at the typical corner, and one passes the tests (unit tests, the layouts, `signoff run` on each
+configuration in `signoff/`, the CPU table of every run, the wall time, then the pending list):
 
 ```
-make deps
-make layout
-make lane CORNER=typical
+make lane
+bash .ci/run
 ```
 
 Other targets: `make layout-plot` (the layout pictures), `make eye` (the lane at typical and slow and their eye plots), `make flow` (the logic's OpenROAD flow),
@@ -186,21 +187,14 @@ bench, `tb/figures_typical.json`), `make margin-plot` (the margin scan at slow),
 test codes of `tests/cases/lane_codes.toml`, trained at typical), `make code-step` and `make
 crossed` (the block testbenches at the crossed corners).
 
-Pass the tests on a fresh machine (unit tests, the layouts, `signoff run` on each configuration in
-`signoff/`, the CPU table of every run, then the pending list):
-
-```
-bash .ci/run
-```
-
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: leaf blocks and the parents that instantiate them |
 | layout/ | the drawing scripts of the summer and the slicer (KLayout PCells) |
-| benches/ | ngspice decks of the blocks, the lane testbench's load subcircuits, the configurations of the crossed corners and the offset bench, and the behavioural stand-ins used to bring the lane testbench up |
-| medrx/ | Python: channel, stimulus, measurements, characterisation, model, training, lane and other command testbenches, the flow script |
+| benches/ | every testbench of `signoff/medrx.toml` by its bench name: the ngspice decks of the blocks and the Python command testbenches (lane, model, code_step, soa, wake, wake_order, logic, flow, offset), the lane testbench's load subcircuits, the configurations of the crossed corners and the offset bench, and the behavioural stand-ins used to bring the lane testbench up |
+| medrx/ | the Python library that the testbenches share: channel, stimulus, measurements, characterisation, model, training, RTL latency count, CPU table |
 | rtl/, tb/ | SystemVerilog logic, its cocotb testbenches and Icarus tests, the model's figures at typical |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow |
 | signoff/ | medrx.limits.toml (copy of the locked limits), medrx.toml, summer.toml, slicer.toml, pending |
