@@ -73,6 +73,12 @@ The lane prints the worst margin over both paths and both signs of the tap
 closing edge to the settled tap, and the time constant of each summer output. The split is read
 from the slicer output, so the margin is read at any tap code, including 0.
 
+Note that the window of the fit and of the closing edges starts at bit 0, so it holds the warm-up
+bits as well as the compared ones. Read over the compared bits alone, the typical run of the lane
+before the summers' decoders moved (1,523 CPU s) gives 40.37 ps against the 35.44 ps it printed.
+The wider window is the more cautious reading and is kept until the slicer's measured setup
+replaces the constant one.
+
 CPU time
 --------
 
