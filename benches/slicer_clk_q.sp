@@ -63,6 +63,7 @@ let clk_q_fall_ps = 1e12*(tq5 - tc5)
 let clk_to_output_ps = (clk_q_rise_ps + clk_q_fall_ps)/2 + abs(clk_q_rise_ps - clk_q_fall_ps)/2
 let q_swing_mv = 1000*qswing
 print clk_q_rise_ps clk_q_fall_ps clk_to_output_ps q_swing_mv
+rusage totalcputime
 .endc
 
 .end

@@ -69,5 +69,6 @@ meas tran t_tap when tapdiff=0 fall=1
 meas tran t_out90 when vout=vout_90 rise=1
 let tap_settle90_ps = 1e12*(t_out90 - t_tap)
 print tap_settle90_ps
+rusage totalcputime
 .endc
 .end
