@@ -51,7 +51,10 @@ ck1g                out   vdd     1 GHz clock for the CMOS 1:8
 trim0..trim3        in    vdd     termination trim code
 boost0..boost4      in    vdd     CTLE boost code
 mute                in    vdd     steers the CTLE input stage to its replica pair
-tap0..tap5          in    vdd     DFE tap code, both paths
+tapbit0, tapbit1    in    vdd     enables of the tap DAC's binary cells, both paths
+tapunit1..15        in    vdd     enables of the tap DAC's fifteen thermometer units
+tapbitc0, tapbitc1  in    vdd     complement DAC's binary cells, the inverse of tapbit0, tapbit1
+tapunitc1..15       in    vdd     complement DAC's units, the inverse of tapunit1..15
 ref0..ref5          in    vdd     reference level of both error slicers
 ode, oee, odo, oeo  in    vdd     offset codes (six bits each) of the four slicers
 bias_en             in    vdd     bias on, every CML tail
@@ -81,6 +84,8 @@ cfg_rdata                out  16      cfg_clk, valid the cycle after cfg_read
 idle                     in   1       asynchronous
 term_trim, ctle_code     out  4, 5    static, from clk250 registers
 tap_code, ref_code       out  6       static, from clk250 registers
+tap_enable               out  17      static, tap code decoded and registered on clk250
+tap_complement           out  17      static, the inverse of tap_enable, registered on clk250
 offset_de..offset_eo     out  6       static, from clk250 registers, two's complement
 bias_en, clock_en        out  1       cfg_clk
 divider_reset_n, mute    out  1       cfg_clk
@@ -140,8 +145,9 @@ offset (four)       6       -64 to +62 mV, 2 mV a code,          offset calibrat
 
 Steps and ranges are at the summer output at typical (schematic). The DAC transfers move with the
 corner, and the model bench measures them with their signs at every corner. Tap bits 0 and 1 switch
-binary cells and bits 2 to 5 switch fifteen equal thermometer units through a static decoder in the
-summer, so a step across tap 31 to 32 changes one unit. The boost bank is binary. The offset step
+binary cells and bits 2 to 5 switch fifteen equal thermometer units. The logic decodes the code into
+the element enables and their complements and registers them on clk250, so the summers hold only
+the DAC cells and their switches, and a step across tap 31 to 32 changes one unit. The boost bank is binary. The offset step
 is 2 mV because the muted offsets of the mismatch samples reach 55 mV at the summer output.
 
 The logic moves a code by one step only when an accumulator of signs crosses its threshold. The
@@ -196,35 +202,35 @@ Results
 Every figure names its source: the model, the schematic (transistors with estimated wire loads) or
 the extracted layout. The even path's summer and data slicer cells are drawn, and every summer and
 slicer of the lane, the model bench and the block testbenches runs on their extracted netlists,
-while the other blocks are schematics. "CI 5" below is a clean-clone ``bash .ci/run`` of the final
-circuits on 8 cores shared with other runs. A run of 127 bits proves no low error rate.
+while the other blocks are schematics. "CI 7" below is a clean-clone ``bash .ci/run`` of this design
+on 8 cores. A run of 127 bits proves no low error rate.
 
 ===============================  ==============  ==============================  ==============  =====================================
 Row                              Limit           Figure (typical, slow, cold,    Source          Run
                                                  fast)
 ===============================  ==============  ==============================  ==============  =====================================
-prbs_typical, prbs_corners       0 errors        0, 0, 0, 0 in 127 bits          extracted       lane, CI 5
-prbs_bits                        >= 127          127 at every corner             extracted       lane, CI 5
-eye_height (slow, cold)          >= 50 mVppd     192.9, 189.2                    extracted       lane, CI 5
-eye_width (slow, cold)           >= 0.35 UI      0.87, 0.86                      extracted       lane, CI 5
-model_agreement                  <= 20 %         1.2, 6.7, 0.5, 0.9              model, extr.    lane, CI 5
-latency                          <= 400 UI       296, 318, 318, 292              extracted, RTL  lane, CI 5
-return_loss                      >= 9 dB         11.1, 9.8, 10.2, 11.0           schematic       input, CI 5
-boost_low                        <= 4 dB         2.93, 2.93, 2.80, 2.93          schematic       ctle, CI 5
-boost_high                       >= 12 dB        13.65, 13.28, 14.66, 12.89      schematic       ctle, CI 5
+prbs_typical, prbs_corners       0 errors        0, 0, 0, 0 in 127 bits          extracted       lane, CI 7
+prbs_bits                        >= 127          127 at every corner             extracted       lane, CI 7
+eye_height (slow, cold)          >= 50 mVppd     192.9, 189.3                    extracted       lane, CI 7
+eye_width (slow, cold)           >= 0.35 UI      0.87, 0.86                      extracted       lane, CI 7
+model_agreement                  <= 20 %         1.1, 6.7, 0.5, 0.9              model, extr.    lane, CI 7
+latency                          <= 400 UI       296, 318, 318, 292              extracted, RTL  lane, CI 7
+return_loss                      >= 9 dB         11.1, 9.8, 10.2, 11.0           schematic       input, CI 7
+boost_low                        <= 4 dB         2.93, 2.93, 2.80, 2.93          schematic       ctle, CI 7
+boost_high                       >= 12 dB        13.65, 13.28, 14.66, 12.89      schematic       ctle, CI 7
 offset_trimmed                   <= 5 mV         1.48 to 2.68, 4 of 30 samples   extracted       offset (make offset), typical
                                                  1.7 to 3.8, 13 of 30 samples    schematic       offset (make offset), typical
 offset_untrimmed (stretch)       reported        22.5 to 43.3, 4 of 30 samples   extracted       offset (make offset), typical
                                                  14.9 to 55.3, 13 of 30 samples  schematic       offset (make offset), typical
-wake                             <= 1000 ns      390.1, 390.2, 390.1, 390.0      extr. and RTL   wake, CI 5
-idle_power (stretch)             <= 5 %          5.94, 5.81, 5.39, 6.20          extracted       wake, CI 5
-margin_voltage                   >= 20 mV        61.8, 53.4, 57.6, 54.6          model, extr.    model, CI 5
-margin_timing                    >= 0.1 UI       0.201, 0.148, 0.194, 0.214      model, extr.    model, CI 5
-energy (stretch)                 <= 5 pJ/bit     9.93, 8.52, 8.23, 11.62         extracted       lane, CI 5
-logic_bench, logic_reset         0, 0            0, 0                            RTL             logic, CI 5
-flow_setup, flow_hold            >= 0 ns         0.302, 0.063 (worst of slow     flow            flow, CI 5
+wake                             <= 1000 ns      386.2, 386.3, 386.2, 386.1      extr. and RTL   wake, CI 7
+idle_power (stretch)             <= 5 %          5.94, 5.81, 5.39, 6.20          extracted       wake, CI 7
+margin_voltage                   >= 20 mV        61.8, 53.4, 57.6, 54.6          model, extr.    model, CI 7
+margin_timing                    >= 0.1 UI       0.201, 0.148, 0.194, 0.214      model, extr.    model, CI 7
+energy (stretch)                 <= 5 pJ/bit     9.93, 8.52, 8.24, 11.62         extracted       lane, CI 7
+logic_bench, logic_reset         0, 0            0, 0                            RTL             logic, CI 7
+flow_setup, flow_hold            >= 0 ns         0.241, 0.062 (worst of slow     flow            flow, CI 7
                                                  and fast)
-flow_route                       0               0                               flow            flow, CI 5
+flow_route                       0               0                               flow            flow, CI 7
 ===============================  ==============  ==============================  ==============  =====================================
 
 "extracted" means the slice with the extracted summer and slicer, and "model, extr." the model on
@@ -232,7 +238,334 @@ block figures measured on that slice.
 
 The rows that are missed or not yet run on the final design stand in ``signoff/pending`` with their
 reasons. The figures of the project's own rows (error pairing, settling, DFE loop margin, CTLE step
-and gates, code steps, wake order, operating area) are in the README and in the design notes.
+and gates, code steps, wake order, operating area) are below and in the design notes.
+
+Lane
+~~~~
+
+The lane testbench (bench ``lane``, ``benches/lane.py``) characterises the blocks at each corner,
+trains the logic in Verilator on the model with those figures, and runs the transistor lane with
+the codes that the logic found. The figures are those of CI 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane, codes trained at each corner (extracted summer and slicer)
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Codes trained on the model (boost, tap, ref)
+     - 26, 0, 31
+     - 19, 1, 24
+     - 21, 0, 30
+     - 30, 0, 34
+   * - Errors in 127 PRBS7 bits at the converter outputs, and in the 1:8 words
+     - 0, 0 of 4
+     - 0, 0 of 6
+     - 0, 0 of 6
+     - 0, 0 of 4
+   * - Eye at the summer outputs, worse path (mVppd, UI)
+     - 206.8, 0.87
+     - 192.9, 0.87
+     - 189.3, 0.86
+     - 189.1, 0.88
+   * - Model's eye over the same bits, difference (%)
+     - 1.1
+     - 6.7
+     - 0.5
+     - 0.9
+   * - DFE loop margin after the slicer setup (ps), row dfe_loop_margin
+     - 35.4
+     - 16.5
+     - 37.8
+     - 43.6
+   * - Latency, pad to word, worst bit, transistors plus 3 RTL cycles (UI)
+     - 296
+     - 318
+     - 318
+     - 292
+   * - Energy, both supplies (pJ/bit)
+     - 9.93
+     - 8.52
+     - 8.24
+     - 11.62
+   * - vbt and the vcc current settled to 1 percent (ns)
+     - 5.45, 7.79
+     - 6.66, 9.29
+     - 6.00, 8.89
+     - 4.48, 6.91
+   * - Margin from settling to the first compared bit (ns), row lane_settled
+     - 2.22
+     - 0.72
+     - 1.12
+     - 3.11
+   * - Error-pairing decisive mismatches, of decisive pairs, row error_pairing
+     - 3 of 24
+     - 0 of 16
+     - 0 of 17
+     - 0 of 29
+   * - CPU of the bench: characterisation, training, transient, whole (s)
+     - 244, 40, 1,065, 1,352
+     - 281, 41, 978, 1,303
+     - 220, 42, 1,279, 1,544
+     - 272, 39, 1,383, 1,697
+
+The lane sends 56 warm-up bits, so that the first compared bit reaches the pads after vbt and the
+vcc current have settled at every corner (lane notes). The RTL part of the latency is 3 clk250
+cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. Against CI 5, before the summers'
+decoders moved into the logic, the figures agree within their resolution at typical, slow and fast.
+At cold the DFE loop margin moved from 35.4 to 37.8 ps and the decisive pairing mismatches from 2
+of 18 to 0 of 17, within the same codes and eye. The lane still takes more than its 900 CPU s a
+corner (``lane-cpu`` in ``signoff/pending``), because no operating point of the whole slice
+converged and the transient powers the slice up from zero (lane notes).
+
+Model
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model (bench ``model``, block figures of the slice with the extracted summer and slicer, CI 7)
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Codes of the largest peak-distortion eye (boost, tap)
+     - 29, 0
+     - 21, 0
+     - 22, 0
+     - 22, 0
+   * - Voltage margin at 1e-12, one-sided (mV)
+     - 61.8
+     - 53.4
+     - 57.6
+     - 54.6
+   * - Timing margin at 1e-12, one-sided (UI)
+     - 0.201
+     - 0.148
+     - 0.194
+     - 0.214
+   * - Peak-distortion eye at the summer output (mVppd)
+     - 182.2
+     - 182.0
+     - 170.5
+     - 162.9
+   * - Output noise from 1 mV rms at the input (mV rms)
+     - 1.74
+     - 1.07
+     - 1.52
+     - 1.70
+   * - Tap, reference and offset DAC steps (mV a code)
+     - 2.17, 4.22, 2.13
+     - 2.23, 4.70, 2.35
+     - 2.00, 3.73, 1.91
+     - 2.12, 3.78, 1.93
+   * - CPU time of the bench (s)
+     - 121
+     - 170
+     - 106
+     - 124
+
+The margin scan at slow is in ``doc/margin_slow.png`` (``make margin-plot``). At slow the model's
+slicer run steps a 35 mV input half a UI before the closing edge after a 150 mV input of the other
+sign, and the slicer leaves the hold phase short of a decision, so the clock-to-output and tap
+delay that it reads there come from the next cycle (``model-clock-to-output`` in
+``signoff/pending``).
+
+The logic (bench ``logic``) trains from boost 16, tap 0 and ref 32 around the model at typical
+(``tb/figures_typical.json``, written by ``make figures`` from the model bench) to boost 26, tap 0
+and ref 31 in 4,107 clk250 cycles, an eye of 180.2 mVppd against 182.2 mVppd for the best code set
+of an exhaustive search of the model, and its checker then counts 0 errors in 21,952 bits. It wakes
+from idle to locked in 436 ns, and an untrainable slice ends in the fault state at its time-out.
+Every one of its seven cases has 0 failures, and the reset test in Icarus finds 0 unknown outputs
+(CI 7). The trace is in ``doc/training_trace.png`` (``make trace``).
+
+Blocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure (CI 7)
+     - typical
+     - slow
+     - cold
+     - fast
+     - Testbench
+   * - Return loss to 8 GHz (dB), trim found at 27 C
+     - 11.1
+     - 9.8
+     - 10.2
+     - 11.0
+     - ``benches/input.sp``, row return_loss
+   * - CTLE boost, lowest and highest code (dB)
+     - 2.93, 13.65
+     - 2.93, 13.28
+     - 2.80, 14.66
+     - 2.93, 12.89
+     - ``benches/ctle.sp``, rows boost_low, boost_high
+   * - CTLE largest and smallest step (dB)
+     - 0.44, 0.23
+     - 0.52, 0.19
+     - 0.56, 0.23
+     - 0.36, 0.26
+     - ``benches/ctle.sp``, rows ctle_step, ctle_monotonic
+   * - CTLE boost switch gates settled after a code step, slowest (ps)
+     - 626
+     - 924
+     - 701
+     - 437
+     - ``benches/ctle_gates.sp``, row ctle_gate_settle
+   * - Divider outputs whose phase moves between two restarts
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``benches/wake_order.sp``, row wake_order_phase
+
+The logic goes through the kit's stock OpenROAD flow (bench ``flow``, ``make flow``, one thread,
+CI 7): setup slack 0.241 ns at the slow library and 1.373 ns at the fast one, hold slack 0.130 and
+0.062 ns, no detailed-route or antenna violation, 6,174 cells without fill on 107,901 um2 at
+46 percent utilisation, 639 CPU s.
+
+Wake
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake (bench ``wake``, CI 7: bias and clock buffers on transistors without 8 GHz activity, sequencer cycles in RTL)
+     - typical
+     - slow
+     - cold
+     - fast
+   * - Idle to the first error-free word (ns), row wake
+     - 386.2
+     - 386.3
+     - 386.2
+     - 386.1
+   * - vbt and the vcc current settled after bias_en (ns)
+     - 7.6, 10.1
+     - 8.5, 9.4
+     - 4.0, 12.1
+     - 6.3, 8.7
+   * - Codes retained through idle and wake
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Idle power, power with every tail on (mW), share
+     - 9.34, 157.2, 5.94 %
+     - 7.84, 134.8, 5.81 %
+     - 7.00, 130.0, 5.39 %
+     - 11.41, 184.0, 6.20 %
+   * - CPU time of the bench (s)
+     - 443
+     - 493
+     - 434
+     - 449
+
+The idle power leaves out the cfg_clk logic. The logic's bias wait of 320 ns covers the measured
+settling at every corner.
+
+Code steps
+~~~~~~~~~~
+
+At typical only, the code-step bench (bench ``code_step``, CI 7) stepped the tap from 31 to 32 and
+back and the boost from 15 to 16 and back with PRBS7 running and made no error in 84 compared bits,
+with tap disturbances of 13.0 and 22.6 mV and boost disturbances of 14.1 and 13.9 mV at the summer
+output (726.5 CPU s, against 720 in the plan). The tap's element enables come from clk250 registers
+in the logic (code-step notes).
+
+Offset
+~~~~~~
+
+The offset bench (``make offset``, ``benches/offset.toml``) mutes the CTLE, measures the four slicers
+on transistors and trims them with the logic's own calibration in Icarus. It takes 950 to 1,210 CPU
+s a mismatch sample on the drawn summer and slicer, so it runs outside CI. The first 4 samples on
+the drawn design gave 22.5 to 43.3 mV before trim and 1.48 to 2.68 mV after, and 13 samples on the
+schematic 14.9 to 55.3 mV and 1.7 to 3.8 mV (offset notes). The row offset_trimmed stands in
+``signoff/pending``.
+
+Operating area
+~~~~~~~~~~~~~~
+
+The safe-operating-area rows (bench ``soa``, CI 7): every block's Vce is within 1.6 V running and
+idle except the summer's and slicer's DAC cells in idle (1.79 to 2.10 V) and the 1 GHz converter at
+fast (1.65 V). The base-collector forward bias is over its limit in most blocks
+(``doc/notes/operating_area.rst``). These rows stand in ``signoff/pending``. The block testbenches
+also ran at five crossed corners and two skewed MOS corners outside CI (``make crossed``,
+``doc/notes/corners.rst``).
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted fault (a patch that signoff applies to a copy)
+     - Aimed at
+     - Caught by (CI 7)
+   * - ``tests/faults/circuit_termination_width.patch``: fixed termination legs drawn 2 um wide, about 77 ohm
+     - row return_loss (bench input, four corners)
+     - return_loss
+   * - ``tests/faults/circuit_ctle_midcap.patch``: the CTLE's mid-node capacitors drawn 40 um long instead of 4 um
+     - row margin_voltage_typical (bench model, typical)
+     - margin_voltage_typical, 15.0 mV on a patched copy
+   * - ``tests/faults/circuit_bias_replica.patch``: the bias replica's tail resistor at half its length
+     - row margin_voltage_typical (bench model, typical)
+     - not caught, a listed miss in ``signoff/pending``: 57.0 mV against 61.8 mV, because the tails fall by about a fifth
+   * - ``tests/faults/logic_clock_before_release.patch``: clock_en raised before the dividers are released
+     - row logic_control_order (bench logic)
+     - logic_control_order
+   * - ``tests/faults/layout_summer_tap_crossed.patch``: the tap pair's inputs crossed in the summer's drawing
+     - LVS of ``signoff/summer.toml``
+     - LVS
+
+CPU of a CI run
+~~~~~~~~~~~~~~~
+
+CI 7 took 1,907 s of wall time on 8 cores and 11,634 CPU s in the table that ``make check`` prints
+from the runs' logs, within the 200 CPU minutes that a 2-core machine allows. The summer and slicer
+decks printed no CPU figure in that run and now do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s a run (typical, slow, cold, fast)
+     - Budget
+   * - lane
+     - 1,352, 1,303, 1,544, 1,697
+     - 900
+   * - model
+     - 121, 170, 106, 124
+     - 300
+   * - wake
+     - 443, 493, 434, 449
+     - 120
+   * - wake_order
+     - 143, 144, 153, 178
+     - 240
+   * - soa
+     - 116, 108, 126, 141
+     - 120
+   * - code_step (typical)
+     - 727
+     - 720
+   * - flow
+     - 639
+     - 900
+   * - logic
+     - 92
+     - 300
+   * - input, ctle, ctle_gates
+     - 16 to 74
+     - 60
+   * - faults: model at typical twice, logic once, input at four corners
+     - 109, 108, 91, 14 to 29
+     - 
 
 Energy
 ------
@@ -266,10 +599,10 @@ Drawn blocks
 =====================================  =======================================  =======================================
 Figure                                 summer                                   slicer
 =====================================  =======================================  =======================================
-Size                                   564 by 245 um                            447 by 228 um
+Size                                   187 by 245 um                            447 by 228 um
 DRC in the kit's KLayout deck          0 errors                                 0 errors
-LVS                                    286 devices and 16 ports match           142 devices and 22 ports match
-Extracted wiring capacitance           4,192 fF                                 2,095 fF
+LVS                                    126 devices and 44 ports match           142 devices and 22 ports match
+Extracted wiring capacitance           992 fF                                   2,095 fF
 Own row, extracted, typical, slow,     tap at code 63: 136.7, 140.5, 125.8,     clock to output: 23.8, 38.7, 25.3,
 cold, fast                             133.3 mV (101 to 151)                    11.4 ps (at most 22, missed)
 =====================================  =======================================  =======================================

@@ -168,9 +168,10 @@ Second review
        one element, and step the tap code on transistors with data running.
      - code_step bench, typical (row code_step): the binary tap DAC made one error at each of the
        two tap steps in 127 bits, glitching towards code 63 by 56 to 60 mV at the summer output.
-       Tap bits 2 to 5 now switch fifteen thermometer units through a static decoder in the summer,
-       and the bench makes no error at any step (disturbance 6.6 and 14.2 mV on the schematic, 9.9
-       and 20.1 mV with the extracted summer). The boost steps made no error either way. The run also
+       Tap bits 2 to 5 now switch fifteen thermometer units, whose enables the logic decodes and
+       registers on clk250, and the bench makes no error at any step in 84 compared bits (disturbance
+       13.0 and 22.6 mV with the extracted summer, CI 7; 9.9 and 20.1 mV with the earlier decoder in
+       the summer). The boost steps made no error either way. The run also
        found the CTLE's boost switch gates settling over 11 to 22 ns, now 0.4 to 0.9 ns with gate
        drivers (``ctle_gates`` bench, rows ctle_gate_settle, ctle_gate_powerup, ctle_gate_skew).
    * - S3
@@ -235,8 +236,8 @@ Review of the later work
        in the 1:8, input-device loads on the other lanes, KLU, and print each run's CPU time.
      - lane bench, the lines ``cpu_trim_s``, ``cpu_dfe_dc_s``, ``cpu_front_end_s``,
        ``cpu_clock_s``, ``cpu_slicer_s``, ``cpu_lane_s`` and ``cpu_total_s`` of every corner's log.
-       The whole bench took 1,843 to 2,166 CPU s a corner in CI 5 (extracted summer and slicer),
-       against 900, of which the transient took 1,173 to 1,512 s (``lane-cpu`` in
+       The whole bench took 1,303 to 1,697 CPU s a corner in CI 7 (extracted summer and slicer),
+       against 900, of which the transient took 978 to 1,383 s (``lane-cpu`` in
        ``signoff/pending``). The transient's length is set by the bias block's settling, and the
        lane sends 56 warm-up bits so that the first compared bit reaches the pads 0.73 to 3.12 ns
        after vbt and the vcc current have settled (row ``lane_settled``, met at every corner in
@@ -258,12 +259,10 @@ Review of the later work
        a CPU table of every bench.
      - the CPU time of each bench run, which ``make check`` prints from the runs' logs after
        ``signoff run`` (``medrx/cpu_table.py``), and the wall time that ``.ci/run`` prints at its
-       end. The last clean-clone CI run of the final circuits (CI 6) passed in 3,864 s of wall
-       time on 8 cores, with 18,535 CPU s in its table: the lane 1,565 to 1,867 s a corner,
-       code_step 1,039 s, the model 436 to 589 s, wake 301 to 339 s, wake_order 286 to 338 s,
-       flow 815 s and the two model faults 3,628 s in the seven runs that print it. That is above the plan of about 200
-       CPU minutes, so a 2-core machine would need more than 120 minutes (``ci-cpu`` in
-       ``signoff/pending``); the offset bench (about 9 CPU hours on the drawn blocks) runs outside CI.
+       end. The last clean-clone CI run (CI 7) passed in 1,907 s of wall time on 8 cores, with
+       11,634 CPU s in its table, within the plan of about 200 CPU minutes: the lane 1,303 to
+       1,697 s a corner, wake 434 to 493 s, code_step 727 s, flow 639 s, the model 106 to 170 s and
+       the two model faults 217 s. The offset bench runs outside CI.
    * - L4
      - With one failure count for the whole logic bench, a listed miss keeps it failing and the
        logic fault can catch nothing.
@@ -283,3 +282,68 @@ Review of the later work
        met, model at typical): an untrainable slice ends in the fault state with cause 4 (training
        errors) at its time-out, idle is served there, and the wake onto a trainable slice trains to
        active.
+
+Review of the closing work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Mute steers the CTLE's input tail into an undegenerated replica pair, whose own mismatch
+       (about 36 mV sigma at the first stage's loads) is trimmed and leaves when mute is released,
+       while the input pair's offset is never seen.
+     - high
+     - Mute by a differential short behind the termination with the input stage running, drop the
+       replica, read after_mv with mute released and the far-end driver idle, and give the model
+       the measured trimmed offset.
+     - not yet run. The offset bench still runs outside sign-off (``make offset``) on the replica
+       mute, and ``offset_trimmed`` stands in ``signoff/pending``.
+   * - C2
+     - An error slicer's memory of its previous decision misreads the errors of ones near the
+       reference level, and a preamplifier in front of it would move its sampling instant away from
+       the data slicer's.
+     - high
+     - Bring the error slicers' memory to 3 mV or less by a faster track phase or by a preamplifier
+       whose differential difference input takes the ladders and whose delay the error slicer's
+       clock replicates, so both slicers of a path decide within 2 ps.
+     - not yet run. ``error_pairing`` stands in ``signoff/pending`` (3, 0, 2 and 0 decisive
+       mismatches in CI 5 and CI 6).
+   * - C3
+     - At slow the drawn slicer leaves a 35 mV bit stepped half a UI before the closing edge
+       undecided, while the lane's DFE loop margin subtracts a constant setup from the schematic.
+     - high
+     - Sweep the step time on the extracted slicer at each corner for its setup, subtract that
+       corner's setup in the lane, fail a characterisation whose hold phase ends undecided, and mend
+       the slicer where the loop comes up short.
+     - not yet run. ``model-clock-to-output`` and the slicer's clock-to-output row stand in
+       ``signoff/pending``.
+   * - C4
+     - The offset bench, the lane and a whole CI run do not fit their CPU budgets with the cuts
+       first listed.
+     - high
+     - Start the lane from an operating point of the whole slice, aim the two model faults at a
+       typical-only row, move the summers' tap decoders into the logic, cut the characterisation
+       to what each bench needs, and time every changed bench before its figure enters the CPU
+       table.
+     - the CPU table of CI 7 (datasheet, CPU of a CI run): 11,634 CPU s and 1,907 s of wall time on
+       8 cores, within the 200 CPU minutes. The summers' decoders are in the logic, both model
+       faults rerun one model bench at typical (109 and 108 CPU s), and the model bench takes 106 to
+       170 CPU s a corner. No operating point of the whole slice converged in the recorded attempts
+       (lane notes), so the lane still takes 1,303 to 1,697 CPU s a corner, and the wake, soa and
+       code-step benches stay over their shares (``lane-cpu``, ``wake-cpu``, ``soa-cpu`` and
+       ``code-step-cpu`` in ``signoff/pending``). The offset bench is not yet in sign-off.
+   * - C5
+     - The idle forward-bias figures read the simulator's node shunt, and a keep-alive current
+       raises them.
+     - medium
+     - rhigh pull-ups onto the floating emitter nodes, the running slice brought to converge at
+       fast with them, and every idle figure shown unchanged when the shunt moves by a factor of
+       100.
+     - not yet run. The idle operating-area rows stand in ``signoff/pending``.

@@ -104,22 +104,22 @@ Results
 Schematic, ``signoff sim signoff/medrx.toml wake_order --corner CORNER``. CPU is the ngspice run's
 own rusage figure.
 
-==========================================  =======  =======  =======  =======
-Figure                                      typical  slow     cold     fast
-==========================================  =======  =======  =======  =======
-phase_mismatches                            0        0        0        0
-c4i phase (ps)                              40.0     52.0     45.3     29.9
-c4q phase (ps)                              99.2     109.9    104.0    90.4
-c2e phase (ps)                              87.0     112.6    99.7     65.2
-c2o phase (ps)                              143.8    167.6    155.7    123.9
-ck1g phase (ps)                             478.0    605.9    609.7    377.5
-Largest change between the restarts (ps)    0.3      0.2      0.9      0.4
-c8 edges before stop 1 and stop 2           25, 26   24, 25   24, 25   25, 26
-State frozen at stop 1 and stop 2           31, 7    31, 31   0, 31    31, 7
-State before each release, 0 to 2           0, 0, 0  31, 0, 0 25, 0, 0 0, 0, 0
-First c8 edge after ``clock_en`` (ps)       286.6    387.7    388.3    176.3
-CPU (s)                                     116      115      167      146
-==========================================  =======  =======  =======  =======
+==========================================  ========  ========  ========  ========
+Figure                                      typical   slow      cold      fast
+==========================================  ========  ========  ========  ========
+phase_mismatches                            0         0         0         0
+c4i phase (ps)                              40.0      52.0      45.3      29.9
+c4q phase (ps)                              99.2      109.9     104.0     90.4
+c2e phase (ps)                              87.0      112.6     99.7      65.2
+c2o phase (ps)                              143.8     167.6     155.7     123.9
+ck1g phase (ps)                             478.0     605.9     609.7     377.5
+Largest change between the restarts (ps)    0.3       0.2       0.9       0.4
+c8 edges before stop 1 and stop 2           25, 26    24, 25    24, 25    25, 26
+State frozen at stop 1 and stop 2           31, 7     31, 31    0, 31     31, 7
+State before each release, 0 to 2           0, 0, 0   31, 0, 0  25, 0, 0  0, 0, 0
+First c8 edge after ``clock_en`` (ps)       286.6     387.7     388.3     176.3
+CPU (s)                                     116       115       167       146
+==========================================  ========  ========  ========  ========
 
 The phases of the two restarts agree within 0.9 ps on every output at every corner, so each row
 gives the phase of restart 1. The edge counts differ by one between corners, because the buffer

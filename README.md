@@ -18,150 +18,37 @@ bias (bias_en) -> vbt, the base line of every CML tail
 
 ## Results
 
-The block and lane figures come from transistor simulations and name their netlist: the schematic
-(transistors with estimated wire loads) or the extracted layout. The even path's summer and data
-slicer cells are drawn, and since the last change every summer and slicer of the lane, the model
-bench and the block testbenches of `signoff/medrx.toml` runs on their extracted netlists
-(capacitance only). The margins come from the peak-distortion model on block figures that the model
-bench measures at the same corner. A run of 127 bits proves no low error rate, and ngspice's devices
-are silent in transient.
+Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 7",
+`bash .ci/run` on 8 cores, 1,907 s of wall time and 11,634 CPU s in its table). The summers and
+slicers of every transistor run are the extracted layout and the other blocks are schematics
+("extracted" below). The margins are estimates of the peak-distortion model at an error rate of
+1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on block
+figures that the model bench measures at the same corner. A run of 127 bits proves no low error
+rate, and ngspice's devices are silent in transient.
 
-The lane testbench (bench `lane`, `signoff sim signoff/medrx.toml lane --corner CORNER`) characterises
-the blocks at each corner, trains the logic in Verilator on the model with those figures, and runs
-the transistor lane with the codes that the logic found. The table is the clean-clone CI run of
-this design ("CI 5", `bash .ci/run` on 8 cores shared with other runs), in which every summer and
-slicer of the lane is the extracted layout and the other blocks are schematics. CI 5 failed only on
-a pending row that its run showed met. The next clean-clone run of the same circuits (CI 6)
-passed in 3,864 s of wall time with the same lane and model figures, and the CPU times below are
-CI 5's.
+| Row | Limit | typical | slow | cold | fast | Source | Run |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors at 16 GBd (prbs_typical, prbs_corners), of 127 bits (prbs_bits) | 0 | 0 | 0 | 0 | 0 | extracted | lane, CI 7 |
+| Eye at the summer output, worse path (mVppd, UI) | 50, 0.35 at slow | 206.8, 0.87 | 192.9, 0.87 | 189.3, 0.86 | 189.1, 0.88 | extracted | lane, CI 7 |
+| Model against transistors, eye height (%) | 20 | 1.1 | 6.7 | 0.5 | 0.9 | model and extracted | lane, CI 7 |
+| Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.8 | 10.2 | 11.0 | schematic | input, CI 7 |
+| CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.93, 13.65 | 2.93, 13.28 | 2.80, 14.66 | 2.93, 12.89 | schematic | ctle, CI 7 |
+| Slicer offset after trim, before trim (mV) | 5, reported | 1.48 to 2.68, 22.5 to 43.3 (4 of 30 samples) | | | | extracted | `make offset`, outside sign-off, pending |
+| Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 7 |
+| Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 7 |
+| Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 61.8, 0.201 | 53.4, 0.148 | 57.6, 0.194 | 54.6, 0.214 | model | model, CI 7 |
+| Energy, both supplies (pJ/bit), stretch | 5 at typical | 9.93 | 8.52 | 8.24 | 11.62 | extracted | lane, CI 7, missed |
+| Idle power of active power (%), stretch | 5 at typical | 5.94 | 5.81 | 5.39 | 6.20 | extracted | wake, CI 7, missed |
+| Logic bench failures, unknown outputs in the reset test | 0, 0 | 0, 0 | | | | RTL | logic, CI 7 |
+| Routed logic: setup and hold slack at the slow and fast libraries (ns), violations | 0, 0, 0 | 0.241, 0.062, 0 | | | | OpenROAD flow | flow, CI 7 |
 
-| Lane, codes trained at each corner, CI 5 (extracted summer and slicer) | typical | slow | cold | fast |
-|---|---|---|---|---|
-| Codes trained on the model (boost, tap, ref) | 26, 0, 31 | 19, 1, 24 | 21, 0, 30 | 30, 0, 34 |
-| Errors in 127 PRBS7 bits at the converter outputs, and in the 1:8 words | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Eye at the summer outputs, worse path (mVppd, UI) | 206.7, 0.87 | 192.9, 0.87 | 189.2, 0.86 | 189.1, 0.88 |
-| Model's eye over the same bits, difference (%) | 1.2 | 6.7 | 0.5 | 0.9 |
-| DFE loop margin after the slicer setup (ps) | 35.4 | 16.5 | 35.4 | 43.6 |
-| Latency, pad to word, worst bit, transistors plus 3 RTL cycles (UI) | 296 | 318 | 318 | 292 |
-| Energy, both supplies (pJ/bit) | 9.93 | 8.52 | 8.23 | 11.62 |
-| Margin from settling to the first compared bit (ns) | 2.23 | 0.73 | 1.15 | 3.12 |
-| Error-pairing decisive mismatches, of decisive pairs | 3 of 24 | 0 of 16 | 2 of 18 | 0 of 29 |
-| CPU time of the whole bench, of it the transient (s) | 1,843, 1,211 | 1,887, 1,173 | 2,010, 1,479 | 2,166, 1,512 |
-
-The lane sends 56 warm-up bits, so that the first compared bit reaches the pads after vbt and the
-vcc current have settled at every corner (lane notes). The RTL part of the latency is 3 clk250
-cycles (192 UI), counted in Icarus by `tb/latency_test.sv`. The eyes at typical and slow are in
-`doc/eye_summer_typical.png` (drawn from the waveforms of CI 5) and `doc/eye_summer_slow.png` (a
-single lane run at slow of the same design, 1,790 CPU s, whose figures equal the CI's). The energy row is a stretch row and is missed at every corner.
-
-| Model (bench `model`, block figures from the slice with the extracted summer and slicer, CI 5) | typical | slow | cold | fast |
-|---|---|---|---|---|
-| Codes of the largest peak-distortion eye (boost, tap) | 29, 0 | 21, 0 | 22, 0 | 22, 0 |
-| Voltage margin at 1e-12, one-sided (mV) | 61.8 | 53.4 | 57.6 | 54.6 |
-| Timing margin at 1e-12, one-sided (UI) | 0.201 | 0.148 | 0.194 | 0.214 |
-| Peak-distortion eye at the summer output (mVppd) | 182.1 | 182.0 | 170.5 | 162.9 |
-| Output noise from 1 mV rms at the input (mV rms) | 1.74 | 1.07 | 1.52 | 1.69 |
-| Tap, reference and offset DAC steps (mV a code) | 2.17, 4.22, 2.13 | 2.23, 4.70, 2.35 | 2.00, 3.73, 1.91 | 2.12, 3.78, 1.93 |
-| CPU time of the bench (s) | 636 | 708 | 565 | 682 |
-
-The margins are estimates at an error rate of 1e-12, one-sided, with 1 mV rms of input-referred
-noise and 1 ps rms of clock jitter (`doc/notes/model.rst`). The margin scan at slow is in
-`doc/margin_slow.png` (`make margin-plot`, a single model run at slow of the same design, whose
-margins equal the CI's). At slow the model's slicer run steps a 35 mV input half a UI before the
-closing edge after a 150 mV input of the other sign, and the slicer leaves the hold phase short of
-a decision, so the clock-to-output and tap delay that it reads there come from the next cycle
-(`model-clock-to-output` in `signoff/pending`). The same run reads an aperture of 7.1 ps at slow
-against 2.0 to 4.4 ps at the other corners, and the model takes the aperture as the window over
-which the slicer averages its input.
-
-The logic (bench `logic`, `make logic`) trains from boost 16, tap 0 and ref 32 around the model at
-typical (`tb/figures_typical.json`) to boost 26, tap 0 and ref 31 in 4,107 clk250 cycles, an eye of
-179.9 mVppd against 182.1 mVppd for the best code set of an exhaustive search of the model, and its
-checker then counts 0 errors in 21,952 bits. It wakes from idle to locked in 436 ns, and an
-untrainable slice ends in the fault state at its time-out. Every one of its seven cases has 0
-failures, and the reset test in Icarus finds 0 unknown outputs. The trace is in
-`doc/training_trace.png` (`make trace`, the same run).
-
-| Block figure (CI 5 where the testbench is a bench of `signoff/medrx.toml`, otherwise schematic runs before the tail foot) | typical | slow | cold | fast | Testbench |
-|---|---|---|---|---|---|
-| Return loss to 8 GHz (dB), trim found at 27 C | 11.1 | 9.8 | 10.2 | 11.0 | benches/input.sp (row return_loss, CI 5) |
-| CTLE boost, lowest code (dB) | 2.93 | 2.93 | 2.80 | 2.93 | benches/ctle.sp (row boost_low, CI 5) |
-| CTLE boost, highest code (dB) | 13.65 | 13.28 | 14.66 | 12.89 | benches/ctle.sp (row boost_high, CI 5) |
-| CTLE largest step (dB) | 0.44 | 0.52 | 0.56 | 0.36 | benches/ctle.sp (row ctle_step, CI 5) |
-| CTLE boost switch gates settled after a code step, slowest (ps) | 626 | 924 | 701 | 437 | benches/ctle_gates.sp (row ctle_gate_settle, CI 5) |
-| Bias settling after power-up to 1 % (ns) | 4.8 | 5.5 | 4.8 | 4.0 | benches/clk_bias.sp |
-| CMOS 1:8 errors in 48 bits | 0 | 0 | 0 | 0 | benches/cmos_demux.sp |
-| Converter delay, data (ps) | 327 | 435 | 450 | 251 | benches/cmos_conv.sp |
-| Largest Vce of any CML HBT except the summer and slicer DAC cells, after the tail foot (V) | 1.57 | 1.44 | 1.56 | 1.65 | bench soa (rows soa_*_vce) |
-| Largest Vce of the summer and slicer DAC cells in idle, after the tail foot (V) | 2.08 | 2.10 | 1.80 | 2.06 | bench soa |
-
-The logic goes through the kit's stock OpenROAD flow (bench `flow`, `make flow`, a run after the last RTL change):
-
-| Logic flow (ORFS, ihp-sg13g2, slow and fast libraries, 5 percent derate) | Value |
-|---|---|
-| Setup slack, slow / fast (ns) | 0.302 / 1.408 |
-| Hold slack, slow / fast (ns) | 0.144 / 0.063 |
-| Detailed-route and antenna violations | 0, 0 |
-| Cells without fill, area (um2), utilisation | 6,237, 108,560, 46 % |
-| CPU time of the flow (s) | 814 |
-
-| Drawn blocks (`signoff run signoff/summer.toml`, `signoff/slicer.toml`) | summer | slicer |
-|---|---|---|
-| Size (um) | 564 x 245 | 447 x 228 |
-| DRC errors in the kit's KLayout deck | 0 | 0 |
-| LVS | 286 devices, 16 ports match | 142 devices, 22 ports match |
-| Extracted wiring capacitance (fF) | 4,192 | 2,095 |
-| Own row on the extracted block, typical / slow / cold / fast | tap at code 63: 136.7 / 140.5 / 125.8 / 133.3 mV (101 to 151) | clock to output: 23.8 / 38.7 / 25.3 / 11.4 ps (at most 22) |
-| Planted layout fault | tap pair inputs crossed, caught by LVS | none |
-
-The summer's configuration ends SIGNOFF PASS. The slicer's clock-to-output row misses the plan's
-22 ps share of the DFE loop at typical, slow and cold and stands in `signoff/pending`; the loop
-itself is held by the lane's row dfe_loop_margin. The layouts are in `doc/layout_summer.png` and
-`doc/layout_slicer.png`.
-
-| Wake (bench `wake`, CI 5: bias and clock buffers on transistors without 8 GHz activity, sequencer cycles in RTL) | typical | slow | cold | fast |
-|---|---|---|---|---|
-| Idle to the first error-free word (ns), row wake | 390.1 | 390.2 | 390.1 | 390.0 |
-| vbt and the vcc current settled after bias_en (ns) | 10.3 | 9.5 | 12.5 | 8.9 |
-| Codes retained through idle and wake | yes | yes | yes | yes |
-| Idle power / power with every tail on (mW), percent | 9.53 / 157.2, 5.94 % | 8.12 / 134.8, 5.81 % | 7.13 / 130.0, 5.39 % | 11.56 / 184.0, 6.20 % |
-| Divider outputs whose phase moves between two restarts (bench `wake_order`, row wake_order_phase) | 0 | 0 | 0 | 0 |
-
-The wake figures come from the slice with the extracted summer and slicer, and the idle power
-leaves out the cfg_clk logic. The wake bench took 397 to 432 CPU s a corner. The logic's bias wait of 320 ns covers the measured settling
-at every corner.
-
-At typical only, the code-step bench (bench `code_step`, CI 5, extracted summer and slicer) stepped
-the tap from 31 to 32 and back and the boost from 15 to 16 and back with PRBS7 running and made no
-error in 127 bits, with tap disturbances of 10.6 and 20.2 mV and boost disturbances of 26.0 and
-28.4 mV at the summer output (1,092 CPU s). The binary tap DAC that the thermometer DAC replaced
-made one error at each tap step. The bench `wake_order` moved no divider output between two
-restarts at any corner in CI 5 (row wake_order_phase).
-
-The offset bench (`make offset`, `benches/offset.toml`) mutes the CTLE, measures the four slicers
-on transistors and trims them with the logic's own calibration in Icarus. It takes about 220 CPU s
-a mismatch sample on the schematic and 950 to 1,210 CPU s on the drawn summer and slicer, so it runs
-outside CI. 13 of its 30 samples were run on the schematic before the summer and slicer were drawn:
-14.9 to 55.3 mV before trim and 1.7 to 3.8 mV after. The first 4 samples on the drawn design gave
-22.5 to 43.3 mV before trim and 1.48 to 2.68 mV after. Every calibration ended before its time-out
-(`doc/notes/offset.rst`). The row offset_trimmed stands in `signoff/pending` until all 30 samples
-run on the current design.
-
-The safe-operating-area rows (bench `soa`) after the tail foot: every block's Vce is within 1.6 V
-running and idle except the summer's and slicer's DAC cells in idle (1.79 to 2.10 V) and the 1 GHz
-converter at fast (1.65 V). The base-collector forward bias is over its limit in most blocks
-(`doc/notes/operating_area.rst`). These rows stand in `signoff/pending`. The block testbenches
-also ran at five crossed corners and two skewed MOS corners outside CI (`make crossed`,
-`doc/notes/corners.rst`), before the tail foot. The CTLE's highest boost and the converter's duty
-cycle and tail Vce miss there. Rows that are not met or not built are listed in `signoff/pending`.
-
-| Planted fault (a patch that signoff applies to a copy) | Aimed at | Caught by |
-|---|---|---|
-| `tests/faults/circuit_termination_width.patch`: fixed termination legs drawn 2 um wide, about 77 ohm | row return_loss (bench input) | return_loss at slow (8.32 dB, a faults-only `signoff run`) |
-| `tests/faults/circuit_ctle_midcap.patch`: the CTLE's mid-node capacitors drawn 40 um long instead of 4 um | row margin_voltage (bench model) | margin_voltage: 15.0 mV and margin_timing 0.094 UI at typical on a patched copy (`signoff sim ... model --corner typical`) |
-| `tests/faults/circuit_bias_replica.patch`: the bias replica's tail resistor at half its length | row margin_voltage (bench model) | not caught, a listed miss in `signoff/pending`: 57.0 mV at typical against 61.8 mV without it, because the tails fall by about a fifth (tap, reference and offset steps 15 to 21 percent lower) |
-| `tests/faults/logic_clock_before_release.patch`: clock_en raised before the dividers are released | row logic_control_order (bench logic) | logic_control_order |
-| `tests/faults/layout_summer_tap_crossed.patch`: the tap pair's inputs crossed in the summer's drawing | LVS of `signoff/summer.toml` | LVS |
+`signoff run signoff/medrx.toml` ends SIGNOFF OPEN: everything that failed stands in
+`signoff/pending` with its reason, among it offset_trimmed (the offset bench runs outside sign-off),
+error_pairing, the operating-area rows, the CPU of the lane, wake, soa and code-step benches, and
+the listed miss of the bias replica fault. `signoff/slicer.toml` ends SIGNOFF OPEN on the slicer's
+clock-to-output row, and `signoff/summer.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The project's own rows, the lane's and model's detail, the block, layout, wake and code-step
+figures, the planted faults and the CPU table are in the datasheet (`doc/datasheet.rst`).
 
 ## Use
 
