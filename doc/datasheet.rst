@@ -528,7 +528,10 @@ CPU of a CI run
 
 CI 7 took 1,907 s of wall time on 8 cores and 11,634 CPU s in the table that ``make check`` prints
 from the runs' logs, within the 200 CPU minutes that a 2-core machine allows. The summer and slicer
-decks printed no CPU figure in that run and now do.
+decks printed no CPU figure in that run and now do. CI 8, the next clean-clone run of the same
+circuits, gave the same figures in 1,683 s of wall time and 10,321 CPU s, the lane 1,118 to 1,469 s
+a corner, wake 304 to 349 s, soa 92 to 97 s, code_step 705 s and the summer and slicer decks 7 to
+23 s a run. The same benches thus vary by up to a fifth with the machine's load.
 
 .. list-table::
    :header-rows: 1

@@ -262,7 +262,8 @@ Review of the later work
        end. The last clean-clone CI run (CI 7) passed in 1,907 s of wall time on 8 cores, with
        11,634 CPU s in its table, within the plan of about 200 CPU minutes: the lane 1,303 to
        1,697 s a corner, wake 434 to 493 s, code_step 727 s, flow 639 s, the model 106 to 170 s and
-       the two model faults 217 s. The offset bench runs outside CI.
+       the two model faults 217 s. CI 8 of the same circuits took 1,683 s and 10,321 CPU s. The
+       offset bench runs outside CI.
    * - L4
      - With one failure count for the whole logic bench, a listed miss keeps it failing and the
        logic fault can catch nothing.

@@ -19,7 +19,9 @@ bias (bias_en) -> vbt, the base line of every CML tail
 ## Results
 
 Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 7",
-`bash .ci/run` on 8 cores, 1,907 s of wall time and 11,634 CPU s in its table). The summers and
+`bash .ci/run` on 8 cores, 1,907 s of wall time and 11,634 CPU s in its table). The next
+clean-clone run (CI 8, the same circuits and benches) gave the same figures to the last digit in
+1,683 s of wall time and 10,321 CPU s. The summers and
 slicers of every transistor run are the extracted layout and the other blocks are schematics
 ("extracted" below). The margins are estimates of the peak-distortion model at an error rate of
 1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on block
