@@ -34,8 +34,9 @@ bmute mute 0 v = v(vdd)*v(mutecode)
 vmc mutecode 0 0
 
 XDUT inp inn outp outn bit0 bit1 bit2 bit3 bit4 mute vbt vcc vdd vss ctle
-* no operating point at the fast corner unless the feet's gate buffers start on
-.nodeset v(xdut.footgate)={vdd} v(xdut.gate1on)={vdd} v(xdut.footgateb)=0
+* no operating point at the fast corner unless the feet's gate buffers start on, and with the
+* mute short in place none either unless vbt starts near its running level
+.nodeset v(xdut.footgate)={vdd} v(xdut.footgateb)=0 v(vbt)=0.95
 
 * two summer main pairs on each output, with wire
 XQs1p cs1n outp es1 vss npn13G2 Nx=1
@@ -66,36 +67,26 @@ set quiet_cm = $&cm
 echo "ctle_ma = $&ctle_ma"
 
 * hbt operating limits, every ctle device at the quiescent point
-let vce = vector(11)
-let vbc = vector(11)
+let vce = vector(8)
+let vbc = vector(8)
 let vce[0] = v(xdut.midn) - v(xdut.e1p)
 let vbc[0] = v(inp) - v(xdut.midn)
 let vce[1] = v(xdut.midp) - v(xdut.e1n)
 let vbc[1] = v(inn) - v(xdut.midp)
-let vce[2] = v(xdut.midn) - v(xdut.er)
-let vbc[2] = v(xdut.cmin) - v(xdut.midn)
-let vce[3] = v(xdut.midp) - v(xdut.er)
-let vbc[3] = v(xdut.cmin) - v(xdut.midp)
-let vce[4] = v(xdut.e1p) - v(xdut.t1p)
-let vbc[4] = v(xdut.tail1) - v(xdut.e1p)
-let vce[5] = v(xdut.e1n) - v(xdut.t1n)
-let vbc[5] = v(xdut.tail1) - v(xdut.e1n)
-let vce[6] = v(xdut.er) - v(xdut.tr)
-let vbc[6] = v(xdut.tailr) - v(xdut.er)
-let vce[7] = v(outn) - v(xdut.e2p)
-let vbc[7] = v(xdut.midp) - v(outn)
-let vce[8] = v(outp) - v(xdut.e2n)
-let vbc[8] = v(xdut.midn) - v(outp)
-let vce[9] = v(xdut.e2p) - v(xdut.t2p)
-let vbc[9] = v(vbt) - v(xdut.e2p)
-let vce[10] = v(xdut.e2n) - v(xdut.t2n)
-let vbc[10] = v(vbt) - v(xdut.e2n)
-let high = vecmax(vce[0,5])
-let low = vecmax(vce[7,10])
-let vce_max_v = (high gt low)*high + (high le low)*low
+let vce[2] = v(xdut.e1p) - v(xdut.t1p)
+let vbc[2] = v(vbt) - v(xdut.e1p)
+let vce[3] = v(xdut.e1n) - v(xdut.t1n)
+let vbc[3] = v(vbt) - v(xdut.e1n)
+let vce[4] = v(outn) - v(xdut.e2p)
+let vbc[4] = v(xdut.midp) - v(outn)
+let vce[5] = v(outp) - v(xdut.e2n)
+let vbc[5] = v(xdut.midn) - v(outp)
+let vce[6] = v(xdut.e2p) - v(xdut.t2p)
+let vbc[6] = v(vbt) - v(xdut.e2p)
+let vce[7] = v(xdut.e2n) - v(xdut.t2n)
+let vbc[7] = v(vbt) - v(xdut.e2n)
+let vce_max_v = vecmax(vce)
 let vbc_max_v = vecmax(vbc)
-let idle = vce[6]
-set idle_unmuted = $&idle
 echo "vce_max_v = $&vce_max_v"
 echo "vbc_max_v = $&vbc_max_v"
 
@@ -114,9 +105,9 @@ let swing_vbc[0] = vecmax(v(inp) - v(xdut.midn))
 let swing_vce[1] = vecmax(v(xdut.midp) - v(xdut.e1n))
 let swing_vbc[1] = vecmax(v(inn) - v(xdut.midp))
 let swing_vce[2] = vecmax(v(xdut.e1p) - v(xdut.t1p))
-let swing_vbc[2] = vecmax(v(xdut.tail1) - v(xdut.e1p))
+let swing_vbc[2] = vecmax(v(vbt) - v(xdut.e1p))
 let swing_vce[3] = vecmax(v(xdut.e1n) - v(xdut.t1n))
-let swing_vbc[3] = vecmax(v(xdut.tail1) - v(xdut.e1n))
+let swing_vbc[3] = vecmax(v(vbt) - v(xdut.e1n))
 let swing_vce[4] = vecmax(v(outn) - v(xdut.e2p))
 let swing_vbc[4] = vecmax(v(xdut.midp) - v(outn))
 let swing_vce[5] = vecmax(v(outp) - v(xdut.e2n))
@@ -131,47 +122,36 @@ echo "swing_vce_max_v = $&swing_vce_max_v"
 echo "swing_vbc_max_v = $&swing_vbc_max_v"
 destroy
 
-* mute, input stage current moved to the replica pair
+* mute, the short across the inputs with both stages running
 alter vmc dc = 1
 op
 let mute_cm = (v(outp)+v(outn))/2
 let mute_cm_shift_mv = 1000*(mute_cm - $quiet_cm)
-let vce = vector(11)
-let vbc = vector(11)
+let vce = vector(8)
+let vbc = vector(8)
 let vce[0] = v(xdut.midn) - v(xdut.e1p)
 let vbc[0] = v(inp) - v(xdut.midn)
 let vce[1] = v(xdut.midp) - v(xdut.e1n)
 let vbc[1] = v(inn) - v(xdut.midp)
-let vce[2] = v(xdut.midn) - v(xdut.er)
-let vbc[2] = v(xdut.cmin) - v(xdut.midn)
-let vce[3] = v(xdut.midp) - v(xdut.er)
-let vbc[3] = v(xdut.cmin) - v(xdut.midp)
-let vce[4] = v(xdut.e1p) - v(xdut.t1p)
-let vbc[4] = v(xdut.tail1) - v(xdut.e1p)
-let vce[5] = v(xdut.e1n) - v(xdut.t1n)
-let vbc[5] = v(xdut.tail1) - v(xdut.e1n)
-let vce[6] = v(xdut.er) - v(xdut.tr)
-let vbc[6] = v(xdut.tailr) - v(xdut.er)
-let vce[7] = v(outn) - v(xdut.e2p)
-let vbc[7] = v(xdut.midp) - v(outn)
-let vce[8] = v(outp) - v(xdut.e2n)
-let vbc[8] = v(xdut.midn) - v(outp)
-let vce[9] = v(xdut.e2p) - v(xdut.t2p)
-let vbc[9] = v(vbt) - v(xdut.e2p)
-let vce[10] = v(xdut.e2n) - v(xdut.t2n)
-let vbc[10] = v(vbt) - v(xdut.e2n)
-let high = vecmax(vce[0,3])
-let low = vecmax(vce[6,10])
-let mute_vce_max_v = (high gt low)*high + (high le low)*low
+let vce[2] = v(xdut.e1p) - v(xdut.t1p)
+let vbc[2] = v(vbt) - v(xdut.e1p)
+let vce[3] = v(xdut.e1n) - v(xdut.t1n)
+let vbc[3] = v(vbt) - v(xdut.e1n)
+let vce[4] = v(outn) - v(xdut.e2p)
+let vbc[4] = v(xdut.midp) - v(outn)
+let vce[5] = v(outp) - v(xdut.e2n)
+let vbc[5] = v(xdut.midn) - v(outp)
+let vce[6] = v(xdut.e2p) - v(xdut.t2p)
+let vbc[6] = v(vbt) - v(xdut.e2p)
+let vce[7] = v(xdut.e2n) - v(xdut.t2n)
+let vbc[7] = v(vbt) - v(xdut.e2n)
+let mute_vce_max_v = vecmax(vce)
 let mute_vbc_max_v = vecmax(vbc)
 echo "mute_vce_max_v = $&mute_vce_max_v"
 echo "mute_vbc_max_v = $&mute_vbc_max_v"
-
-* an idle tail sits off with its base at vss, under the floating emitters of its pair
-let high = vecmax(vce[4,5])
-let idle_vce_max_v = (high gt $idle_unmuted)*high + (high le $idle_unmuted)*$idle_unmuted
-echo "idle_vce_max_v = $&idle_vce_max_v"
 echo "mute_cm_shift_mv = $&mute_cm_shift_mv"
+
+* what the short leaves of the source, through the 23 ohm a side
 ac lin 1 10e6 10e6
 let mute_gain_db = db(mag(v(outp)-v(outn)))
 echo "mute_gain_db = $&mute_gain_db"

@@ -14,7 +14,7 @@ Xwvbt vbt vss cparasitic c=200f
 .option klu
 .nodeset v(vbt)=0.95
 * no operating point at the fast corner unless the ctle's foot gate buffers start on
-.nodeset v(xctle.footgate)={vdd} v(xctle.gate1on)={vdd} v(xctle.footgateb)=0
+.nodeset v(xctle.footgate)={vdd} v(xctle.footgateb)=0
 
 * 100 ohm differential port, dc set for the far-end driver's common mode of vcc - 0.2 v
 vportp portp 0 dc {vcc-0.43} ac 0.5
@@ -36,7 +36,8 @@ vb1 boost1 0 0
 vb2 boost2 0 0
 vb3 boost3 0 0
 vb4 boost4 0 {vdd}
-vmute mute 0 0
+bmute mute 0 v = v(vdd)*v(mutecode)
+vmc mutecode 0 0
 
 * summer pairs on the ctle output
 XQs1p cs1n outp es1 vss npn13G2 Nx=1
@@ -68,7 +69,16 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 
+* the corner's temperature, read back after the trim search
+bcelsius celsius 0 v = temper
+rcelsius celsius 0 1k
+
 .control
+op
+let corner_temp = v(celsius)
+set corner_temp = $&corner_temp
+destroy
+
 * Return loss of every code is taken first at the corner's own temperature, because the
 * deck cannot read that temperature back once the search below has moved it to 27 c.
 setplot const
@@ -131,6 +141,40 @@ let return_loss_db = loss[trim_code]
 echo "trim_code = $&trim_code"
 echo "leg_27c_ohm = $&leg_27c_ohm"
 echo "return_loss_db = $&return_loss_db"
+
+* mute against a driver that keeps sending, at the trimmed code and the corner's temperature
+option temp = $corner_temp
+let b0 = trim_code - 2*floor(trim_code/2)
+let b1 = floor(trim_code/2) - 2*floor(trim_code/4)
+let b2 = floor(trim_code/4) - 2*floor(trim_code/8)
+let b3 = floor(trim_code/8)
+alter vc0 dc = $&b0
+alter vc1 dc = $&b1
+alter vc2 dc = $&b2
+alter vc3 dc = $&b3
+ac lin 1 10e6 10e6
+let pad_low = mag(v(padp) - v(padn))
+let z_open = real((v(padp) - v(padn))/((v(portp) - v(padp))/50))
+set pad_low = $&pad_low
+set z_open = $&z_open
+destroy
+ac lin 1 8e9 8e9
+let pad_high = mag(v(padp) - v(padn))
+set pad_high = $&pad_high
+destroy
+alter vmc dc = 1
+ac lin 1 10e6 10e6
+let mute_residual_db = db(mag(v(padp) - v(padn))/$pad_low)
+let z_short = real((v(padp) - v(padn))/((v(portp) - v(padp))/50))
+let mute_on_ohm = 1/(1/z_short - 1/$z_open)
+echo "mute_residual_db = $&mute_residual_db"
+echo "mute_on_ohm = $&mute_on_ohm"
+destroy
+ac lin 1 8e9 8e9
+let mute_residual_8ghz_db = db(mag(v(padp) - v(padn))/$pad_high)
+echo "mute_residual_8ghz_db = $&mute_residual_8ghz_db"
+destroy
+alter vmc dc = 0
 rusage totalcputime
 .endc
 .end

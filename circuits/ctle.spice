@@ -7,18 +7,33 @@ XRl1n vcc midp vss rppd w=2u l=1.66u   ; matches XRl1p
 XQ1p midn inp e1p vss npn13G2 Nx=1   ; 1 ma, small base for the input capacitance budget
 XQ1n midp inn e1n vss npn13G2 Nx=1   ; matches XQ1p
 XRe1 e1p e1n vss rppd w=1u l=1.277u   ; 400 ohm, low-frequency gain of the input stage
-XQt1p e1p tail1 t1p vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
-XQt1n e1n tail1 t1n vss npn13G2 Nx=1 m=4   ; four tail units, 1 ma
-XRt1p t1p foot1 vss rppd w=1u l=1.28u m=4   ; 400 ohm tail unit resistors
-XRt1n t1n foot1 vss rppd w=1u l=1.28u m=4   ; 400 ohm tail unit resistors
 
-* mute replica, its bases at the input common mode
-XRc1 inp cmin vss rppd w=0.5u l=9.5u   ; 5 kohm, keeps the input undisturbed
-XRc2 inn cmin vss rppd w=0.5u l=9.5u   ; matches XRc1
-XQrp midn cmin er vss npn13G2 Nx=1   ; matches XQ1p
-XQrn midp cmin er vss npn13G2 Nx=1   ; matches XQ1n
-XQtr er tailr tr vss npn13G2 Nx=1 m=8   ; takes the whole input stage current when muted
-XRtr tr footr vss rppd w=1u l=1.28u m=8   ; 400 ohm tail unit resistors
+* input stage tails, four units a side
+* Each unit is its own instance, because the kit draws the hbt area mismatch once an instance and
+* a device written with m would carry one draw for all its units.
+XQt1p0 e1p vbt t1p vss npn13G2 Nx=1   ; 0.25 ma tail unit
+XQt1p1 e1p vbt t1p vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1p2 e1p vbt t1p vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1p3 e1p vbt t1p vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1n0 e1n vbt t1n vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1n1 e1n vbt t1n vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1n2 e1n vbt t1n vss npn13G2 Nx=1   ; matches XQt1p0
+XQt1n3 e1n vbt t1n vss npn13G2 Nx=1   ; matches XQt1p0
+XRt1p0 t1p foot1 vss rppd w=1u l=1.28u   ; 400 ohm tail unit resistor
+XRt1p1 t1p foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1p2 t1p foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1p3 t1p foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1n0 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1n1 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1n2 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+XRt1n3 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
+
+* mute, a differential short behind the termination
+* The short is sized for return loss, not for depth. It leaves about 0.5 db of a driver that keeps
+* sending, so offset calibration needs the far-end driver idle.
+XMsh inp muteg inn vcc sg13_hv_pmos w=4.5u l=0.4u ng=5 as=0.99p ad=0.99p ps=7.6u pd=7.6u   ; largest that keeps return loss within 0.1 db of the open input at slow, odd fingers load both pins alike
+XMgn muteg muteh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static, mute moves only around calibration
+XMgp muteg muteh vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; holds the short's gate at vcc while mute is low
 
 * output stage
 XRl2p vcc outn vss rppd w=2u l=1.27u   ; 200 ohm, 0.3 v drop at 1.5 ma
@@ -26,34 +41,44 @@ XRl2n vcc outp vss rppd w=2u l=1.27u   ; matches XRl2p
 XQ2p outn midp e2p vss npn13G2 Nx=1   ; 1.5 ma
 XQ2n outp midn e2n vss npn13G2 Nx=1   ; matches XQ2p
 XRe2 e2p e2n vss rppd w=1u l=1.664u   ; 500 ohm, low-frequency gain of the output stage
-XQt2p e2p vbt t2p vss npn13G2 Nx=1 m=6   ; six tail units, 1.5 ma
-XQt2n e2n vbt t2n vss npn13G2 Nx=1 m=6   ; six tail units, 1.5 ma
-XRt2p t2p foot2 vss rppd w=1u l=1.28u m=6   ; 400 ohm tail unit resistors
-XRt2n t2n foot2 vss rppd w=1u l=1.28u m=6   ; 400 ohm tail unit resistors
-* tail feet, 20 um a unit, lifted to vdd while their tails are off
-* The input and mute feet follow mute as their tails do, so the tail that mute turns off is
-* lifted too and stays below vce_max under the floating emitters of its pair.
-XMf1 foot1 gate1on vss vss sg13_lv_nmos w=160u l=0.13u as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; eight units
+
+* output stage tails, six units a side
+XQt2p0 e2p vbt t2p vss npn13G2 Nx=1   ; 0.25 ma tail unit
+XQt2p1 e2p vbt t2p vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2p2 e2p vbt t2p vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2p3 e2p vbt t2p vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2p4 e2p vbt t2p vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2p5 e2p vbt t2p vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n0 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n1 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n2 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n3 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n4 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XQt2n5 e2n vbt t2n vss npn13G2 Nx=1   ; matches XQt2p0
+XRt2p0 t2p foot2 vss rppd w=1u l=1.28u   ; 400 ohm tail unit resistor
+XRt2p1 t2p foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2p2 t2p foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2p3 t2p foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2p4 t2p foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2p5 t2p foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n0 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n1 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n2 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n3 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n4 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+XRt2n5 t2n foot2 vss rppd w=1u l=1.28u   ; matches XRt2p0
+
+* tail feet, 20 um a unit, lifted to vdd while the slice is idle
+XMf1 foot1 footgate vss vss sg13_lv_nmos w=160u l=0.13u as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; eight units
 XRf1 vdd foot1 vss rhigh w=0.5u l=100u   ; 260 kohm
-XMfr footr gatermon vss vss sg13_lv_nmos w=160u l=0.13u as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; eight units
-XRfr vdd footr vss rhigh w=0.5u l=100u   ; 260 kohm
-XMfu footr mute vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; lifts the replica's foot within about a nanosecond of power-up, not 80 ns
 XMf2 foot2 footgate vss vss sg13_lv_nmos w=240u l=0.13u as=81.6p ad=81.6p ps=480.68u pd=480.68u   ; twelve units
 XRf2 vdd foot2 vss rhigh w=0.5u l=100u   ; 260 kohm
 
 * foot gates at vdd level
 XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
-XMfon footgate footgateb vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMfop footgate footgateb vdd vdd sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u   ; turns the foot on within about 0.2 ns
-XMn1a gate1on footgateb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; nor of footgateb and mute
-XMn1b gate1on mute vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMp1a gate1stack footgateb vdd vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMp1b gate1on mute gate1stack vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMnra gatermon footgateb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; nor of footgateb and muteb
-XMnrb gatermon muteb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMpra gaterstack footgateb vdd vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMprb gatermon muteb gaterstack vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMfon footgate footgateb vss vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMfop footgate footgateb vdd vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; a tenth of both feet, on within about 0.2 ns
 
 XCmp midp vss cap_cmim w=4u l=4u   ; 25 ff, moves the peak of the top code down to about 13 ghz
 XCmn midn vss cap_cmim w=4u l=4u   ; matches XCmp
@@ -112,12 +137,6 @@ XCb24 e2n xb24 cap_cmim w=2.2u l=2.2u m=16   ; matches XCa24
 XMs24 xa24 gate4 xb24 vss sg13_hv_nmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1.2 kohm on at slow, a fifth of the leg reactance at 8 ghz
 XRba24 xa24 vss vss rhigh w=0.5u l=10u m=16   ; bias, scaled so the weights stay binary when off
 XRbb24 xb24 vss vss rhigh w=0.5u l=10u m=16   ; matches XRba24
-
-* mute steers the input stage tail
-XMpm tail1 mutehn vbt vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; passes vbt, base current only
-XMdm tail1 mute vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the main tail off
-XMpr tailr muteh vbt vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; passes vbt, base current only
-XMdr tailr muteb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the replica tail off
 
 * level shifters and gate drivers
 * Every device of a bit carries the multiplier of its leg, so each unit of switches has its own
@@ -178,6 +197,8 @@ XMnd4 drive4 shift4 vss vss sg13_hv_nmos w=1u l=0.45u m=16 as=0.34p ad=0.34p ps=
 XMpd4 drive4 shift4 vcc vcc sg13_hv_pmos w=0.5u l=0.45u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 16 units of XMpd0
 XMng4 gate4 drive4 vss vss sg13_hv_nmos w=1u l=0.45u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 16 units of XMng0
 XMpg4 gate4 drive4 vcc vcc sg13_hv_pmos w=2u l=0.45u m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 16 units of XMpg0
+
+* mute level shifter
 XMpim muteb mute vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static inverter
 XMnim muteb mute vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static inverter
 XMnam mutehn mute vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; overpowers the pull-up at 1.14 v gate drive
@@ -194,9 +215,7 @@ XCwe1 e1p vss cparasitic c=2f
 XCwe2 e1n vss cparasitic c=2f
 XCwe3 e2p vss cparasitic c=2f
 XCwe4 e2n vss cparasitic c=2f
-XCwt1 tail1 vss cparasitic c=2f
-XCwt2 tailr vss cparasitic c=2f
-XCwc cmin vss cparasitic c=2f
+XCwmg muteg vss cparasitic c=2f
 * gate lines grow with the leg, shifter nodes with the units
 XCwg0 gate0 vss cparasitic c=2.25f
 XCwg1 gate1 vss cparasitic c=2.5f
