@@ -80,8 +80,8 @@ XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd
 XMfon footgate footgateb vss vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMfop footgate footgateb vdd vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; a tenth of both feet, on within about 0.2 ns
 
-XCmp midp vss cap_cmim w=4u l=4u   ; 25 ff, moves the peak of the top code down to about 13 ghz
-XCmn midn vss cap_cmim w=4u l=4u   ; matches XCmp
+XCmp midp vss cap_cmim w=4.3u l=4.3u   ; 28 ff, moves the peak of the top code down to about 13 ghz
+XCmn midn vss cap_cmim w=4.3u l=4.3u   ; matches XCmp
 
 * boost banks, one binary-weighted leg a bit in each stage
 * Each leg is a mim pair with an hv nmos between the bottom plates, held at vss by rhigh, so the
@@ -205,6 +205,7 @@ XMnam mutehn mute vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u p
 XMnbm muteh muteb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; matches XMnam
 XMpam mutehn muteh vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
 XMpbm muteh mutehn vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak latch pull-up
+XRmd muteh vss vss rhigh w=0.5u l=100u   ; 260 kohm, holds the short off while the latch has no state
 
 * wire loads
 XCwm1 midp vss cparasitic c=5f
