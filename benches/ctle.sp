@@ -34,11 +34,9 @@ bmute mute 0 v = v(vdd)*v(mutecode)
 vmc mutecode 0 0
 
 XDUT inp inn outp outn bit0 bit1 bit2 bit3 bit4 mute vbt vcc vdd vss ctle
-* no operating point at the fast corner unless the feet's gate buffers start on
-.nodeset v(xdut.footgate)={vdd} v(xdut.footgateb)=0
-* With the mute short in place, gmin stepping failed at the fast corner without a node shunt, and
-* some boost codes found no operating point. 1 tohm moves no printed figure of the other corners.
-.option rshunt=1e12
+* no operating point at the fast corner unless the feet's gate buffers start on, and with the mute
+* short some codes found none unless vbt starts near its running level too
+.nodeset v(xdut.footgate)={vdd} v(xdut.footgateb)=0 v(vbt)=0.95
 
 * two summer main pairs on each output, with wire
 XQs1p cs1n outp es1 vss npn13G2 Nx=1

@@ -50,7 +50,7 @@ erre, erro          out   vdd     error samples at 2 Gb/s, one in four, CMOS
 ck1g                out   vdd     1 GHz clock for the CMOS 1:8
 trim0..trim3        in    vdd     termination trim code
 boost0..boost4      in    vdd     CTLE boost code
-mute                in    vdd     steers the CTLE input stage to its replica pair
+mute                in    vdd     shorts the CTLE inputs behind the termination
 tapbit0, tapbit1    in    vdd     enables of the tap DAC's binary cells, both paths
 tapunit1..15        in    vdd     enables of the tap DAC's fifteen thermometer units
 tapbitc0, tapbitc1  in    vdd     complement DAC's binary cells, the inverse of tapbit0, tapbit1
@@ -152,10 +152,17 @@ is 2 mV because the muted offsets of the mismatch samples reach 55 mV at the sum
 
 The logic moves a code by one step only when an accumulator of signs crosses its threshold. The
 reference level follows sign(e[k]), the tap sign(e[k]) sign(d[k-1]) and the boost sign(e[k])
-sign(d[k-2]), on error samples of bits decided as one. Offset calibration mutes the CTLE at its
-input stage and moves each slicer's code by the sign of its ones minus zeros. It ends once two
-windows repeat the same code range of at most 15 codes, and loads the middle of that range,
-because the slicer leans 6 to 14 mV towards its previous decision.
+sign(d[k-2]), on error samples of bits decided as one. Offset calibration mutes the CTLE by a
+differential short behind the termination, with both CTLE stages running, and moves each slicer's
+code by the sign of its ones minus zeros. It ends once two windows repeat the same code range of at
+most 15 codes, and loads the middle of that range, because the slicer leans 6 to 14 mV towards its
+previous decision.
+
+Offset calibration expects the host's driver idle at the pads, with both pins at its common mode.
+The short is sized for return loss, and it takes only 0.20 to 0.39 dB off a driver that keeps
+sending (differential pad voltage with ``mute`` high over that with ``mute`` low, at 10 MHz and
+8 GHz, 100 ohm differential source, schematic, testbench ``input`` at the four corners, CTLE
+notes).
 
 Clocks and bit order
 --------------------

@@ -154,7 +154,7 @@ that the flow puts on every output port.
 Offset calibration
 ------------------
 
-Calibration runs with ``mute`` asserted, which silences the CTLE input stage, and with tap and ref
+Calibration runs with ``mute`` asserted, which shorts the CTLE's inputs, and with tap and ref
 forced to 0 as it starts. Each slicer's offset code moves by the sign of its ones minus zeros: the
 data slicers add ones minus zeros of their 32 bits a cycle against a threshold of 256, and the error
 slicers add plus or minus one a cycle against a threshold of 32. Calibration is done after one window

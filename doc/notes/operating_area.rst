@@ -28,8 +28,7 @@ share a block and a base line share one foot node, whose width is the sum of the
 Block           Foot node and its units                                Foot width
 ==============  =====================================================  ==============
 bias            replica XQr, 1 unit                                    20 um
-ctle            input stage tails, 8 units (gated with ``mute`` low)   160 um
-ctle            mute replica tail, 8 units (gated with ``mute`` high)  160 um
+ctle            input stage tails, 8 units                             160 um
 ctle            output stage tails, 12 units                           240 um
 summer          main tails, 6 units, and the cascode bias XQcb         120 um
 slicer          clock tails, 4 units, and the cascode bias XQcb        80 um
@@ -56,10 +55,12 @@ and its base-emitter junction is reverse biased by vdd (1.14 to 1.26 V, below th
 their path. Running, each adds about 4.5 uA to its foot, so the slice draws about 0.3 mA more
 from vdd.
 
-The ctle's input-stage and mute-replica feet follow ``mute`` as their tails do (a NOR of the
-buffered ``vbt`` with ``mute`` or its complement), so the tail that mute turns off is lifted as
-well. A 2 um LV PMOS on ``mute`` lifts the mute replica's foot within about a nanosecond of
-power-up, because its rhigh alone would take about 80 ns against the 160 um foot.
+The ctle's two feet share one buffered gate, whose output inverter is a tenth of both (40 um),
+because both stages run whenever the slice is biased. Mute no longer turns a tail off. Since the
+mute short replaced the replica, the input stage's tails take ``vbt`` without a pass device's drop
+and draw about 6 percent more at typical, and the input pair's running base-collector figure rose
+from 0.402 to 0.421 V (``soa``, typical, schematic, the runs just before and after the change; the
+other corners were not rerun).
 
 The 1 : 8 device XQ2 of the bias core has its own foot, 40 um on ``bias_en``, with the same
 pull-up, so in idle its emitter sits at vdd and its Vce at vcc - vdd. The foot drops about 0.3 mV
