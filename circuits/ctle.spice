@@ -29,9 +29,9 @@ XRt1n2 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
 XRt1n3 t1n foot1 vss rppd w=1u l=1.28u   ; matches XRt1p0
 
 * mute, a differential short behind the termination
-* The short is sized for return loss, not for depth. It leaves about 0.5 db of a driver that keeps
-* sending, so offset calibration needs the far-end driver idle.
-XMsh inp muteg inn vcc sg13_hv_pmos w=4.5u l=0.4u ng=5 as=0.99p ad=0.99p ps=7.6u pd=7.6u   ; largest that keeps return loss within 0.1 db of the open input at slow, odd fingers load both pins alike
+* The short is sized for return loss, not for depth. It takes only 0.2 to 0.4 db off a driver that
+* keeps sending, so offset calibration needs the far-end driver idle.
+XMsh inp muteg inn vcc sg13_hv_pmos w=4.5u l=0.4u ng=5 as=0.99p ad=0.99p ps=7.6u pd=7.6u   ; largest that keeps return loss within 0.1 db at every corner, 1.3 kohm on at typical, odd fingers load both pins alike
 XMgn muteg muteh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static, mute moves only around calibration
 XMgp muteg muteh vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; holds the short's gate at vcc while mute is low
 

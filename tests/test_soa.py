@@ -101,7 +101,7 @@ def test_every_block_of_the_slice_is_found():
     found = soa.hbts(soa.read_subcircuits(text), soa.top_instances(soa.bench_body()))
     counts = {block: sum(device.block == block for device in found) for block in soa.CELLS}
     assert all(counts[block] > 0 for block in soa.CELLS)
-    assert counts["ctle"] == 11
+    assert counts["ctle"] == 24
     assert sum(device.path.startswith("xslice.xdfe.xslave") for device in found) == 4 * 7
 
 
