@@ -45,6 +45,8 @@ SETTLE_CYCLES = 16                # the clocked slice moves its ladders by some 
 STAIR_STEP = 2e-3                 # summer input, differential, a step of about 1.4 mV at the summer output
 STAIR_LIMIT = 20e-3               # beyond the decision memory of about 10 mV and the clocked offset
 PROBE_LIMIT = 0.128
+REFERENCE_CYCLES = 2
+RELEASE_CYCLES = 6
 
 
 def subckt_ports(name):
@@ -80,7 +82,10 @@ def code_sources(name, port):
 
 
 def deck(nodesets=None, control=()):
-    """Front end muted, both summers, the four slicers and their slaves, clocked from the bench."""
+    """Front end muted, both summers, the four slicers and their slaves, clocked from the bench.
+
+    The pads set no offset but stay, because their capacitors draw mismatch values ahead of the
+    blocks that follow, and without them every sample would be drawn afresh."""
     current = stimulus.DRIVER_CURRENT / 2
     series = channel.R_DC * channel.LENGTH
     ramp = float(stimulus.on_grid(stimulus.CLOCK_EDGE * stimulus.RAMP_PER_20_80))
@@ -159,7 +164,7 @@ class Spice:
     def __init__(self, folder, text, name="offset"):
         self.folder = Path(folder)
         (self.folder / f"{name}.sp").write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
+        self.log = open(self.folder / f"{name}.log", "w", buffering=1)
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.time = 0.0
@@ -323,13 +328,14 @@ def turns(levels, outputs):
     return up, down
 
 
-def offsets(ladder, code, after_zero, after_one, final, window):
-    """Offset (mV at the summer output, positive where the threshold lies above the muted output) at
-    the start code, and after calibration at the final code, or the worst over the codes of the last
+def offsets(ladder, code, after_zero, after_one, final, window, moved=0.0):
+    """Offset (mV at the summer output, positive where the threshold lies above the summer output)
+    at code 0, and after calibration at the final code, or the worst over the codes of the last
     window where window is given, the threshold being the middle of those after a zero and after a
-    one measured at code."""
+    one measured at code. moved is how far the summer output has moved since the thresholds were
+    measured."""
     def at(other):
-        return (after_zero + after_one) / 2 + ladder[other] - ladder[code]
+        return (after_zero + after_one) / 2 + ladder[other] - ladder[code] - moved
 
     return at(0), max(abs(at(other)) for other in set(window) | {final})
 
@@ -389,13 +395,29 @@ def probe_turns(spice, name, horizon):
     return found["zero"], found["one"]
 
 
+def release_shift(spice, horizon):
+    """How far each path's summer output moves (mV) when mute is released with the driver idle,
+    read once a cycle where every slave holds, the probe at 0. Returns the shift of the even and
+    the odd path and their change over the last cycle."""
+    spice.probe(0.0)
+    reads = []
+    for cycle in range(REFERENCE_CYCLES + RELEASE_CYCLES):
+        if cycle == REFERENCE_CYCLES:
+            spice.command(["alter vmute dc = 0"])
+        spice.next_cycles(1, horizon)
+        reads.append(spice.values(["v(xdfe.sep)-v(xdfe.sen)", "v(xdfe.sop)-v(xdfe.son)"]))
+    reads = 1e3 * np.array(reads)
+    return reads[-1] - reads[REFERENCE_CYCLES - 1], reads[-1] - reads[-2]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     start = cpu_seconds()
     swing = (CLOCK_LOW - CLOCK_HIGH) / 2
     nodesets = nominal_nodesets(folder)
     spice = Spice(folder, deck(nodesets))
-    horizon = (SETTLE_CYCLES + 4 * STAIR_LIMIT / STAIR_STEP + 8 * PROBE_LIMIT / STAIR_STEP) * PERIOD
+    horizon = (SETTLE_CYCLES + 4 * STAIR_LIMIT / STAIR_STEP + 8 * PROBE_LIMIT / STAIR_STEP
+               + REFERENCE_CYCLES + RELEASE_CYCLES) * PERIOD
     try:
         # dc sweeps, each path's masters transparent in turn
         ladders, decisions = {}, {}
@@ -420,6 +442,10 @@ def main():
                 up, down = probe_turns(spice, name, horizon)
             memory[name] = up - down
             thresholds[name] = (up, down)
+
+        # summer outputs muted and released, in the same transient
+        shift, settling = release_shift(spice, horizon)
+        moved = {name: shift[0 if name in EVEN else 1] for name in SLICERS}
     finally:
         spice.close()
 
@@ -434,17 +460,23 @@ def main():
         up, down = thresholds[name]
         # a calibration that did not end leaves its codes moving over the last window's range
         used = [] if state["done"] else [codes[name] for codes in window]
-        figures[name] = offsets(ladders[name], held[name], up, down, state[name], used)
+        running = offsets(ladders[name], held[name], up, down, state[name], used, moved[name])
+        figures[name] = running + offsets(ladders[name], held[name], up, down, state[name], used)
 
-    for name, (before, after) in figures.items():
+    for name, (before, after, _, after_muted) in figures.items():
         print_figure(f"code_{name}", state[name])
         print_figure(f"before_{name}_mv", before)
         print_figure(f"after_{name}_mv", after)
+        print_figure(f"after_muted_{name}_mv", after_muted)
         print_figure(f"memory_{name}_mv", memory[name])
         step = (ladders[name][CODES[-1]] - ladders[name][CODES[0]]) / (len(CODES) - 1)
         print_figure(f"dac_step_{name}_mv", step)
-    print_figure("before_mv", max(abs(before) for before, _ in figures.values()))
-    print_figure("after_mv", max(after for _, after in figures.values()))
+    for index, path in ((0, "even"), (1, "odd")):
+        print_figure(f"release_shift_{path}_mv", float(shift[index]))
+    print_figure("release_settling_mv", float(np.max(np.abs(settling))))
+    print_figure("before_mv", max(abs(values[0]) for values in figures.values()))
+    print_figure("after_mv", max(values[1] for values in figures.values()))
+    print_figure("after_muted_mv", max(values[3] for values in figures.values()))
     print_figure("calibration_cycles", cycles)
     print_figure("calibration_done", state["done"])
     print_figure("calibration_limit", state["limit"])

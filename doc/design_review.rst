@@ -304,8 +304,13 @@ Review of the closing work
      - Mute by a differential short behind the termination with the input stage running, drop the
        replica, read after_mv with mute released and the far-end driver idle, and give the model
        the measured trimmed offset.
-     - not yet run. The offset bench still runs outside sign-off (``make offset``) on the replica
-       mute, and ``offset_trimmed`` stands in ``signoff/pending``.
+     - ``circuits/ctle.spice`` holds the short and no replica, and the input and ctle benches show
+       return loss, both boost rows and the step row within 0.1 dB with ``mute`` low (CTLE notes).
+       The offset bench (``make offset``, outside sign-off) reads the offsets with ``mute`` released
+       and the driver idle: 1.71 to 2.76 mV after trim on samples 1 to 4 (offset notes). Not yet
+       run: the 30 samples in sign-off, which the bench's 261 to 406 CPU s a sample keeps out
+       (``offset-cpu``), and the model's measured trimmed offset (``offset_trimmed`` in
+       ``signoff/pending``).
    * - C2
      - An error slicer's memory of its previous decision misreads the errors of ones near the
        reference level, and a preamplifier in front of it would move its sampling instant away from

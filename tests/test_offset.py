@@ -169,3 +169,13 @@ def test_a_garbled_logic_line_fails():
     logic.process = type("Process", (), {"stdout": Pipe()})()
     with pytest.raises(RuntimeError):
         logic.read()
+
+
+def test_offsets_follow_the_summer_output_that_mute_release_moves():
+    ladder = {code: 2.0 * code for code in offset.CODES}
+    # thresholds 1.5 mV above the muted output; the output rises by 0.5 mV, the offset falls
+    before, after = offset.offsets(ladder, 0, 3.0, 0.0, 0, [], moved=0.5)
+    assert before == pytest.approx(1.0) and after == pytest.approx(1.0)
+    before, after = offset.offsets(ladder, 0, 3.0, 0.0, 0, [], moved=-0.5)
+    assert before == pytest.approx(2.0) and after == pytest.approx(2.0)
+

@@ -2,20 +2,21 @@ Slicer offset
 =============
 
 Offset calibration trims each of the four slicers (data and error slicer of the even and the odd
-path) with its own 6-bit offset code while the CTLE is muted at its input stage. The input stage's
-tail is then steered to a replica pair whose bases sit at the input common mode, so the offsets of
-the CTLE's second stage, the summer and the slicer all lie inside the loop. The offset testbench
-(bench ``offset``, ``python3 -m benches.offset``) runs this calibration on the transistors of one
-mismatch sample with the logic's own RTL and reports the offsets before and after it, referred to
-the summer output.
+path) with its own 6-bit offset code while ``mute`` shorts the CTLE's inputs behind the termination
+and the far-end driver is idle. Both CTLE stages keep running, so the offsets of the input pair, the
+second stage, the summer and the slicer all lie inside the loop. The offset testbench (bench
+``offset``, ``python3 -m benches.offset``) runs this calibration on the transistors of one mismatch
+sample with the logic's own RTL and reports the offsets before and after it, referred to the summer
+output and read with ``mute`` released.
 
 Testbench
 ---------
 
-The deck instantiates the ``frontend`` and ``dfe`` parents as they stand in ``circuits/``, and reads
-their ports from the files, so it follows changes of the blocks. It holds:
+The deck instantiates the ``frontend`` parent without its two pads, whose diodes and capacitance set
+no offset, and the ``dfe`` parent, both as they stand in ``circuits/``. It reads their ports from
+the files, so it follows changes of the blocks. It holds:
 
-- the pads, the termination at trim 8 and the CTLE at boost 16 with ``mute`` asserted,
+- the termination at trim 8 and the CTLE at boost 16 with ``mute`` asserted,
 - both summers with tap and reference codes at 0, as the logic loads them when calibration starts,
 - the four slicers, each loaded by its slave latch and, for the data slicers, by the other summer's
   tap pair,
@@ -53,7 +54,7 @@ is larger than that of separate units.
 Method
 ------
 
-Each sample goes through three steps.
+Each sample goes through four steps.
 
 1. Two dc sweeps step all four offset codes from -32 to 31 together, with the clock held so that
    one path's slicers and slaves are transparent. They give every slicer's ladder voltage
@@ -70,6 +71,12 @@ Each sample goes through three steps.
    because the slicer's differential difference input compares ``dp - dn`` with ``vrp - vrn``.
    This gives every slicer's next decision from its code and its previous decision. The logic's
    ``adaptation`` module then runs in Icarus on these decisions.
+4. The same transient then holds the probe at 0 for two cycles, releases ``mute`` and runs six
+   more. The move of each path's summer output between the last cycle before the release and the
+   last cycle after it is taken off that path's offsets, so ``before_mv`` and ``after_mv`` are
+   read with ``mute`` released and the driver idle. The change over the last cycle is printed as
+   ``release_settling_mv``, and the offsets read with ``mute`` still asserted as
+   ``after_muted_mv``.
 
 The logic runs as the sequencer drives it in calibration:
 
@@ -103,7 +110,31 @@ decision memory (the spread of its two thresholds), its dac step, and the logic'
 Results
 -------
 
-Schematic (transistor) simulation, typical corner, mismatch samples 1 to 7, 9 to 13 and 15 of
+Extracted summer and slicer, schematic CTLE, typical corner, mismatch samples 1 to 4 of ``make
+offset`` (``signoff sim benches/offset.toml offset --corner typical --samples 4 -j 4``), offsets at
+the summer output. The first two columns ran before the mute short, on the replica mute: the bench
+as it then stood, which read ``after_mv`` with ``mute`` asserted, and the present bench with its
+release step. The last column is the present bench on the CTLE as it stands.
+
+========  =================================  =================================  =================================
+Sample    Replica mute, read muted (mV)      Replica mute, read released (mV)   Input short, read released (mV)
+          before / after                     before / after                     before / after (after, muted)
+========  =================================  =================================  =================================
+1         24.0 / 2.68                        REP1                               26.9 / 2.76 (2.72)
+2         20.8 / 2.74                        REP2                               22.7 / 1.71 (1.71)
+3         10.0 / 2.15                        REP3                               13.5 / 2.38 (2.40)
+4         20.8 / 1.72                        REP4                               42.6 / 1.95 (1.81)
+========  =================================  =================================  =================================
+
+REPLICA_SENTENCE With the input short, every calibration ended after 3073 clk250 cycles, none at a
+limit. Releasing ``mute`` with the driver idle moved the summer outputs by 0.002 to 0.54 mV, settled
+to within 0.014 mV a cycle, so the offsets read muted and released differ by at most 0.14 mV. The
+bench with its release step gives, read muted, exactly the figures of the bench before it on the same
+circuit. The deck keeps the pads, whose capacitors draw mismatch values ahead of the blocks that
+follow, so that samples of the same seed pair across decks. A sample took 261 to 406 CPU s with
+eight samples sharing the 8 cores (821 to 1,251 CPU s on the replica mute).
+
+Schematic (transistor) simulation before the summer and slicer were drawn, replica mute, typical corner, mismatch samples 1 to 7, 9 to 13 and 15 of
 ``signoff sim signoff/medrx.toml offset --corner typical --samples 30 -j 2``. The run was stopped
 after these 13 samples, so samples 8, 14 and 16 to 30 are not run yet. Offsets are at the summer
 output.
@@ -124,8 +155,8 @@ specification. The dac steps measured 1.94 to 2.13 mV a code. A sample took 89 t
 (220 s on average) on a loaded machine, mostly the clocked staircase and, for some samples, slow
 dc sweeps.
 
-With the drawn summer and slicer (``make offset``, ``benches/offset.toml``, the same 30 seeds) the
-first four samples ran before the run was stopped for CPU time. They gave ``before_mv`` of 43.3,
+With the drawn summer and slicer, before the summers' decoders moved into the logic (``make
+offset``, the same 30 seeds), the first four samples ran before the run was stopped for CPU time. They gave ``before_mv`` of 43.3,
 22.5, 31.7 and 26.5 mV and ``after_mv`` of 2.68, 2.22, 1.48 and 2.51 mV, every calibration done after
 3073 clk250 cycles, with decision memories of 10.2 to 11.8 mV in sample 1. Each sample took 950 to
 1,210 CPU s on a loaded machine, about five times the schematic's, so the 30 samples would need
@@ -185,3 +216,43 @@ and finds both turns.
 
 The three samples with the 1 mV step came from ``signoff sim signoff/medrx.toml offset --corner
 typical --samples 30``, stopped after three samples.
+
+The replica mute trimmed the replica's own offset, which left when ``mute`` was released, and never
+saw the input pair's (design review, C1). ``mute`` now shorts the CTLE's inputs behind the
+termination with both stages running (CTLE notes), and the bench reads the offsets with ``mute``
+released.
+
+A sample on the replica mute took 821 to 1,251 CPU s, most of it in operating points: with the
+input pair's tail off, its emitters floated, and every dc analysis of a sample ran through gmin
+stepping from the nominal node voltages (155 CPU s for one of them). With the input short the
+sample's operating point converges in a few seconds from the same start.
+
+Attempts at a sample within one CPU minute
+------------------------------------------
+
+The plan allows a CPU minute a sample, so that the 30 samples fit sign-off. None of these attempts
+reached it, and the bench stays outside sign-off (``offset-cpu`` in ``signoff/pending``).
+
+1. The bench as described above, on the input short: 261 to 406 CPU s a sample (samples 1 to 4),
+   of which the nominal operating point takes 4 to 7 s, the two code sweeps about 25 s and the
+   clocked transient the rest, at about 23 CPU s a nanosecond of 16 settling cycles, 41 staircase
+   steps and the searches of slicers outside the staircase.
+2. A smaller deck without the pads, the dac ladder from dc at code 0 and each bit alone, a probe
+   between each summer output and each slicer, and a bisection of each threshold, about 20 clocked
+   cycles in all. No operating point of the deck proved reliable from scratch. The dc analyses
+   (ngspice starts each from scratch) failed at some samples, always on the CTLE's input pair,
+   whose base-collector junction sits 45 mV forward at the idle driver's common mode (operating-area
+   notes). They converged with the driver's pins 0.4 V lower, but ramping them up along a dc sweep
+   failed again. A current source on each pin also failed where its Thevenin equivalent converged.
+   With a 0 V source between a summer output and a slicer, alone or with 1 ohm in series, with
+   and without nodesets, the transient stopped at its first time point. On the samples that ran, the deck cost about 70 CPU s a
+   nanosecond, three times the bench's.
+3. One probe in front of each path's summer and a joint bisection of the data and the error slicer
+   of the path: 249 to 263 CPU s (samples 1 and 2), no gain. It also measured decision memories 2
+   to 5 mV smaller than the staircase's, because it jumps the input between decisions, while in
+   calibration the input stands still and the previous decision was itself a close one, as on the
+   staircase. The staircase stays.
+
+The next attempt follows the CTLE input stage's headroom (the operating-area row
+``soa_ctle_vbc_warm`` in ``signoff/pending``): with that junction reverse at the idle common mode,
+the smaller deck's operating point may no longer depend on where Newton starts.

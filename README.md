@@ -35,7 +35,7 @@ rate, and ngspice's devices are silent in transient.
 | Model against transistors, eye height (%) | 20 | 1.1 | 6.7 | 0.5 | 0.9 | model and extracted | lane, CI 7 |
 | Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.8 | 10.2 | 11.0 | schematic | input, CI 7 |
 | CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.93, 13.65 | 2.93, 13.28 | 2.80, 14.66 | 2.93, 12.89 | schematic | ctle, CI 7 |
-| Slicer offset after trim, before trim (mV) | 5, reported | 1.48 to 2.68, 22.5 to 43.3 (4 of 30 samples) | | | | extracted | `make offset`, outside sign-off, pending |
+| Slicer offset after trim, before trim (mV) | 5, reported | 1.71 to 2.76, 13.5 to 42.6 (4 of 30 samples, read with mute released) | | | | extracted | `make offset`, outside sign-off, pending |
 | Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 7 |
 | Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 7 |
 | Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 61.8, 0.201 | 53.4, 0.148 | 57.6, 0.194 | 54.6, 0.214 | model | model, CI 7 |
