@@ -307,7 +307,8 @@ Review of the closing work
      - ``circuits/ctle.spice`` holds the short and no replica, and the input and ctle benches show
        return loss, both boost rows and the step row within 0.1 dB with ``mute`` low (CTLE notes).
        The offset bench (``make offset``, outside sign-off) reads the offsets with ``mute`` released
-       and the driver idle: 1.71 to 2.76 mV after trim on samples 1 to 4 (offset notes). Not yet
+       and the driver idle: 1.71 to 2.76 mV after trim on samples 1 to 4, against 1.66 to 18.6 mV
+       on the replica mute read the same way (offset notes). Not yet
        run: the 30 samples in sign-off, which the bench's 261 to 406 CPU s a sample keeps out
        (``offset-cpu``), and the model's measured trimmed offset (``offset_trimmed`` in
        ``signoff/pending``).

@@ -120,21 +120,24 @@ release step. The last column is the present bench on the CTLE as it stands.
 Sample    Replica mute, read muted (mV)      Replica mute, read released (mV)   Input short, read released (mV)
           before / after                     before / after                     before / after (after, muted)
 ========  =================================  =================================  =================================
-1         24.0 / 2.68                        REP1                               26.9 / 2.76 (2.72)
-2         20.8 / 2.74                        REP2                               22.7 / 1.71 (1.71)
-3         10.0 / 2.15                        REP3                               13.5 / 2.38 (2.40)
-4         20.8 / 1.72                        REP4                               42.6 / 1.95 (1.81)
+1         24.0 / 2.68                        13.4 / 18.6                        26.9 / 2.76 (2.72)
+2         20.8 / 2.74                        31.9 / 13.8                        22.7 / 1.71 (1.71)
+3         10.0 / 2.15                        11.4 / 9.67                        13.5 / 2.38 (2.40)
+4         20.8 / 1.72                        22.1 / 1.66                        42.6 / 1.95 (1.81)
 ========  =================================  =================================  =================================
 
-REPLICA_SENTENCE With the input short, every calibration ended after 3073 clk250 cycles, none at a
-limit. Releasing ``mute`` with the driver idle moved the summer outputs by 0.002 to 0.54 mV, settled
+On the replica mute, releasing ``mute`` moved both paths' summer outputs alike, by 1.2 to 15.9 mV
+either way, as the replica's offset left and the input pair's arrived. After trim the running slice
+was then 1.66 to 18.6 mV off, while the muted reading gave 1.72 to 2.74 mV. With the input short,
+every calibration ended after 3073 clk250 cycles, none at a limit. Releasing ``mute`` with the driver idle moved the summer outputs by 0.002 to 0.54 mV, settled
 to within 0.014 mV a cycle, so the offsets read muted and released differ by at most 0.14 mV. The
 bench with its release step gives, read muted, exactly the figures of the bench before it on the same
 circuit. The deck keeps the pads, whose capacitors draw mismatch values ahead of the blocks that
 follow, so that samples of the same seed pair across decks. A sample took 261 to 406 CPU s with
 eight samples sharing the 8 cores (821 to 1,251 CPU s on the replica mute).
 
-Schematic (transistor) simulation before the summer and slicer were drawn, replica mute, typical corner, mismatch samples 1 to 7, 9 to 13 and 15 of
+Schematic (transistor) simulation before the summer and slicer were drawn, replica mute, typical
+corner, mismatch samples 1 to 7, 9 to 13 and 15 of
 ``signoff sim signoff/medrx.toml offset --corner typical --samples 30 -j 2``. The run was stopped
 after these 13 samples, so samples 8, 14 and 16 to 30 are not run yet. Offsets are at the summer
 output.
