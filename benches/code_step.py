@@ -153,7 +153,9 @@ def step_deck(sent, levels, initial, events, times, clock_phase, stop, output):
     lines += ["Xslice " + " ".join(lane.SLICE_PORTS) + " slice"]
     lines += [f"Xload{name} {name} ck1g vdd vss stage1_inputs" for name in lane.LANES + lane.ERROR_LANES]
     probes = [node if node in lane.SLICE_PORTS else f"xslice.{node}" for node in PROBES]
-    lines += lane.tran_control(stop, output, probes)
+    # Every supply, level and reference starts at zero, as in the lane, so the operating point is
+    # the zero state. Solving it failed with the CTLE's mute short in place.
+    lines += lane.tran_control(stop, output, probes, uic=True)
     return "\n".join(lines) + "\n"
 
 

@@ -127,8 +127,8 @@ def powered_bench(sent, levels, clock_phase, stop, hold=None):
     return lines
 
 
-def tran_control(stop, output, probes, extra=()):
-    return [f".tran 1p {stimulus.grid_time(stop)} 0 {MAX_STEP:g}",
+def tran_control(stop, output, probes, extra=(), uic=False):
+    return [f".tran 1p {stimulus.grid_time(stop)} 0 {MAX_STEP:g}" + (" uic" if uic else ""),
             ".control", "run",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"wrdata {output} " + " ".join(f"v({node})" for node in probes) + " i(Vvcc) i(Vvdd)",

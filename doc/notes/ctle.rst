@@ -295,3 +295,14 @@ mute 1.47 V against 1.39 V quiescent, lowest boost 3.37 dB), so it was rejected.
 at 0.95 V alone, as in the ``input`` testbench, and every analysis converges.
 Most operating points at fast then take true gmin stepping, so the testbench took 155 s there
 (ngspice's own time, against 58 s before on a quieter machine).
+
+Without the pass device on the tail bases, the input stage draws 6 percent more at typical and 8
+percent more at slow, and its base-collector forward bias at the peaks of the low-frequency swing
+rose from 0.40 to 0.42 V at typical and from 0.39 to 0.44 V at slow, and to 0.408 V at cold, over
+the 0.4 V of the cold row (operating-area bench, CI 9). Input tail units of 425 ohm (1.38 um) put
+the current back and gave 0.408 V at typical and 0.395 V at cold, with every ``ctle`` and ``input``
+row within 0.05 dB, but the code-step bench's front-end characterisation then found no operating
+point at one boost code, so the 400 ohm units stay and both rows stand in ``signoff/pending``. In
+the same CI run the code-step bench's transient found no operating point at its zero-supply start
+either. It now starts from the zero state with ``uic``, as the lane does, whose every supply,
+level and reference starts at zero.
