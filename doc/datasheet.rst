@@ -479,10 +479,10 @@ settling at every corner.
 Code steps
 ~~~~~~~~~~
 
-At typical only, the code-step bench (bench ``code_step``, CI 7) stepped the tap from 31 to 32 and
+At typical only, the code-step bench (bench ``code_step``, CI 10) stepped the tap from 31 to 32 and
 back and the boost from 15 to 16 and back with PRBS7 running and made no error in 84 compared bits,
-with tap disturbances of 13.0 and 22.6 mV and boost disturbances of 14.1 and 13.9 mV at the summer
-output (726.5 CPU s, against 720 in the plan). The tap's element enables come from clk250 registers
+with tap disturbances of 12.7 and 22.5 mV and boost disturbances of 13.8 and 13.8 mV at the summer
+output (577 CPU s, against 720 in the plan, since its transient starts from the zero state). The tap's element enables come from clk250 registers
 in the logic (code-step notes).
 
 Offset

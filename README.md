@@ -18,10 +18,11 @@ bias (bias_en) -> vbt, the base line of every CML tail
 
 ## Results
 
-Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 7",
-`bash .ci/run` on 8 cores, 1,907 s of wall time and 11,634 CPU s in its table). The next
-clean-clone run (CI 8, the same circuits and benches) gave the same figures to the last digit in
-1,683 s of wall time and 10,321 CPU s. The summers and
+Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 10",
+`bash .ci/run` on 8 cores, 1,644 s of wall time and 10,562 CPU s in the table of its medrx
+configuration). CI 10 ended on one pending row under which nothing failed any more
+(soa_cml_to_cmos_vbc_warm), which was removed afterwards; the circuits and benches are those of
+CI 10. The summers and
 slicers of every transistor run are the extracted layout and the other blocks are schematics
 ("extracted" below). The margins are estimates of the peak-distortion model at an error rate of
 1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on block
@@ -30,23 +31,23 @@ rate, and ngspice's devices are silent in transient.
 
 | Row | Limit | typical | slow | cold | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 GBd (prbs_typical, prbs_corners), of 127 bits (prbs_bits) | 0 | 0 | 0 | 0 | 0 | extracted | lane, CI 7 |
-| Eye at the summer output, worse path (mVppd, UI) | 50, 0.35 at slow | 206.8, 0.87 | 192.9, 0.87 | 189.3, 0.86 | 189.1, 0.88 | extracted | lane, CI 7 |
-| Model against transistors, eye height (%) | 20 | 1.1 | 6.7 | 0.5 | 0.9 | model and extracted | lane, CI 7 |
-| Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.8 | 10.2 | 11.0 | schematic | input, CI 7 |
-| CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.93, 13.65 | 2.93, 13.28 | 2.80, 14.66 | 2.93, 12.89 | schematic | ctle, CI 7 |
+| PRBS7 errors at 16 GBd (prbs_typical, prbs_corners), of 127 bits (prbs_bits) | 0 | 0 | 0 | 0 | 0 | extracted | lane, CI 10 |
+| Eye at the summer output, worse path (mVppd, UI) | 50, 0.35 at slow | 209.5, 0.87 | 201.9, 0.87 | 191.1, 0.86 | 190.1, 0.88 | extracted | lane, CI 10 |
+| Model against transistors, eye height (%) | 20 | 0.9 | 6.0 | 0.5 | 1.0 | model and extracted | lane, CI 10 |
+| Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.7 | 10.2 | 11.0 | schematic | input, CI 10 |
+| CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.90, 13.65 | 2.94, 13.47 | 2.76, 14.64 | 2.90, 12.86 | schematic | ctle, CI 10 |
 | Slicer offset after trim, before trim (mV) | 5, reported | 1.71 to 2.76, 13.5 to 42.6 (4 of 30 samples, read with mute released) | | | | extracted | `make offset`, outside sign-off, pending |
-| Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 7 |
-| Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 7 |
-| Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 61.8, 0.201 | 53.4, 0.148 | 57.6, 0.194 | 54.6, 0.214 | model | model, CI 7 |
-| Energy, both supplies (pJ/bit), stretch | 5 at typical | 9.93 | 8.52 | 8.24 | 11.62 | extracted | lane, CI 7, missed |
-| Idle power of active power (%), stretch | 5 at typical | 5.94 | 5.81 | 5.39 | 6.20 | extracted | wake, CI 7, missed |
-| Logic bench failures, unknown outputs in the reset test | 0, 0 | 0, 0 | | | | RTL | logic, CI 7 |
-| Routed logic: setup and hold slack at the slow and fast libraries (ns), violations | 0, 0, 0 | 0.241, 0.062, 0 | | | | OpenROAD flow | flow, CI 7 |
+| Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 10 |
+| Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 10 |
+| Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 62.7, 0.204 | 52.5, 0.153 | 58.4, 0.192 | 55.0, 0.215 | model | model, CI 10 |
+| Energy, both supplies (pJ/bit), stretch | 5 at typical | 9.94 | 8.57 | 8.25 | 11.62 | extracted | lane, CI 10, missed |
+| Idle power of active power (%), stretch | 5 at typical | 5.93 | 5.78 | 5.38 | 6.20 | extracted | wake, CI 10, missed |
+| Logic bench failures, unknown outputs in the reset test | 0, 0 | 0, 0 | | | | RTL | logic, CI 10 |
+| Routed logic: setup and hold slack at the slow and fast libraries (ns), violations | 0, 0, 0 | 0.241, 0.062, 0 | | | | OpenROAD flow | flow, CI 10 |
 
 `signoff run signoff/medrx.toml` ends SIGNOFF OPEN: everything that failed stands in
 `signoff/pending` with its reason, among it offset_trimmed (the offset bench runs outside sign-off),
-error_pairing, the operating-area rows, the CPU of the lane, wake, soa and code-step benches, and
+error_pairing, the operating-area rows, the CPU of the lane, wake, soa, ctle and offset benches, and
 the listed miss of the bias replica fault. `signoff/slicer.toml` ends SIGNOFF OPEN on the slicer's
 clock-to-output row, and `signoff/summer.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 The project's own rows, the lane's and model's detail, the block, layout, wake and code-step
