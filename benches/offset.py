@@ -460,10 +460,11 @@ def main():
         up, down = thresholds[name]
         # a calibration that did not end leaves its codes moving over the last window's range
         used = [] if state["done"] else [codes[name] for codes in window]
-        running = offsets(ladders[name], held[name], up, down, state[name], used, moved[name])
-        figures[name] = running + offsets(ladders[name], held[name], up, down, state[name], used)
+        before, after = offsets(ladders[name], held[name], up, down, state[name], used, moved[name])
+        _, after_muted = offsets(ladders[name], held[name], up, down, state[name], used)
+        figures[name] = before, after, after_muted
 
-    for name, (before, after, _, after_muted) in figures.items():
+    for name, (before, after, after_muted) in figures.items():
         print_figure(f"code_{name}", state[name])
         print_figure(f"before_{name}_mv", before)
         print_figure(f"after_{name}_mv", after)
@@ -476,7 +477,7 @@ def main():
     print_figure("release_settling_mv", float(np.max(np.abs(settling))))
     print_figure("before_mv", max(abs(values[0]) for values in figures.values()))
     print_figure("after_mv", max(values[1] for values in figures.values()))
-    print_figure("after_muted_mv", max(values[3] for values in figures.values()))
+    print_figure("after_muted_mv", max(values[2] for values in figures.values()))
     print_figure("calibration_cycles", cycles)
     print_figure("calibration_done", state["done"])
     print_figure("calibration_limit", state["limit"])

@@ -210,7 +210,10 @@ Every figure names its source: the model, the schematic (transistors with estima
 the extracted layout. The even path's summer and data slicer cells are drawn, and every summer and
 slicer of the lane, the model bench and the block testbenches runs on their extracted netlists,
 while the other blocks are schematics. "CI 7" below is a clean-clone ``bash .ci/run`` of this design
-on 8 cores. A run of 127 bits proves no low error rate.
+on 8 cores, before the CTLE's mute became an input short. The short moved the lane, CTLE, input and
+model rows by small amounts, and their figures from CI 10, a clean-clone run of the present circuits,
+are in the README's results table; the operating-area and CPU figures of CI 10 stand in
+``signoff/pending``. A run of 127 bits proves no low error rate.
 
 ===============================  ==============  ==============================  ==============  =====================================
 Row                              Limit           Figure (typical, slow, cold,    Source          Run
