@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: offset all deps test layout layout-plot lane code-step signoff check plots codes eye clean figures margin-plot crossed crossed-runs logic trace flow
+.PHONY: all deps test layout layout-plot lane code-step signoff check plots codes eye clean figures margin-plot crossed crossed-runs logic trace flow
 
 all: test
 
@@ -53,10 +53,6 @@ eye:
 	signoff sim signoff/medrx.toml lane --corner typical,slow
 	cp build/signoff/medrx.sim.lane/spec/lane/typical/eye.png doc/eye_summer_typical.png
 	cp build/signoff/medrx.sim.lane/spec/lane/slow/eye.png doc/eye_summer_slow.png
-
-# 30 mismatch samples, two at a time, outside sign-off
-offset: layout
-	signoff sim benches/offset.toml offset --corner typical --samples 30 -j 2 --out build/signoff/offset
 
 logic:
 	$(PYTHON) -m benches.logic --folder build/logic

@@ -1,6 +1,11 @@
 """Slicer offsets of one mismatch sample before and after the logic's own calibration, transistors.
 
-Run by signoff as the command bench ``offset``, once for each sample at the typical corner.
+Run by signoff as the command bench ``offset``, once for each sample at the typical corner. One
+ngspice session holds the sample: dc at a few offset codes gives every slicer's dac ladder and the
+code of its transparent threshold, a two-point dc sweep of mute gives the summer outputs' move on
+release, and one clocked transient, with a probe at each slicer's input that follows the slicer's
+decisions, gives each slicer's clocked thresholds after a zero and after a one. The logic's adaptation module then runs in
+Icarus on decisions built from those thresholds.
 """
 
 import os
@@ -26,6 +31,7 @@ SLICERS = {
 }
 EVEN, ODD = ("de", "ee"), ("do", "eo")
 CODES = list(range(-32, 32))
+SWEEP_CODES = [0, 1, 2, 4, 8, 16, -32]  # code 0 and each bit alone: the ladder of every code by superposition
 
 # calibration as the logic runs it: mute on, tap and ref at 0, the reset trim and boost
 TRIM, BOOST = 8, 16
@@ -41,12 +47,30 @@ PERIOD = 2 * stimulus.UI
 CLOCK_HIGH = 0.75                 # below vcc
 CLOCK_LOW = 1.0
 READ_AFTER = 10e-12               # decisions are read this long after c8 starts to rise, where every slave holds
-SETTLE_CYCLES = 16                # the clocked slice moves its ladders by some mV for about 2 ns after the dc start
-STAIR_STEP = 2e-3                 # summer input, differential, a step of about 1.4 mV at the summer output
-STAIR_LIMIT = 20e-3               # beyond the decision memory of about 10 mV and the clocked offset
-PROBE_LIMIT = 0.128
-REFERENCE_CYCLES = 2
-RELEASE_CYCLES = 6
+
+# Clocked thresholds. A probe in series with each slicer's input follows the slicer's own
+# decisions: an integrator that the slave output discharges while it decides one and charges while
+# it decides zero moves the slicer input by STEP a clock cycle, so the probe walks to the
+# threshold after a zero, turns, walks to the threshold after a one, and turns again, as on a
+# staircase, with the decision before each turn a close one, as in calibration. For the first
+# FAST_CYCLES the step is FAST times larger, to reach the slicer's band from the code of its
+# transparent threshold, which lies up to about 17 mV from its clocked one. A turn counts when
+# the LEAD decisions before it, of the other kind, were taken on the fine step after
+# SETTLE_CYCLES, since the ladders move by about 3 mV when the clock starts and settle with a time
+# constant of 2 to 3 cycles. The
+# transient runs CYCLES cycles, and EXTRA more at a time while a slicer lacks a counted turn of
+# either kind.
+STEP = 1.4e-3                     # V a cycle at the slicer input, differential
+FAST, FAST_CYCLES = 3, 4
+SETTLE_CYCLES = 6
+LEAD = 1
+CYCLES, EXTRA, MORE_LIMIT = 30, 8, 3
+LOOP_CAPACITANCE = 1e-12
+LOOP_SCALE = 0.05                 # V of slave output over which the integrator current turns
+# The probe is a current through a small series resistor, since a voltage source in series with a
+# slicer input stopped every transient at its first time point. The slicer's base current through it
+# moves the input by about 0.1 mV on both sides alike.
+PROBE_RESISTANCE = 10
 
 
 def subckt_ports(name):
@@ -69,16 +93,51 @@ def fixed_levels():
 
 
 def code_sources(name, port):
-    """Offset code bits that follow the slicer's own selector plus the common sweep, index 0 for code
-    -32. The dc sweeps run with every selector at 0, and the clocked check sets each selector alone."""
+    """Offset code bits of one slicer from an index, v(select_name) + v(sweep): indices 0 on are
+    the codes of SWEEP_CODES, which the dc sweeps run through with every selector at 0, and index
+    len(SWEEP_CODES) + code + 32 holds a code, which the transient sets with each selector."""
     vdd = characterise.corner()["vdd"]
+    table = SWEEP_CODES + CODES
     lines = [f"Vselect_{name} select_{name} 0 DC 0"]
     for bit in range(6):
         points = ", ".join(f"{index}, {vdd * characterise.signed_code_bits(code, 6)[bit]:g}"
-                           for index, code in enumerate(CODES))
+                           for index, code in enumerate(table))
         lines += [f"B{port}{bit} {port}{bit}_src 0 V = pwl(v(select_{name}) + v(sweep), {points})",
                   f"R{port}{bit} {port}{bit}_src {port}{bit} 100"]
     return lines
+
+
+def held_index(code):
+    return len(SWEEP_CODES) + code - CODES[0]
+
+
+def probed_dfe():
+    """The dfe parent of circuits/dfe.spice as subckt dfe_probed, with a port loop first and a
+    probe in series with each slicer's input that follows that slicer's decisions.
+
+    The instances keep their order, so each draws the same mismatch as in the dfe parent."""
+    text = (ROOT / "circuits" / "dfe.spice").read_text()
+    text, count = re.subn(r"(?m)^\.subckt dfe ", ".subckt dfe_probed loop ", text)
+    if count != 1:
+        raise ValueError("circuits/dfe.spice holds no subckt dfe")
+    gain = STEP * LOOP_CAPACITANCE / PERIOD
+    lines = []
+    for name, nodes in SLICERS.items():
+        slicer = nodes[5].split(".")[1]
+        summer_p, summer_n = (node.split(".")[1] for node in nodes[6:8])
+        text, count = re.subn(rf"(?im)^({slicer}) {summer_p} {summer_n} ", rf"\1 {summer_p}_{name} {summer_n}_{name} ", text)
+        if count != 1:
+            raise ValueError(f"circuits/dfe.spice connects no slicer {slicer} to {summer_p} {summer_n}")
+        lines += [f"R{name}p {summer_p} {summer_p}_{name} {PROBE_RESISTANCE:g}",
+                  f"R{name}n {summer_n} {summer_n}_{name} {PROBE_RESISTANCE:g}",
+                  f"B{name}p {summer_p} {summer_p}_{name} I = v(walk_{name}) / {2 * PROBE_RESISTANCE:g}",
+                  f"B{name}n {summer_n} {summer_n}_{name} I = -v(walk_{name}) / {2 * PROBE_RESISTANCE:g}",
+                  f"B{name}i 0 walk_{name} I = -{gain:.6g} * v(loop) * tanh((v({nodes[0]}) - v({nodes[1]})) / {LOOP_SCALE:g})",
+                  f"C{name}i walk_{name} 0 {LOOP_CAPACITANCE:g}"]
+    text, count = re.subn(r"(?m)^\.ends dfe\b", "\n".join(lines) + "\n.ends dfe_probed", text)
+    if count != 1:
+        raise ValueError("circuits/dfe.spice does not end subckt dfe")
+    return text
 
 
 def deck(nodesets=None, control=()):
@@ -92,7 +151,7 @@ def deck(nodesets=None, control=()):
     width = float(stimulus.on_grid(PERIOD / 2 - ramp))
     swing = (CLOCK_LOW - CLOCK_HIGH) / 2
     edge = f"{ramp * 1e12:.2f}p"
-    lines = ["* medrx slicer offsets", ".option klu rshunt=1e12", *characterise.includes(["frontend", "dfe"]),
+    lines = ["* medrx slicer offsets", ".option klu rshunt=1e12", *characterise.includes(["frontend"]),
              *characterise.supply_lines(),
 
              # tail bias replica
@@ -110,9 +169,11 @@ def deck(nodesets=None, control=()):
              f"Rchp txp padp {series:.6g}", f"Rchn txn padn {series:.6g}",
              instance("frontend", "frontend", {}),
 
-             # probe source between the ctle and both summers, 0 V but for the clocked check
-             "Vprobep cpi cp DC 0", "Vproben cni cn DC 0",
-             instance("dfe", "dfe", {"cp": "cpi", "cn": "cni"}),
+             # both summers and the four slicers, each slicer behind its probe, whose loop gain
+             # is 0 at the operating point and FAST, then 1, in the transient
+             "Xdfe loop " + " ".join(subckt_ports("dfe")) + " dfe_probed",
+             f"Vloop loop 0 DC 0 PWL(0 0 {READ_AFTER:g} {FAST} {FAST_CYCLES * PERIOD:g} {FAST} "
+             f"{FAST_CYCLES * PERIOD + READ_AFTER:g} 1)",
 
              # the clock's dc level holds one path's latches transparent for the code sweeps
              f"Vclock_cm clock_cm 0 DC {{vcc-{(CLOCK_HIGH + CLOCK_LOW) / 2:g}}}",
@@ -123,8 +184,15 @@ def deck(nodesets=None, control=()):
     lines += characterise.static_levels(fixed_levels())
     for name, nodes in SLICERS.items():
         lines += code_sources(name, nodes[4])
+    lines.append(probed_dfe())
     if nodesets:
         lines.append(f'.include "{nodesets}"')
+    # every analysis keeps what the bench reads
+    saved = {f"v({node})" for nodes in SLICERS.values()
+             for node in nodes[:4] + nodes[6:] + (f"{nodes[5]}.vrp", f"{nodes[5]}.vrn")}
+    saved |= {f"v({nodes[6]}_{name})" for name, nodes in SLICERS.items()}
+    saved |= {f"v({nodes[7]}_{name})" for name, nodes in SLICERS.items()}
+    lines.append(".save " + " ".join(sorted(saved)))
     return "\n".join(lines + list(control) + [".end"]) + "\n"
 
 
@@ -150,12 +218,33 @@ def nominal_nodesets(folder):
     return path
 
 
-def read_sweep(path, count):
-    """The columns of a code sweep's wrdata file, one row a code."""
+def read_sweep(path, rows, count):
+    """The columns of a dc sweep's wrdata file, one row a sweep point."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape != (len(CODES), count + 1) or not np.all(np.isfinite(data)):
+    if data.shape != (rows, count + 1) or not np.all(np.isfinite(data)):
         raise RuntimeError(f"garbled sweep file {path}")
     return data[:, 1:]
+
+
+def superposed(values):
+    """Ladder voltage of every code from its value at code 0 and with each bit alone, in the order
+    of SWEEP_CODES. The dac's cells are binary weighted and feed linear resistors, so the bits add:
+    over the 64 codes of a full sweep, this differed from the swept ladder by at most 0.03 mV."""
+    base = values[0]
+    steps = [value - base for value in values[1:]]
+    return {code: base + sum(step for bit, step in enumerate(steps)
+                             if characterise.signed_code_bits(code, 6)[bit]) for code in CODES}
+
+
+def held_code(ladder, ladders, outputs):
+    """Highest code at which the slicer, held transparent, still decides one, or the nearer end.
+
+    The transparent master output is linear in the ladder voltage over the swept codes (a gain of
+    about -1.45, 4 percent less at the ends of the ladder), so a line through the master outputs
+    against the ladder voltages at the swept codes gives the output at every code."""
+    slope, offset = np.polyfit(ladders, outputs, 1)
+    ones = [code for code in CODES if offset + slope * ladder[code] > 0]
+    return max(ones) if ones else CODES[0]
 
 
 class Spice:
@@ -188,11 +277,24 @@ class Spice:
             raise RuntimeError(f"ngspice: {failed[0].strip()}; see {self.log.name}")
         return reply
 
-    def sweep(self, output, vectors):
-        """dc sweep of every offset code at once, written to output and read back."""
-        self.command(["dc vsweep 0 63 1", "set wr_singlescale", "set wr_vecnames",
+    def sweep(self, analysis, output, vectors, rows):
+        """One dc sweep, its vectors written to output and read back."""
+        self.command([analysis, "set wr_singlescale", "set wr_vecnames",
                       f"wrdata {output} " + " ".join(vectors), "destroy all"])
-        return read_sweep(self.folder / output, len(vectors))
+        return read_sweep(self.folder / output, rows, len(vectors))
+
+    def waveforms(self, output, vectors):
+        """Time and vectors of the transient so far, written to output and read back."""
+        self.command(["set wr_singlescale", "set wr_vecnames", f"wrdata {output} " + " ".join(vectors)])
+        data = np.loadtxt(self.folder / output, skiprows=1, ndmin=2)
+        if data.shape[1] != len(vectors) + 1 or len(data) < 2 or not np.all(np.isfinite(data)):
+            raise RuntimeError(f"garbled waveform file {output}")
+        return data[:, 0], data[:, 1:]
+
+    def cpu(self):
+        """CPU seconds of the ngspice process so far."""
+        fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def run_to(self, time, horizon):
         # the transient is opened once to its horizon and then stopped and resumed
@@ -203,20 +305,6 @@ class Spice:
             self.command(stop + [f"tran 1p {horizon:.6g} 0 2p"])
             self.started = True
         self.time = time
-
-    def next_cycles(self, cycles, horizon):
-        cycle = round((self.time - READ_AFTER) / PERIOD)
-        self.run_to((cycle + cycles) * PERIOD + READ_AFTER, horizon)
-
-    def values(self, expressions):
-        reply = self.command([f"print ({text})[length(time)-1]" for text in expressions])
-        found = [float(line.split("=")[1]) for line in reply if re.match(r"^\(.*\)\[length\(time\)-1\] = ", line)]
-        if len(found) != len(expressions):
-            raise RuntimeError(f"ngspice gave {len(found)} of {len(expressions)} values; see {self.log.name}")
-        return found
-
-    def probe(self, volts):
-        self.command([f"alter Vprobep dc = {volts / 2:.6g}", f"alter Vproben dc = {-volts / 2:.6g}"])
 
     def close(self):
         if self.process.poll() is None:
@@ -305,27 +393,53 @@ def decision_table(ladder, code, after_zero, after_one):
     return table
 
 
-def trim_code(decisions):
-    """Highest code at which the slicer, held transparent, still decides one, or the nearer end."""
-    ones = [code for code in CODES if decisions[code]]
-    return max(ones) if ones else CODES[0]
+def clock_ramp():
+    return float(stimulus.on_grid(stimulus.CLOCK_EDGE * stimulus.RAMP_PER_20_80))
 
 
-def turns(levels, outputs):
-    """Summer output moves (mV) at which a slicer turned on the way up and on the way down.
+def sample_times(name, cycles):
+    """Instants at which a slicer's master closes in cycles 1 to cycles: the middle of c8's fall
+    for the even path and of its rise for the odd path."""
+    offset = PERIOD / 2 if name in EVEN else 0.0
+    return np.array([cycle * PERIOD + offset + clock_ramp() / 2 for cycle in range(1, cycles + 1)])
 
-    levels holds the summer output of each step of the staircase, up and then back down, and
-    outputs the slicer's decision read at each step. Each turn is the middle of the two steps
-    around it, or None where the slicer never turned."""
+
+def read_times(samples):
+    """Instants at which the slave holds each decision: READ_AFTER into the next clock edge."""
+    return samples + PERIOD / 2 - clock_ramp() / 2 + READ_AFTER
+
+
+def loop_turns(levels, decisions, first):
+    """Thresholds after a zero and after a one (mV) of a slicer in its probe loop, from its input
+    level (mV) at each decision and the decisions: the middle of the two levels around the last
+    change to one and the last change to zero whose LEAD decisions before it, all of the other
+    kind, lie at index first or later. None where there is no such change."""
     up = down = None
-    for k in range(1, len(levels)):
-        if outputs[k] != outputs[k - 1]:
-            middle = (levels[k] + levels[k - 1]) / 2
-            if outputs[k] and up is None:
-                up = middle
-            elif not outputs[k] and up is not None and down is None:
-                down = middle
+    for k in range(first + LEAD, len(decisions)):
+        before = [bool(value) for value in decisions[k - LEAD:k]]
+        if decisions[k] and not any(before):
+            up = (levels[k] + levels[k - 1]) / 2
+        elif not decisions[k] and all(before):
+            down = (levels[k] + levels[k - 1]) / 2
     return up, down
+
+
+def read_loops(times, values, cycles):
+    """Each slicer's thresholds after a zero and after a one (mV, relative to its summer output's
+    mean over the counted cycles), from the transient's waveforms: per slicer in SLICERS' order its
+    slave output, then per slicer its input, then the even and odd summer outputs."""
+    first = max(SETTLE_CYCLES, FAST_CYCLES + 1) - 1
+    found = {}
+    for index, name in enumerate(SLICERS):
+        samples = sample_times(name, cycles)
+        reads = read_times(samples)
+        count = int(np.sum(reads <= times[-1]))
+        summer = values[:, 8 + (0 if name in EVEN else 1)]
+        reference = np.mean(np.interp(samples[first:count], times, summer))
+        levels = 1e3 * (np.interp(samples[:count], times, values[:, 4 + index]) - reference)
+        decisions = np.interp(reads[:count], times, values[:, index]) > 0
+        found[name] = loop_turns(levels, decisions, first)
+    return found
 
 
 def offsets(ladder, code, after_zero, after_one, final, window, moved=0.0):
@@ -340,74 +454,13 @@ def offsets(ladder, code, after_zero, after_one, final, window, moved=0.0):
     return at(0), max(abs(at(other)) for other in set(window) | {final})
 
 
-def staircase(spice, horizon):
-    """Summer output levels (mV, relative to the probe at 0) and decisions of each slicer, the probe
-    stepped up and back down at the summer inputs, one clock cycle a step.
-
-    A step is applied just after c8 starts to rise, so an even slicer decides on it at the falling
-    edge of the same cycle, and an odd slicer only at the next rising edge. The odd decisions are
-    therefore paired with the level of the step before."""
-    count = round(STAIR_LIMIT / STAIR_STEP)
-    values = [STAIR_STEP * k for k in range(-count, count + 1)]
-    values += values[-2::-1]
-    reads = []
-    for volts in values:
-        spice.probe(volts)
-        spice.next_cycles(1, horizon)
-        reads.append(spice.values([f"v({nodes[0]})-v({nodes[1]})" for nodes in SLICERS.values()]
-                                  + ["v(xdfe.sep)-v(xdfe.sen)", "v(xdfe.sop)-v(xdfe.son)"]))
-    spice.probe(0.0)
-    reads = np.array(reads)
-    levels = 1e3 * (reads[:, 4:] - reads[count, 4:])
-    found = {}
-    for index, name in enumerate(SLICERS):
-        if name in EVEN:
-            found[name] = (levels[:, 0], reads[:, index] > 0)
-        else:
-            found[name] = (levels[:-1, 1], reads[1:, index] > 0)
-    return found
-
-
-def probe_turns(spice, name, horizon):
-    """Thresholds after a zero and after a one (summer output mV, relative to the probe at 0) of a
-    slicer that did not turn twice within the staircase: the summer input is moved in steps against
-    its decision until it turns, and then back until it turns again."""
-    nodes = SLICERS[name]
-    spice.probe(0.0)
-    spice.next_cycles(2, horizon)
-    decision, rest = spice.values([f"v({nodes[0]})-v({nodes[1]})", f"v({nodes[6]})-v({nodes[7]})"])
-    decision = decision > 0
-    found = {}
-    volts, step = 0.0, -STAIR_STEP if decision else STAIR_STEP
-    level = rest
-    while len(found) < 2:
-        if abs(volts + step) > PROBE_LIMIT:
-            raise RuntimeError(f"slicer {name} did not turn within {1e3 * PROBE_LIMIT:g} mV at the summer input")
-        volts += step
-        spice.probe(volts)
-        spice.next_cycles(2, horizon)
-        output, summer = spice.values([f"v({nodes[0]})-v({nodes[1]})", f"v({nodes[6]})-v({nodes[7]})"])
-        if (output > 0) != decision:
-            found["one" if decision else "zero"] = 1e3 * ((summer + level) / 2 - rest)
-            decision, step = not decision, -step
-        level = summer
-    spice.probe(0.0)
-    return found["zero"], found["one"]
-
-
-def release_shift(spice, horizon):
-    """How far each path's summer output moves (mV) when mute is released with the driver idle,
-    read once a cycle where every slave holds, the probe at 0. Returns the shift of the even and
-    the odd path and their change over the last cycle."""
-    spice.probe(0.0)
-    reads = []
-    for cycle in range(REFERENCE_CYCLES + RELEASE_CYCLES):
-        if cycle == REFERENCE_CYCLES:
-            spice.command(["alter vmute dc = 0"])
-        spice.next_cycles(1, horizon)
-        reads.append(spice.values(["v(xdfe.sep)-v(xdfe.sen)", "v(xdfe.sop)-v(xdfe.son)"]))
-    reads = 1e3 * np.array(reads)
-    return reads[-1] - reads[REFERENCE_CYCLES - 1], reads[-1] - reads[-2]
+def release_shift(spice):
+    """How far each path's summer output moves (mV) when mute is released with the driver idle: a
+    dc sweep of mute from on to off, the clock held."""
+    vdd = characterise.corner()["vdd"]
+    data = spice.sweep(f"dc vmute {vdd:g} 0 {-vdd:g}", "release.txt",
+                       ["v(xdfe.sep)-v(xdfe.sen)", "v(xdfe.sop)-v(xdfe.son)"], 2)
+    return 1e3 * (data[1] - data[0])
 
 
 def main():
@@ -415,46 +468,56 @@ def main():
     start = cpu_seconds()
     swing = (CLOCK_LOW - CLOCK_HIGH) / 2
     nodesets = nominal_nodesets(folder)
+    cpu = {"nominal": cpu_seconds() - start}
     spice = Spice(folder, deck(nodesets))
-    horizon = (SETTLE_CYCLES + 4 * STAIR_LIMIT / STAIR_STEP + 8 * PROBE_LIMIT / STAIR_STEP
-               + REFERENCE_CYCLES + RELEASE_CYCLES) * PERIOD
+    horizon = (CYCLES + EXTRA * MORE_LIMIT + 2) * PERIOD
     try:
-        # dc sweeps, each path's masters transparent in turn
-        ladders, decisions = {}, {}
+        # dc at a few codes, each path's masters transparent in turn
+        ladders, held, start_decisions = {}, {}, {}
         for level, path in ((swing, EVEN), (-swing, ODD)):
             spice.command([f"alter Vckp dc = {level:g}"])
             vectors = [f"v({SLICERS[n][5]}.vrp)-v({SLICERS[n][5]}.vrn)" for n in path]
             vectors += [f"v({SLICERS[n][2]})-v({SLICERS[n][3]})" for n in path]
-            data = spice.sweep(f"sweep_{path[0][1]}.txt", vectors)
+            data = spice.sweep(f"dc vsweep 0 {len(SWEEP_CODES) - 1} 1", f"sweep_{path[0][1]}.txt", vectors,
+                               len(SWEEP_CODES))
             for index, name in enumerate(path):
-                ladders[name] = dict(zip(CODES, 1e3 * data[:, index]))
-                decisions[name] = dict(zip(CODES, (data[:, len(path) + index] > 0).astype(int)))
-
-        # clocked thresholds, each slicer at the code where its transparent threshold meets the muted summer output
-        held = {name: trim_code(decisions[name]) for name in SLICERS}
-        for name in SLICERS:
-            spice.command([f"alter Vselect_{name} dc = {held[name] - CODES[0]}"])
-        spice.next_cycles(SETTLE_CYCLES, horizon)
-        thresholds, memory = {}, {}
-        for name, (levels, outputs) in staircase(spice, horizon).items():
-            up, down = turns(levels, outputs)
-            if up is None or down is None:
-                up, down = probe_turns(spice, name, horizon)
-            memory[name] = up - down
-            thresholds[name] = (up, down)
-
-        # summer outputs muted and released, in the same transient
-        shift, settling = release_shift(spice, horizon)
+                ladders[name] = superposed(1e3 * data[:, index])
+                outputs = data[:, len(path) + index]
+                held[name] = held_code(ladders[name], 1e3 * data[:, index], outputs)
+                start_decisions[name] = int(outputs[0] > 0)
+        shift = release_shift(spice)
         moved = {name: shift[0 if name in EVEN else 1] for name in SLICERS}
+        cpu["dc"] = spice.cpu()
+
+        # one clocked transient, each slicer at the code of its transparent threshold
+        for name in SLICERS:
+            spice.command([f"alter Vselect_{name} dc = {held_index(held[name])}"])
+        vectors = [f"v({nodes[0]})-v({nodes[1]})" for nodes in SLICERS.values()]
+        vectors += [f"v({nodes[6]}_{name})-v({nodes[7]}_{name})" for name, nodes in SLICERS.items()]
+        vectors += ["v(xdfe.sep)-v(xdfe.sen)", "v(xdfe.sop)-v(xdfe.son)"]
+        clocked = CYCLES
+        for more in range(MORE_LIMIT + 1):
+            spice.run_to((clocked + 1) * PERIOD + 2 * READ_AFTER, horizon)
+            times, values = spice.waveforms("loops.txt", vectors)
+            thresholds = read_loops(times, values, clocked)
+            missing = [name for name, turns in thresholds.items() if None in turns]
+            if not missing:
+                break
+            clocked += EXTRA
+        else:
+            raise RuntimeError(f"slicers {', '.join(missing)} made no counted turn of both kinds in {clocked} cycles")
+        cpu["transient"] = spice.cpu() - cpu["dc"]
     finally:
         spice.close()
 
+    logic_start = cpu_seconds()
     tables = {name: decision_table(ladders[name], held[name], *thresholds[name]) for name in SLICERS}
     logic = Logic(folder)
     try:
-        cycles, window, state = calibrate(logic, tables, {name: decisions[name][0] for name in SLICERS})
+        cycles, window, state = calibrate(logic, tables, start_decisions)
     finally:
         logic.close()
+    cpu["logic"] = cpu_seconds() - logic_start
     figures = {}
     for name in SLICERS:
         up, down = thresholds[name]
@@ -466,21 +529,26 @@ def main():
 
     for name, (before, after, after_muted) in figures.items():
         print_figure(f"code_{name}", state[name])
+        print_figure(f"held_{name}", held[name])
         print_figure(f"before_{name}_mv", before)
         print_figure(f"after_{name}_mv", after)
         print_figure(f"after_muted_{name}_mv", after_muted)
-        print_figure(f"memory_{name}_mv", memory[name])
+        print_figure(f"threshold_after_zero_{name}_mv", float(thresholds[name][0]))
+        print_figure(f"threshold_after_one_{name}_mv", float(thresholds[name][1]))
+        print_figure(f"memory_{name}_mv", float(thresholds[name][0] - thresholds[name][1]))
         step = (ladders[name][CODES[-1]] - ladders[name][CODES[0]]) / (len(CODES) - 1)
-        print_figure(f"dac_step_{name}_mv", step)
+        print_figure(f"dac_step_{name}_mv", float(step))
     for index, path in ((0, "even"), (1, "odd")):
         print_figure(f"release_shift_{path}_mv", float(shift[index]))
-    print_figure("release_settling_mv", float(np.max(np.abs(settling))))
+    print_figure("clocked_cycles", clocked)
     print_figure("before_mv", max(abs(values[0]) for values in figures.values()))
     print_figure("after_mv", max(values[1] for values in figures.values()))
     print_figure("after_muted_mv", max(values[2] for values in figures.values()))
     print_figure("calibration_cycles", cycles)
     print_figure("calibration_done", state["done"])
     print_figure("calibration_limit", state["limit"])
+    for part, seconds in cpu.items():
+        print_figure(f"cpu_{part}_s", float(seconds))
     print_figure("cpu_total_s", cpu_seconds() - start)
 
 

@@ -4,30 +4,86 @@ import pytest
 from benches import offset
 
 
-def staircase(threshold_up, threshold_down, steps=np.arange(-6.0, 6.5, 1.0)):
-    """Summer output levels of a staircase up and back down, and a slicer that turns to one above
-    threshold_up on the way up and to zero below threshold_down on the way down."""
-    levels = list(steps) + list(steps[-2::-1])
-    outputs, decision = [], False
-    for level in levels:
-        decision = level > threshold_up if not decision else level > threshold_down
-        outputs.append(decision)
-    return np.array(levels), np.array(outputs)
+def walk(up, down, start, step=0.5, cycles=40, fast=0, fast_step=1.5):
+    """Levels and decisions of a slicer in its probe loop: it decides one above up after a zero and
+    above down after a one, and the probe moves by step against each decision (fast_step for the
+    first fast cycles)."""
+    levels, decisions, level, decision = [], [], start, False
+    for cycle in range(cycles):
+        decision = level > (down if decision else up)
+        levels.append(level)
+        decisions.append(decision)
+        level += -(fast_step if cycle < fast else step) if decision else (fast_step if cycle < fast else step)
+    return np.array(levels), np.array(decisions)
 
 
-def test_turns_of_a_slicer_with_memory():
-    up, down = offset.turns(*staircase(1.4, -2.3))
-    assert up == pytest.approx(1.5)
-    assert down == pytest.approx(-2.5)
+def test_loop_turns_of_a_slicer_with_memory():
+    up, down = offset.loop_turns(*walk(1.4, -2.3, -6.0), first=0)
+    assert up == pytest.approx(1.4, abs=0.25) and down == pytest.approx(-2.3, abs=0.25)
 
 
-def test_turns_without_memory_meet():
-    up, down = offset.turns(*staircase(-0.6, -0.6))
-    assert up == pytest.approx(-0.5) and down == pytest.approx(-0.5)
+def test_loop_turns_from_above_in_either_direction():
+    up, down = offset.loop_turns(*walk(3.1, -4.2, 9.0, cycles=60), first=0)
+    assert up == pytest.approx(3.1, abs=0.25) and down == pytest.approx(-4.2, abs=0.25)
 
 
-def test_a_slicer_beyond_the_staircase_never_turns():
-    assert offset.turns(*staircase(9.0, 9.0)) == (None, None)
+def test_loop_turns_without_memory_meet():
+    up, down = offset.loop_turns(*walk(-0.6, -0.6, -5.0), first=0)
+    assert up == pytest.approx(-0.6, abs=0.25) and down == pytest.approx(-0.6, abs=0.25)
+
+
+def test_loop_turns_count_only_fine_steps_after_first():
+    levels, decisions = walk(1.4, -2.3, -6.0, cycles=12, fast=10)
+    assert offset.loop_turns(levels, decisions, first=9) == (None, None)
+
+
+def test_a_slicer_that_never_turns_gives_none():
+    levels = np.arange(-6.0, 6.0, 0.5)
+    assert offset.loop_turns(levels, np.zeros(len(levels), bool), first=0) == (None, None)
+
+
+def loop_waveforms(thresholds, summers=(0.004, -0.003), cycles=30, start=-6e-3):
+    """Waveforms as the transient writes them: slave outputs, slicer inputs and summer outputs,
+    with each slicer deciding at its own path's closing instant on the level it holds then."""
+    times = np.arange(0.0, (cycles + 2) * offset.PERIOD, 0.25e-12)
+    values = np.zeros((len(times), 10))
+    for index, name in enumerate(offset.SLICERS):
+        up, down = thresholds[name]
+        summer = summers[0 if name in offset.EVEN else 1]
+        levels, decisions = walk(1e-3 * up, 1e-3 * down, start, step=1.4e-3, cycles=cycles)
+        samples = offset.sample_times(name, cycles)
+        level = np.full(len(times), start) + summer
+        slave = np.full(len(times), -0.3)
+        for sample, value, decision in zip(samples, levels, decisions):
+            level[times >= sample - offset.PERIOD / 2] = summer + value
+            slave[times >= sample + offset.PERIOD / 4] = 0.3 if decision else -0.3
+        values[:, index], values[:, 4 + index] = slave, level
+        values[:, 8 + (0 if name in offset.EVEN else 1)] = summer
+    return times, values
+
+
+def test_read_loops_finds_each_slicers_thresholds():
+    thresholds = {"de": (2.0, -7.5), "ee": (5.1, -3.0), "do": (-1.2, -12.4), "eo": (8.3, 0.6)}
+    found = offset.read_loops(*loop_waveforms(thresholds), 30)
+    for name, (up, down) in thresholds.items():
+        assert found[name][0] == pytest.approx(up, abs=0.8)
+        assert found[name][1] == pytest.approx(down, abs=0.8)
+
+
+def test_read_loops_with_the_slave_outputs_swapped_misreads():
+    # slave outputs of the wrong sign turn every change to one into a change to zero
+    thresholds = {"de": (2.0, -7.5), "ee": (5.1, -3.0), "do": (-1.2, -12.4), "eo": (8.3, 0.6)}
+    times, values = loop_waveforms(thresholds)
+    values[:, :4] *= -1
+    found = offset.read_loops(times, values, 30)
+    for name in thresholds:
+        assert found[name] != pytest.approx(thresholds[name], abs=0.8)
+
+
+def test_read_loops_of_a_short_run_finds_no_turn():
+    thresholds = {"de": (2.0, -7.5), "ee": (5.1, -3.0), "do": (-1.2, -12.4), "eo": (8.3, 0.6)}
+    found = offset.read_loops(*loop_waveforms(thresholds, cycles=8), 8)
+    assert all(None in turns for turns in found.values())
 
 
 def test_offsets_at_start_and_over_the_window():
@@ -64,22 +120,59 @@ def test_cycle_decisions_follow_the_memory():
     assert offset.cycle_decisions(table, 1, 1) == (32, 1)
 
 
-def test_trim_code_is_the_last_code_that_decides_one():
-    assert offset.trim_code({code: int(code < -7) for code in offset.CODES}) == -8
-    assert offset.trim_code({code: int(code < 9) for code in offset.CODES}) == 8
-    assert offset.trim_code({code: 0 for code in offset.CODES}) == -32
+def test_superposed_ladder_adds_the_bits():
+    weights = [2.1, 4.0, 8.3, 16.2, 33.0, -66.0]
+    base = -1.5
+    values = [base] + [base + weight for weight in weights]
+    ladder = offset.superposed(values)
+    assert ladder[0] == pytest.approx(base)
+    assert ladder[3] == pytest.approx(base + 6.1)
+    assert ladder[-1] == pytest.approx(base + sum(weights))
+    assert ladder[-32] == pytest.approx(base - 66.0)
+    assert ladder[31] == pytest.approx(base + 63.6)
+
+
+def test_held_code_is_the_last_code_that_decides_one():
+    ladder = {code: 2.0 * code for code in offset.CODES}
+    swept = [2.0 * code for code in offset.SWEEP_CODES]
+    # the output falls through zero at code 7.4, at a gain of -1.45
+    outputs = [-1.45 * (value - 14.8) for value in swept]
+    assert offset.held_code(ladder, swept, outputs) == 7
+    outputs = [-1.45 * (value + 17.0) for value in swept]
+    assert offset.held_code(ladder, swept, outputs) == -9
+    assert offset.held_code(ladder, swept, [-1.0 - value for value in swept]) == -1
+    assert offset.held_code(ladder, swept, [-200.0 - value for value in swept]) == -32
+    assert offset.held_code(ladder, swept, [200.0 - value for value in swept]) == 31
 
 
 def test_a_garbled_sweep_fails(tmp_path):
     path = tmp_path / "sweep.txt"
-    path.write_text("v-sweep a b\n" + "\n".join(f"{k} 0.1 0.2" for k in range(64)) + "\n")
-    assert offset.read_sweep(path, 2).shape == (64, 2)
-    path.write_text("v-sweep a b\n" + "\n".join(f"{k} 0.1" for k in range(64)) + "\n")
+    path.write_text("v-sweep a b\n" + "\n".join(f"{k} 0.1 0.2" for k in range(7)) + "\n")
+    assert offset.read_sweep(path, 7, 2).shape == (7, 2)
+    path.write_text("v-sweep a b\n" + "\n".join(f"{k} 0.1" for k in range(7)) + "\n")
     with pytest.raises(RuntimeError):
-        offset.read_sweep(path, 2)
+        offset.read_sweep(path, 7, 2)
     path.write_text("v-sweep a b\n0 0.1 0.2\n")
     with pytest.raises(RuntimeError):
-        offset.read_sweep(path, 2)
+        offset.read_sweep(path, 7, 2)
+
+
+def test_probed_dfe_puts_a_probe_before_each_slicer():
+    text = offset.probed_dfe()
+    assert text.count(".subckt dfe_probed loop cp cn ") == 1 and ".ends dfe_probed" in text
+    assert "Xdatae sep_de sen_de c8p" in text and "Xerroro sop_eo son_eo c8n" in text
+    for name in offset.SLICERS:
+        assert f"C{name}i walk_{name} 0" in text
+    # the summers still see the ctle and the taps unchanged
+    assert "Xsume cp cn qop qon sep sen" in text
+
+
+def test_probed_dfe_with_an_unknown_slicer_fails(monkeypatch):
+    slicers = dict(offset.SLICERS)
+    slicers["de"] = slicers["de"][:5] + ("xdfe.xnokit",) + slicers["de"][6:]
+    monkeypatch.setattr(offset, "SLICERS", slicers)
+    with pytest.raises(ValueError):
+        offset.probed_dfe()
 
 
 def test_ports_are_read_from_the_circuits():
