@@ -5,16 +5,20 @@ Offset calibration trims each of the four slicers (data and error slicer of the 
 path) with its own 6-bit offset code while ``mute`` shorts the CTLE's inputs behind the termination
 and the far-end driver is idle. Both CTLE stages keep running, so the offsets of the input pair, the
 second stage, the summer and the slicer all lie inside the loop. The offset testbench (bench
-``offset``, ``python3 -m benches.offset``) runs this calibration on the transistors of one mismatch
-sample with the logic's own RTL and reports the offsets before and after it, referred to the summer
-output and read with ``mute`` released.
+``offset`` of ``signoff/medrx.toml``, ``python3 -m benches.offset``) runs this calibration on the
+transistors of one mismatch sample with the logic's own RTL and reports the offsets before and
+after it, referred to the summer output and read with ``mute`` released. Sign-off runs it over the
+specification's 30 fixed-seed samples at the typical corner (rows ``offset_trimmed`` and
+``offset_untrimmed``).
 
 Testbench
 ---------
 
-The deck instantiates the ``frontend`` parent without its two pads, whose diodes and capacitance set
-no offset, and the ``dfe`` parent, both as they stand in ``circuits/``. It reads their ports from
-the files, so it follows changes of the blocks. It holds:
+The deck instantiates the ``frontend`` parent (pads, termination, CTLE) as it stands in
+``circuits/`` and the ``dfe`` parent as the bench's subckt ``dfe_probed``, which the bench writes
+from ``circuits/dfe.spice`` by connecting each slicer's input to a probe instead of the summer
+output. The instances keep their names and order, so every instance draws the same mismatch as in
+the ``dfe`` parent, and the deck follows changes of the blocks. It holds:
 
 - the termination at trim 8 and the CTLE at boost 16 with ``mute`` asserted,
 - both summers with tap and reference codes at 0, as the logic loads them when calibration starts,
@@ -24,8 +28,8 @@ the files, so it follows changes of the blocks. It holds:
   resistance,
 - an 8 GHz bench clock at latch levels (vcc - 0.75 V and vcc - 1.0 V) through 50 ohm with 20 ps
   edges, 20 to 80 percent,
-- a probe source in series between the CTLE outputs and both summer inputs, at 0 V except while the
-  clocked thresholds are measured.
+- before each slicer, a 10 ohm resistor in each input line with a bench current across it, which
+  sets the probe voltage at the slicer input. It is 0 V at the operating point.
 
 vbt comes from ten replica tail units at the bias block's 0.1 V a unit resistor, because vbt is
 common to every tail, so the bias block's own mismatch adds no offset, and the bias block's
@@ -47,36 +51,45 @@ sg13_lv_nmos a, b (uA)             43.4, 41.2    35.4, 46.1
 =================================  ============  ============
 
 Note that the npn13G2 mismatch is a 10 percent area deviation drawn once for each subcircuit
-instance, so a device written with ``m=8`` carries one draw for all eight emitters. The split tails
-of the CTLE and the summer (three to six units a side) are written so, and their simulated mismatch
-is larger than that of separate units.
+instance, so a device written with ``m=8`` carries one draw for all eight emitters. The CTLE's tail
+units are separate instances; the summer and the slicer run on their extracted layouts, in which
+every drawn device is one instance.
 
 Method
 ------
 
 Each sample goes through four steps.
 
-1. Two dc sweeps step all four offset codes from -32 to 31 together, with the clock held so that
-   one path's slicers and slaves are transparent. They give every slicer's ladder voltage
-   (``vrp - vrn``) at every code and the sign of its transparent output. Each slicer is then held
-   at the highest code at which it still decides one.
-2. A transient from the operating point at those codes runs the clock for 16 cycles and then steps
-   the probe from -20 mV to +20 mV and back in 2 mV steps (about 1.4 mV at the summer output), one
-   clock cycle a step. Each slicer's decision is read at its slave output. The summer output level
-   where it turns to one on the way up is its threshold after a zero, and the level where it turns
-   back on the way down is its threshold after a one. A slicer that does not turn twice is then
-   searched alone, from the probe at 0 against its decision until it turns, and back until it
-   turns again, two cycles a step.
-3. Each threshold is moved to every other code by that code's dc ladder voltage, which is exact
+1. Two dc sweeps, each with the clock held so that one path's slicers and slaves are transparent,
+   step all four offset codes together through code 0 and each bit alone (7 points). They give
+   every slicer's ladder voltage (``vrp - vrn``) at those codes and its transparent master output.
+   The ladder of every other code is the sum of the bit steps, since the dac's cells are binary
+   weighted and feed linear resistors: over the full 64-code sweeps of sample 1 the sum differed
+   from the swept ladder by at most 0.026 mV. The transparent master output is linear in the ladder
+   voltage (a gain of about -1.45, 4 percent lower at the ladder's ends), so a line through the
+   seven points gives the highest code at which the slicer still decides one, at which it is held.
+2. A dc sweep of ``mute`` from on to off, the clock held, gives each path's summer-output move when
+   ``mute`` is released with the driver idle. It is taken off that path's offsets, so
+   ``before_mv`` and ``after_mv`` are read with ``mute`` released.
+3. One clocked transient of 30 cycles from the operating point at the held codes gives each
+   slicer's clocked thresholds after a zero and after a one. The probe before each slicer is an
+   integrator that the slave output discharges while the slicer decides one and charges while it
+   decides zero, so the slicer input moves by 1.4 mV a cycle against its last decision (4.2 mV a
+   cycle for the first four cycles, to reach the slicer's band from its held code). The probe thus
+   walks to the threshold after a zero, turns, walks to the threshold after a one and turns again,
+   with the decision before each turn a close one, as in calibration. The bench reads each
+   slicer's input at its master's closing instant (the middle of c8's fall for the even path, of
+   its rise for the odd) and its decision from the slave 10 ps into the next clock edge. A turn
+   counts when the decision before it was taken after the first six cycles (the ladders move by
+   about 3 mV when the clock starts and settle with a time constant of 2 to 3 cycles) and on the
+   fine step. The last counted change to one gives the threshold after a zero, the last change to
+   zero the threshold after a one, each the middle of the two input levels around it, relative to
+   the summer output's mean over the counted cycles. A slicer without both kinds of turn extends
+   the transient by 8 cycles, three times at most, and then the bench fails.
+4. Each threshold is moved to every other code by that code's ladder voltage, which is exact
    because the slicer's differential difference input compares ``dp - dn`` with ``vrp - vrn``.
    This gives every slicer's next decision from its code and its previous decision. The logic's
    ``adaptation`` module then runs in Icarus on these decisions.
-4. The same transient then holds the probe at 0 for two cycles, releases ``mute`` and runs six
-   more. The move of each path's summer output between the last cycle before the release and the
-   last cycle after it is taken off that path's offsets, so ``before_mv`` and ``after_mv`` are
-   read with ``mute`` released and the driver idle. The change over the last cycle is printed as
-   ``release_settling_mv``, and the offsets read with ``mute`` still asserted as
-   ``after_muted_mv``.
 
 The logic runs as the sequencer drives it in calibration:
 
@@ -100,21 +113,71 @@ End                                  ``calibration_done`` (every offset code wit
 Within a clk250 cycle each slicer's 32 decisions follow one another through its memory, so a slicer
 that holds its decision keeps it until the code has moved past its threshold after that decision.
 
+Results
+-------
+
+Extracted summer and slicer, schematic CTLE, typical corner, the 30 samples of
+``signoff sim signoff/medrx.toml offset --corner typical`` (the bench as described above), offsets
+at the summer output, read with ``mute`` released:
+
+==========  ==================  ===========  ===========  =================  ==================  ===========
+Slicer      Before, worst (mV)  Mean (mV)    Spread (mV)  After, worst (mV)  After, mean (mV)    Memory (mV)
+==========  ==================  ===========  ===========  =================  ==================  ===========
+even data   46.5                2.8          21.4         3.56               2.09                8.5 to 14.5
+even error  36.5                -0.2         17.5         1.70               0.71                8.1 to 12.9
+odd data    53.7                1.0          20.3         3.68               2.04                8.7 to 14.3
+odd error   57.5                -0.1         20.7         1.80               0.81                7.6 to 12.5
+==========  ==================  ===========  ===========  =================  ==================  ===========
+
+``after_mv`` is 1.32 to 3.68 mV over the 30 samples against the 5 mV of the specification, and
+``before_mv`` 8.4 to 57.5 mV. Every calibration ended after 3073 clk250 cycles, none at a limit,
+with codes from -25 to 28; the dac steps measured 1.95 to 2.15 mV a code. Every slicer made both
+kinds of turn within the first 30 cycles. Releasing ``mute`` moved the summer outputs by at most
+0.007 mV. A sample took 32 to 48 CPU s (42 on average: nominal operating point 4 to 6 s, dc 6 to
+10 s, transient 21 to 34 s, logic 1 s) with eight samples sharing the 8 cores, and the 30 samples
+took 3 min 5 s of wall time.
+
+The data slicers are left further off than the error slicers (2.1 against 0.8 mV on average). In
+sample 1's waveforms the summer output at a path's closing instant moves by 1 to 3 mV when the
+other path's data slicer changes its decision, whose master drives this path's tap pair; the
+summer output at a data slicer's closing instant thus carries a component that follows the other
+path's decisions. That this is the cause of the larger data-slicer figures is not tested.
+
+Cross-check of samples 1 to 4 (extracted summer and slicer, typical): the staircase bench that
+stood before on the same circuit, with its probe at the summer inputs and its thresholds read on a
+shared staircase, against this bench.
+
+========  =======================================  =======================================
+Sample    Staircase bench, before / after (mV)     This bench, before / after (mV)
+========  =======================================  =======================================
+1         26.9 / 2.76                              27.0 / 2.14
+2         22.7 / 1.71                              19.7 / 2.52
+3         13.5 / 2.38                              11.3 / 2.30
+4         42.6 / 1.95                              41.2 / 2.69
+========  =======================================  =======================================
+
+``after_mv`` moves by at most 0.81 mV between the benches. The thresholds' centres moved by up to
+3.7 mV for the even path of sample 1, because the staircase read the summer output at the end of
+each cycle, after the other path's tap pair had moved it, while this bench reads each slicer's own
+input at its closing instant. The run of the present bench on the replica mute was not made: the
+replica is gone from ``circuits/ctle.spice``, and the two columns on the replica mute below come
+from the staircase bench.
+
 The offset of a slicer at a code is the summer output level at the middle of its two thresholds,
 positive where the threshold lies above the muted summer output. ``before_mv`` is the largest
 magnitude at code 0 over the four slicers. ``after_mv`` is the largest magnitude at the codes that
 the logic leaves when calibration ends. Where it does not end (a limit or the time-out), it is the
-largest over the codes of the last 1024 cycles, because such codes go on moving over that range. The bench also prints each slicer's final code, its offsets before and after, its
-decision memory (the spread of its two thresholds), its dac step, and the logic's end state.
+largest over the codes of the last 1024 cycles, because such codes go on moving over that range. The bench also prints each slicer's held and final code, its offsets before and after, its
+thresholds and decision memory (their spread), its dac step, the logic's end state and the CPU time
+of each part.
 
-Results
--------
+Earlier runs
+------------
 
-Extracted summer and slicer, schematic CTLE, typical corner, mismatch samples 1 to 4 of ``make
-offset`` (``signoff sim benches/offset.toml offset --corner typical --samples 4 -j 4``), offsets at
-the summer output. The first two columns ran before the mute short, on the replica mute: the bench
-as it then stood, which read ``after_mv`` with ``mute`` asserted, and the present bench with its
-release step. The last column is the present bench on the CTLE as it stands.
+The staircase bench (before this one), extracted summer and slicer, schematic CTLE, typical
+corner, mismatch samples 1 to 4. The first two columns ran before the mute short, on the replica
+mute: the bench as it then stood, which read ``after_mv`` with ``mute`` asserted, and with its
+release step. The last column is the staircase bench on the input short.
 
 ========  =================================  =================================  =================================
 Sample    Replica mute, read muted (mV)      Replica mute, read released (mV)   Input short, read released (mV)
@@ -134,7 +197,10 @@ to within 0.014 mV a cycle, so the offsets read muted and released differ by at 
 bench with its release step gives, read muted, exactly the figures of the bench before it on the same
 circuit. The deck keeps the pads, whose capacitors draw mismatch values ahead of the blocks that
 follow, so that samples of the same seed pair across decks. A sample took 261 to 406 CPU s with
-eight samples sharing the 8 cores (821 to 1,251 CPU s on the replica mute).
+eight samples sharing the 8 cores (821 to 1,251 CPU s on the replica mute). The transient's
+release step of the staircase bench read moves of up to 0.54 mV, against at most 0.007 mV from the
+dc sweep of ``mute`` in the present bench, so most of that move was the clocked slice still
+settling, not the release.
 
 Schematic (transistor) simulation before the summer and slicer were drawn, replica mute, typical
 corner, mismatch samples 1 to 7, 9 to 13 and 15 of
@@ -233,13 +299,15 @@ sample's operating point converges in a few seconds from the same start.
 Attempts at a sample within one CPU minute
 ------------------------------------------
 
-The plan allows a CPU minute a sample, so that the 30 samples fit sign-off. None of these attempts
-reached it, and the bench stays outside sign-off (``offset-cpu`` in ``signoff/pending``).
+The plan allows a CPU minute a sample, so that the 30 samples fit sign-off. The first three
+attempts did not reach it; the fourth, the present bench, takes 32 to 48 CPU s.
 
-1. The bench as described above, on the input short: 261 to 406 CPU s a sample (samples 1 to 4),
-   of which the nominal operating point takes 4 to 7 s, the two code sweeps about 25 s and the
-   clocked transient the rest, at about 23 CPU s a nanosecond of 16 settling cycles, 41 staircase
-   steps and the searches of slicers outside the staircase.
+1. The staircase bench, on the input short: 261 to 406 CPU s a sample (samples 1 to 4). Timed
+   again on sample 1 (163.6 CPU s, two samples sharing the cores): ngspice counted 176 s of
+   analysis, of it 80 s of transient time steps; the two 64-code sweeps took about 13 s measured
+   alone, and most of the rest, about 80 s, was ngspice's own cost of ``resume``: every stop and
+   resume of the transient cost about 1.7 s, whatever the length of the stretch resumed, and the
+   staircase resumed once a step.
 2. A smaller deck without the pads, the dac ladder from dc at code 0 and each bit alone, a probe
    between each summer output and each slicer, and a bisection of each threshold, about 20 clocked
    cycles in all. No operating point of the deck proved reliable from scratch. The dc analyses
@@ -254,8 +322,21 @@ reached it, and the bench stays outside sign-off (``offset-cpu`` in ``signoff/pe
    of the path: 249 to 263 CPU s (samples 1 and 2), no gain. It also measured decision memories 2
    to 5 mV smaller than the staircase's, because it jumps the input between decisions, while in
    calibration the input stands still and the previous decision was itself a close one, as on the
-   staircase. The staircase stays.
+   staircase.
+4. The present bench: the full deck with the pads; the ladders from 7 dc points; the release shift
+   from a two-point dc sweep; one transient with no stop before its end, in which each slicer's
+   probe follows its own decisions (32 to 48 CPU s, 30 samples). A trial on the way, a staircase
+   programmed in one transient with fixed windows around the held codes, took 32 to 54 CPU s where
+   every slicer turned within its windows, but 5 of 8 samples had slicers outside them and took
+   116 to 291 CPU s with the adaptive search, because a slicer's clocked thresholds lay from 16 mV
+   below to 17 mV above its transparent threshold.
 
-The next attempt follows the CTLE input stage's headroom (the operating-area row
-``soa_ctle_vbc_warm`` in ``signoff/pending``): with that junction reverse at the idle common mode,
-the smaller deck's operating point may no longer depend on where Newton starts.
+Failures met on the way to the present bench:
+
+- A 0 V source in series with each slicer input stopped every transient at its first time point
+  (``Timestep too small; initial timepoint``), also added alone to the staircase bench's working
+  deck and also without nodesets, while 1 ohm resistors in the same place ran. The probe is
+  therefore a bench current across a 10 ohm series resistor in each input line.
+- Node names that held the word ``probe`` were rewritten in the nodeset file's lines (ngspice reads
+  ``.probe`` as ``.save``), so the nodesets named nodes that did not exist. The integrator nodes are
+  named ``walk_*``.
