@@ -228,10 +228,8 @@ latency                          <= 400 UI       296, 318, 318, 292             
 return_loss                      >= 9 dB         11.1, 9.8, 10.2, 11.0           schematic       input, CI 7
 boost_low                        <= 4 dB         2.93, 2.93, 2.80, 2.93          schematic       ctle, CI 7
 boost_high                       >= 12 dB        13.65, 13.28, 14.66, 12.89      schematic       ctle, CI 7
-offset_trimmed                   <= 5 mV         1.71 to 2.76, 4 of 30 samples   extracted       offset (make offset), typical
-                                                 1.7 to 3.8, 13 of 30 samples    schematic       offset (make offset), typical
-offset_untrimmed (stretch)       reported        13.5 to 42.6, 4 of 30 samples   extracted       offset (make offset), typical
-                                                 14.9 to 55.3, 13 of 30 samples  schematic       offset (make offset), typical
+offset_trimmed                   <= 5 mV         1.32 to 3.68, 30 samples        extracted       offset, signoff sim, typical
+offset_untrimmed (stretch)       reported        8.4 to 57.5, 30 samples         extracted       offset, signoff sim, typical
 wake                             <= 1000 ns      386.2, 386.3, 386.2, 386.1      extr. and RTL   wake, CI 7
 idle_power (stretch)             <= 5 %          5.94, 5.81, 5.39, 6.20          extracted       wake, CI 7
 margin_voltage                   >= 20 mV        61.8, 53.4, 57.6, 54.6          model, extr.    model, CI 7
@@ -491,12 +489,12 @@ in the logic (code-step notes).
 Offset
 ~~~~~~
 
-The offset bench (``make offset``, ``benches/offset.toml``) mutes the CTLE by its input short with
-the driver idle, measures the four slicers on transistors, trims them with the logic's own
+The offset bench (bench ``offset`` of ``signoff/medrx.toml``) mutes the CTLE by its input short
+with the driver idle, measures the four slicers on transistors, trims them with the logic's own
 calibration in Icarus and reads the offsets with ``mute`` released. On the extracted summer and
-slicer, samples 1 to 4 gave 13.5 to 42.6 mV before trim and 1.71 to 2.76 mV after. A sample takes
-261 to 406 CPU s, so the 30 samples run outside CI, and the row offset_trimmed stands in
-``signoff/pending`` (offset notes).
+slicer, the 30 mismatch samples at typical (``signoff sim signoff/medrx.toml offset --corner typical``) gave 8.4 to 57.5 mV before
+trim and 1.32 to 3.68 mV after, every calibration done after 3073 clk250 cycles. A sample takes 32
+to 48 CPU s (offset notes).
 
 Operating area
 ~~~~~~~~~~~~~~

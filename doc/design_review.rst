@@ -71,14 +71,13 @@ First review
      - medium
      - Mute at the CTLE input stage, a wider offset DAC, and the logic's rule run on the mismatch
        bench.
-     - offset bench (``make offset``, ``benches/offset.toml``), rows offset_trimmed and
+     - offset bench (bench ``offset`` of ``signoff/medrx.toml``), rows offset_trimmed and
        offset_untrimmed: the four slicers with the CTLE muted, trimmed on transistors by the
-       logic's own ``adaptation`` module in Icarus. 13 of its 30 mismatch samples were run on the
-       schematic before the summer and slicer were drawn: 14.9 to 55.3 mV before trim and 1.7 to
-       3.8 mV after. The muted offsets reach 55 mV, so the offset step became 2 mV, and the
-       slicer's memory of its last decision (6 to 14 mV) made the calibration end at the middle of
-       a repeated code range. At about 220 CPU s a sample the bench runs outside CI, and
-       offset_trimmed stands in ``signoff/pending``.
+       logic's own ``adaptation`` module in Icarus, at the 30 mismatch samples in sign-off. On the
+       extracted summer and slicer and the input short (``signoff sim signoff/medrx.toml offset --corner typical``): 8.4 to 57.5 mV before trim
+       and 1.32 to 3.68 mV after, read with ``mute`` released (offset notes). The muted offsets
+       reach 57 mV, so the offset step is 2 mV, and the slicer's memory of its last decision (8 to
+       15 mV) makes the calibration end at the middle of a repeated code range.
    * - R7
      - A 250 mV tap left 48 of 63 codes unused and a 4 mV step cost up to 8 mVppd of eye.
      - medium
@@ -306,12 +305,11 @@ Review of the closing work
        the measured trimmed offset.
      - ``circuits/ctle.spice`` holds the short and no replica, and the input and ctle benches show
        return loss, both boost rows and the step row within 0.1 dB with ``mute`` low (CTLE notes).
-       The offset bench (``make offset``, outside sign-off) reads the offsets with ``mute`` released
-       and the driver idle: 1.71 to 2.76 mV after trim on samples 1 to 4, against 1.66 to 18.6 mV
-       on the replica mute read the same way (offset notes). Not yet
-       run: the 30 samples in sign-off, which the bench's 261 to 406 CPU s a sample keeps out
-       (``offset-cpu``), and the model's measured trimmed offset (``offset_trimmed`` in
-       ``signoff/pending``).
+       The offset bench, in sign-off, reads the offsets with ``mute`` released and the driver
+       idle: 1.32 to 3.68 mV after trim over the 30 samples (``signoff sim signoff/medrx.toml offset --corner typical``), and on samples 1
+       to 4 2.14 to 2.69 mV, against 1.66 to 18.6 mV on the replica mute read the same way by the
+       staircase bench (offset notes). Not yet run: the model's measured trimmed offset
+       (``model-trimmed-offset`` in ``signoff/pending``).
    * - C2
      - An error slicer's memory of its previous decision misreads the errors of ones near the
        reference level, and a preamplifier in front of it would move its sampling instant away from
@@ -345,7 +343,8 @@ Review of the closing work
        170 CPU s a corner. No operating point of the whole slice converged in the recorded attempts
        (lane notes), so the lane still takes 1,303 to 1,697 CPU s a corner, and the wake, soa and
        code-step benches stay over their shares (``lane-cpu``, ``wake-cpu``, ``soa-cpu`` and
-       ``code-step-cpu`` in ``signoff/pending``). The offset bench is not yet in sign-off.
+       ``code-step-cpu`` in ``signoff/pending``). The offset bench is in sign-off at 32 to 48 CPU s
+       a sample (``signoff sim signoff/medrx.toml offset --corner typical``, 30 samples, 3 min 5 s of wall time on 8 cores).
    * - C5
      - The idle forward-bias figures read the simulator's node shunt, and a keep-alive current
        raises them.

@@ -36,7 +36,7 @@ rate, and ngspice's devices are silent in transient.
 | Model against transistors, eye height (%) | 20 | 0.9 | 6.0 | 0.5 | 1.0 | model and extracted | lane, CI 10 |
 | Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.7 | 10.2 | 11.0 | schematic | input, CI 10 |
 | CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.90, 13.65 | 2.94, 13.47 | 2.76, 14.64 | 2.90, 12.86 | schematic | ctle, CI 10 |
-| Slicer offset after trim, before trim (mV) | 5, reported | 1.71 to 2.76, 13.5 to 42.6 (4 of 30 samples, read with mute released) | | | | extracted | `make offset`, outside sign-off, pending |
+| Slicer offset after trim, before trim (mV) | 5, reported | 1.32 to 3.68, 8.4 to 57.5 (30 samples, read with mute released) | | | | extracted | offset, `signoff sim signoff/medrx.toml offset --corner typical` |
 | Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 10 |
 | Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 10 |
 | Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 62.7, 0.204 | 52.5, 0.153 | 58.4, 0.192 | 55.0, 0.215 | model | model, CI 10 |
@@ -71,7 +71,7 @@ bash .ci/run
 ```
 
 Other targets: `make layout-plot` (the layout pictures), `make eye` (the lane at typical and slow and their eye plots), `make flow` (the logic's OpenROAD flow),
-`make offset` (the 30-sample mismatch offset bench, outside CI), `make logic` (the logic bench),
+`make logic` (the logic bench),
 `make trace` (the training trace), `make figures` (the model's figures at typical for the logic
 bench, `tb/figures_typical.json`), `make margin-plot` (the margin scan at slow), `make codes` (the
 test codes of `tests/cases/lane_codes.toml`, trained at typical), `make code-step` and `make
