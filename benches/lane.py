@@ -43,7 +43,6 @@ CONVERTER_LATENCY = 1.6e-9
 STOP_AFTER = 1.0e-9
 WORD_READ = 1e-9
 LOOP_STEP = 0.25e-12
-SLICER_SETUP = 21.4e-12   # worst of the slicer testbench, slow corner, rising input
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -232,7 +231,7 @@ def settling(t, v, until):
     return float(grid[off[-1]]) if off.size else float(grid[0])
 
 
-def dfe_loop(waves, start, stop, temp):
+def dfe_loop(waves, start, stop, temp, setup):
     """Loop margins of both paths, and the time constants of their summer outputs.
 
     Closing edges are the c8 crossings (even on c8 falling, odd on c8 rising) between start and
@@ -260,11 +259,11 @@ def dfe_loop(waves, start, stop, temp):
         decision = on_grid(f"v({qp})") - on_grid(f"v({qn})")
         share, taus[path] = measure.tap_share(grid, on_grid(f"v({plus})") - on_grid(f"v({minus})"), driven,
                                               decision, tail, vt)
-        margins[path] = measure.loop_margins(grid, share, decision, closing[path], closing[other], SLICER_SETUP)
+        margins[path] = measure.loop_margins(grid, share, decision, closing[path], closing[other], setup)
     return margins, taus
 
 
-def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp):
+def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp, setup):
     t = waves["time"]
     t_first = DATA_START + pulse["t_sample"]
     edges = crossings(t, waves["v(ck1g)"], vdd / 2)
@@ -322,7 +321,7 @@ def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp):
         decisive_pairs += len(decisive)
 
     # dfe loop over the compared bits
-    loop, taus = dfe_loop(waves, t_first - UI, t_first + (len(sent) - WARMUP_BITS) * UI, temp)
+    loop, taus = dfe_loop(waves, t_first - UI, t_first + (len(sent) - WARMUP_BITS) * UI, temp, setup)
     loop_margin, _, _ = measure.worst_loop_margin(loop)
 
     eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
@@ -427,6 +426,7 @@ def main(argv=None):
     print("cursors_mv = " + " ".join(f"{value:.1f}" for value in figures.cursors_mv(boost)[:model.PRECURSORS + 6]))
     print(f"clock_delay_ps = {1e12 * figures.clock_delay_s:.2f}")
     print(f"sampling_offset_ps = {1e12 * figures.sampling_offset_s:.2f}")
+    print(f"slicer_setup_ps = {1e12 * figures.setup_s:.2f}")
 
     # The slicer decides a few ps before its closing clock crossing, so the crossing goes that much
     # after the eye centre, where the pairing check then reads the summer.
@@ -436,7 +436,8 @@ def main(argv=None):
     stop = DATA_START + len(sent) * UI + pulse["t_pad"] + CONVERTER_LATENCY + STOP_AFTER
     run_ngspice(lane_deck(sent, levels, phase, options.standins, "lane.txt", stop), folder, "lane")
     waves = {name.replace("xslice.", ""): values for name, values in read_waves(folder / "lane.txt").items()}
-    results = analyse(waves, sent, pulse, error_thresholds(figures, codes), vcc, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    results = analyse(waves, sent, pulse, error_thresholds(figures, codes), vcc, vdd, float(os.environ["SIGNOFF_TEMP"]),
+                      figures.setup_s)
 
     # logic cycles from the 1:8's half-word to the word, counted in the RTL
     cycles = latency.rtl_cycles(folder / "latency")

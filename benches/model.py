@@ -81,7 +81,7 @@ def model_bench():
     print_figure("offset_mv_per_code", figures.offset_mv_per_code)
     print_figure("threshold_zero_mv", figures.threshold_zero_mv)
     print_figure("trim", figures.trim)
-    for name in ("clock_to_output_s", "tap_delay_s", "tap_rise_s", "aperture_s", "sampling_offset_s"):
+    for name in ("clock_to_output_s", "tap_delay_s", "tap_rise_s", "aperture_s", "sampling_offset_s", "setup_s"):
         print_figure(name[:-2] + "_ps", 1e12 * getattr(figures, name))
     print_figure("sensitivity_mv", figures.sensitivity_mv)
 

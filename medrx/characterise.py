@@ -59,6 +59,9 @@ TIMING_INPUT = 0.035
 SENSITIVITY_INPUTS = [4e-3, 6e-3, 8e-3, 10e-3, 12e-3, 14e-3, 16e-3, 18e-3, 20e-3, 24e-3, 28e-3, 32e-3]
 APERTURE_INPUT = 0.035
 APERTURE_OFFSETS = np.arange(-40e-12, 0.1e-12, 4e-12)
+# setup: a 25 mV bit after 150 mV of the other sign, stepped at these times before the closing edge
+SETUP_INPUT = 0.025
+SETUP_OFFSETS = -UI / 2 + 2e-12 * np.arange(-3, 12)
 READ_AFTER = 0.8 * UI
 
 # bias
@@ -576,8 +579,9 @@ def slicer_pattern(sensitivity=True):
 
     An input with no step time moves during the hold phase of the cycle before. The timing cycles
     step from a large input of the other sign to a small one half a UI before the closing edge,
-    as data does, and the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the
-    given offset from it.
+    as data does, the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the given
+    offset from it, and the setup cycles from a large input of the other sign to SETUP_INPUT at the
+    given offset.
 
     Without sensitivity two guard cycles stand in for the sensitivity cycles: the first one's input,
     which the last timing cycle's tap and output windows reach into, and the last one's, which
@@ -594,6 +598,8 @@ def slicer_pattern(sensitivity=True):
         cycles += [("guard", value, value, None) for value in (SENSITIVITY_INPUTS[0], -SENSITIVITY_INPUTS[-1])]
     for offset in APERTURE_OFFSETS:
         cycles += [("aperture", offset, APERTURE_INPUT, offset)]
+    for offset in SETUP_OFFSETS:
+        cycles += [("setup", offset, SETUP_INPUT, offset), ("setup", offset, -SETUP_INPUT, offset)]
     return cycles
 
 
@@ -620,6 +626,10 @@ def slicer_deck(output, first_closing, half, sensitivity=True):
         if kind == "aperture":
             input_times += [move, move + edge, closing + offset - edge / 2, closing + offset + edge / 2]
             input_levels += [input_levels[-1], -value, -value, value]
+        elif kind == "setup":
+            large = -LARGE_INPUT * np.sign(value)
+            input_times += [move, move + edge, closing + offset - edge / 2, closing + offset + edge / 2]
+            input_levels += [input_levels[-1], large, large, value]
         elif offset is not None:
             input_times += [closing + offset - edge / 2, closing + offset + edge / 2]
             input_levels += [input_levels[-1], value]
@@ -682,13 +692,50 @@ def slicer_sensitivity(cycles, held, swing):
 def slicer_timing(folder, sensitivity=True):
     """Clock to output, tap delay and rise at the loading summer, aperture and, with sensitivity,
     the slicer's sensitivity."""
-    half = UI
     first = float(stimulus.on_grid(3 * UI))
-    deck, cycles = slicer_deck("slicer.txt", first, half, sensitivity)
+    deck, cycles = slicer_deck("slicer.txt", first, UI, sensitivity)
     cpu = run_ngspice(deck, folder, "slicer")
     waves = read_waves(Path(folder) / "slicer.txt")
-    t = waves["time"]
-    clock, q, tap = waves["clock"], waves["q"], waves["tap"]
+    figures = slicer_figures(waves["time"], waves["clock"], waves["q"], waves["tap"], cycles, UI, sensitivity)
+    return figures | {"cpu": cpu}
+
+
+TIMING_FROM = 0.4 * UI   # a timing cycle's output crossing is sought from this long before its closing edge
+
+
+def first_crossing(t, v, level, rising, start, end):
+    """The first crossing of level in the given direction within start to end, or None."""
+    window = (t >= start) & (t <= end)
+    found = crossings(t[window], v[window], level, rising=rising)
+    return float(found[0]) if found.size else None
+
+
+def decision_timing(t, q, tap, closing, held, half):
+    """Clock to output and the tap's times of one decided cycle, by the slicer testbench's
+    definition: from the closing clock crossing to the output's first crossing of half its held
+    value (held, read within the cycle's own hold phase), sought from TIMING_FROM before the edge
+    to the end of the hold phase. The tap is read likewise, from its level half a UI before the
+    edge to its level at the end of the hold phase, where the output starts to track the next bit.
+    Raises where the output or the tap makes no crossing."""
+    rising = held > 0
+    output = first_crossing(t, q, held / 2, rising, closing - TIMING_FROM, closing + half)
+    if output is None:
+        raise ValueError(f"the slicer output does not reach half its held {1e3 * held:.1f} mV within its hold phase")
+    before, after = np.interp([closing - half, closing + half], t, tap)
+    times = []
+    for share in (0.1, 0.5, 0.9):
+        when = first_crossing(t, tap, before + share * (after - before), after > before, closing - TIMING_FROM,
+                              closing + half)
+        if when is None:
+            raise ValueError("the loading summer's tap does not follow the slicer within the cycle")
+        times.append(when)
+    return output - closing, times[1] - closing, times[2] - times[0]
+
+
+def slicer_figures(t, clock, q, tap, cycles, half, sensitivity=True):
+    """The slicer's figures from its transient: clock, output and tap waveforms over t, and the
+    cycles of slicer_pattern. A timing cycle whose held output at the end of its hold phase is not
+    at least half the swing of its own sign leaves the bit undecided, and the run fails."""
     closings = crossings(t, clock, 0.0, rising=False)
     if closings.size < len(cycles):
         raise ValueError("the slicer clock shows too few closing edges")
@@ -698,16 +745,16 @@ def slicer_timing(folder, sensitivity=True):
 
     # clock to output and the tap at the loading summer, worst of both senses
     delays, taps, rises = [], [], []
-    for n, (kind, sense, _, _) in enumerate(cycles):
+    for n, (kind, sense, value, _) in enumerate(cycles):
         if kind != "timing":
             continue
-        window = (t > closings[n] - half) & (t < closings[n] + 2 * half)
-        delays.append(crossings(t[window], q[window], 0.0)[-1] - closings[n])
-        before, after = np.interp([closings[n] - half, closings[n] + 1.8 * half], t, tap)
-        level = lambda share: before + share * (after - before)
-        times = [crossings(t[window], tap[window], level(share))[-1] for share in (0.1, 0.5, 0.9)]
-        taps.append(times[1] - closings[n])
-        rises.append(times[2] - times[0])
+        if np.sign(held[n]) != np.sign(sense) or abs(held[n]) < swing / 2:
+            raise ValueError(f"the slicer leaves a {1e3 * value:+.0f} mV bit after one of the other sign undecided: "
+                             f"{1e3 * held[n]:.1f} mV held against a swing of {1e3 * swing:.1f} mV")
+        delay, tap_delay, rise = decision_timing(t, q, tap, closings[n], held[n], half)
+        delays.append(delay)
+        taps.append(tap_delay)
+        rises.append(rise)
 
     least = slicer_sensitivity(cycles, held, swing) if sensitivity else None
 
@@ -722,9 +769,34 @@ def slicer_timing(folder, sensitivity=True):
     unresolved = fine[np.abs(shares) < 0.5]
     aperture = float(unresolved[-1] - unresolved[0]) if unresolved.size else float(offsets[1] - offsets[0])
     instant = float(fine[np.argmin(np.abs(shares))])
+    setup = slicer_setup(cycles, held, swing)
     return {"clock_to_output_s": float(max(delays)), "tap_delay_s": float(max(taps)),
             "tap_rise_s": float(max(rises)), "sensitivity_mv": None if least is None else 1e3 * least,
-            "aperture_s": aperture, "sampling_offset_s": instant, "held_swing_mv": 1e3 * float(swing), "cpu": cpu}
+            "aperture_s": aperture, "sampling_offset_s": instant, "held_swing_mv": 1e3 * float(swing),
+            "setup_s": setup}
+
+
+def slicer_setup(cycles, held, swing, edge=SLICER_EDGE):
+    """Setup: the shortest time from the 90 percent point of a setup step to the closing edge for
+    which that step and every earlier one of the same sense hold half the swing of their own sign,
+    worse of both senses. A step at the earliest offset that is not so decided fails the run."""
+    worst = None
+    for sense in (1, -1):
+        steps = sorted((offset, held[n]) for n, (kind, offset, value, _) in enumerate(cycles)
+                       if kind == "setup" and np.sign(value) == sense)
+        if not steps:
+            raise ValueError("no setup cycles")
+        latest = None
+        for offset, value in steps:
+            if np.sign(value) != sense or abs(value) < swing / 2:
+                break
+            latest = offset
+        if latest is None:
+            raise ValueError(f"the slicer leaves a {1e3 * SETUP_INPUT:g} mV bit stepped {-1e12 * steps[0][0]:.1f} ps "
+                             f"before the closing edge undecided")
+        setup = -(latest + 0.4 * edge)
+        worst = setup if worst is None else max(worst, setup)
+    return float(worst)
 
 
 # clock buffer delay

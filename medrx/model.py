@@ -52,6 +52,7 @@ class Figures:
     sensitivity_mv: float | None = None
     aperture_s: float | None = None
     sampling_offset_s: float | None = None
+    setup_s: float | None = None
     clock_delay_s: float | None = None
     pad_arrival_s: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
@@ -74,7 +75,7 @@ class Figures:
         numbers = [self.ui, self.pulse_start, self.pulse_step, self.tail_start, self.tail_step, self.tap_mv_per_code, self.ref_mv_per_code,
                    self.offset_mv_per_code, self.threshold_zero_mv, self.error_threshold_zero_mv]
         numbers += [value for value in (self.clock_to_output_s, self.tap_delay_s, self.tap_rise_s, self.sensitivity_mv,
-                                        self.aperture_s, self.sampling_offset_s, self.clock_delay_s)
+                                        self.aperture_s, self.sampling_offset_s, self.setup_s, self.clock_delay_s)
                     if value is not None]
         numbers += list(self.sampling_s.values()) + list(self.noise_mv.values())
         if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in numbers):

@@ -244,3 +244,90 @@ def test_unknown_scope_fails_before_any_run(tmp_path):
     with pytest.raises(ValueError):
         characterise.characterise(tmp_path, "tests", scope="nokit")
     assert not any(tmp_path.iterdir())
+
+
+def latch_waves(delay=20e-12, width=16e-12, tap_lag=6e-12, early_next=False, undecided=False):
+    """A synthetic data slicer run over the lane's slicer pattern: the clock falls through zero at
+    each closing edge, the output moves from its last held value to the next, crossing half the new
+    value delay after the edge, and the tap follows the output tap_lag later at half its size."""
+    ui = characterise.UI
+    cycles = characterise.slicer_pattern(sensitivity=False)
+    first = 3 * ui
+    closings = first + 2 * ui * np.arange(len(cycles) + 1)
+    t = np.arange(0.0, closings[-1] + 2 * ui, 0.1e-12)
+    clock = np.where((t >= first) & (((t - first) % (2 * ui)) < ui), -0.25, 0.25)
+    held = []
+    for kind, value, level, offset in cycles:
+        if kind == "aperture":
+            held.append(0.25 if value < -20e-12 else -0.25)
+        elif kind == "timing" and undecided:
+            held.append(0.02 * np.sign(value))
+        else:
+            held.append(0.25 * np.sign(level))
+    q = np.full(t.size, -0.25)
+    previous = -0.25
+    for n, value in enumerate(held):
+        late = delay if not (early_next and n > 0 and cycles[n - 1][0] == "timing") else -40e-12
+        start, end = closings[n] + late - 0.75 * width, closings[n] + late + 0.25 * width
+        ramp = np.clip((t - start) / (end - start), 0.0, 1.0)
+        q = np.where(t >= start, previous + (value - previous) * ramp, q)
+        previous = value
+    tap = 0.5 * np.interp(t - tap_lag, t, q)
+    return t, clock, q, tap, cycles
+
+
+def test_slicer_figures_read_a_known_delay():
+    t, clock, q, tap, cycles = latch_waves(delay=20e-12, width=16e-12, tap_lag=6e-12)
+    figures = characterise.slicer_figures(t, clock, q, tap, cycles, characterise.UI, sensitivity=False)
+    assert figures["clock_to_output_s"] == pytest.approx(20e-12, abs=0.2e-12)
+    assert figures["tap_delay_s"] == pytest.approx(20e-12 - 4e-12 + 6e-12, abs=0.3e-12)
+    assert figures["tap_rise_s"] == pytest.approx(0.8 * 16e-12, abs=0.3e-12)
+    t, clock, q, tap, cycles = latch_waves(delay=31e-12)
+    figures = characterise.slicer_figures(t, clock, q, tap, cycles, characterise.UI, sensitivity=False)
+    assert figures["clock_to_output_s"] == pytest.approx(31e-12, abs=0.2e-12)
+
+
+def test_slicer_figures_ignore_a_next_cycle_that_crosses_earlier():
+    t, clock, q, tap, cycles = latch_waves(delay=20e-12, early_next=True)
+    figures = characterise.slicer_figures(t, clock, q, tap, cycles, characterise.UI, sensitivity=False)
+    assert figures["clock_to_output_s"] == pytest.approx(20e-12, abs=0.2e-12)
+
+
+def test_slicer_figures_of_an_undecided_bit_fail():
+    t, clock, q, tap, cycles = latch_waves(undecided=True)
+    with pytest.raises(ValueError, match="undecided"):
+        characterise.slicer_figures(t, clock, q, tap, cycles, characterise.UI, sensitivity=False)
+
+
+def setup_cycles(rising_setup, falling_setup, swing=0.25):
+    """Setup cycles and held outputs of a slicer that decides a step right when it comes at least
+    the given time (90 percent point) before the closing edge."""
+    cycles = [cycle for cycle in characterise.slicer_pattern(sensitivity=False) if cycle[0] == "setup"]
+    held = []
+    for _, offset, value, _ in cycles:
+        needed = rising_setup if value > 0 else falling_setup
+        early = -(offset + 0.4 * characterise.SLICER_EDGE) >= needed - 1e-15
+        held.append(swing * np.sign(value) if early else -swing * np.sign(value))
+    return cycles, np.array(held)
+
+
+def test_slicer_setup_is_the_worse_sense_in_either_order():
+    # the latest step at least 20 ps (90 percent point) before the edge is at -23.25 ps
+    cycles, held = setup_cycles(20e-12, 14e-12)
+    assert characterise.slicer_setup(cycles, held, 0.25) == pytest.approx(21.25e-12, abs=1e-15)
+    cycles, held = setup_cycles(14e-12, 20e-12)
+    assert characterise.slicer_setup(cycles, held, 0.25) == pytest.approx(21.25e-12, abs=1e-15)
+
+
+def test_slicer_setup_counts_only_a_run_of_right_decisions():
+    cycles, held = setup_cycles(10e-12, 10e-12)
+    # an early step decided wrong ends the run there, whatever later steps do
+    early = [n for n, cycle in enumerate(cycles) if cycle[1] == characterise.SETUP_OFFSETS[1] and cycle[2] > 0][0]
+    held[early] = -0.25
+    assert characterise.slicer_setup(cycles, held, 0.25) == pytest.approx(-(characterise.SETUP_OFFSETS[0] + 2e-12))
+
+
+def test_slicer_setup_beyond_the_sweep_fails():
+    cycles, held = setup_cycles(60e-12, 10e-12)
+    with pytest.raises(ValueError, match="undecided"):
+        characterise.slicer_setup(cycles, held, 0.25)
