@@ -1,21 +1,21 @@
 * dfe slicer: clocked cml latch with a differential difference input and reference dacs
 .subckt slicer dp dn ckp ckn qp qn offset0 offset1 offset2 offset3 offset4 offset5 level0 level1 level2 level3 level4 level5 vbt vcc vdd vss
 
-* loads
-XRLp vcc qp vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
-XRLn vcc qn vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+* latch loads
+XRLp vcc hp vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+XRLn vcc hn vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
 
 * input pairs
 * Each half compares one input with its own reference, so the threshold sits at dp - dn = vrp - vrn
 * however large the reference is, and both pairs are balanced there.
-XQ1 qn dp emita vss npn13G2 Nx=1        ; 0.5 mA, two tail units
-XQ2 qp vrp emita vss npn13G2 Nx=1       ; 0.5 mA, two tail units
-XQ3 qp dn emitb vss npn13G2 Nx=1        ; 0.5 mA, two tail units
-XQ4 qn vrn emitb vss npn13G2 Nx=1       ; 0.5 mA, two tail units
+XQ1 hn dp emita vss npn13G2 Nx=1        ; 0.5 mA, two tail units
+XQ2 hp vrp emita vss npn13G2 Nx=1       ; 0.5 mA, two tail units
+XQ3 hp dn emitb vss npn13G2 Nx=1        ; 0.5 mA, two tail units
+XQ4 hn vrn emitb vss npn13G2 Nx=1       ; 0.5 mA, two tail units
 
 * regeneration pair
-XQ5 qn qp emitr vss npn13G2 Nx=1        ; 1 mA while holding
-XQ6 qp qn emitr vss npn13G2 Nx=1        ; 1 mA while holding
+XQ5 hn hp emitr vss npn13G2 Nx=1        ; 1 mA while holding
+XQ6 hp hn emitr vss npn13G2 Nx=1        ; 1 mA while holding
 
 * clock pairs
 XQ7 emita ckp taila vss npn13G2 Nx=1    ; 0.5 mA, two tail units
@@ -23,12 +23,23 @@ XQ8 emitr ckn taila vss npn13G2 Nx=1    ; 0.5 mA, two tail units
 XQ9 emitb ckp tailb vss npn13G2 Nx=1    ; 0.5 mA, two tail units
 XQ10 emitr ckn tailb vss npn13G2 Nx=1   ; 0.5 mA, two tail units
 
+* output buffer
+* The latch decides on hp and hn, which carry only the buffer's bases. The slave latch and the tap
+* pair on qp and qn had tripled the latch's time constants, and the slave's data pair kicked the
+* latch towards its previous decision when it opened (slicer notes).
+XRop vcc qp vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+XRon vcc qn vss rppd w=2u l=1.66u      ; 250 ohm, 250 mV at four tail units
+XQop qn hp emito vss npn13G2 Nx=1       ; 1 mA fully switched
+XQon qp hn emito vss npn13G2 Nx=1       ; 1 mA fully switched
+XQ13 emito vbt taileo vss npn13G2 Nx=1 m=4  ; four tail units
+XR13 taileo foot vss rppd w=1u l=1.28u m=4   ; 400 ohm tail unit
+
 * tails
 XQ11 taila vbt tailea vss npn13G2 Nx=1 m=2  ; two tail units
 XR11 tailea foot vss rppd w=1u l=1.28u m=2   ; 400 ohm tail unit
 XQ12 tailb vbt taileb vss npn13G2 Nx=1 m=2  ; two tail units
 XR12 taileb foot vss rppd w=1u l=1.28u m=2   ; 400 ohm tail unit
-XMf foot footgate vss vss sg13_lv_nmos w=80u l=0.13u as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; foot, 20 um a unit, lifted to vdd in idle
+XMf foot footgate vss vss sg13_lv_nmos w=160u l=0.13u as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; foot of eight units, 20 um a unit, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u      ; 260 kohm
 XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
