@@ -252,7 +252,11 @@ xc = round(dac_right / 2, 1)
 ROW_D, ROW_C, ROW_B, ROW_A, ROW_TOP = 145.0, 151.5, 163.5, 177.5, 189.5
 CH_BC = {"taila": 156.1, "tailb": 157.3, "ckp": 158.5, "ckn": 159.3}
 CH_AB = {"emitr": 167.9, "emita": 169.3, "emitb": 170.3, "dp": 171.5, "dn": 172.3}
-CH_A = {"qp": 182.9, "vrp": 184.3, "vrn": 185.1, "qn": 186.5}
+CH_A = {"hp": 182.9, "vrp": 184.3, "vrn": 185.1, "hn": 186.5}
+# qn runs left of the centre and qp right of it, on one track under the latch channel
+OUT_TRACK = 180.6
+EMITO_TRACK = 154.6
+TAILEO_LINK = 148.6
 VCC_TRACK = 205.5
 
 
@@ -271,6 +275,8 @@ q8 = npn(xc - P, ROW_B)
 q10 = npn(xc + P, ROW_B, mirror=True)
 q9 = npn(xc + 2 * P, ROW_B, mirror=True)
 qcn = npn(xc + 3 * P, ROW_B, mirror=True)
+qop = npn(xc - 4 * P, ROW_B)
+qon = npn(xc + 4 * P, ROW_B, mirror=True)
 
 # row C and D: tails over their emitter resistors
 tails = {}
@@ -289,12 +295,27 @@ for side in ("a", "b"):
         stack(x, y, "Metal3", "Metal4", 2)
     hwire("Metal4", min(first[0], second[0]), max(first[0], second[0]), y, 0.6)
 
+# buffer tails outside the latch tails, their emitters joined on one line
+buffer_tails = []
+for offset, mirror in ((-5 * P, False), (-4 * P, False), (4 * P, True), (5 * P, True)):
+    device = npn(xc + offset, ROW_C, mirror=mirror)
+    degeneration = resistor("rppd", xc + offset - 0.5, ROW_D, 1.0, 1.28)
+    stack(*degeneration["high"], "Metal1", "Metal3", 2)
+    vwire("Metal3", xc + offset, degeneration["high"][1], ROW_C, 0.6)
+    stack(*degeneration["low"], "Metal1", "Metal3", 2)
+    stack(xc + offset, TAILEO_LINK, "Metal3", "Metal4", 2)
+    core_tracks["foot"].append(degeneration["low"])
+    buffer_tails.append(device)
+hwire("Metal4", xc - 5 * P, xc + 5 * P, TAILEO_LINK, 0.6)
+
 # top row: loads, ladder resistors and reference capacitors
 load_p = resistor("rppd", xc - 10.0, ROW_TOP, 2.0, 1.66)
 load_n = resistor("rppd", xc + 8.0, ROW_TOP, 2.0, 1.66)
+output_n = resistor("rppd", xc - 20.0, ROW_TOP, 2.0, 1.66)
+output_p = resistor("rppd", xc + 18.0, ROW_TOP, 2.0, 1.66)
 ladder_p = resistor("rhigh", xc - 27.0, ROW_TOP, 2.0, 2.15)
 ladder_n = resistor("rhigh", xc + 25.0, ROW_TOP, 2.0, 2.15)
-for device in (load_p, load_n, ladder_p, ladder_n):
+for device in (load_p, load_n, output_p, output_n, ladder_p, ladder_n):
     for end in ("low", "high"):
         stack(*device[end], "Metal1", "Metal3", 2)
 capacitors = {}
@@ -313,11 +334,15 @@ for net, x in (("vrp", xc - 42.0), ("vrn", xc + 32.0)):
 
 # core wiring
 # Currents are up to 1 mA in the latch (regeneration emitters, loads) and 1.25 mA in each supply.
-connect("qp", [q2["C"], q3["C"], q6["C"], q5["B"], load_p["low"]], CH_A["qp"], 1.0, 0.6)
-connect("qn", [q1["C"], q4["C"], q5["C"], q6["B"], load_n["low"]], CH_A["qn"], 1.0, 0.6)
+connect("hp", [q2["C"], q3["C"], q6["C"], q5["B"], qop["B"], load_p["low"]], CH_A["hp"], 1.0, 0.6)
+connect("hn", [q1["C"], q4["C"], q5["C"], q6["B"], qon["B"], load_n["low"]], CH_A["hn"], 1.0, 0.6)
+connect("qn", [qop["C"], output_n["low"]], OUT_TRACK, 1.0, 0.6)
+connect("qp", [qon["C"], output_p["low"]], OUT_TRACK, 1.0, 0.6)
+connect("emito", [qop["E"], qon["E"]] + [device["C"] for device in buffer_tails], EMITO_TRACK, 1.0, 1.0, 2)
 connect("vrp", [q2["B"], qcp["C"], ladder_p["low"]], CH_A["vrp"], reach=[capacitors["vrp"]])
 connect("vrn", [q4["B"], qcn["C"], ladder_n["low"]], CH_A["vrn"], reach=[capacitors["vrn"]])
-connect("vcc", [load_p["high"], load_n["high"], ladder_p["high"], ladder_n["high"]], VCC_TRACK, 2.0, 1.0, 2,
+connect("vcc", [load_p["high"], load_n["high"], output_p["high"], output_n["high"], ladder_p["high"], ladder_n["high"]],
+        VCC_TRACK, 2.0, 1.0, 2,
         reach=[capacitors["vrp"], capacitors["vrn"]])
 connect("emita", [q1["E"], q2["E"], q7["C"]], CH_AB["emita"], 0.6, 0.6, 2)
 connect("emitb", [q3["E"], q4["E"], q9["C"]], CH_AB["emitb"], 0.6, 0.6, 2)
@@ -331,7 +356,7 @@ connect("tailb", [q9["E"], q10["E"], tails["b1"]["C"], tails["b2"]["C"]], CH_BC[
 core_tracks["sinkp"].append(qcp["E"])
 core_tracks["sinkn"].append(qcn["E"])
 core_tracks["cascb"] += [qcp["B"], qcn["B"]]
-core_tracks["vbt"] += [tails[name]["B"] for name in tails]
+core_tracks["vbt"] += [tails[name]["B"] for name in tails] + [device["B"] for device in buffer_tails]
 
 # supplies and bias lines between the dac and the core
 vcc_riser = xc - 50.0
@@ -388,18 +413,19 @@ vss_riser = inverter_left - 1.0
 stack(vss_riser, INV_N - 1.7, "Metal1", "Metal3", 2)
 rect("Metal1", vss_riser - 0.5, INV_N - 2.2, inverter_left, INV_N - 1.2)
 core_tracks["vss"].append((vss_riser, INV_N - 1.7))
-# tail foot: eight 10 um fingers of XMf left of the dac, XRfu, and the two inverters of its gate
+# tail foot: eight 20 um fingers of XMf left of the dac, XRfu, and the two inverters of its gate
 FOOT_X = -32.0
+FOOT_FINGER = 20
 foot_drains = []
 for k in range(8):
     x = FOOT_X + 2.2 * k
-    gates["footgate"].append(nmos_switch(x, SWITCH_Y, 10))
+    gates["footgate"].append(nmos_switch(x, SWITCH_Y, FOOT_FINGER))
     rect("Metal1", x - 0.6, VSS_RAIL[1] - 0.1, x - 0.4, SWITCH_Y + 0.2)
-    rect("Metal1", x + 0.58, SWITCH_Y + 9.9, x + 0.74, SWITCH_Y + 11.2)
+    rect("Metal1", x + 0.58, SWITCH_Y + FOOT_FINGER - 0.1, x + 0.74, SWITCH_Y + FOOT_FINGER + 1.2)
     foot_drains.append(x + 0.66)
 for x in (FOOT_X - 1.0, FOOT_X + 8.0, FOOT_X + 17.0):
     ptap(x, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
-foot_y = SWITCH_Y + 11.2
+foot_y = SWITCH_Y + FOOT_FINGER + 1.2
 foot_riser = FOOT_X - 2.0
 rect("Metal1", foot_riser - 0.5, foot_y - 0.5, foot_drains[-1] + 0.08, foot_y + 0.5)
 stack(foot_riser, foot_y, "Metal1", "Metal3", 2)
@@ -468,7 +494,7 @@ for net, points in gates.items():
 ports = {
     "dp": (q1["B"][0] - 3.0, CH_AB["dp"]), "dn": (q3["B"][0] + 3.0, CH_AB["dn"]),
     "ckp": (q7["B"][0], CH_BC["ckp"]), "ckn": (q8["B"][0], CH_BC["ckn"]),
-    "qp": (load_p["low"][0], CH_A["qp"]), "qn": (load_n["low"][0], CH_A["qn"]),
+    "qp": (output_p["low"][0], OUT_TRACK), "qn": (output_n["low"][0], OUT_TRACK),
 }
 for bit in range(6):
     ports[f"offset{bit}"] = (inverter_x[6 + bit] + 0.405, gate_track[f"offset{bit}"])
