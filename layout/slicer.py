@@ -253,7 +253,7 @@ ROW_D, ROW_C, ROW_B, ROW_A, ROW_TOP = 145.0, 151.5, 163.5, 177.5, 189.5
 CH_BC = {"taila": 156.1, "tailb": 157.3, "ckp": 158.5, "ckn": 159.3}
 CH_AB = {"emitr": 167.9, "emita": 169.3, "emitb": 170.3, "dp": 171.5, "dn": 172.3}
 CH_A = {"hp": 182.9, "vrp": 184.3, "vrn": 185.1, "hn": 186.5}
-# qn runs left of the centre and qp right of it, on one track under the latch channel
+# qn left of the centre and qp right of it, each a short stub under its load
 OUT_TRACK = 180.6
 EMITO_TRACK = 154.6
 TAILEO_LINK = 148.6
@@ -311,8 +311,9 @@ hwire("Metal4", xc - 5 * P, xc + 5 * P, TAILEO_LINK, 0.6)
 # top row: loads, ladder resistors and reference capacitors
 load_p = resistor("rppd", xc - 10.0, ROW_TOP, 2.0, 1.66)
 load_n = resistor("rppd", xc + 8.0, ROW_TOP, 2.0, 1.66)
-output_n = resistor("rppd", xc - 20.0, ROW_TOP, 2.0, 1.66)
-output_p = resistor("rppd", xc + 18.0, ROW_TOP, 2.0, 1.66)
+# output loads above the buffer collectors, so that no output track runs beside hp or hn
+output_n = resistor("rppd", xc - 30.5, ROW_TOP, 2.0, 1.66)
+output_p = resistor("rppd", xc + 28.5, ROW_TOP, 2.0, 1.66)
 ladder_p = resistor("rhigh", xc - 27.0, ROW_TOP, 2.0, 2.15)
 ladder_n = resistor("rhigh", xc + 25.0, ROW_TOP, 2.0, 2.15)
 for device in (load_p, load_n, output_p, output_n, ladder_p, ladder_n):
