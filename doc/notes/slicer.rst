@@ -1,8 +1,9 @@
 DFE slicer
 ==========
 
-``slicer`` is the HBT CML latch that decides each half-rate bit at the summer output. The same cell
-is the data slicer (level code 0) and the error slicer. Its input stage is a differential
+``slicer`` is the HBT CML latch that decides each half-rate bit at the summer output, with a CML
+buffer that drives its outputs. The same cell is the data slicer (level code 0) and the error
+slicer. Its input stage is a differential
 difference pair, so the reference level and the offset trim are applied as a DC voltage on a second
 input and the threshold is exact for any reference up to 252 mV.
 
@@ -27,6 +28,12 @@ output crosses zero where ``dp - dn = vrp - vrn``. At that point both pairs are 
 slicer keeps its full sensitivity at a 252 mV reference. Injecting current at the latch output
 cannot do this, because an undegenerated pair has no gain left 100 mV away from balance. The
 regeneration pair takes the full 1 mA while ``ckp`` is low, and the loads are 250 ohm rppd.
+
+The latch decides on its inner nodes ``hp`` and ``hn``, which carry nothing but the latch devices
+and the bases of the output buffer. The buffer is a pair of npn13G2 on four tail units (1 mA) with
+250 ohm loads, so ``qp`` and ``qn`` keep their levels (vcc and vcc - 0.25 V). The slave latch, the
+summer's tap pair and the output wiring load only the buffer. The buffer's tails share the foot,
+which is 160 um for its eight units.
 
 ``vrp`` and ``vrn`` hang from 1.6 kohm rhigh resistors with MIM capacitors to vcc. The DAC bits
 steer their current through two cascodes into one leg or the other, so the ladder current and its
@@ -56,7 +63,7 @@ The cells run far below the tail unit's current density, so their current carrie
 and the steps move with temperature (about -10 percent at -40 C and +11 percent at 105 C). The
 model takes the steps from the slicer testbench at each corner.
 
-Both tails end their emitter resistors on one LV NMOS foot of 80 um (20 um a unit), whose gate is
+The tails end their emitter resistors on one LV NMOS foot of 160 um (20 um a unit), whose gate is
 ``vbt`` buffered to vdd level, with a 260 kohm rhigh pull-up to vdd. The cascode bias device XQcb
 shares that foot. In idle the foot is off and lifted to vdd, which holds the tails and XQcb below
 vce_max. The DAC and fixed
@@ -66,6 +73,9 @@ code 63 gives 260.9 mV against 254.1 mV, ``dfe_slicer``, typical), and in idle t
 
 Results
 -------
+
+The figures of the slicer with its output buffer are under Resolution and setup, Decision memory
+and Limits. The rest of this section is the slicer before the buffer.
 
 Schematic (transistor) simulation, testbench ``dfe_slicer``: 8 GHz clock through 50 ohm with 15 ps
 edges, input through 190 ohm at vcc - 0.2 V, outputs loaded by a ``cml_latch``, a summer's tap pair
@@ -105,7 +115,7 @@ Layout
 ``layout/slicer.py`` draws the cell from the kit's KLayout PCells (npn13G2, rhigh, rppd, cap_cmim,
 the LV MOS devices, ptap1 and ntap1) and wires it itself. ``make layout`` runs it and writes
 ``build/gds/slicer.gds``, and ``layout/slicer.py --png`` also writes ``doc/layout_slicer.png``. The
-cell is 447 um x 280 um (125,120 um2).
+cell covers 101,750 um2 (``slicer.area_um2``). The picture is of the cell before the output buffer.
 
 .. image:: ../layout_slicer.png
 
@@ -113,18 +123,21 @@ The DAC fills the lower part as a row of 27 columns, each with its HBTs at the t
 resistor below them and its switch at the bottom. The set and clear cells of every bit stand side by
 side, and the cascode bias column is at the left end. The 24 code lines, vdd and the foot gate run
 in a channel under the switches, with the code inverters at its left. The tail foot (XMf, drawn as
-eight 10 um fingers) and its pull-up XRfu stand left of the DAC, and the two inverters that drive
+eight 20 um fingers) and its pull-up XRfu stand left of the DAC, and the two inverters that drive
 the foot gate from vbt sit left of the code inverters. XQfn stands in two columns of three devices,
 and the second shares the resistor and switch of the first. The idle pull-ups of ``emita``,
 ``emitb`` and ``emitr`` (200 um of rhigh each, in four 50 um pieces) stand above the core. The latch
 core sits above the middle of the DAC and is mirrored about its centre line, so every device of one
 half has its counterpart at the same distance on the other side. Its rows are, from the top: loads,
 ladder resistors and the two 0.15 pF MIM capacitors, the input and regeneration pairs (Q2 Q1 Q5 | Q6
-Q3 Q4), the ladder cascodes and clock pairs (Qcp Q7 Q8 | Q10 Q9 Qcn) and the tails over their
-emitter resistors. The regeneration pair is at the centre, and each input pair and each clock pair
-is adjacent. The outputs ``qp`` and ``qn`` run on Metal4 in the channel above the input pairs, 3.6
-um apart, and ``ckp`` and ``ckn`` run side by side under the clock pairs. The ``qn`` track lies
-above the reference tracks and ``qp`` below them, so ``qn`` carries 0.6 fF more wiring. Ports are
+Q3 Q4), the buffer pair, ladder cascodes and clock pairs (Qop Qcp Q7 Q8 | Q10 Q9 Qcn Qon) and the
+tails over their emitter resistors, with the four buffer tails outside the latch tails and their
+emitters joined on one Metal4 line. The regeneration pair is at the centre, and each input pair and
+each clock pair is adjacent. The latch nodes ``hp`` and ``hn`` run on Metal4 in the channel above
+the input pairs, 3.6 um apart, and ``ckp`` and ``ckn`` run side by side under the clock pairs. The
+``hn`` track lies above the reference tracks and ``hp`` below them. The buffer's loads stand in the
+top row above its collectors, so ``qn`` (left) and ``qp`` (right) are short stubs that run beside
+no latch node. Ports are
 labelled on Metal4 in the top cell. Devices connect through Metal3 verticals to Metal4 tracks, and
 the bias lines of the DAC and of the core have tracks of their own, joined left of the DAC.
 
@@ -136,21 +149,28 @@ other latch branches (0.5 mA) 0.6 um, the supplies (1.25 mA) 2.0 um, and the DAC
 (below 0.25 mA) 0.3 um.
 
 ``signoff run signoff/slicer.toml`` finds no violation of the kit's DRC deck (density and antenna
-rules are not run) and an LVS match of 149 devices and 22 ports. The extraction gives 2271 fF of
+rules are not run) and an LVS match of 148 devices and 22 ports (149 before the buffer, whose
+parallel tails merge). The extraction gives 2152 fF (2271 fF before the buffer) of
 wiring capacitance in all (``slicer.wiring_fF``), which replaces the estimated wire loads that the
 schematic carried until it matched. Most of it is on the long DAC lines (vbt 213 fF, ``sinkp`` 133
 fF, ``sinkn`` 142 fF, ``cascb`` 46 fF) and the foot (71 fF), which carry static currents. On the
 latch nodes it is larger than the estimates:
 
-======================  =========  =========
-Net                     estimate   extracted
-======================  =========  =========
-qp, qn (fF)             4          8.0, 8.7
-emita, emitb (fF)       2          7.4, 7.1
-emitr (fF)              2          8.4
-taila, tailb (fF)       2          4.4, 4.7
-vrp, vrn (fF)           3          8.8, 8.7
-======================  =========  =========
+======================  =========  ===================  ===================
+Net                     estimate   extracted, before    extracted, buffer
+======================  =========  ===================  ===================
+qp, qn (fF)             4          8.0, 8.7             3.1, 3.1
+hp, hn (fF)                                             10.2, 11.2
+emito, taileo (fF)                                      11.9, 12.6
+emita, emitb (fF)       2          7.4, 7.1             3.8, 3.7
+emitr (fF)              2          8.4                  5.4
+taila, tailb (fF)       2          4.4, 4.7             5.3, 5.1
+vrp, vrn (fF)           3          8.8, 8.7             9.3, 9.3
+======================  =========  ===================  ===================
+
+The buffer figures count coupling capacitance once on each of its two nets, from the netlist that
+``signoff run signoff/slicer.toml`` extracted. The idle pull-ups of the emitter nodes are not in
+the drawing any more, which is why ``emita``, ``emitb`` and ``emitr`` carry less than before.
 
 The row ``slicer_clock_to_output`` of ``signoff/slicer.toml`` is the clock-to-output of the
 ``slicer_clk_q`` testbench: the closing clock crossing to half the held output swing for a +-35 mV
@@ -163,6 +183,8 @@ Clock-to-output, worse edge (ps)             typical  slow     cold     fast
 ===========================================  =======  =======  =======  =======
 Schematic, no wire loads                     17.6     32.8     19.3     9.7
 Extracted layout                             22.1     38.5     25.2     12.0
+Schematic, output buffer                     11.3     20.6     11.6     -4.0
+Extracted, output buffer (the built cell)    15.6     29.4     16.3     8.5
 ===========================================  =======  =======  =======  =======
 
 The lane at typical, with the extracted slicer (drawn before the idle pull-ups) in all four slicer
@@ -200,11 +222,101 @@ Failures met in the drawing:
   ``qp`` and ``qn`` ran 1.2 um wide and 0.4 um apart for 34 um and coupled 4.5 fF. Moving the
   ``vrp`` and ``vrn`` tracks between them and narrowing them to 1.0 um brought it to 21.3 ps.
 
+Resolution and setup
+--------------------
+
+The row ``slicer_resolution`` of ``signoff/slicer.toml`` runs the deck ``slicer_resolution`` on the
+extracted slicer with the loads of ``slicer_clk_q``. Cycles 1 and 2 sample +150 and -150 mV, and
+the smaller of their outputs 50 ps after the closing crossing is the held swing. Cycles 3 to 6
+sample +25, -25, +25 and -25 mV, each stepped half a UI before the closing edge (15 ps steps, 90
+percent point 25.3 ps before it) right after 150 mV of the other sign and after an own decision of
+the other sign. ``resolution_share`` is the smallest output of own sign 50 ps after the closing
+crossing over the held swing, and must be at least 0.5. From cycle 7 the same pairs of steps come
+with the 90 percent point 38 ps before the closing edge, then 2 ps later each pair, down to 2 ps.
+The setup of each sense is the shortest time from the 90 percent point to the measured closing
+crossing for which that step and every earlier one decided right; 40 ps means none did. The whole
+deck is one 5.74 ns transient.
+
+==================================  ============  ============  ============  ============
+Figure                              typical       slow          cold          fast
+==================================  ============  ============  ============  ============
+resolution_share, extracted         1.02          0.87          1.03          1.01
+resolution_share, schematic         1.01          1.00          1.01          1.01
+Held swing, extracted (mV)          256           251           246           262
+Setup +25 / -25 mV, extracted (ps)  17.1 / 13.1   21.2 / 17.2   19.1 / 15.1   13.0 / 11.0
+Setup +25 / -25 mV, schematic (ps)  10.9 / 8.9    13.0 / 13.0   12.9 / 10.9   8.9 / 6.9
+==================================  ============  ============  ============  ============
+
+The extracted figures come from ``signoff run signoff/slicer.toml`` and the schematic ones from
+``signoff sim signoff/slicer.toml slicer_resolution --corner typical,slow,cold,fast
+--schematic``. Before the buffer the schematic at slow gave 0.12, with setups of 25.0 and 15.0 ps
+(the same deck on a private copy of the old netlist): the +25 mV bit ended its hold phase at 30 mV
+of 243 mV, and the lane's extracted slicer run at slow had ended a +35 mV bit at -17.8 mV. The
+latch's outputs carried the slave latch, the tap pair and the wiring, which at slow set a track time
+constant of about 18 ps and a regeneration time constant of about 15 ps, so a small bit after a
+large one had barely crossed zero at the closing edge. Without those loads the old latch gave 14.6
+ps of clock-to-output at slow instead of 35.6 ps (schematic). The buffer keeps them off the latch.
+
+Decision memory
+---------------
+
+The deck ``slicer_memory`` (stretch row ``slicer_decision_memory``, target 3 mV) drives the slicer
+with the loads of ``slicer_clk_q`` and a staircase of 0.5 mV a cycle, stepped at each opening edge,
+from -12 to +12 mV and back, at 8 GHz with the lane's clock levels. The clocked threshold after a
+zero is the mean of the last level decided zero and the first decided one on the way up, the one
+after a one the same on the way down, and the spread is the first less the second (input referred,
+mV at the summer output). One run is a 13.4 ns transient of about 40 CPU s.
+
+The node that carries the memory was found on private copies of the schematic at typical, each
+with one change, in the same deck:
+
+==================================================  ==========  ==========  ==========
+Copy (schematic, typical, before the buffer)        after a 0   after a 1   spread
+==================================================  ==========  ==========  ==========
+Slicer as it was                                    8.75        -4.25       13.0
+No self-heating in the regeneration pair            6.75        -4.25       11.0
+No self-heating in the 12 latch HBTs                7.25        -3.75       11.0
+vrp and vrn held by ideal sources                   7.75        -3.25       11.0
+dp and dn driven through 0.01 ohm                   8.75        -3.75       12.5
+Regeneration bases 0.2 V below the outputs (ideal)  9.25        -4.25       13.5
+No tap pair                                         9.25        -4.75       14.0
+No 10 fF output wire loads                          9.25        -4.25       13.5
+No slave latch                                      4.25        0.25        4.0
+No loads at all                                     4.25        0.25        4.0
+Output buffer (the built circuit)                   4.25        0.25        4.0
+==================================================  ==========  ==========  ==========
+
+Only taking the slave latch off the outputs collapses the spread. The slave opens at the master's
+closing edge. Its outputs still hold the previous decision and start to move as its data pair
+turns on, and their step couples through the data pair's base-collector capacitance into the
+master's outputs, towards the previous decision, at the instant the master decides. Self-heating of
+the regeneration pair (thermal time constant about 5 ns in the model) adds about 2 mV. The output
+buffer takes the slave's input off the latch nodes.
+
+==========================================  ============  ============  ============  ============
+Memory, after a 0 / after a 1, spread (mV)  typical       slow          cold          fast
+==========================================  ============  ============  ============  ============
+Extracted, with the buffer                  5.75 / -0.25  5.75 / -1.75  7.25 / 0.75   6.25 / 0.75
+                                            6.0           7.5           6.5           5.5
+Schematic, with the buffer                  4.25 / 0.25   3.25 / -1.75  5.75 / 1.75   4.75 / 0.75
+                                            4.0           5.0           4.0           4.0
+==========================================  ============  ============  ============  ============
+
+The extracted figures come from ``signoff run signoff/slicer.toml`` and the schematic ones from
+``signoff sim signoff/slicer.toml slicer_memory --corner typical,slow,cold,fast --schematic``. The
+extraction keeps 1.5 to 2.5 mV more than the schematic, which fits the 10 to 11 fF of wiring on
+``hp`` and ``hn`` if the memory that is left is the latch's lean towards its previous decision at
+the closing edge, which shrinks with the latch's time constants; that was not tested. Before the
+buffer the extracted cell was not run in this deck. The 3 mV target is not met.
+
 Limits
 ------
 
-The slicer takes 1.2 mA against a plan of 0.75 mA. The 1 mA latch is needed for the output to
-follow a 16 Gb/s input during the transparent phase, and the ladder takes 0.25 mA.
+The slicer takes 2.36 mA at typical (2.19 mA at slow) against 1.33 mA (1.26 mA) before the output
+buffer and a plan of 0.75 mA, read as the mean vcc current of the clocked ``slicer_clk_q`` schematic
+from 300 to 800 ps. The 1 mA latch is needed for the output to follow a 16 Gb/s input during the
+transparent phase, the buffer takes 1 mA and the ladder 0.25 mA. At 2.375 to 2.625 V the buffer adds
+about 2.5 mW a slicer, 10 mW for the four slicers of the slice.
 
 Clock-to-output at the slow corner exceeds the 22 ps share of the loop that the plan gives it. The
 loop still closes, because the tap settles faster than its 20 ps share (see the DFE loop note), and
@@ -225,6 +337,8 @@ Four units, 250 ohm, extracted (the built cell)         23.8      38.7   81     
 3: eight units, 125 ohm, as 2, schematic                10.9      21.2   248        2.18
 4: ten units, 100 ohm, as 2, schematic                            19.2   249        2.64
 4 drawn and extracted                                   12.4      23.5   245        2.63
+5: four units, 250 ohm, four-unit buffer, schematic     11.3      20.6   253        2.19
+5 drawn and extracted (the built cell)                  15.6      29.4   248        2.19
 ======================================================  ========  =====  =========  ==========
 
 The drawn ten-unit latch gave 12.4, 23.5, 12.8 and 7.2 ps at typical, slow, cold and fast on its
@@ -239,6 +353,30 @@ forward bias at slow from 0.29 to 0.34 V, and does not reduce the decision memor
 input that overturns a held decision of the other sign is 18 mV against 16 mV in the model bench's
 slicer run at typical, and margin_voltage reads 59.8 against 61.8 mV). The four-unit latch is
 therefore kept, and the row stands in ``signoff/pending`` with the ten-unit figure as the best.
+
+The fifth attempt is the built cell: the four-unit latch with an output buffer of four units
+(``signoff sim signoff/slicer.toml slicer_clk_q --schematic``, and ``signoff run
+signoff/slicer.toml`` for the extraction). Its extraction gives 15.6, 29.4, 16.3 and 8.5 ps at
+typical, slow, cold and fast, so the row still misses at slow by 7.4 ps. The schematic gives 11.3,
+20.6, 11.6 and -4.0 ps. At fast the schematic's output passes half its swing 4 ps before the closing
+crossing, because the buffer amplifies the 35 mV bit while the latch tracks, so that figure would fail
+the row's lone maximum by its sign; the extraction's falling edge at fast reads 1.6 ps for the same
+reason. Most of the gap at slow is the wiring on ``hp`` and ``hn``: the slow extraction with the
+capacitors of those two nets removed gives 21.8 ps, and with none 20.7 ps (both on a private copy of
+the run's netlist). A first drawing ran the output tracks beside ``hp`` and ``hn``, whose coupling
+to the inverted output (1.1 fF) acts as a Miller capacitance across the buffer; it gave 30.9 ps at
+slow, and moving the output loads above the buffer collectors brought it to 29.4 ps. Narrower
+``hp`` and ``hn`` tracks where they carry no load current, and the buffer pair nearer the centre, are
+the next steps.
+
+Running base-collector forward bias in ``slicer_resolution`` at slow (schematic, largest over the
+run): regeneration pair 0.26 V and hold-side clock pair 0.22 V (0.25 and 0.22 V before the buffer),
+track-side clock pair 0.29 V, output buffer 0.27 V. These lie within 0.3 V, but the bench's clock
+is ideal: the slice's soa bench at slow (``signoff sim signoff/medrx.toml soa --corner slow
+--schematic``, before the buffer) reads the hold-side clock pairs (collector ``emitr``) at 0.34 V
+and the track-side ones at up to 0.43 V with the clock of the clock buffer. The hold-side figure is
+set by the clock's high level against ``emitr``, one Vbe below the latch's high level, which the
+buffer does not move; it was not measured in the slice after the change.
 
 The setup is 12 to 22 ps against the 10 ps of the plan. While transparent, the slicer follows its
 input through its 250 ohm loads, so a change at the input must come about two output time
