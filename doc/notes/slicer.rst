@@ -389,7 +389,7 @@ At the slow corner the held output reaches only 164 to 181 mV differential 49 ps
 edge, so the slave latch and the tap pair see a slow, small decision where a small bit follows a
 large bit of the other sign.
 
-The clocked slicer keeps a memory of its previous decision. In a transient of the slicer alone at
+Before the output buffer, the clocked slicer kept a memory of its previous decision (see Decision memory for the cause). In a transient of the slicer alone at
 typical (static input through 190 ohm, 8 GHz clock at the lane's levels), the clocked threshold lay
 4 to 5 mV above the held-transparent threshold after a zero and 5 to 6 mV below it after a one, at
 level codes 0 and 30 alike. At the closing crossing the output still leans about 4 mV (differential)
