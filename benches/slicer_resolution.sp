@@ -11,9 +11,9 @@ Vccsl vccsl 0 {vcc}
 * tail bias from the bias block
 Xbias vdd vbt vcc vdd 0 bias
 
-* 8 GHz clock at latch clock levels, 15 ps edges through 50 ohm, closing edges at 55 ps + n 125 ps
-Vckp ckps 0 pulse({vcc-0.75} {vcc-1.0} 47.5p 15p 15p 47.5p 125p)
-Vckn ckns 0 pulse({vcc-1.0} {vcc-0.75} 47.5p 15p 15p 47.5p 125p)
+* 8 GHz clock at latch clock levels, 20 ps edges from 20 to 80 percent as the lane bench clock, through 50 ohm, closing edges at 55 ps + n 125 ps
+Vckp ckps 0 pulse({vcc-0.75} {vcc-1.0} 38.375p 33.25p 33.25p 29.25p 125p)
+Vckn ckns 0 pulse({vcc-1.0} {vcc-0.75} 38.375p 33.25p 33.25p 29.25p 125p)
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 

@@ -28,8 +28,12 @@ offset_mv_per_code         rise of a slicer's threshold, an offset code         
 threshold_zero_mv          data slicer threshold at codes 0 (half an offset step)      dfe_dc
 error_threshold_zero_mv    error slicer threshold at codes 0                           dfe_dc
 tap_delay_s, tap_rise_s    closing edge to half the tap step at the other summer's     slicer
-                           output, and its 10 to 90 percent rise
-clock_to_output_s          closing edge to the zero crossing of the slicer output      slicer
+                           output within the hold phase, and its 10 to 90 percent rise
+clock_to_output_s          closing edge to the output's first crossing of half its     slicer
+                           held value within the hold phase, worse sense
+setup_s                    shortest time from a 25 mV step after 150 mV of the other   slicer
+                           sign to the closing edge that is decided right, with every
+                           earlier step
 sensitivity_mv             smallest input that overturns a held decision of the other  slicer (model)
                            sign to half the swing within the hold phase
 aperture_s                 spread of input step times that leave the decision short    slicer

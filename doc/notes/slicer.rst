@@ -260,7 +260,7 @@ ps of clock-to-output at slow instead of 35.6 ps (schematic). The buffer keeps t
 Decision memory
 ---------------
 
-The deck ``slicer_memory`` (stretch row ``slicer_decision_memory``, target 3 mV) drives the slicer
+The deck ``slicer_memory`` (row ``slicer_decision_memory``, at most 3 mV) drives the slicer
 with the loads of ``slicer_clk_q`` and a staircase of 0.5 mV a cycle, stepped at each opening edge,
 from -12 to +12 mV and back, at 8 GHz with the lane's clock levels. The clocked threshold after a
 zero is the mean of the last level decided zero and the first decided one on the way up, the one
