@@ -1,7 +1,7 @@
 * slicer decision memory: clocked thresholds after a zero and after a one from a slow staircase
 .include circuits/bias.spice
 .include circuits/cml_latch.spice
-.include circuits/summer.spice
+.include benches/summer_loads.spice
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -76,6 +76,11 @@ Rsinp sin sinp 50
 Rsinn sin sinn 50
 Xsum sinp sinn qp qn sump sumn hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbt vcc vdd 0 summer
+XCwsp sump 0 cparasitic c=6f
+XCwsn sumn 0 cparasitic c=6f
+* the other path's data and error slicers on the summer output
+Xloadd sump sumn vbt vcc 0 slicer_inputs
+Xloade sump sumn vbt vcc 0 slicer_inputs
 
 .control
 tran 1p 13.36n

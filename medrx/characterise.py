@@ -578,19 +578,19 @@ def slicer_pattern(sensitivity=True):
     """Cycles of the slicer transient: (kind, value, input at the closing edge, step time or None).
 
     An input with no step time moves during the hold phase of the cycle before. The timing cycles
-    step from a large input of the other sign to a small one half a UI before the closing edge,
-    as data does, the aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at the given
-    offset from it, and the setup cycles from a large input of the other sign to SETUP_INPUT at the
-    given offset.
+    alternate in sign, as data bits of one path do, and each moves to a large input of the other
+    sign (the other path's bit) in the hold phase before it and steps to its own small one half a
+    UI before the closing edge. The aperture cycles step from -APERTURE_INPUT to +APERTURE_INPUT at
+    the given offset from the edge, and the setup cycles move as the timing cycles do and step to
+    SETUP_INPUT at the given offset.
 
     Without sensitivity two guard cycles stand in for the sensitivity cycles: the first one's input,
     which the last timing cycle's tap and output windows reach into, and the last one's, which
     sets the decision that the first aperture cycle starts from.
     """
-    cycles = []
+    cycles = [("swing", 1, LARGE_INPUT, None), ("swing", -1, -LARGE_INPUT, None)]
     for _ in range(2):
-        cycles += [("swing", -1, -LARGE_INPUT, None), ("timing", 1, TIMING_INPUT, -UI / 2),
-                   ("swing", 1, LARGE_INPUT, None), ("timing", -1, -TIMING_INPUT, -UI / 2)]
+        cycles += [("timing", 1, TIMING_INPUT, -UI / 2), ("timing", -1, -TIMING_INPUT, -UI / 2)]
     if sensitivity:
         for amplitude in SENSITIVITY_INPUTS:
             cycles += [("sensitivity", amplitude, amplitude, None), ("sensitivity", -amplitude, -amplitude, None)]
@@ -626,7 +626,7 @@ def slicer_deck(output, first_closing, half, sensitivity=True):
         if kind == "aperture":
             input_times += [move, move + edge, closing + offset - edge / 2, closing + offset + edge / 2]
             input_levels += [input_levels[-1], -value, -value, value]
-        elif kind == "setup":
+        elif kind in ("setup", "timing"):
             large = -LARGE_INPUT * np.sign(value)
             input_times += [move, move + edge, closing + offset - edge / 2, closing + offset + edge / 2]
             input_levels += [input_levels[-1], large, large, value]
@@ -694,38 +694,41 @@ def slicer_timing(folder, sensitivity=True):
     the slicer's sensitivity."""
     first = float(stimulus.on_grid(3 * UI))
     deck, cycles = slicer_deck("slicer.txt", first, UI, sensitivity)
-    cpu = run_ngspice(deck, folder, "slicer")
+    try:
+        cpu = run_ngspice(deck, folder, "slicer")
+    except RuntimeError:
+        # with the slicer's output buffer the fast corner's gmin stepping failed where a first
+        # direct Newton solve converged; the other corners start with gmin stepping as before
+        cpu = run_ngspice(deck.replace(" noopiter", ""), folder, "slicer_newton")
     waves = read_waves(Path(folder) / "slicer.txt")
     figures = slicer_figures(waves["time"], waves["clock"], waves["q"], waves["tap"], cycles, UI, sensitivity)
     return figures | {"cpu": cpu}
 
 
-TIMING_FROM = 0.4 * UI   # a timing cycle's output crossing is sought from this long before its closing edge
-
-
-def first_crossing(t, v, level, rising, start, end):
-    """The first crossing of level in the given direction within start to end, or None."""
+def last_crossing(t, v, level, rising, start, end):
+    """The last crossing of level in the given direction within start to end, or None."""
     window = (t >= start) & (t <= end)
     found = crossings(t[window], v[window], level, rising=rising)
-    return float(found[0]) if found.size else None
+    return float(found[-1]) if found.size else None
 
 
 def decision_timing(t, q, tap, closing, held, half):
     """Clock to output and the tap's times of one decided cycle, by the slicer testbench's
-    definition: from the closing clock crossing to the output's first crossing of half its held
-    value (held, read within the cycle's own hold phase), sought from TIMING_FROM before the edge
-    to the end of the hold phase. The tap is read likewise, from its level half a UI before the
-    edge to its level at the end of the hold phase, where the output starts to track the next bit.
-    Raises where the output or the tap makes no crossing."""
+    definition: from the closing clock crossing to the output's crossing of half its held value
+    (held, read within the cycle's own hold phase). The output crosses within its own cycle, from
+    the opening edge half a UI before the closing edge to the end of the hold phase, and the last
+    crossing there counts, so a slicer that passes half its swing while still transparent reads
+    a negative delay, and the next bit's track phase is never read. The tap is read likewise,
+    from its level at the opening edge to its level at the end of the hold phase. Raises where the
+    output or the tap makes no crossing."""
     rising = held > 0
-    output = first_crossing(t, q, held / 2, rising, closing - TIMING_FROM, closing + half)
+    output = last_crossing(t, q, held / 2, rising, closing - half, closing + half)
     if output is None:
-        raise ValueError(f"the slicer output does not reach half its held {1e3 * held:.1f} mV within its hold phase")
+        raise ValueError(f"the slicer output does not reach half its held {1e3 * held:.1f} mV within its cycle")
     before, after = np.interp([closing - half, closing + half], t, tap)
     times = []
     for share in (0.1, 0.5, 0.9):
-        when = first_crossing(t, tap, before + share * (after - before), after > before, closing - TIMING_FROM,
-                              closing + half)
+        when = last_crossing(t, tap, before + share * (after - before), after > before, closing - half, closing + half)
         if when is None:
             raise ValueError("the loading summer's tap does not follow the slicer within the cycle")
         times.append(when)

@@ -266,8 +266,8 @@ def latch_waves(delay=20e-12, width=16e-12, tap_lag=6e-12, early_next=False, und
             held.append(0.25 * np.sign(level))
     q = np.full(t.size, -0.25)
     previous = -0.25
-    for n, value in enumerate(held):
-        late = delay if not (early_next and n > 0 and cycles[n - 1][0] == "timing") else -40e-12
+    for n, (value, (kind, *_)) in enumerate(zip(held, cycles)):
+        late = -40e-12 if early_next and n > 0 and cycles[n - 1][0] == "timing" and kind != "timing" else delay
         start, end = closings[n] + late - 0.75 * width, closings[n] + late + 0.25 * width
         ramp = np.clip((t - start) / (end - start), 0.0, 1.0)
         q = np.where(t >= start, previous + (value - previous) * ramp, q)
@@ -331,3 +331,9 @@ def test_slicer_setup_beyond_the_sweep_fails():
     cycles, held = setup_cycles(60e-12, 10e-12)
     with pytest.raises(ValueError, match="undecided"):
         characterise.slicer_setup(cycles, held, 0.25)
+
+
+def test_slicer_figures_read_a_decision_made_while_transparent_as_negative():
+    t, clock, q, tap, cycles = latch_waves(delay=-10e-12)
+    figures = characterise.slicer_figures(t, clock, q, tap, cycles, characterise.UI, sensitivity=False)
+    assert figures["clock_to_output_s"] == pytest.approx(-10e-12, abs=0.2e-12)
