@@ -298,6 +298,30 @@ The reference step is taken between codes 0 and 8. The DAC is linear enough for 
 typical corner the steps taken between codes 32 and 63, 8 and 40, and 4 and 20 agreed to 0.01
 percent.
 
+Slicer timing. The slicer run reads every decision within its own cycle, from the opening edge
+half a UI before the closing edge to the end of the hold phase, by the slicer testbench's
+definition: the closing clock crossing to the output's last crossing of half its held value there.
+A timing bit whose output at the end of its hold phase is not at least half the swing, of its own
+sign, fails the run, and so does a setup step at the earliest offset. Its timing bits alternate
+in sign after the other path's 150 mV bit, as data does. Before this the run took the last zero
+crossing in a window that reached into the next cycle's track phase, and printed -2.9, 71.7, 2.1
+and -8.4 ps. The model bench and the slicer testbench, both on the extracted slicer with its output
+buffer, the lane bench clock's edges and the drawn summer as load (``signoff sim signoff/medrx.toml
+model --corner typical,slow,cold,fast``, ``signoff run signoff/slicer.toml``):
+
+=====================================  ========  ========  ========  ========
+Clock-to-output, worse sense (ps)      typical   slow      cold      fast
+=====================================  ========  ========  ========  ========
+Model bench, slicer run                18.9      32.1      20.2      11.3
+Slicer testbench (``slicer_clk_q``)    16.2      28.6      17.1      8.0
+Setup of a 25 mV bit, model bench      19.25     25.25     21.25     15.25
+=====================================  ========  ========  ========  ========
+
+They stay 2.7 to 3.5 ps apart. In the slicer run the rising bit takes 6 to 7 ps longer than the
+falling one, against 1 to 2 ps in the testbench. A 15 ps input edge, a 0.2 ps time step, the tap
+summer's loads, and the other path's bit arriving 31 instead of 21 ps after the closing edge each
+moved the slicer run's figure by 0.7 ps or less (slow), so the cause is not found yet.
+
 Slicer sensitivity. A latch held in one state needs a clearly larger input to overturn than its
 offset suggests. Its output starts the transparent phase at the full held swing and does not cross
 zero within the half period for a small input, so the latch regenerates back to the old decision.

@@ -257,6 +257,32 @@ constant of about 18 ps and a regeneration time constant of about 15 ps, so a sm
 large one had barely crossed zero at the closing edge. Without those loads the old latch gave 14.6
 ps of clock-to-output at slow instead of 35.6 ps (schematic). The buffer keeps them off the latch.
 
+Bench clock and loads
+---------------------
+
+The three slicer decks of ``signoff/slicer.toml`` now run with the lane bench clock's edges (20 ps
+from 20 to 80 percent, a 33.25 ps ramp) instead of 15 ps ramps, since the clock buffer delivers
+22.4 ps (20 to 80 percent, 596 mV differential) at the slicers in the lane at typical (the lane's
+clock run, ``signoff sim signoff/medrx.toml lane --corner typical``). The configuration also holds
+the drawn summer, so the tap pair on the slicer output is the extracted one, and that summer's
+outputs carry the other path's two slicer input stages, as in the lane. The faster clock had given
+the slicer about 3 ps at slow. The extracted figures with the buffer, from ``signoff run
+signoff/slicer.toml``:
+
+==========================================  ========  ========  ========  ========
+Figure (extracted)                          typical   slow      cold      fast
+==========================================  ========  ========  ========  ========
+Clock-to-output, rising / falling (ps)      16.2      28.6      17.1      8.0
+                                            15.3      27.4      15.3      6.0
+resolution_share                            1.02      0.89      1.02      1.01
+Setup +25 / -25 mV (ps)                     15.5      19.6      17.5      11.5
+                                            13.5      17.5      13.5      9.5
+Held swing (mV)                             262       247       252       267
+Memory, after a 0 / after a 1 (mV)          5.75      5.75      7.25      6.25
+                                            -0.25     -2.25     0.75      0.25
+Memory spread (mV)                          6.0       8.0       6.5       6.0
+==========================================  ========  ========  ========  ========
+
 Decision memory
 ---------------
 
