@@ -6,66 +6,66 @@ cml_to_cmos, cmos_clocks and cmos_demux8 on a PRBS7 at 2 Gb/s
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* Every supply ramps from zero in 300 ps and the run starts from the all-zero state, as the lane
+* does, because ngspice finds no operating point of the bias block with the converters at several
+* corners. The stimulus and every check start 6 ns later, once vbt has settled.
+.param start=6n
+vcc vcc 0 pwl(0 0 300p {vcc})
+vdd vdd 0 pwl(0 0 300p {vdd})
 vdddemux vdd vddd 0
 vddclocks vdd vddc 0
 
-* tail bias, 0.25 mA a unit
-ibias vcc vbt 250u
-xqref vbt vbt refemitter 0 npn13G2 Nx=1
-xrref refemitter reffoot 0 rppd w=1u l=1.28u
-xmref reffoot vdd 0 0 sg13_lv_nmos w=20u l=0.13u
-xrrefu vdd reffoot 0 rhigh w=0.5u l=100u
+* tail bias line from the bias block
+xbias vdd vbt vcc vdd 0 bias
 
-* PRBS7 from all ones, bit k centred at 0.45 ns + 0.5 ns k
-vdatap sdp 0 pwl(0 {vcc-0.25} 3.185n {vcc-0.25} 3.215n {vcc} 3.685n {vcc} 3.715n {vcc-0.25} 
-+ 6.185n {vcc-0.25} 6.215n {vcc} 7.185n {vcc} 7.215n {vcc-0.25} 9.185n {vcc-0.25} 9.215n {vcc} 
-+ 9.685n {vcc} 9.715n {vcc-0.25} 10.185n {vcc-0.25} 10.215n {vcc} 10.685n {vcc} 10.715n {vcc-0.25} 
-+ 12.185n {vcc-0.25} 12.215n {vcc} 14.185n {vcc} 14.215n {vcc-0.25} 15.185n {vcc-0.25} 15.215n {vcc} 
-+ 15.685n {vcc} 15.715n {vcc-0.25} 17.185n {vcc-0.25} 17.215n {vcc} 17.685n {vcc} 17.715n {vcc-0.25} 
-+ 18.185n {vcc-0.25} 18.215n {vcc} 19.185n {vcc} 19.215n {vcc-0.25} 20.185n {vcc-0.25} 20.215n {vcc} 
-+ 21.685n {vcc} 21.715n {vcc-0.25} 22.185n {vcc-0.25} 22.215n {vcc} 22.685n {vcc} 22.715n {vcc-0.25} 
-+ 23.185n {vcc-0.25} 23.215n {vcc} 23.685n {vcc} 23.715n {vcc-0.25} 24.685n {vcc-0.25} 24.715n {vcc} 
-+ 27.185n {vcc} 27.215n {vcc-0.25} 27.685n {vcc-0.25} 27.715n {vcc} 28.185n {vcc} 28.215n {vcc-0.25} 
-+ 30.185n {vcc-0.25} 30.215n {vcc} 31.685n {vcc} 31.715n {vcc-0.25} 33.185n {vcc-0.25} 33.215n {vcc} 
-+ 33.685n {vcc} 33.715n {vcc-0.25} 34.685n {vcc-0.25} 34.715n {vcc} 35.185n {vcc} 35.215n {vcc-0.25} 
-+ 36.185n {vcc-0.25} 36.215n {vcc} 37.185n {vcc} 37.215n {vcc-0.25} 37.685n {vcc-0.25} 37.715n {vcc} 
-+ 38.685n {vcc} 38.715n {vcc-0.25} 39.185n {vcc-0.25} 39.215n {vcc} 39.685n {vcc} 39.715n {vcc-0.25} 
-+ 40.185n {vcc-0.25} 40.215n {vcc} 41.185n {vcc} 41.215n {vcc-0.25} 41.685n {vcc-0.25} 41.715n {vcc} 
-+ 43.685n {vcc} 43.715n {vcc-0.25} 44.185n {vcc-0.25} 44.215n {vcc} 45.185n {vcc} 45.215n {vcc-0.25} 
-+ 46.685n {vcc-0.25} 46.715n {vcc} 47.685n {vcc} 47.715n {vcc-0.25} 48.185n {vcc-0.25} 48.215n {vcc} 
-+ 48.685n {vcc} 48.715n {vcc-0.25} 49.685n {vcc-0.25} 49.715n {vcc})
-vdatan sdn 0 pwl(0 {vcc} 3.185n {vcc} 3.215n {vcc-0.25} 3.685n {vcc-0.25} 3.715n {vcc} 
-+ 6.185n {vcc} 6.215n {vcc-0.25} 7.185n {vcc-0.25} 7.215n {vcc} 9.185n {vcc} 9.215n {vcc-0.25} 
-+ 9.685n {vcc-0.25} 9.715n {vcc} 10.185n {vcc} 10.215n {vcc-0.25} 10.685n {vcc-0.25} 10.715n {vcc} 
-+ 12.185n {vcc} 12.215n {vcc-0.25} 14.185n {vcc-0.25} 14.215n {vcc} 15.185n {vcc} 15.215n {vcc-0.25} 
-+ 15.685n {vcc-0.25} 15.715n {vcc} 17.185n {vcc} 17.215n {vcc-0.25} 17.685n {vcc-0.25} 17.715n {vcc} 
-+ 18.185n {vcc} 18.215n {vcc-0.25} 19.185n {vcc-0.25} 19.215n {vcc} 20.185n {vcc} 20.215n {vcc-0.25} 
-+ 21.685n {vcc-0.25} 21.715n {vcc} 22.185n {vcc} 22.215n {vcc-0.25} 22.685n {vcc-0.25} 22.715n {vcc} 
-+ 23.185n {vcc} 23.215n {vcc-0.25} 23.685n {vcc-0.25} 23.715n {vcc} 24.685n {vcc} 24.715n {vcc-0.25} 
-+ 27.185n {vcc-0.25} 27.215n {vcc} 27.685n {vcc} 27.715n {vcc-0.25} 28.185n {vcc-0.25} 28.215n {vcc} 
-+ 30.185n {vcc} 30.215n {vcc-0.25} 31.685n {vcc-0.25} 31.715n {vcc} 33.185n {vcc} 33.215n {vcc-0.25} 
-+ 33.685n {vcc-0.25} 33.715n {vcc} 34.685n {vcc} 34.715n {vcc-0.25} 35.185n {vcc-0.25} 35.215n {vcc} 
-+ 36.185n {vcc} 36.215n {vcc-0.25} 37.185n {vcc-0.25} 37.215n {vcc} 37.685n {vcc} 37.715n {vcc-0.25} 
-+ 38.685n {vcc-0.25} 38.715n {vcc} 39.185n {vcc} 39.215n {vcc-0.25} 39.685n {vcc-0.25} 39.715n {vcc} 
-+ 40.185n {vcc} 40.215n {vcc-0.25} 41.185n {vcc-0.25} 41.215n {vcc} 41.685n {vcc} 41.715n {vcc-0.25} 
-+ 43.685n {vcc-0.25} 43.715n {vcc} 44.185n {vcc} 44.215n {vcc-0.25} 45.185n {vcc-0.25} 45.215n {vcc} 
-+ 46.685n {vcc} 46.715n {vcc-0.25} 47.685n {vcc-0.25} 47.715n {vcc} 48.185n {vcc} 48.215n {vcc-0.25} 
-+ 48.685n {vcc-0.25} 48.715n {vcc} 49.685n {vcc} 49.715n {vcc-0.25})
+* PRBS7 from all ones, bit k centred at 0.45 ns + 0.5 ns k after the start, referred to vcc
+vdatap sdp vcc pwl(0 -0.25 3.185n -0.25 3.215n 0 3.685n 0 3.715n -0.25 
++ 6.185n -0.25 6.215n 0 7.185n 0 7.215n -0.25 9.185n -0.25 9.215n 0 
++ 9.685n 0 9.715n -0.25 10.185n -0.25 10.215n 0 10.685n 0 10.715n -0.25 
++ 12.185n -0.25 12.215n 0 14.185n 0 14.215n -0.25 15.185n -0.25 15.215n 0 
++ 15.685n 0 15.715n -0.25 17.185n -0.25 17.215n 0 17.685n 0 17.715n -0.25 
++ 18.185n -0.25 18.215n 0 19.185n 0 19.215n -0.25 20.185n -0.25 20.215n 0 
++ 21.685n 0 21.715n -0.25 22.185n -0.25 22.215n 0 22.685n 0 22.715n -0.25 
++ 23.185n -0.25 23.215n 0 23.685n 0 23.715n -0.25 24.685n -0.25 24.715n 0 
++ 27.185n 0 27.215n -0.25 27.685n -0.25 27.715n 0 28.185n 0 28.215n -0.25 
++ 30.185n -0.25 30.215n 0 31.685n 0 31.715n -0.25 33.185n -0.25 33.215n 0 
++ 33.685n 0 33.715n -0.25 34.685n -0.25 34.715n 0 35.185n 0 35.215n -0.25 
++ 36.185n -0.25 36.215n 0 37.185n 0 37.215n -0.25 37.685n -0.25 37.715n 0 
++ 38.685n 0 38.715n -0.25 39.185n -0.25 39.215n 0 39.685n 0 39.715n -0.25 
++ 40.185n -0.25 40.215n 0 41.185n 0 41.215n -0.25 41.685n -0.25 41.715n 0 
++ 43.685n 0 43.715n -0.25 44.185n -0.25 44.215n 0 45.185n 0 45.215n -0.25 
++ 46.685n -0.25 46.715n 0 47.685n 0 47.715n -0.25 48.185n -0.25 48.215n 0 
++ 48.685n 0 48.715n -0.25 49.685n -0.25 49.715n 0) td={start}
+vdatan sdn vcc pwl(0 0 3.185n 0 3.215n -0.25 3.685n -0.25 3.715n 0 
++ 6.185n 0 6.215n -0.25 7.185n -0.25 7.215n 0 9.185n 0 9.215n -0.25 
++ 9.685n -0.25 9.715n 0 10.185n 0 10.215n -0.25 10.685n -0.25 10.715n 0 
++ 12.185n 0 12.215n -0.25 14.185n -0.25 14.215n 0 15.185n 0 15.215n -0.25 
++ 15.685n -0.25 15.715n 0 17.185n 0 17.215n -0.25 17.685n -0.25 17.715n 0 
++ 18.185n 0 18.215n -0.25 19.185n -0.25 19.215n 0 20.185n 0 20.215n -0.25 
++ 21.685n -0.25 21.715n 0 22.185n 0 22.215n -0.25 22.685n -0.25 22.715n 0 
++ 23.185n 0 23.215n -0.25 23.685n -0.25 23.715n 0 24.685n 0 24.715n -0.25 
++ 27.185n -0.25 27.215n 0 27.685n 0 27.715n -0.25 28.185n -0.25 28.215n 0 
++ 30.185n 0 30.215n -0.25 31.685n -0.25 31.715n 0 33.185n 0 33.215n -0.25 
++ 33.685n -0.25 33.715n 0 34.685n 0 34.715n -0.25 35.185n -0.25 35.215n 0 
++ 36.185n 0 36.215n -0.25 37.185n -0.25 37.215n 0 37.685n 0 37.715n -0.25 
++ 38.685n -0.25 38.715n 0 39.185n 0 39.215n -0.25 39.685n -0.25 39.715n 0 
++ 40.185n 0 40.215n -0.25 41.185n -0.25 41.215n 0 41.685n 0 41.715n -0.25 
++ 43.685n -0.25 43.715n 0 44.185n 0 44.215n -0.25 45.185n -0.25 45.215n 0 
++ 46.685n 0 46.715n -0.25 47.685n -0.25 47.715n 0 48.185n 0 48.215n -0.25 
++ 48.685n -0.25 48.715n 0 49.685n 0 49.715n -0.25) td={start}
 rdatap sdp dp 50
 rdatan sdn dn 50
 xdata dp dn d vbt vcc vdd 0 cml_to_cmos
 
 * 1 GHz CML clock, rising at the centre of every even bit
-vclockp scp 0 pulse({vcc-1.0} {vcc-0.75} 0.435n 30p 30p 470p 1n)
-vclockn scn 0 pulse({vcc-0.75} {vcc-1.0} 0.435n 30p 30p 470p 1n)
+vclockp scp vcc pulse(-1.0 -0.75 {start+0.435n} 30p 30p 470p 1n)
+vclockn scn vcc pulse(-0.75 -1.0 {start+0.435n} 30p 30p 470p 1n)
 rclockp scp cp 50
 rclockn scn cn 50
 xclock cp cn ck1g vbt vcc vdd 0 cml_to_cmos
 
-* reset released with the CML clock edge at 4.45 ns
-vreset reset_n 0 pwl(0 0 4.44n 0 4.46n {vdd})
+* reset released with the CML clock edge 4.45 ns after the start
+vreset reset_n 0 pwl(0 0 4.44n 0 4.46n {vdd}) td={start}
 
 * clocks and the 1:8
 xclocks ck1g ck500 ck250 reset_n vddc 0 cmos_clocks
@@ -105,31 +105,38 @@ xcq7 q7 0 cparasitic c=6f
 * factorization about sixtyfold. A 1 Tohm shunt on every node restores the speed and moves no
 * node by more than picoamperes.
 .option rshunt=1e12
-.tran 10p 38n
+.tran 10p {start+38n} uic
 
 .control
 run
-let half = 0.5*v(vdd)[0]
+* times from the start of the stimulus, as .param start
+let start = 6e-9
+let supply = vecmax(v(vdd))
+let half = 0.5*supply
 
 * latency: q0 rises with word 2, whose first bit (bit 30) is centred at 15.45 ns
-meas tran word2 when v(q0)=$&half rise=1 td=21n
-let latency_first_ns = (word2-15.45e-9)*1e9
-let latency_last_ns = (word2-18.95e-9)*1e9
-meas tran vdd_demux_avg avg i(vdddemux) from=22.45n to=34.45n
-meas tran vdd_clocks_avg avg i(vddclocks) from=22.45n to=34.45n
-let demux_uw = vdd_demux_avg*v(vdd)[0]*1e6
-let clocks_uw = vdd_clocks_avg*v(vdd)[0]*1e6
+let after = start + 21e-9
+let from = start + 22.45e-9
+let to = start + 34.45e-9
+meas tran word2 when v(q0)=$&half rise=1 td=$&after
+let latency_first_ns = (word2-start-15.45e-9)*1e9
+let latency_last_ns = (word2-start-18.95e-9)*1e9
+meas tran vdd_demux_avg avg i(vdddemux) from=$&from to=$&to
+meas tran vdd_clocks_avg avg i(vddclocks) from=$&from to=$&to
+let demux_uw = vdd_demux_avg*supply*1e6
+let clocks_uw = vdd_clocks_avg*supply*1e6
 print latency_first_ns latency_last_ns demux_uw clocks_uw
 
 * bit check
 linearize time v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 * word w carries bits 14 + 8 w to 21 + 8 w, read 2.5 ns after the CML edge that updates it
 compose expected values 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1
-let half = 0.5*v(vdd)[0]
+let start = 6e-9
+let half = 0.5*vecmax(v(vdd))
 let errors = 0
 let w = 0
 while w < 6
-  let index = floor((16.95e-9 + 4e-9*w)/(time[1]-time[0]))
+  let index = floor((start + 16.95e-9 + 4e-9*w)/(time[1]-time[0]))
   let errors = errors + abs((v(q0)[index]  gt half) - expected[8*w])
   let errors = errors + abs((v(q1)[index]  gt half) - expected[8*w+1])
   let errors = errors + abs((v(q2)[index]  gt half) - expected[8*w+2])
@@ -146,7 +153,7 @@ let bits = 8*w
 let misaligned = 0
 let w = 0
 while w < 6
-  let index = floor((16.95e-9 + 4e-9*w)/(time[1]-time[0]))
+  let index = floor((start + 16.95e-9 + 4e-9*w)/(time[1]-time[0]))
   let misaligned = misaligned + abs((v(q0)[index] gt half) - expected[8*w+1])
   let misaligned = misaligned + abs((v(q7)[index] gt half) - expected[8*w+8])
   let w = w + 1
