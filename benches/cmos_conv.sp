@@ -37,7 +37,7 @@ vclockp scp vcc pulse(-1.0 -0.75 {start+0.2n} 30p 30p 470p 1n)
 vclockn scn vcc pulse(-0.75 -1.0 {start+0.2n} 30p 30p 470p 1n)
 rclockp scp cp 50
 rclockn scn cn 50
-xclock cp cn outc vbt vccc vddc 0 cml_to_cmos
+xclock cp cn outc vbt vccc vddc 0 cml_to_cmos series=5.33u
 
 * data levels with long runs, 0000000101111111010 repeated
 vrunp srp vcc pwl(0 -0.25 3.5n -0.25 3.53n 0 4n 0 4.03n -0.25 4.5n -0.25 4.53n 0

@@ -62,7 +62,7 @@ vclockp scp vcc pulse(-1.0 -0.75 {start+0.435n} 30p 30p 470p 1n)
 vclockn scn vcc pulse(-0.75 -1.0 {start+0.435n} 30p 30p 470p 1n)
 rclockp scp cp 50
 rclockn scn cn 50
-xclock cp cn ck1g vbt vcc vdd 0 cml_to_cmos
+xclock cp cn ck1g vbt vcc vdd 0 cml_to_cmos series=5.33u
 
 * reset released with the CML clock edge 4.45 ns after the start
 vreset reset_n 0 pwl(0 0 4.44n 0 4.46n {vdd}) td={start}

@@ -229,7 +229,7 @@ IDLE_PARTS = {
                  "Xdiv2e c4ip c4in c2ep c2en c2eqp c2eqn reset_n vbt vcc vdd vss cml_divider drive=3\n"
                  "Xdiv2o c4qp c4qn c2op c2on c2oqp c2oqn reset_n vbt vcc vdd vss cml_divider drive=3\n"
                  "Xdiv1 c2ep c2en c1p c1n c1qp c1qn reset_n vbt vcc vdd vss cml_divider drive=2\n"
-                 "Xc1g c1p c1n ck1g vbt vcc vdd vss cml_to_cmos", {"c8p": 1000, "c8n": 1000}),
+                 "Xc1g c1p c1n ck1g vbt vcc vdd vss cml_to_cmos series=5.33u", {"c8p": 1000, "c8n": 1000}),
     "demux4": ("Xdemuxe dep den eep een c4ip c4in c2ep c2en e0 e1 e2 e3 erre vbt vcc vdd vss demux4",
                {"dep": 330, "den": 330, "eep": 330, "een": 330, "c4ip": 1000, "c4in": 1000, "c2ep": 1000, "c2en": 1000}),
 }

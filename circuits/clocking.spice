@@ -19,5 +19,5 @@ Xwc2op c2op vss cparasitic c=30f
 Xwc2on c2on vss cparasitic c=30f
 
 * 1 GHz to cmos through the data converter cell, so clock and data track
-Xc1g c1p c1n ck1g vbt vcc vdd vss cml_to_cmos
+Xc1g c1p c1n ck1g vbt vcc vdd vss cml_to_cmos series=5.33u   ; 1.44 kohm, clock levels sit 0.75 V lower
 .ends clocking

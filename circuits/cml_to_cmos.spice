@@ -1,5 +1,5 @@
 * cml_to_cmos
-.subckt cml_to_cmos inp inn out vbt vcc vdd vss
+.subckt cml_to_cmos inp inn out vbt vcc vdd vss series=12.96u
 
 * input pair
 * The pair takes the inputs directly so that data levels and latch clock levels leave the same
@@ -12,7 +12,7 @@ XRloadp top collp vss rppd w=1u l=9.46u              ; 2.5 kohm, 160 mV swing
 XQinp colln inp emitter vss npn13G2 Nx=1             ; smallest device, 65 uA
 XQinn collp inn emitter vss npn13G2 Nx=1             ; smallest device, 65 uA
 XCemitter emitter vss cap_cmim w=5u l=5u             ; 38 fF, holds the emitters through input crossings to cut the vce peak
-XRseries emitter tail vss rppd w=1u l=5.33u          ; 1.44 kohm, 90 mV keeps the tail under 1.6 V with a data-level input
+XRseries emitter tail vss rppd w=1u l={series}      ; 3.4 kohm keeps the tail under 1.6 V at data levels, 1.44 kohm (5.33u) at clock levels
 XQtail tail vbt tailemitter vss npn13G2 Nx=1         ; quarter of a tail unit
 XRtail tailemitter foot vss rppd w=1u l=8.29u        ; 2.2 kohm, a quarter unit with the lower vbe at that current
 XMfoot foot footgate vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 20 um a unit, lifted to vdd in idle
@@ -35,13 +35,18 @@ XRlowern gaten vss vss rhigh w=0.5u l=13.34u         ; 43.5 kohm, divider ratio 
 XCuppern shiftn gaten cap_cmim w=3.6u l=3.6u         ; 20 fF, compensates the divider against the gate load
 
 * nmos pair with mirror load
+* The tail is mirrored from a pmos diode of the mirror's size, 6 kohm and the nmos diode in series
+* across vdd, so its current follows the mirror over process, resistor corner and temperature. A
+* resistor alone set the duty cycle by the res corner (41 to 61 percent at the crossed corners).
 XMpairp amp gatep source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; switches on 100 mV
 XMpairn mirror gaten source vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; switches on 100 mV
 XMmirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; short channel keeps the mirror pole fast
 XMcopy amp mirror vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; equal to the mirror
-XMtail source bias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; about 100 uA, eight times the reference
+XMtail source bias vss vss sg13_lv_nmos w=4.7u l=0.5u as=1.6p ad=1.6p ps=10.08u pd=10.08u        ; about 130 uA, 9.4 times the reference
 XMbias bias bias vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; reference diode
-XRbias vdd bias vss rhigh w=0.5u l=13.2u                                                         ; 43 kohm, about 13 uA reference
+XMreference reference reference supply vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the mirror's size
+XRreference reference bias vss rppd w=1u l=23.1u                                                  ; 6 kohm, takes up part of a vdd step
+XMsupply supply idle vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; reference off in idle
 
 * idle
 * With vbt at vss the inputs are equal and amp would sit mid-rail, so the NMOS tail is turned off
@@ -75,6 +80,8 @@ XCsource source vss cparasitic c=2f
 XCmirror mirror vss cparasitic c=2f
 XCamp amp vss cparasitic c=2f
 XCbias bias vss cparasitic c=2f
+XCreference reference vss cparasitic c=2f
+XCsupply supply vss cparasitic c=2f
 XCmiddle middle vss cparasitic c=2f
 XCsecond second vss cparasitic c=2f
 XCidle idle vss cparasitic c=2f
