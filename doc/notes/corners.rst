@@ -211,66 +211,86 @@ phase.
 CMOS
 ~~~~
 
-Testbench ``cmos_conv``. Its ``vbt`` comes from a fixed 250 uA into one tail unit, which does not
-follow 1/rppd as the bias block does (see Testbench failures).
+Testbench ``cmos_conv``, with ``vbt`` from the bias block and the converter's MOS-tracking tail
+reference and 3.4 kohm data series resistor (converter note). Every column is from this
+configuration, made with ``signoff sim benches/crossed.toml cmos_conv --corner CORNERS -j 2``;
+the CPU time is ngspice's for each run.
 
 =======================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
 Figure                                   typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive
 =======================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
-Data delay (ps)                          327      435   450   251   378        276       256       425           300
-Clock delay (ps)                         362      485   495   276   417        310       287       473           328
-Data duty (%)                            48.0     52.1  52.7  46.0  48.5       47.6      43.8      67.0          41.5
-Clock duty (%)                           47.9     52.1  52.8  46.0  48.5       47.7      43.7      67.8          41.4
-Pattern spread (ps)                      34       23    32    55    36         31        68        178           99
-Pair Vce, clock levels (V)               1.49     1.40  1.56  1.57  1.56       1.40      1.40      1.42          1.55
-Tail Vce, data levels (V)                1.49     1.41  1.29  1.58  1.54       1.46      1.70      1.43          1.55
-Pair b-c forward bias, data levels (V)   0.26     0.29  0.26  0.24  0.26       0.26      0.26      0.26          0.26
-Tail b-c forward bias, clock levels (V)  0.06     0.07  0.33  0.03  0.08       0.01      -0.24     0.05          0.05
-CPU time (s)                             -        -     -     -     76         57        64        57            70
+Data delay (ps)                          320      449   494   233   383        267       243       408           271
+Clock delay (ps)                         357      501   541   258   422        300       273       456           298
+Data duty (%)                            49.7     49.6  50.5  50.4  49.3       48.8      49.9      49.2          50.9
+Clock duty (%)                           49.6     49.5  50.5  50.4  49.3       48.9      50.0      49.1          50.9
+Pattern spread (ps)                      17       25    45    10    32         18        6         26            12
+Pair Vce, clock levels (V)               1.49     1.41  1.57  1.56  1.56       1.40      1.40      1.42          1.55
+Tail Vce, data levels (V)                1.35     1.28  1.18  1.43  1.43       1.29      1.53      1.26          1.44
+Pair b-c forward bias, data levels (V)   0.27     0.28  0.25  0.26  0.25       0.29      0.29      0.29          0.25
+Tail b-c forward bias, clock levels (V)  0.08     0.07  0.32  0.07  0.08       0.05      -0.20     0.10          0.05
+vdd current (uA)                         203      147   116   293   172        241       324       147           283
+vbt (mV)                                 935      872   994   988   996        859       860       884           979
+CPU time (s)                             17       16    16    17    18         17        18        20            18
 =======================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
 
-Testbench ``cmos_demux``, 48 bits compared at each corner.
+Before the mend, with the fixed 250 uA ``vbt`` of the old testbench (same command):
 
-=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
-Figure                                 typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive
-=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
-Errors in 48 bits                      0        0     0     0     0          0         0         0             0
-Reads disagreeing one bit late, of 12  7        7     7     7     7          7         7         7             7
-Latency, b0 (ns)                       8.25     8.72  8.72  7.91  8.37       8.09      7.96      8.59          8.00
-cmos_demux8 power (uW)                 239      215   214   266   263        220       272       203           279
-CPU time (s)                           -        -     -     -     152        76        89        89            107
-=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Figure                     typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive  skew_sf  skew_fs
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Data duty (%)              48.0     52.3  52.8  46.0  48.5       47.8      43.8      68.7          41.5          50.9     48.0
+Clock duty (%)             47.9     52.3  52.8  46.0  48.5       47.9      43.7      69.7          41.4          51.7     47.5
+Pattern spread (ps)        34       26    33    55    36         30        68        195           99            18       42
+Tail Vce, data levels (V)  1.48     1.40  1.28  1.58  1.53       1.45      1.70      1.43          1.55          1.30     1.55
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
 
-At the skewed MOS corners:
+Before the mend, on the bias block (same command):
 
-Testbench ``cmos_conv``.
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Figure                     typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive  skew_sf  skew_fs
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Data duty (%)              47.9     53.9  54.1  45.9  49.1       47.1      43.8      60.7          41.2          51.0     47.9
+Clock duty (%)             47.8     54.0  54.2  45.9  49.1       47.2      43.7      61.0          41.1          51.7     47.4
+Pattern spread (ps)        35       42    47    54    34         36        67        114           104           18       43
+Tail Vce, data levels (V)  1.48     1.41  1.30  1.55  1.55       1.42      1.67      1.40          1.56          1.30     1.55
+CPU time (s)               23       22    26    24    23         25        22        25            81            23       22
+=========================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+
+The fast_passive run of the last table took 81 s while other simulations shared the machine.
+
+Testbench ``cmos_demux``, 48 bits compared at each corner, with ``vbt`` from the bias block and the
+mended converter, made with ``signoff sim benches/crossed.toml cmos_demux --corner CORNERS -j 2``.
+The eleven runs took 233 CPU seconds together (about 21 s each). The latency moved by at most 0.09 ns
+from the old converter with either ``vbt`` (the fast_passive latency was 8.00 ns with the fixed
+``vbt`` and 8.01 ns on the bias block), and the power by at most 1 uW.
+
+=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Figure                                 typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive  skew_sf  skew_fs
+=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+Errors in 48 bits                      0        0     0     0     0          0         0         0             0             0        0
+Reads disagreeing one bit late, of 12  7        7     7     7     7          7         7         7             7             7        7
+Latency, b0 (ns)                       8.23     8.75  8.77  7.87  8.38       8.07      7.92      8.67          7.93          8.34     8.13
+cmos_demux8 power (uW)                 239      215   214   266   263        220       272       204           279           213      265
+=====================================  =======  ====  ====  ====  =========  ========  ========  ============  ============  =======  =======
+
+At the skewed MOS corners, testbench ``cmos_conv`` as above:
 
 =======================================  ====  ====  =======  =======
 Figure                                   cold  fast  skew_sf  skew_fs
 =======================================  ====  ====  =======  =======
-Data delay (ps)                          450   251   360      323
-Clock delay (ps)                         495   276   397      356
-Data duty (%)                            52.7  46.0  50.9     48.0
-Clock duty (%)                           52.8  46.0  51.6     47.5
-Pattern spread (ps)                      32    55    17       42
-Pair Vce, clock levels (V)               1.56  1.57  1.56     1.56
-Tail Vce, data levels (V)                1.29  1.58  1.31     1.56
-Pair b-c forward bias, data levels (V)   0.26  0.24  0.25     0.25
-Tail b-c forward bias, clock levels (V)  0.33  0.03  0.30     0.05
-CPU time (s)                             -     -     66       53
+Data delay (ps)                          494   233   359      316
+Clock delay (ps)                         541   258   396      348
+Data duty (%)                            50.5  50.4  51.0     52.1
+Clock duty (%)                           50.5  50.4  51.7     51.6
+Pattern spread (ps)                      45    10    18       27
+Pair Vce, clock levels (V)               1.57  1.56  1.56     1.56
+Tail Vce, data levels (V)                1.18  1.43  1.18     1.43
+Pair b-c forward bias, data levels (V)   0.25  0.26  0.25     0.26
+Tail b-c forward bias, clock levels (V)  0.32  0.07  0.32     0.07
+vdd current (uA)                         116   293   159      221
+vbt (mV)                                 994   988   989      990
+CPU time (s)                             16    17    17       17
 =======================================  ====  ====  =======  =======
-
-Testbench ``cmos_demux``.
-
-=====================================  ====  ====  =======  =======
-Figure                                 cold  fast  skew_sf  skew_fs
-=====================================  ====  ====  =======  =======
-Errors in 48 bits                      0     0     0        0
-Reads disagreeing one bit late, of 12  7     7     7        7
-Latency, b0 (ns)                       8.72  7.91  8.34     8.16
-cmos_demux8 power (uW)                 214   266   213      265
-CPU time (s)                           -     -     85       112
-=====================================  ====  ====  =======  =======
 
 Circuit failures
 ----------------
@@ -309,40 +329,27 @@ run at the locked corners or at cold_high.
 Converter duty cycle and pattern dependence
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At slow_passive the converter's duty cycle is 67.0 percent and its pattern spread 178 ps
-(``cmos_conv``, slow_passive), against 45 to 55 percent and 23 to 55 ps at the locked corners. In
-a copy of the testbench with ``vbt`` from the bias block (not kept) the figures are 59.9 percent
-and 106 ps, so the circuit fails by itself. At hot_high the duty cycle falls to 43.8 percent in
-both versions, and at fast_passive to 41.5 percent with a spread of 99 ps (fixed ``vbt`` only).
-
-Runs of that copy at the slow corner with only the resistors fast and with only the capacitors
-fast gave 58.7 and 54.4 percent, so the resistor corner is the cause. The NMOS pair's tail is
-mirrored from a 43 kohm rhigh reference on vdd, and rhigh moves by -25 to +25 percent with the
-res corner, independently of the MOS process. The duty cycle moves up with fast resistors on the
-slow process and down with slow resistors on the fast process. The first inverter's
-skew balances the slow rising edge of the mirror output only for the pairings of the locked
-corners. With the reference in rppd of the same value (a copy of the circuit, not kept), the duty
-cycle was 54.0 percent at slow_passive and 48.1 percent at typical, but 36.5 percent at
-hot_high, because the present duty also relies on the temperature coefficient of rhigh.
-
-The proposed mend is a reference that tracks the PMOS mirror rather than a resistor, for example a
-diode-connected PMOS of the mirror's size in series with the NMOS reference diode between vdd and
-vss, so that the tail current and the mirror's rising edge move together over process, resistor
-corner and temperature. A symmetric load (a second mirror that drives the falling edge of the
-output node) would remove the need for the skewed inverter. Neither has been simulated.
+Mended. The converter's duty cycle was 67.0, 43.8 and 41.5 percent at slow_passive, hot_high and
+fast_passive with a pattern spread of up to 178 ps (``cmos_conv`` with the fixed ``vbt``), and
+60.7, 43.8 and 41.2 percent on the bias block. The NMOS pair's tail was mirrored from a 43 kohm
+rhigh reference on vdd, which follows the res corner independently of the MOS process, while the
+edges of the mirror output follow the MOS. The tail is now mirrored from a diode-connected PMOS of
+the mirror's size, 6 kohm of rppd and the NMOS reference diode in series across vdd, so its
+current tracks the pair and the mirror. The duty cycle is 48.8 to 52.1 percent and the pattern
+spread at most 45 ps over all eleven corners. The attempts are in the converter note. The rows
+``converter_duty_data`` and ``converter_duty_clock`` of ``benches/crossed.toml`` hold the three
+corners at 45 to 55 percent.
 
 Converter tail Vce
 ~~~~~~~~~~~~~~~~~~
 
-At hot_high the data converter's tail reaches Vce = 1.70 V (1.68 V with ``vbt`` from the bias
-block), above the 1.6 V limit (``cmos_conv``, hot_high). With a data-level input at vcc the pair's
-emitters sit one Vbe below vcc, and at 105 C with vcc = 2.625 V that Vbe is smallest against the
-highest vcc. The 1.44 kohm series resistor was sized at the locked fast corner (1.58 V). It
-cannot simply grow, because the clock converter's tail sees its largest base-collector forward
-bias at the other end (0.33 V at cold against 0.4 V) and a larger drop would add to it. The
-proposed mend is a parameter for the series resistor, about 3.4 kohm in the data converters
-(another 0.13 V of drop at 65 uA) and 1.44 kohm in the clock converters, whose inputs sit 0.75 V
-lower and leave their tails that much further from the Vce limit. It has not been simulated.
+Mended. At hot_high the data converter's tail reached Vce = 1.70 V (1.67 V on the bias block)
+against 1.6 V, because a data-level input at vcc leaves the emitters one Vbe below vcc, and that
+Vbe is smallest against the highest vcc there. The series resistor between the pair and its tail
+is now the cell parameter ``series``: 3.4 kohm in the data converters and 1.44 kohm in the clock
+converter, whose inputs sit 0.75 V lower. The data tail reaches 1.53 V at hot_high (row
+``converter_tail_vce``), and the clock converter's tail keeps 0.32 V of base-collector forward
+bias at cold and 0.08 V at cold_high against 0.4 V (row ``converter_clock_tail_vbc_cold``).
 
 Margins
 ~~~~~~~
@@ -357,8 +364,7 @@ CTLE largest step                           fast_passive  0.58 dB   0.6 dB  ``ct
 CTLE boost, highest code                    fast_hot      12.17 dB  12 dB   ``ctle``
 DFE loop base-collector forward bias        cold_high     0.39 V    0.4 V   ``dfe_loop``
 Bias block Vce, settled                     fast_passive  1.58 V    1.6 V   ``clk_bias``
-Converter tail Vce, data levels             fast_passive  1.55 V    1.6 V   ``cmos_conv``
-Converter pair base-collector forward bias  hot_high      0.29 V    0.3 V   ``cmos_conv`` with the bias block
+Converter pair base-collector forward bias  hot_high      0.29 V    0.3 V   ``cmos_conv``
 ==========================================  ============  ========  ======  ==================================
 
 Testbench failures
@@ -381,8 +387,12 @@ Testbench failures
   and with Sparse and a 1 Tohm shunt at the fast corner, once the CTLE's gate drivers were added.
   A ``.nodeset`` of vbt at 0.95 V, near its running level, lets every code converge with KLU at
   the four locked corners, with the same return loss and trim codes as before.
-- ``cmos_conv`` and ``cmos_demux`` take ``vbt`` from a fixed 250 uA, so their tail currents stay
-  fixed over the res corner instead of following 1/rppd as in the slice. At slow_passive this
-  accounts for about 7 points of the duty error. The copy with the bias block fails its
-  operating point at cold and cold_high, as ``clk_tree`` did, so the change needs the same
-  power-up start and is not made yet.
+- ``cmos_conv`` and ``cmos_demux`` took ``vbt`` from a fixed 250 uA, so their tail currents stayed
+  fixed over the res corner instead of following 1/rppd as in the slice. With the bias block their
+  operating point failed at cold and cold_high, as ``clk_tree``'s did, and at slow, fast,
+  fast_passive and the skewed corners with a 100 Gohm shunt, while only a ``.nodeset`` of every
+  HBT node of all four converters converged at cold. Both testbenches now take ``vbt`` from the
+  bias block, ramp every supply from zero in 300 ps, start from the all-zero state and start their
+  stimulus and checks 6 ns later, when ``vbt`` is within 1 percent of its final value. The inputs are
+  referred to vcc, so they ramp with it. Each run takes 16 to 20 CPU seconds (``cmos_conv``) and
+  about 21 (``cmos_demux``), against 15 to 20 and 76 to 152 before.
