@@ -137,6 +137,34 @@ are those of before. The margins to the HBT limits stay small (20 mV of base-col
 slow, 35 mV of pair Vce at cold and fast). They come from the 0.75 V between the two input level sets,
 which the pair must span, and no mismatch run has been made on them.
 
+In the slice, schematic with the extracted summer and slicer, ``signoff sim signoff/medrx.toml
+lane --corner typical`` (after ``make layout``) gives the same lane as before the mend. The run
+took 567 CPU seconds by the bench's own cpu_total_s (572 s of user and system time).
+
+==============================  ======  =====
+Figure at typical               before  after
+==============================  ======  =====
+Errors in 127 PRBS7 bits        0       0
+Eye height (mVppd)              209.5   209.5
+Latency (UI)                    296     296
+Energy (pJ/bit)                 9.94    9.95
+==============================  ======  =====
+
+The operating-area rows of the converter, schematic, ``signoff sim signoff/medrx.toml soa --corner
+CORNER``, before (the previous commit) and after; each figure is the largest over every HBT of
+every converter in the slice, running or idle:
+
+===========================================  ===============  ===============  ===============  ===============
+Row                                          typical          slow             cold             fast
+===========================================  ===============  ===============  ===============  ===============
+soa_cml_to_cmos_vce (V), before / after      1.554 / 1.554    1.448 / 1.406    1.578 / 1.578    1.649 / 1.649
+soa_cml_to_cmos_vbc (V), before / after      0.292 / 0.291    0.295 / 0.294    0.357 / 0.357    0.272 / 0.271
+===========================================  ===============  ===============  ===============  ===============
+
+No figure got worse. The largest Vce is the clock converter's input pair at clock levels, which the
+mend leaves alone; at fast it stays over 1.6 V, as listed in ``signoff/pending``. The four runs
+took 64 to 80 CPU seconds each (the bench's own cpu_total_s).
+
 Design failures
 ---------------
 

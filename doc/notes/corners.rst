@@ -214,7 +214,10 @@ CMOS
 Testbench ``cmos_conv``, with ``vbt`` from the bias block and the converter's MOS-tracking tail
 reference and 3.4 kohm data series resistor (converter note). Every column is from this
 configuration, made with ``signoff sim benches/crossed.toml cmos_conv --corner CORNERS -j 2``;
-the CPU time is ngspice's for each run.
+the CPU time is ngspice's for each run. The crossed runs of ``make crossed`` for the two converter
+testbenches (targets ``crossed@cmos_conv@CORNER`` and ``crossed@cmos_demux@CORNER`` at the seven
+crossed corners) gave the same figures, met every row of ``benches/crossed.toml`` and took 20 to
+23 CPU seconds each for ``cmos_conv`` and 24 to 30 for ``cmos_demux`` (user and system).
 
 =======================================  =======  ====  ====  ====  =========  ========  ========  ============  ============
 Figure                                   typical  slow  cold  fast  cold_high  fast_hot  hot_high  slow_passive  fast_passive
@@ -260,7 +263,7 @@ The fast_passive run of the last table took 81 s while other simulations shared 
 
 Testbench ``cmos_demux``, 48 bits compared at each corner, with ``vbt`` from the bias block and the
 mended converter, made with ``signoff sim benches/crossed.toml cmos_demux --corner CORNERS -j 2``.
-The eleven runs took 233 CPU seconds together (about 21 s each). The latency moved by at most 0.09 ns
+The eleven runs took 233 CPU seconds together (about 21 s each) with two at a time. The latency moved by at most 0.09 ns
 from the old converter with either ``vbt`` (the fast_passive latency was 8.00 ns with the fixed
 ``vbt`` and 8.01 ns on the bias block), and the power by at most 1 uW.
 
@@ -394,5 +397,5 @@ Testbench failures
   HBT node of all four converters converged at cold. Both testbenches now take ``vbt`` from the
   bias block, ramp every supply from zero in 300 ps, start from the all-zero state and start their
   stimulus and checks 6 ns later, when ``vbt`` is within 1 percent of its final value. The inputs are
-  referred to vcc, so they ramp with it. Each run takes 16 to 20 CPU seconds (``cmos_conv``) and
-  about 21 (``cmos_demux``), against 15 to 20 and 76 to 152 before.
+  referred to vcc, so they ramp with it. Each run takes 20 to 23 CPU seconds (``cmos_conv``) and
+  24 to 30 (``cmos_demux``) in ``make crossed``, against 53 to 76 and 76 to 152 before.
