@@ -318,8 +318,15 @@ Review of the closing work
      - Bring the error slicers' memory to 3 mV or less by a faster track phase or by a preamplifier
        whose differential difference input takes the ladders and whose delay the error slicer's
        clock replicates, so both slicers of a path decide within 2 ps.
-     - not yet run. ``error_pairing`` stands in ``signoff/pending`` (3, 0, 2 and 0 decisive
-       mismatches in CI 5 and CI 6).
+     - ``signoff run signoff/slicer.toml``, row ``slicer_decision_memory`` (extracted, every
+       corner): the memory was traced to the slave latch's kick on the latch nodes, and the output
+       buffer that now keeps the slave and the tap pair off them brought the spread from 13.0 to
+       4.0 mV on the schematic at typical, and to 6.0, 8.0, 6.5 and 6.0 mV on the extraction
+       (slicer notes). The lane on the buffered slicer (``signoff sim signoff/medrx.toml lane``)
+       gave 4, 0, 0 and 2 decisive pairing mismatches at typical, slow, cold and fast. Not yet
+       run: the preamplifier before each error slicer and the row of the decision instants
+       (``slicer:spec:slicer_decision_memory``, ``error-decision-instant`` and ``error_pairing``
+       in ``signoff/pending``).
    * - C3
      - At slow the drawn slicer leaves a 35 mV bit stepped half a UI before the closing edge
        undecided, while the lane's DFE loop margin subtracts a constant setup from the schematic.
@@ -327,8 +334,15 @@ Review of the closing work
      - Sweep the step time on the extracted slicer at each corner for its setup, subtract that
        corner's setup in the lane, fail a characterisation whose hold phase ends undecided, and mend
        the slicer where the loop comes up short.
-     - not yet run. ``model-clock-to-output`` and the slicer's clock-to-output row stand in
-       ``signoff/pending``.
+     - ``signoff run signoff/slicer.toml``, row ``slicer_resolution`` (extracted, every corner): a
+       25 mV bit half a UI after 150 mV of the other sign holds 1.02, 0.89, 1.02 and 1.01 of the
+       held swing at typical, slow, cold and fast with the output buffer, against 0.12 before it
+       (schematic, slow). The slicer runs of the lane and the model bench fail on a bit left
+       undecided and measure the setup of a 25 mV bit (19.25, 25.25, 21.25 and 15.25 ps), which
+       the lane's ``dfe_loop_margin`` subtracts: 36.6, 14.6, 30.4 and 46.8 ps (``signoff sim
+       signoff/medrx.toml lane``, each corner). Not yet met: the slicer's clock-to-output at slow
+       (28.6 ps against 22) and the model's agreement with it within 3 ps (2.7 to 3.5 ps apart),
+       both in ``signoff/pending``.
    * - C4
      - The offset bench, the lane and a whole CI run do not fit their CPU budgets with the cuts
        first listed.
