@@ -64,19 +64,29 @@ XQgin gy inn gs vss npn13G2 Nx=1 m=2                ; input pair
 XQgt gs vbt ge vss npn13G2 Nx=1 m=4                 ; four tail units
 XRgt ge foot vss rppd w=1u l=1.28u m=4              ; 400 ohm a unit
 
-* foot, shared by the eleven units on vbt
-XMf foot footgate vss vss sg13_lv_nmos w=220u l=0.13u as=74.8p ad=74.8p ps=440.68u pd=440.68u  ; 20 um a unit, lifted to vdd in idle
+* foot, shared by the eleven units on vbt and the follower pull-downs
+XMf foot footgate vss vss sg13_lv_nmos w=284u l=0.13u as=96.56p ad=96.56p ps=568.68u pd=568.68u  ; 20 um a unit, 16 um a pull-down unit, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
 XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
-XMfon footgate footgateb vss vss sg13_lv_nmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XMfop footgate footgateb vdd vdd sg13_lv_pmos w=22u l=0.13u as=7.48p ad=7.48p ps=44.68u pd=44.68u   ; turns the foot on within about 0.2 ns
+XMfon footgate footgateb vss vss sg13_lv_nmos w=14.2u l=0.13u as=4.83p ad=4.83p ps=29.08u pd=29.08u
+XMfop footgate footgateb vdd vdd sg13_lv_pmos w=28.4u l=0.13u as=9.66p ad=9.66p ps=57.48u pd=57.48u   ; a tenth of the foot, on within about 0.2 ns
 
 * followers
 XQfp vcc gp fp vss npn13G2 Nx=1                     ; 0.4 ma in one device, its higher vbe holds the driver's bc bias under 0.3 v at 105 c
 XQfn vcc gn fn vss npn13G2 Nx=1                     ; 0.4 ma in one device, its higher vbe holds the driver's bc bias under 0.3 v at 105 c
-XRfp fp vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
-XRfn fn vss vss rppd w=1u l=15u                     ; 4 kohm pull-down
+
+* follower pull-downs, two units each on vbt, so the followers draw nothing in idle
+XRfpc fp fpc vss rppd w=0.8u l=2.54u                ; 0.9 kohm drop keeps the pull-down below vce_max at high vcc
+XRfnc fn fnc vss rppd w=0.8u l=2.54u                ; matches XRfpc
+XQfp0 fpc vbt fpe0 vss npn13G2 Nx=1                 ; 0.2 ma, half the current of the former 4 kohm pull-down
+XQfp1 fpc vbt fpe1 vss npn13G2 Nx=1                 ; matches XQfp0
+XQfn0 fnc vbt fne0 vss npn13G2 Nx=1                 ; matches XQfp0
+XQfn1 fnc vbt fne1 vss npn13G2 Nx=1                 ; matches XQfp0
+XRfp0 fpe0 foot vss rppd w=1u l=1.9u                ; 560 ohm
+XRfp1 fpe1 foot vss rppd w=1u l=1.9u                ; matches XRfp0
+XRfn0 fne0 foot vss rppd w=1u l=1.9u                ; matches XRfp0
+XRfn1 fne1 foot vss rppd w=1u l=1.9u                ; matches XRfp0
 
 * driver tail bias, a diode of one unit fed with a copy of one vbt unit, so the tail's base sits 0.1 v below vbt and meets the bc limit at -40 c
 * no beta helper on tb, because with the tails' base capacitance it rings at the clock rate.

@@ -46,23 +46,33 @@ XMr2 tk pr vcc vcc sg13_hv_pmos w=48u l=0.5u as=16.32p ad=16.32p ps=96.68u pd=96
 XRtd tk tb vss rppd w=0.5u l=3.7u                   ; 2 kohm drop brings the copy's vds near the reference's
 XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like the output tails
 
-* foot, shared by both tails and the reference unit
-XMf foot footgate vss vss sg13_lv_nmos w={20u*(2*units+1)} l=0.13u as={6.8p*(2*units+1)} ad={6.8p*(2*units+1)} ps={40.68u*(2*units+1)} pd={40.68u*(2*units+1)}  ; 20 um a unit, lifted to vdd in idle
+* foot, shared by both tails, the reference unit and the follower pull-downs
+XMf foot footgate vss vss sg13_lv_nmos w={20u*(2*units+1)+33u} l=0.13u as={6.8p*(2*units+1)+11.2p} ad={6.8p*(2*units+1)+11.2p} ps={40u*(2*units+1)+66.68u} pd={40u*(2*units+1)+66.68u}  ; 20 um a unit, 33 um for the four 0.1 ma pull-downs, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
 XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
-XMfon footgate footgateb vss vss sg13_lv_nmos w={1u*(2*units+1)} l=0.13u as={0.34p*(2*units+1)} ad={0.34p*(2*units+1)} ps={2u*(2*units+1)+0.68u} pd={2u*(2*units+1)+0.68u}
-XMfop footgate footgateb vdd vdd sg13_lv_pmos w={2u*(2*units+1)} l=0.13u as={0.68p*(2*units+1)} ad={0.68p*(2*units+1)} ps={4u*(2*units+1)+0.68u} pd={4u*(2*units+1)+0.68u}   ; turns the foot on within about 0.2 ns
+XMfon footgate footgateb vss vss sg13_lv_nmos w={1u*(2*units+2.65)} l=0.13u as={0.34p*(2*units+2.65)} ad={0.34p*(2*units+2.65)} ps={2u*(2*units+2.65)+0.68u} pd={2u*(2*units+2.65)+0.68u}
+XMfop footgate footgateb vdd vdd sg13_lv_pmos w={2u*(2*units+2.65)} l=0.13u as={0.68p*(2*units+2.65)} ad={0.68p*(2*units+2.65)} ps={4u*(2*units+2.65)+0.68u} pd={4u*(2*units+2.65)+0.68u}   ; turns the foot on within about 0.2 ns
 
 * followers, low current to keep the output tails out of saturation
 XQfip vcc mp fip vss npn13G2 Nx=1                   ; 0.1 ma follower
 XQfin vcc mn fin vss npn13G2 Nx=1                   ; 0.1 ma follower
 XQfqp vcc sp fqp vss npn13G2 Nx=1                   ; 0.1 ma follower
 XQfqn vcc sn fqn vss npn13G2 Nx=1                   ; 0.1 ma follower
-XRfip fip vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
-XRfin fin vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
-XRfqp fqp vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
-XRfqn fqn vss vss rppd w=0.5u l=30u                 ; 15 kohm pull-down
+
+* follower pull-downs, one unit each on vbt, so the followers draw nothing in idle
+XRfipc fip fipc vss rppd w=0.5u l=6.2u              ; 3.3 kohm drop keeps the pull-down below vce_max at high vcc
+XRfinc fin finc vss rppd w=0.5u l=6.2u              ; matches XRfipc
+XRfqpc fqp fqpc vss rppd w=0.5u l=6.2u              ; matches XRfipc
+XRfqnc fqn fqnc vss rppd w=0.5u l=6.2u              ; matches XRfipc
+XQfipt fipc vbt fipe vss npn13G2 Nx=1               ; 0.1 ma, the current of the former 15 kohm pull-down
+XQfint finc vbt fine vss npn13G2 Nx=1               ; matches XQfipt
+XQfqpt fqpc vbt fqpe vss npn13G2 Nx=1               ; matches XQfipt
+XQfqnt fqnc vbt fqne vss npn13G2 Nx=1               ; matches XQfipt
+XRfipe fipe foot vss rppd w=1u l=4.67u              ; 1.27 kohm
+XRfine fine foot vss rppd w=1u l=4.67u              ; matches XRfipe
+XRfqpe fqpe foot vss rppd w=1u l=4.67u              ; matches XRfipe
+XRfqne fqne foot vss rppd w=1u l=4.67u              ; matches XRfipe
 
 * i output stage, levels set by the shared resistor
 XQoip in fip ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
