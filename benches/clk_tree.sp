@@ -191,6 +191,7 @@ let first4_peak_mv = f4pk * 1000
 * clock_en low from 12.55 ns: outp must stay low and the tree stop
 meas tran stop_max max d8 from=14.5n to=15.5n
 meas tran stop_last when d8=0 fall=last from=12n to=15.5n
+meas tran stop_rise when d8=0 rise=last from=12n to=15.5n
 meas tran restart when d8=0 rise=1 td=15.55n
 meas tran stop_pp pp d8 from=14.5n to=15.5n
 meas tran first_fall when d8=0 fall=1 td=15.55n
@@ -199,8 +200,9 @@ let stop_after_ps = (stop_last - 12.55n) * 1e12
 let restart_ps = (restart - 15.55n) * 1e12
 let stop_swing_mv = stop_pp * 1000
 let first8_width_pct = (first_fall - restart) / (period8_ps * 0.5e-12) * 100
+let last8_width_pct = (stop_last - stop_rise) / (period8_ps * 0.5e-12) * 100
 
-* largest base-collector forward bias and vce of the tails, reset and gate devices
+* largest base-collector forward bias and vce of the tails, reset and gate devices and follower pull-downs
 let bc1w = v(vbt) - v(xd84.mts)
 meas tran bc1 max bc1w from=6.3n to=16.5n
 let bc2w = v(xd84.tb) - v(xd84.ois)
@@ -215,6 +217,12 @@ let bc6w = v(xd21.tb) - v(xd21.ois)
 meas tran bc6 max bc6w from=6.3n to=16.5n
 let bc7w = v(ck8p) - v(xd84.mds)
 meas tran bc7 max bc7w from=6.3n to=16.5n
+let bc8w = v(xbuf.rb) - v(xbuf.mrc)
+meas tran bc8 max bc8w from=6.3n to=16.5n
+let bc9w = v(vbt) - v(xbuf.fpc)
+meas tran bc9 max bc9w from=6.3n to=16.5n
+let bc10w = v(vbt) - v(xd84.fipc)
+meas tran bc10 max bc10w from=6.3n to=16.5n
 let soa_bc_mv = bc1 * 1000
 if bc2 > soa_bc_mv / 1000
   let soa_bc_mv = bc2 * 1000
@@ -234,6 +242,15 @@ end
 if bc7 > soa_bc_mv / 1000
   let soa_bc_mv = bc7 * 1000
 end
+if bc8 > soa_bc_mv / 1000
+  let soa_bc_mv = bc8 * 1000
+end
+if bc9 > soa_bc_mv / 1000
+  let soa_bc_mv = bc9 * 1000
+end
+if bc10 > soa_bc_mv / 1000
+  let soa_bc_mv = bc10 * 1000
+end
 let ce1w = v(xd84.mrc) - v(xd84.mts)
 meas tran ce1 max ce1w from=6.3n to=16.5n
 let ce2w = v(xbuf.gy) - v(xbuf.gs)
@@ -242,6 +259,12 @@ let ce3w = v(xbuf.cpx) - v(xbuf.cvs)
 meas tran ce3 max ce3w from=6.3n to=16.5n
 let ce4w = v(xd84.ois) - 0
 meas tran ce4 max ce4w from=6.3n to=16.5n
+let ce5w = v(xbuf.mrc) - v(xbuf.mts)
+meas tran ce5 max ce5w from=6.3n to=16.5n
+let ce6w = v(xbuf.fpc) - v(xbuf.fpe0)
+meas tran ce6 max ce6w from=6.3n to=16.5n
+let ce7w = v(xd84.fipc) - v(xd84.fipe)
+meas tran ce7 max ce7w from=6.3n to=16.5n
 let soa_vce_mv = ce1 * 1000
 if ce2 > soa_vce_mv / 1000
   let soa_vce_mv = ce2 * 1000
@@ -251,6 +274,15 @@ if ce3 > soa_vce_mv / 1000
 end
 if ce4 > soa_vce_mv / 1000
   let soa_vce_mv = ce4 * 1000
+end
+if ce5 > soa_vce_mv / 1000
+  let soa_vce_mv = ce5 * 1000
+end
+if ce6 > soa_vce_mv / 1000
+  let soa_vce_mv = ce6 * 1000
+end
+if ce7 > soa_vce_mv / 1000
+  let soa_vce_mv = ce7 * 1000
 end
 
 * supply currents
@@ -267,7 +299,7 @@ print period8_ps period4_ps period4q_ps period2e_ps period2o_ps period1_ps
 print phase4_deg phase2e_deg phase2o_deg phase1_deg odd_lag_ps
 print ck8_swing_mv ck8_high_below_vcc_mv i4_swing_mv i4_high_below_vcc_mv i1_swing_mv
 print rst_i4 rst_q4 rst_i1 rst_q1 first4_width_pct first1_width_pct first4_peak_mv
-print stop_max_mv stop_swing_mv stop_after_ps restart_ps first8_width_pct
+print stop_max_mv stop_swing_mv stop_after_ps last8_width_pct restart_ps first8_width_pct
 print buffer_ma div84_ma div42_ma div21_ma soa_bc_mv soa_vce_mv
 wrdata tree_wave.txt d8 d4i d4q d2ei d2eq d2oi d2oq d1i d1q
 .endc

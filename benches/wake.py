@@ -29,6 +29,10 @@ SETTLE_SHARE = 0.01
 FINAL_SHARE = 0.1
 CLOCK_BUFFER = "xslice.xclocking.xckbuf"
 
+# static swings of the clock buffer's retiming slave and output, for its state while clock_en is low
+SLAVE_SWING = 0.225
+OUTPUT_SWING = 0.28
+
 # settled after bias_en: the tail line, the slice's vcc current and the clock buffer's driver tail
 # base and output common mode
 BIAS_SIGNALS = ("vbt", "vcc_current", "clock_tail", "clock_common_mode")
@@ -163,7 +167,8 @@ def wake_deck(levels, bias_wait, spacing, output):
     lines += soa.bench_body()
     lines += pacing([(0.0, PACE_EDGE), (WAKE_AT, PACE_BIAS)] + [(time, PACE_EDGE) for time in (release, clock_on, fall)])
     probes = ["bias_en", "reset_n", "clock_en", "ck8p", "ck8n", "xslice.vbt", "xslice.c8p", "xslice.c8n",
-              f"{CLOCK_BUFFER}.tb", f"{CLOCK_BUFFER}.mp", f"{CLOCK_BUFFER}.mn"]
+              f"{CLOCK_BUFFER}.tb", f"{CLOCK_BUFFER}.mp", f"{CLOCK_BUFFER}.mn", f"{CLOCK_BUFFER}.enp",
+              f"{CLOCK_BUFFER}.enn"]
 
     # uic starts from the all-zero state, which the ramped supplies make consistent
     lines += [f".tran {MAX_STEP:g} {stimulus.grid_time(stop)} 0 {MAX_STEP:g} uic",
@@ -206,6 +211,7 @@ def analyse_wake(waves, vcc, vdd):
     figures = {f"settle_{name}_ns": 1e9 * settle(v, bias_on, release - PACE_BEFORE) for name, v in signals.items()}
     figures["settle_vdd_current_ns"] = 1e9 * settle(-waves["i(vvdd)"], bias_on, release - PACE_BEFORE)
     figures["bias_settle_ns"] = max(figures[f"settle_{name}_ns"] for name in BIAS_SIGNALS)
+    figures.update(held_state(waves, bias_on + 1e-9 * figures["bias_settle_ns"], clock_on - PACE_BEFORE))
     master = waves[f"v({CLOCK_BUFFER}.mp)"] - waves[f"v({CLOCK_BUFFER}.mn)"]
     figures["clock_enable_settle_ns"] = 1e9 * settle(master, clock_on, fall - PACE_BEFORE)
     figures["clock_output_settle_ns"] = 1e9 * settle(waves["v(xslice.c8p)"] - waves["v(xslice.c8n)"], rise, t[-1])
@@ -222,6 +228,22 @@ def analyse_wake(waves, vcc, vdd):
     figures["vbt_v"] = float(np.interp(release, t, waves["v(xslice.vbt)"]))
     figures["vcc_current_ma"] = 1e3 * float(np.interp(release, t, -waves["i(vvcc)"]))
     return figures
+
+
+def held_state(waves, start, stop):
+    """The clock buffer's state with the bench clock held high, from the bias settling to clock_en.
+
+    It is disabled when the retiming slave and the output stay below minus half their static swings.
+    """
+    t = waves["time"]
+    window = (t >= start) & (t <= stop)
+    if not window.any():
+        raise WakeError("no time points between the bias settling and clock_en")
+    slave = waves[f"v({CLOCK_BUFFER}.enp)"] - waves[f"v({CLOCK_BUFFER}.enn)"]
+    output = waves["v(xslice.c8p)"] - waves["v(xslice.c8n)"]
+    slave_mv, output_mv = 1e3 * float(slave[window].max()), 1e3 * float(output[window].max())
+    enabled = slave_mv > -500 * SLAVE_SWING or output_mv > -500 * OUTPUT_SWING
+    return {"held_slave_mv": slave_mv, "held_output_mv": output_mv, "held_enabled": int(enabled)}
 
 
 def idle_deck(levels, solver, shunt):

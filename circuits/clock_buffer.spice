@@ -15,8 +15,9 @@ XCct ct vss cap_cmim w=25u l=25u                    ; common-mode ground for the
 
 * clock_en to cml, compared with the centre tap
 XRbu vcc eb vss rppd w=0.5u l=19.2u                 ; 10 kohm stops the clock within 0.9 ns of clock_en falling
-XRbd eb vss vss rppd w=0.5u l=62.5u                 ; 32.5 kohm sets eb near vcc - 0.58 v while clock_en is low
-XCeb eb vcc cap_cmim w=5u l=5u                      ; carries eb up with vcc, so the gate stays shut while the supplies ramp
+XRbd eb rb vss rppd w=0.5u l=2.09u                  ; 32.5 kohm in all sets eb near vcc - 0.58 v while clock_en is low
+XRbr rb vss vss rppd w=0.5u l=60.13u                ; rb, the retiming reset, sits 1.2 kohm below eb for the reset devices' bc limit at -40 c
+XCeb eb vcc cap_cmim w=4.3u l=4.3u                  ; carries eb up with vcc, so the gate stays shut while the supplies ramp; 4.3 um keeps eb's rise with the reset devices on it
 XMb eb clock_en vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; pulls eb well below the centre tap at vdd = 1.14 v
 XRcp vcc cvp vss rppd w=0.44u l=1.28u               ; 225 mv at one unit holds the cascode's bc bias under 0.3 v at 105 c
 XRcn vcc cvn vss rppd w=0.44u l=1.28u               ; 225 mv at one unit holds the cascode's bc bias under 0.3 v at 105 c
@@ -38,6 +39,8 @@ XQmhp mn mp mhs vss npn13G2 Nx=1                    ; hold pair
 XQmhn mp mn mhs vss npn13G2 Nx=1                    ; hold pair
 XQmcp mds inp mts vss npn13G2 Nx=1                  ; clock pair
 XQmcn mhs inn mts vss npn13G2 Nx=1                  ; clock pair
+XQmrc mp vcc mrc vss npn13G2 Nx=1                   ; cascode keeps the reset device below vce_max
+XQmr mrc rb mts vss npn13G2 Nx=1                    ; takes the whole tail while clock_en is low, mp low
 XQmt mts vbt mte vss npn13G2 Nx=1 m=2               ; two tail units
 XRmt mte foot vss rppd w=1u l=1.28u m=2             ; 400 ohm a unit
 
@@ -50,6 +53,8 @@ XQshp enn enp shs vss npn13G2 Nx=1                  ; hold pair
 XQshn enp enn shs vss npn13G2 Nx=1                  ; hold pair
 XQscp sds inn sts vss npn13G2 Nx=1                  ; clock pair
 XQscn shs inp sts vss npn13G2 Nx=1                  ; clock pair
+XQsrc enp vcc src vss npn13G2 Nx=1                  ; cascode keeps the reset device below vce_max
+XQsr src rb sts vss npn13G2 Nx=1                    ; takes the whole tail while clock_en is low, enp low
 XQst sts vbt ste vss npn13G2 Nx=1 m=2               ; two tail units
 XRst ste foot vss rppd w=1u l=1.28u m=2             ; 400 ohm a unit
 
@@ -67,7 +72,7 @@ XRgt ge foot vss rppd w=1u l=1.28u m=4              ; 400 ohm a unit
 * foot, shared by the eleven units on vbt and the follower pull-downs
 XMf foot footgate vss vss sg13_lv_nmos w=284u l=0.13u as=96.56p ad=96.56p ps=568.68u pd=568.68u  ; 20 um a unit, 16 um a pull-down unit, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
-XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
+XMfin footgateb vbt vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.44p ad=0.44p ps=3.28u pd=3.28u   ; vbt to a vdd-level foot gate, scaled with the output inverter to keep the foot's turn-on
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
 XMfon footgate footgateb vss vss sg13_lv_nmos w=14.2u l=0.13u as=4.83p ad=4.83p ps=29.08u pd=29.08u
 XMfop footgate footgateb vdd vdd sg13_lv_pmos w=28.4u l=0.13u as=9.66p ad=9.66p ps=57.48u pd=57.48u   ; a tenth of the foot, on within about 0.2 ns
@@ -103,6 +108,8 @@ XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like 
 XQop outn fp os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
 XQon outp fn os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
 XQot os tb vss vss npn13G2 Nx=1 m={drive}           ; one unit of current each
+XRos os osi vss rhigh w=0.5u l=6.1u                 ; 20 kohm, 60 ua holds the tail below vce_max in idle, when the followers carry no current
+XMos osi footgateb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; on in idle alone
 XRlp oc outp vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load
 XRln oc outn vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load
 XRc1 vcc oc1 vss rppd w={0.4u*drive} l=1.28u        ; three in series drop 0.75 v
@@ -137,4 +144,7 @@ XCw25 gy vss cparasitic c=2f
 XCw26 cpx vss cparasitic c=2f
 XCw27 cnx vss cparasitic c=2f
 XCw28 ctc vss cparasitic c=2f
+XCw29 rb vss cparasitic c=3f
+XCw30 mrc vss cparasitic c=2f
+XCw31 src vss cparasitic c=2f
 .ends clock_buffer

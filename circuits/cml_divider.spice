@@ -49,7 +49,7 @@ XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like 
 * foot, shared by both tails, the reference unit and the follower pull-downs
 XMf foot footgate vss vss sg13_lv_nmos w={20u*(2*units+1)+33u} l=0.13u as={6.8p*(2*units+1)+11.2p} ad={6.8p*(2*units+1)+11.2p} ps={40u*(2*units+1)+66.68u} pd={40u*(2*units+1)+66.68u}  ; 20 um a unit, 33 um for the four 0.1 ma pull-downs, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
-XMfin footgateb vbt vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; vbt to a vdd-level foot gate
+XMfin footgateb vbt vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.48p ad=0.48p ps=3.48u pd=3.48u   ; vbt to a vdd-level foot gate, scaled with the output inverter to keep the foot's turn-on
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
 XMfon footgate footgateb vss vss sg13_lv_nmos w={1u*(2*units+2.65)} l=0.13u as={0.34p*(2*units+2.65)} ad={0.34p*(2*units+2.65)} ps={2u*(2*units+2.65)+0.68u} pd={2u*(2*units+2.65)+0.68u}
 XMfop footgate footgateb vdd vdd sg13_lv_pmos w={2u*(2*units+2.65)} l=0.13u as={0.68p*(2*units+2.65)} ad={0.68p*(2*units+2.65)} ps={4u*(2*units+2.65)+0.68u} pd={4u*(2*units+2.65)+0.68u}   ; turns the foot on within about 0.2 ns
@@ -78,6 +78,8 @@ XRfqne fqne foot vss rppd w=1u l=4.67u              ; matches XRfipe
 XQoip in fip ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoin ip fin ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoit ois tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
+XRois ois oisi vss rhigh w=0.5u l=37u               ; 120 kohm, 10 ua holds the tail below vce_max in idle, when the followers carry no current
+XMois oisi footgateb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on in idle alone
 XRlip ic ip vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlin ic in vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRci1 vcc ic1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
@@ -89,6 +91,8 @@ XCi ic vcc cap_cmim w=10u l=10u                     ; holds the level node again
 XQoqp qn fqp oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoqn qp fqn oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoqt oqs tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
+XRoqs oqs oqsi vss rhigh w=0.5u l=37u               ; matches XRois
+XMoqs oqsi footgateb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XMois
 XRlqp qc qp vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlqn qc qn vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRcq1 vcc qc1 vss rppd w={0.4u*drive} l=1.28u       ; three in series drop 0.75 v
