@@ -72,7 +72,7 @@ XRgt ge foot vss rppd w=1u l=1.28u m=4              ; 400 ohm a unit
 * foot, shared by the eleven units on vbt and the follower pull-downs
 XMf foot footgate vss vss sg13_lv_nmos w=284u l=0.13u as=96.56p ad=96.56p ps=568.68u pd=568.68u  ; 20 um a unit, 16 um a pull-down unit, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
-XMfin footgateb vbt vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.44p ad=0.44p ps=3.28u pd=3.28u   ; vbt to a vdd-level foot gate, scaled with the output inverter to keep the foot's turn-on
+XMfin footgateb vbt vss vss sg13_lv_nmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u   ; vbt to a vdd-level foot gate, scaled with its load to keep the foot's turn-on
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
 XMfon footgate footgateb vss vss sg13_lv_nmos w=14.2u l=0.13u as=4.83p ad=4.83p ps=29.08u pd=29.08u
 XMfop footgate footgateb vdd vdd sg13_lv_pmos w=28.4u l=0.13u as=9.66p ad=9.66p ps=57.48u pd=57.48u   ; a tenth of the foot, on within about 0.2 ns

@@ -49,7 +49,7 @@ XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like 
 * foot, shared by both tails, the reference unit and the follower pull-downs
 XMf foot footgate vss vss sg13_lv_nmos w={20u*(2*units+1)+33u} l=0.13u as={6.8p*(2*units+1)+11.2p} ad={6.8p*(2*units+1)+11.2p} ps={40u*(2*units+1)+66.68u} pd={40u*(2*units+1)+66.68u}  ; 20 um a unit, 33 um for the four 0.1 ma pull-downs, lifted to vdd in idle
 XRfu vdd foot vss rhigh w=0.5u l=100u              ; 260 kohm
-XMfin footgateb vbt vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.48p ad=0.48p ps=3.48u pd=3.48u   ; vbt to a vdd-level foot gate, scaled with the output inverter to keep the foot's turn-on
+XMfin footgateb vbt vss vss sg13_lv_nmos w=1.7u l=0.13u as=0.58p ad=0.58p ps=4.08u pd=4.08u   ; vbt to a vdd-level foot gate, scaled with its load to keep the foot's turn-on
 XMfip footgateb vbt vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak, vbt sits 0.2 to 0.4 v below vdd
 XMfon footgate footgateb vss vss sg13_lv_nmos w={1u*(2*units+2.65)} l=0.13u as={0.34p*(2*units+2.65)} ad={0.34p*(2*units+2.65)} ps={2u*(2*units+2.65)+0.68u} pd={2u*(2*units+2.65)+0.68u}
 XMfop footgate footgateb vdd vdd sg13_lv_pmos w={2u*(2*units+2.65)} l=0.13u as={0.68p*(2*units+2.65)} ad={0.68p*(2*units+2.65)} ps={4u*(2*units+2.65)+0.68u} pd={4u*(2*units+2.65)+0.68u}   ; turns the foot on within about 0.2 ns
