@@ -108,7 +108,7 @@ XQtd tb tb vss vss npn13G2 Nx=1                     ; diode, undegenerated like 
 XQop outn fp os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
 XQon outp fn os vss npn13G2 Nx=1 m={drive/2}        ; 0.5 ma a device, low vbe for the tail's bc bias
 XQot os tb vss vss npn13G2 Nx=1 m={drive}           ; one unit of current each
-XRos os osi vss rhigh w=0.5u l=6.1u                 ; 20 kohm, 60 ua holds the tail below vce_max in idle, when the followers carry no current
+XRos os osi vss rhigh w=0.5u l=10.1u                ; 33 kohm, 35 ua holds the tail below vce_max in idle, when the followers carry no current
 XMos osi footgateb vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; on in idle alone
 XRlp oc outp vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load
 XRln oc outn vss rppd w={0.36u*drive} l=1.28u       ; 280 mv static swing leaves 250 mv at 8 ghz on the full load

@@ -78,7 +78,7 @@ XRfqne fqne foot vss rppd w=1u l=4.67u              ; matches XRfipe
 XQoip in fip ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoin ip fin ois vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoit ois tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
-XRois ois oisi vss rhigh w=0.5u l=37u               ; 120 kohm, 10 ua holds the tail below vce_max in idle, when the followers carry no current
+XRois ois oisi vss rhigh w=0.5u l=61.7u             ; 200 kohm, 6 ua holds the tail below vce_max in idle, when the followers carry no current
 XMois oisi footgateb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on in idle alone
 XRlip ic ip vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlin ic in vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
@@ -91,7 +91,7 @@ XCi ic vcc cap_cmim w=10u l=10u                     ; holds the level node again
 XQoqp qn fqp oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoqn qp fqn oqs vss npn13G2 Nx=1 m=2              ; half density lowers vbe and the tail's bc bias
 XQoqt oqs tb vss vss npn13G2 Nx=1 m={drive}         ; one unit of current each
-XRoqs oqs oqsi vss rhigh w=0.5u l=37u               ; matches XRois
+XRoqs oqs oqsi vss rhigh w=0.5u l=61.7u             ; matches XRois
 XMoqs oqsi footgateb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XMois
 XRlqp qc qp vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing
 XRlqn qc qn vss rppd w={0.4u*drive} l=1.28u         ; 250 mv swing

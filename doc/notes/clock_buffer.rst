@@ -34,14 +34,36 @@ pulse.
 
 ``clock_en`` is compared with the centre-tap voltage by a cascoded pair. Its other base (eb) is
 held near vcc - 0.58 V by a 10 kohm and 32.5 kohm divider while ``clock_en`` is low and pulled to
-vss by an HV NMOS while it is high. A 5 by 5 um MIM capacitor from eb to vcc carries eb up with
+vss by an HV NMOS while it is high. A 4.3 by 4.3 um MIM capacitor from eb to vcc carries eb up with
 the supply, so the comparator reads the enable as low from the moment the tails start. The comparator,
 the retiming latches and the gate swing 225 mV, which keeps the base-collector forward bias of
 their hold pairs and cascodes at 0.3 V or less at 105 C.
 
+Both retiming latches have a reset device beside their clock pair, as in the divider. Its base
+(rb) is a tap of the enable divider 1.2 kohm below eb, about vcc - 0.68 V at typical, so while
+``clock_en`` is low it lies above the bench clock's high level and takes the whole tail into the
+p side: mp and enp low, which is the disabled state, whatever the clock does. A cascode with its
+base at vcc keeps each reset device within vce_max while it is off. When ``clock_en`` rises, the
+NMOS on eb pulls rb to vss with it, so the reset draws nothing while the clock runs. Without it,
+neither latch held the enable in idle, and the slave, closed while the bench clock was held high,
+resolved on its own as the bias returned (wake notes). The tap sits below eb so that the reset
+devices' base-collector forward bias, with the cascode's Vbe against rb, stays near 0.3 V at
+-40 C. When ``clock_en`` falls, the comparator flips before rb reaches the clock's high level, so
+the enable still stops through the latches while the gate output is low. The reset devices add
+capacitance on eb, and the capacitor went from 5 by 5 to 4.3 by 4.3 um, so that eb crosses the
+centre tap as early as before and the clock stops as late as before.
+
 The gate drives two 0.4 mA emitter followers, one device each for a higher Vbe, and a driver pair
 of ``drive`` tail units (default 12, 3 mA). As in the divider, the driver's loads hang from a
 common resistor that sets the high level at vcc - 0.75 V. The driver's static swing is 280 mV.
+
+Each follower is pulled down by two tail units on ``vbt``, each its own device with a 560 ohm
+emitter resistor on the foot, which set 0.2 mA a unit, the 0.40 mA that the former 4 kohm resistor
+to vss drew at typical. A 0.9 kohm resistor in their common collector keeps them below vce_max at
+the fast corner. The units are off in idle with every other tail, so the followers no longer draw
+their 0.8 mA there. The driver pair's emitters then float up in idle, and a 33 kohm rhigh
+pull-down through an HV NMOS, whose gate is the foot buffer's idle-high node, holds the driver
+tail below vce_max. The NMOS is off while the slice runs.
 
 The driver tail is undegenerated, because a tail unit on ``vbt`` under the follower and the pair
 would see 0.48 V of base-collector forward bias at -40 C. Its base (tb) is set by a
@@ -53,8 +75,9 @@ input. The mirror needs 1.0 to 1.1 V of gate drive across the corners, which lea
 unit out of saturation, and tb follows ``vbt`` without a loop of its own.
 
 The eleven units on ``vbt`` (centre tap, comparator, both retiming latches, input gate and the
-reference XQrf) end their emitter resistors on one LV NMOS foot of 220 um, whose gate is ``vbt``
-buffered to vdd level, with a 260 kohm rhigh pull-up to vdd. In idle the foot is off and lifted
+reference XQrf) and the four follower pull-downs end their emitter resistors on one LV NMOS foot of
+284 um (20 um a unit and 16 um a pull-down unit), whose gate is ``vbt`` buffered to vdd level, with
+a 260 kohm rhigh pull-up to vdd. In idle the foot is off and lifted
 to vdd, which holds the tails and XQrf below vce_max. The driver tail, on its own diode, has no
 foot. The operating-area note gives the figures.
 
@@ -136,6 +159,66 @@ During the supply ramp, before the tails carry current, the reference unit of th
 sees up to 2.35 V and the centre-tap unit up to 1.76 V across collector and emitter (fast corner).
 Both are below 1.6 V from 1.7 ns at every corner.
 
+Follower pull-downs and reset
+-----------------------------
+
+Schematic, ``signoff sim benches/crossed.toml clk_tree --corner CORNER``, before / after the
+followers' pull-downs became tail units and the retiming reset was added. Before is the same deck
+(with the last-phase measure added) on the netlist of the commit before the change, run through a
+copy of the configuration whose schematic paths point at those circuits. The deck's own Vce and
+base-collector lists now include the reset devices and the pull-down units, so their last two rows
+compare different device sets.
+
+========================================  ===============  ===============  ===============  ===============
+Figure                                    typical          slow             cold             fast
+========================================  ===============  ===============  ===============  ===============
+Output swing at 8 GHz (mV)                295 / 296        267 / 268        283 / 284        307 / 308
+High level below vcc (mV)                 764 / 765        742 / 742        725 / 726        789 / 790
+Output period (ps)                        125.0 / 125.0    125.0 / 125.0    125.0 / 125.0    125.0 / 125.0
+Last edge after clock_en falls (ps)       842 / 843        849 / 850        846 / 846        712 / 713
+Last high phase, of half a period (%)     98.5 / 98.4      98.0 / 98.1      98.8 / 98.8      99.0 / 99.0
+outp - outn while stopped (mV)            -278 / -278      -261 / -262      -263 / -263      -289 / -290
+outp - outn while stopped, pk-pk (mV)     5.2 / 4.4        5.1 / 3.8        5.5 / 4.7        5.2 / 4.4
+First edge after clock_en rises (ps)      155.3 / 155.9    287.4 / 287.9    283.1 / 283.4    149.9 / 150.5
+First high phase, of half a period (%)    100.0 / 100.4    99.8 / 100.0     100.4 / 100.6    99.6 / 99.8
+vcc current (mA)                          7.19 / 7.19      6.40 / 6.45      6.30 / 6.36      8.07 / 8.03
+Largest listed Vce (mV)                   1161 / 1442      1173 / 1417      1056 / 1343      1142 / 1459
+Largest listed bc forward bias (mV)       166 / 218        136 / 166        383 / 382        173 / 243
+========================================  ===============  ===============  ===============  ===============
+
+The largest listed Vce after the change is the reset device's (mrc - mts) as the clock stops: while
+it is off its collector floats, and rb rising with eb lifts it through the base-collector
+capacitance until the device turns on, 1.34 to 1.46 V over the corners, below vce_max. The
+``soa`` testbench does not stop the clock and does not see it. The pull-down units reached 1.03 to
+1.28 V, and the reset devices' base-collector junctions 0.17 to 0.31 V while they held the
+latches (``clk_tree`` deck on a trial copy with the same devices, schematic).
+
+The lane, before and after at typical and after at cold (schematic, with the extracted summer and
+slicer, ``signoff sim signoff/medrx.toml lane --corner CORNER``; the cold column before is the lane
+row of the datasheet):
+
+==========================================  ================  ================
+Figure                                      typical           cold
+==========================================  ================  ================
+Errors in 127 bits, in the 1:8 words        0, 0 / 0, 0       0, 0 / 0, 0
+Eye at the summer outputs (mVppd, UI)       209.5, 0.867 /    189.3, 0.86 /
+                                            209.4, 0.867      191.1, 0.865
+Model's eye against the transistors (%)     0.91 / 0.97       0.5 / 0.49
+DFE loop margin (ps)                        35.8 / 36.3       37.8 / 38.0
+Energy (pJ/bit)                             9.94 / 9.95       8.24 / 8.27
+Latency (UI)                                296.1 / 296.2     318 / 318.0
+vbt and vcc current settled (ns)            5.45, 7.79 /      6.00, 8.89 /
+                                            5.44, 7.85        6.00, 8.93
+Settling margin, row lane_settled (ns)      2.22 / 2.17       1.12 / 1.08
+Clock buffer delay (ps)                     25.5 / 25.7       - / 28.5
+Decisive pairing mismatches (of 22, 16)     3 / 3             - / 0
+==========================================  ================  ================
+
+The pull-down units come up with ``vbt``, where the resistors drew their current from the start,
+and the vcc current settles 0.04 to 0.06 ns later. The energy at cold rose by 0.4 percent: a unit
+keeps its current at -40 C, where a resistor's fell with the follower's higher Vbe (the clock
+buffer's followers draw 12 percent more at cold than before, ``clk_tree`` deck on a trial copy).
+
 Design notes
 ------------
 
@@ -177,3 +260,26 @@ Design notes
   comparator's cascode reached 0.31 to 0.33 V of base-collector forward bias with 250 mV swings
   (lane characterise decks, slow). With its tail current settled, the driver pair reached 0.31 V
   with followers of two devices. The swings are now 225 mV and the followers one device each.
+- The followers' 4 kohm pull-downs to vss drew 0.8 mA in idle, a quarter of the slice's idle vcc
+  current (wake notes). They are now two tail units on ``vbt`` each. With its collector on the
+  follower, a unit would see the follower's level less 0.1 V, about 1.6 V at the fast corner
+  (estimate). Behind the 0.9 kohm collector resistor the units reached 1.19, 1.02 and 1.28 V at
+  typical, cold and fast (``clk_tree`` deck on a trial copy, schematic).
+- With the followers off in idle, the driver pair's emitters floated up and the driver tail reached
+  1.71 V of Vce in idle (``soa``, typical). A 260 kohm rhigh pull-down on them gave 1.35 V. A foot
+  under the driver tail and its diode gave 1.20 V, but its gate load delayed the foot buffer, and
+  the clock buffer's output common mode at 3.8 ns was still 0.28 V high at the slow corner, which
+  took the first divider's clock pair to 0.57 V of base-collector forward bias (``soa``, slow). The
+  pull-down now runs through an HV NMOS of 4 um that only the idle level of the foot buffer turns
+  on; with 1 um it held the tail only to 1.33 V at the slow corner. The pull-down pulls the pair's
+  emitters away from its collectors, so its current is a balance: with 20 kohm the driver pair
+  reached 1.45 V in idle at cold, above the 1.44 V before, and 33 kohm keeps both the tail at slow
+  and the pair at cold under their former figures (``soa``).
+- With the reset devices on eb and the 5 by 5 um capacitor, eb crossed the centre tap 139 ps later
+  and the clock stopped one period later, 0.97 ns after ``clock_en`` fell instead of 0.84 ns
+  (``clk_tree`` deck on a trial copy, typical, schematic). The capacitor is now 4.3 by 4.3 um.
+- With the reset base on eb itself, the reset devices' base-collector junctions would carry the
+  cascode's Vbe less 0.58 V, about 0.38 V at -40 C by estimate, close to the 0.4 V limit. With the
+  tap 1.2 kohm below eb they reached 0.31 V at cold (``clk_tree`` deck on a trial copy,
+  schematic), and rb sits 95 and 45 mV above the held clock's high level at cold and fast.
+

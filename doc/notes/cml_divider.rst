@@ -28,7 +28,13 @@ Design
 ------
 
 Each output goes through a 0.1 mA emitter follower to a differential pair whose loads hang from a
-common resistor of three times the load. The pair's full current in the common resistor sets the
+common resistor of three times the load. Each follower is pulled down by one tail unit on ``vbt``
+with a 1.27 kohm emitter resistor on the foot, which sets the 0.10 mA that the former 15 kohm
+resistor to vss drew at typical, through a 3.3 kohm collector resistor that keeps it below vce_max
+at the fast corner. The unit is off in idle, so the sixteen followers of the four dividers no
+longer draw 1.7 mA there. The output pairs' emitters then float up in idle, and a 200 kohm rhigh
+pull-down on each, through an HV NMOS whose gate is the foot buffer's idle-high node, holds the
+output tails below vce_max. The NMOS is off while the divider runs. The pair's full current in the common resistor sets the
 high level at vcc - 0.75 V and the load sets the 250 mV swing, both tracking the rppd sheet
 resistance. The output tails are an undegenerated mirror of one tail unit, fed through an HV PMOS
 mirror into a diode-connected unit, because a tail on ``vbt`` under the follower and the pair would
@@ -42,9 +48,10 @@ with its base at vcc keeps this device within vce_max while it is off. When ``re
 HV NMOS pulls the reset base to vss. The first master phase after the release then drives ip
 high, and the first slave phase drives qp high.
 
-Both tails and the reference unit XQrf end their emitter resistors on one LV NMOS foot of
-20 um a unit (``20 um * (2 units + 1)``), whose gate is ``vbt`` buffered to vdd level, with a
-260 kohm rhigh pull-up to vdd. In idle the foot is off and lifted to vdd, which holds the tails
+Both tails, the reference unit XQrf and the four follower pull-downs end their emitter resistors
+on one LV NMOS foot of 20 um a unit (``20 um * (2 units + 1) + 33 um``, the pull-downs drawing
+1.65 units together), whose gate is ``vbt`` buffered to vdd level, with a 260 kohm rhigh pull-up
+to vdd. The buffer's devices grew with the foot, so it turns on as fast as before. In idle the foot is off and lifted to vdd, which holds the tails
 and XQrf below vce_max. The operating-area note gives the figures.
 
 Results
@@ -80,6 +87,53 @@ are in the corners note.
 The first high phase after the release is given as a percentage of half the period. It is
 shortened, but never a runt, because the release is not synchronised to the clock and the latch
 regenerates whatever part of the phase is left.
+
+Follower pull-downs
+-------------------
+
+Schematic, ``signoff sim benches/crossed.toml clk_tree --corner CORNER``, before / after the
+followers' pull-downs became tail units (before as in the clock buffer note):
+
+=================================  ===============  ===============  ===============  ===============
+Figure                             typical          slow             cold             fast
+=================================  ===============  ===============  ===============  ===============
+8 to 4 period (ps)                 250.0 / 250.0    250.0 / 250.0    250.0 / 250.0    250.0 / 250.0
+8 to 4 I to Q (degrees)            89.4 / 89.5      88.9 / 89.0      89.3 / 89.4      89.5 / 89.7
+4 to 2 even I to Q (degrees)       86.1 / 86.3      85.1 / 85.3      85.3 / 85.6      86.9 / 87.0
+4 to 2 odd I to Q (degrees)        87.6 / 87.6      87.0 / 87.1      87.2 / 87.2      88.1 / 88.0
+Odd 2 GHz after even 2 GHz (ps)    59.8 / 60.0      58.9 / 59.0      59.3 / 59.5      60.4 / 60.6
+2 to 1 period (ps)                 1000.0 / 1000.0  1000.0 / 1000.1  1000.0 / 1000.0  1000.0 / 1000.0
+2 to 1 I to Q (degrees)            89.9 / 89.9      89.9 / 89.9      89.9 / 89.9      89.9 / 89.9
+4 GHz swing (mV)                   266 / 266        245 / 245        254 / 254        276 / 277
+4 GHz high level below vcc (mV)    764 / 765        749 / 749        725 / 726        785 / 787
+1 GHz swing (mV)                   268 / 268        261 / 262        260 / 260        274 / 274
+ip - in in reset, 8 to 4 (mV)      -257 / -258      -247 / -247      -247 / -247      -265 / -266
+First 4 GHz high phase (%)         99 / 99          95 / 95          98 / 98          79 / 79
+8 to 4 vcc current (mA)            4.07 / 4.07      3.65 / 3.68      3.56 / 3.58      4.55 / 4.52
+4 to 2 vcc current, each (mA)      3.55 / 3.55      3.18 / 3.21      3.10 / 3.13      3.98 / 3.95
+2 to 1 vcc current (mA)            3.04 / 3.04      2.73 / 2.75      2.66 / 2.68      3.40 / 3.38
+=================================  ===============  ===============  ===============  ===============
+
+The ``wake_order`` bench (schematic, ``signoff sim signoff/medrx.toml wake_order --corner CORNER``)
+found no phase mismatch at any corner after the change. Its phases against the 8 GHz clock moved
+later by one to four picoseconds (typical, before / after, the before on the netlist of the commit
+before):
+
+=========================================  ================
+Figure                                     typical
+=========================================  ================
+c4i, c4q phase (ps)                        40.0, 99.2 /
+                                           41.0, 100.3
+c2e, c2o phase (ps)                        87.0, 143.8 /
+                                           88.8, 145.9
+ck1g phase (ps)                            478.0 / 481.6
+First c8 edge after ``clock_en`` (ps)      286.6 / 287.1
+Phase mismatches                           0 / 0
+=========================================  ================
+
+After the change the ck1g phase is 609.0, 612.2 and 381.1 ps at slow, cold and fast, against
+605.9, 609.7 and 377.5 ps in the wake_order notes. The clock buffer's delay in the lane moved from
+25.5 to 25.7 ps at typical (clock buffer notes).
 
 Design notes
 ------------
@@ -135,3 +189,16 @@ Design notes
   which the sequencer's bias wait provides. With the power-up release moved to 4.75 ns, every
   divider is in reset at the release at slow (the same cut deck). The lane's power-up must release the
   dividers that late, or the bias must settle sooner.
+- The followers' 15 kohm pull-downs drew 0.11 mA each in idle, 1.7 mA in the four dividers (wake
+  notes). They are now one tail unit on ``vbt`` each, with a 3.3 kohm collector resistor that keeps
+  the unit under the block's running Vce at the fast corner.
+- With the followers off in idle, the output pairs' emitters floated up and the output tails
+  reached 1.73 V of Vce in idle (``soa``, typical). A 260 kohm rhigh pull-down on each gave 1.32 V
+  at typical but 1.41 V at slow, above the 1.40 V of the resistor pull-downs. Each output pair now
+  has a pull-down through an HV NMOS that only the idle level of the foot buffer turns on. With
+  120 kohm the output pair itself reached 1.41 V in idle at cold, since the pull-down lowers its
+  emitters, and 200 kohm keeps both below their former figures (``soa``).
+- The wider foot and its larger output inverter delayed the foot's turn-on during the power-up,
+  and the first divider's clock pair reached 0.357 V of base-collector forward bias running
+  (``soa``, slow) against 0.337 V before. The buffer's first stage is now scaled with its load.
+

@@ -13,7 +13,11 @@ Idle
 In idle ``vbt`` is at vss and no CML stage carries current, so every CML output rests at vcc
 behind its load. The emitters of each pair float up to vcc less the Vbe of a junction that
 carries only leakage (0.35 V at typical, 0.5 V at cold). A foot under every tail keeps the tails
-and the reference devices below these floating nodes within vce_max.
+and the reference devices below these floating nodes within vce_max. The clock buffer's driver tail
+and the divider output tails have no foot, and since their followers are pulled down by tail units
+they carry no current in idle either. A small pull-down on each output pair's emitters, through an
+HV NMOS that only the foot buffer's idle level turns on, holds those tails within vce_max (clock
+buffer and divider notes).
 
 Tail foot
 ---------
@@ -33,8 +37,10 @@ ctle            output stage tails, 12 units                           240 um
 summer          main tails, 6 units, and the cascode bias XQcb         120 um
 slicer          clock tails, 4 units, and the cascode bias XQcb        80 um
 cml_latch       tail, ``units``                                        20 um * units
-cml_divider     both tails and the reference unit XQrf                 20 um * (2 units + 1)
-clock_buffer    every unit on ``vbt`` (11) with the reference XQrf     220 um
+cml_divider     both tails, the reference unit XQrf and the follower   20 um * (2 units + 1) + 33 um
+                pull-downs, 1.65 units
+clock_buffer    every unit on ``vbt`` (11) with the reference XQrf     284 um
+                and the follower pull-downs, 3.2 units
 cml_to_cmos     quarter-unit tail                                      5 um
 ==============  =====================================================  ==============
 
@@ -284,6 +290,52 @@ the next step. The bias follower's figures come from the power-up surge, which p
 into the diode clamp one Vbe below vcc while its base stands a Vbe above ``vbt``. A version of the
 bias block that settled within 5 ns (bias note) kept the follower out of forward bias at cold and at
 1.57 V of Vce at fast, but moved the lane's DFE loop margin at cold to -8.4 ps and was not built.
+
+Follower pull-downs and clock buffer reset
+------------------------------------------
+
+The clock buffer's and the dividers' followers are now pulled down by tail units on ``vbt``, the
+output pairs under them have an idle-only pull-down, and the clock buffer's retiming latches have
+reset devices (clock buffer and divider notes). Schematic, ``soa``, with the extracted summer and
+slicer; before is the same bench on the netlist of the commit before the change
+(``signoff sim`` on a copy of the configuration whose schematic paths point at those circuits).
+
+Rows of the changed blocks, before / after (V):
+
+==========================  ===============  ===============  ===============  ===============
+Figure                      typical          slow             cold             fast
+==========================  ===============  ===============  ===============  ===============
+cml_divider Vce             1.331 / 1.302    1.401 / 1.385    1.401 / 1.393    1.393 / 1.366
+cml_divider bc bias         0.356 / 0.356    0.337 / 0.339    0.522 / 0.522    0.516 / 0.516
+clock_buffer Vce            1.273 / 1.249    1.323 / 1.306    1.438 / 1.436    1.428 / 1.404
+clock_buffer bc bias        0.314 / 0.315    0.298 / 0.299    0.391 / 0.391    0.311 / 0.313
+==========================  ===============  ===============  ===============  ===============
+
+Every Vce figure of the two blocks fell. Several running base-collector figures rose by up to
+6 mV, in the changed blocks and in blocks fed by them; all are read in the power-up part of the
+running transient (3.8 to 5.4 ns), while ``vbt`` and the new units still settle:
+
+==========================  ===============  ===========================================
+Row figure                  before / after   Corner and device
+==========================  ===============  ===========================================
+bias bc bias                0.0515 / 0.0553  typical, follower XQf
+bias bc bias                0.0983 / 0.1046  slow, follower XQf
+bias bc bias                0.4695 / 0.4714  cold, follower XQf (row open)
+clock_buffer bc bias        0.3144 / 0.3154  typical, driver XQon (row open)
+clock_buffer bc bias        0.2977 / 0.2993  slow, hold pair XQshp
+clock_buffer bc bias        0.3113 / 0.3134  fast, driver XQon
+cml_divider bc bias         0.3367 / 0.3393  slow, first divider's clock pair (row open)
+cml_latch bc bias           0.3533 / 0.3557  slow, error flop clock pair (row open)
+cml_latch Vce               1.065 / 1.067    cold, error flop clock pair
+ctle bc bias                0.4211 / 0.4216  typical, input pair (row open)
+slicer bc bias              0.4914 / 0.4921  slow, odd error slicer XQ9 (row open)
+cml_to_cmos bc bias         0.2945 / 0.2949  slow, converter input pair
+==========================  ===============  ===========================================
+
+With the feet's buffers on their former first stage, the first divider's clock pair reached
+0.357 V at slow. With that stage 1.3 times wider it reached 0.341 V, and the clock buffer's foot
+gate was still 0.81 V against 0.90 V at 2.5 ns (the ``soa`` running deck with the foot gate saved,
+slow). The first stages are now 1.8 and 1.7 um wide, for 0.339 V. The rest was not resolved.
 
 Lane
 ----

@@ -83,6 +83,12 @@ longer, plus the enable's settling in the clock buffer::
 
 ``bias_wait_covered`` is 1 when the bias wait is the longer of the two.
 
+The clock buffer must come out of idle disabled, because the dividers are released onto its held
+output. From the bias settling (``bias_settle_ns`` after ``bias_en``) to 0.1 ns before ``clock_en``,
+the bench takes the largest value of the retiming slave's enp - enn (``held_slave_mv``) and of
+c8p - c8n (``held_output_mv``). ``held_enabled`` is 0 when both stay below minus half their static
+swings (225 and 280 mV), and the row ``wake_clock_held`` requires 0 at every corner.
+
 Power
 -----
 
@@ -107,36 +113,45 @@ only, and the bench prints it at every corner.
 Results
 -------
 
-Schematic (transistor) simulation and RTL, ``signoff sim signoff/medrx.toml wake --corner CORNER``.
+Schematic (transistor) simulation and RTL, ``signoff sim signoff/medrx.toml wake --corner CORNER``,
+with the extracted summer and slicer. The first column is the same bench on the netlist before the
+followers' pull-downs and the clock buffer's reset were changed (the circuits of the commit before,
+typical), and the other four are the present netlist.
 
-====================================================  ========  ========  ========  ========
-Figure                                                typical   slow      cold      fast
-====================================================  ========  ========  ========  ========
-``vbt`` settled after ``bias_en`` (ns)                7.6       8.5       4.0       6.3
-vcc current settled (ns)                              10.2      9.4       12.1      8.7
-Clock buffer driver tail base settled (ns)            3.3       4.9       4.2       2.4
-Clock buffer output common mode settled (ns)          10.3      9.5       12.5      8.9
-Bias and clock buffers settled, latest (ns)           10.3      9.5       12.5      8.9
-Bias wait of the logic (ns)                           320       320       320       320
-Clock enable at the retiming master (ns)              0.13      0.22      0.18      0.09
-Clock buffer output after the first period (ns)       0.08      0.09      0.09      0.06
-First clean word after the release, RTL (ns)          389.9     389.9     389.9     389.9
-Locked after the release, RTL (ns)                    432.9     432.9     432.9     432.9
-Wake, row ``wake`` (ns)                               390.1     390.2     390.1     390.0
-Codes retained                                        1         1         1         1
-``vbt`` with every tail on (V)                        0.928     0.864     0.987     0.984
-vcc current with every tail on (mA)                   62.1      56.2      54.2      69.1
-Power with every tail on, clocks stopped (mW)         157.2     134.8     130.0     184.0
-Idle current from vcc, from vdd (mA)                  3.59,     3.17,     2.85,     4.17,
-                                                      0.30      0.27      0.20      0.36
-Idle power, DC (mW)                                   9.34      7.84      7.00      11.41
-Idle power, transient before ``bias_en`` (mW)         9.53      8.12      7.13      11.56
-Idle share, row ``idle_power`` at typical (%)         5.94      5.81      5.39      6.20
-====================================================  ========  ========  ========  ========
+====================================================  ========  ========  ========  ========  ========
+Figure                                                typical,  typical   slow      cold      fast
+                                                      before
+====================================================  ========  ========  ========  ========  ========
+``vbt`` settled after ``bias_en`` (ns)                7.6       7.6       8.5       4.0       6.3
+vcc current settled (ns)                              10.1      10.1      9.4       12.1      8.7
+Clock buffer driver tail base settled (ns)            3.3       3.3       4.9       4.1       2.4
+Clock buffer output common mode settled (ns)          10.3      10.3      9.5       12.4      8.9
+Bias and clock buffers settled, latest (ns)           10.3      10.3      9.5       12.4      8.9
+Bias wait of the logic (ns)                           320       320       320       320       320
+Retiming slave while held, largest enp - enn (mV)     +230      -228      -222      -219      -234
+Output while held, largest c8p - c8n (mV)             +282      -278      -263      -263      -290
+Enabled while held, row ``wake_clock_held``           1         0         0         0         0
+Clock enable at the retiming master (ns)              0.13      0.13      0.21      0.18      0.09
+Clock buffer output after the first period (ns)       0.08      0.08      0.10      0.09      0.06
+First clean word after the release, RTL (ns)          386.0     386.0     386.0     386.0     386.0
+Locked after the release, RTL (ns)                    432.9     432.9     432.9     432.9     432.9
+Wake, row ``wake`` (ns)                               386.2     386.2     386.3     386.2     386.1
+Codes retained                                        1         1         1         1         1
+``vbt`` with every tail on (V)                        0.928     0.928     0.864     0.987     0.984
+vcc current with every tail on (mA)                   62.2      62.2      56.6      54.5      69.0
+Power with every tail on, clocks stopped (mW)         157.4     157.5     136.0     130.6     183.5
+Idle current from vcc (mA)                            3.59      1.06      0.98      0.76      1.22
+Idle current from vdd (mA)                            0.30      0.30      0.27      0.20      0.36
+Idle power, DC (mW)                                   9.34      3.00      2.64      2.02      3.65
+Idle power, transient before ``bias_en`` (mW)         9.55      3.21      2.89      2.15      3.80
+Idle share, row ``idle_power`` at typical (%)         5.93      1.91      1.94      1.55      1.99
+====================================================  ========  ========  ========  ========  ========
 
 The bias wait covers the transistors at every corner by more than 300 ns, so ``wake_ns`` is the RTL
 time plus the clock enable's settling. The checker counted no error from the end of training
-through the idle and the wake.
+through the idle and the wake. The settling times, the running power and the wake time moved by no
+more than their last printed digit at typical, and the clock buffer now comes out of idle disabled
+at every corner.
 
 CPU time
 --------
@@ -174,22 +189,26 @@ Design failures and findings
 ----------------------------
 
 Idle power over 5 percent
-   The slice draws 3.59 mA from vcc and 0.30 mA from vdd in idle at typical (9.34 mW, 5.94 percent).
+   The slice drew 3.59 mA from vcc and 0.30 mA from vdd in idle at typical (9.34 mW, 5.93 percent).
    DC runs of the ``soa`` testbench's idle parts with their supply currents printed (typical,
    schematic) put 1.19 mA in the clock buffer, 1.89 mA in the four dividers and the 1 GHz converter,
    and 0.26 mA from vcc and 0.13 mA from vdd in each CML 1:4 with its five converters. Almost all of
-   it is emitter followers biased by resistors to vss, which keep their current while the tails are
-   off: the clock buffer's two followers (4 kohm, 0.42 mA each), the dividers' sixteen (15 kohm,
-   0.11 mA each) and the converters' level-shift dividers (68 kohm, 25 uA a side). The rest is the
-   clock termination's centre tap (0.25 mA from vcc into the bench clock through 3.5 kohm), the
-   clock enable divider (59 uA) and each converter's 43 kohm vdd reference (28 uA, sunk in idle).
-   The proposed fix biases the clock buffer's and the dividers' followers from tail units on ``vbt``,
-   which are off in idle. In a trial copy of the netlist whose clock buffer followers were pulled
-   down by two tail units each and whose divider followers by one unit with a 2 kohm emitter
-   resistor, the idle sweep drew 0.97 mA from vcc and 0.30 mA from vdd (2.78 mW, 1.8 percent of the
-   power above, typical). The running slice was not simulated with it. The converters' dividers must
-   stay, because they hold the NMOS gates under 1.32 V in idle. The fix is not built, because every
-   CML block is being changed for the tail foot.
+   it was emitter followers biased by resistors to vss, which kept their current while the tails
+   were off: the clock buffer's two followers (4 kohm, 0.40 mA each at typical), the dividers'
+   sixteen (15 kohm, 0.10 mA each) and the converters' level-shift dividers (68 kohm, 25 uA a side).
+   The rest is the clock termination's centre tap (0.25 mA from vcc into the bench clock through
+   3.5 kohm), the clock enable divider (59 uA) and each converter's 43 kohm vdd reference (28 uA,
+   sunk in idle).
+
+   The clock buffer's followers are now pulled down by two tail units on ``vbt`` each and the
+   dividers' by one, each unit its own device with its emitter resistor sized for the running
+   current of the resistor it replaces (clock buffer and divider notes). The units are off in idle
+   with every other tail. The output pairs under the followers then have floating emitters in
+   idle, and small pull-downs that only the feet's idle level turns on (35 uA in the clock buffer,
+   6 uA on each divider output pair) hold their tails within vce_max. Idle draws 1.06 mA from vcc
+   and 0.30 mA from vdd at typical (3.00 mW, 1.91 percent), against 0.97 mA from vcc (2.78 mW,
+   1.8 percent) in the first trial copy without those pull-downs and with the 2 kohm divider units.
+   The converters' dividers stay, because they hold the NMOS gates under 1.32 V in idle.
 
 Convergence of the bias follower
    With a largest step of 0.5 ns the transient stopped 1.6 ns after ``bias_en`` with "timestep too
@@ -226,14 +245,13 @@ Convergence of the bias follower
 
 Clock buffer state at a wake with the clock held high
    In idle no latch of the clock buffer has current, so neither holds the enable. When the tails
-   start with ``ck8p`` held high, the retiming master follows the disabled enable, but the slave is
-   closed and resolves on its own. In this testbench it came up enabled (enp 2.50 V and enn 2.27 V
-   in a run of the same deck to 40 ns with the slave probed, typical), so the gate passed the held
-   clock and c8p - c8n rose to +281 mV about 4 ns after ``bias_en``, while ``clock_en`` was low and
-   the dividers were in reset. The dividers are therefore released onto a held c8 whose level
-   depends on how the slave resolved, and the first edge they see after ``clock_en`` is falling in
-   this case and rising in the other. A clock held high through idle can therefore move the divider
-   phases after a wake, which the ``wake_order`` testbench, with the bias held on, does not see. By
-   the design of the latches, a bench clock that runs through the bias wait would set both to the
-   disabled state within one period, which this testbench does not simulate. A reset of both
-   retiming latches to the disabled state while ``clock_en`` is low is proposed, not built.
+   started with ``ck8p`` held high, the retiming master followed the disabled enable, but the slave
+   was closed and resolved on its own. In this testbench it came up enabled (enp - enn +230 mV and
+   c8p - c8n +282 mV from the bias settling to ``clock_en``, typical), so the gate passed the held
+   clock while ``clock_en`` was low and the dividers were in reset. The dividers were then released
+   onto a held c8 whose level depended on how the slave resolved.
+
+   Both retiming latches now have a reset device that takes their tail into the disabled side while
+   ``clock_en`` is low (clock buffer notes). Its base is a tap of the enable divider, so it draws
+   nothing while the clock runs. The slave and the output now stay at -219 to -234 mV and -263 to
+   -290 mV over the bias wait at the four corners, and the row ``wake_clock_held`` holds this.
