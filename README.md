@@ -18,38 +18,35 @@ bias (bias_en) -> vbt, the base line of every CML tail
 
 ## Results
 
-Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 10",
-`bash .ci/run` on 8 cores, 1,644 s of wall time and 10,562 CPU s in the table of its medrx
-configuration). CI 10 ended on one pending row under which nothing failed any more
-(soa_cml_to_cmos_vbc_warm), which was removed afterwards; the circuits and benches are those of
-CI 10. The summers and
-slicers of every transistor run are the extracted layout and the other blocks are schematics
-("extracted" below). The margins are estimates of the peak-distortion model at an error rate of
-1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on block
-figures that the model bench measures at the same corner. A run of 127 bits proves no low error
-rate, and ngspice's devices are silent in transient.
+Every row of the specification at every corner, from the clean-clone CI run of this design ("CI 12",
+`bash .ci/run` on 8 cores, 1,550 s of wall time and 8,789 CPU s in the table of its configurations).
+The summers and slicers of every transistor run are the extracted layout and the other blocks are
+schematics ("extracted" below). The margins are estimates of the peak-distortion model at an error
+rate of 1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on
+block figures that the model bench measures at the same corner. A run of 127 bits proves no low
+error rate, and ngspice's devices are silent in transient.
 
 | Row | Limit | typical | slow | cold | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 GBd (prbs_typical, prbs_corners), of 127 bits (prbs_bits) | 0 | 0 | 0 | 0 | 0 | extracted | lane, CI 10 |
-| Eye at the summer output, worse path (mVppd, UI) | 50, 0.35 at slow | 209.5, 0.87 | 201.9, 0.87 | 191.1, 0.86 | 190.1, 0.88 | extracted | lane, CI 10 |
-| Model against transistors, eye height (%) | 20 | 0.9 | 6.0 | 0.5 | 1.0 | model and extracted | lane, CI 10 |
-| Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.7 | 10.2 | 11.0 | schematic | input, CI 10 |
-| CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.90, 13.65 | 2.94, 13.47 | 2.76, 14.64 | 2.90, 12.86 | schematic | ctle, CI 10 |
-| Slicer offset after trim, before trim (mV) | 5, reported | 1.32 to 3.68, 8.4 to 57.5 (30 samples, read with mute released) | | | | extracted | offset, `signoff sim signoff/medrx.toml offset --corner typical` |
-| Latency, pad to word, worst bit (UI) | 400 | 296 | 318 | 318 | 292 | extracted and RTL | lane, CI 10 |
-| Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 10 |
-| Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 62.7, 0.204 | 52.5, 0.153 | 58.4, 0.192 | 55.0, 0.215 | model | model, CI 10 |
-| Energy, both supplies (pJ/bit), stretch | 5 at typical | 9.94 | 8.57 | 8.25 | 11.62 | extracted | lane, CI 10, missed |
-| Idle power of active power (%), stretch | 5 at typical | 5.93 | 5.78 | 5.38 | 6.20 | extracted | wake, CI 10, missed |
-| Logic bench failures, unknown outputs in the reset test | 0, 0 | 0, 0 | | | | RTL | logic, CI 10 |
-| Routed logic: setup and hold slack at the slow and fast libraries (ns), violations | 0, 0, 0 | 0.241, 0.062, 0 | | | | OpenROAD flow | flow, CI 10 |
+| PRBS7 errors at 16 GBd (prbs_typical, prbs_corners), of 127 bits (prbs_bits) | 0 | 0 | 0 | 0 | 0 | extracted | lane, CI 12 |
+| Eye at the summer output, worse path (mVppd, UI) | 50, 0.35 at slow | 211.2, 0.87 | 205.3, 0.87 | 193.0, 0.86 | 190.6, 0.88 | extracted | lane, CI 12 |
+| Model against transistors, eye height (%) | 20 | 0.1 | 2.2 | 0.5 | 0.8 | model and extracted | lane, CI 12 |
+| Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.7 | 10.2 | 11.0 | schematic | input, CI 12 |
+| CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.90, 13.65 | 2.94, 13.47 | 2.76, 14.64 | 2.91, 12.86 | schematic | ctle, CI 12 |
+| Slicer offset after trim, before trim (mV) | 5, reported | 1.14 to 3.85, 11.2 to 41.4 (30 samples, read with mute released) | | | | extracted | offset, CI 12 |
+| Latency, pad to word, worst bit (UI) | 400 | 296 | 319 | 319 | 291 | extracted and RTL | lane, CI 12 |
+| Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 12 |
+| Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 66.7, 0.211 | 61.7, 0.189 | 60.4, 0.197 | 55.0, 0.215 | model | model, CI 12 |
+| Energy, both supplies (pJ/bit), stretch | 5 at typical | 10.60 | 9.13 | 8.80 | 12.40 | extracted | lane, CI 12, missed |
+| Idle power of active power (%), stretch | 5 at typical | 1.58 | 1.61 | 1.29 | 1.63 | extracted | wake, CI 12 |
+| Logic bench failures, unknown outputs in the reset test | 0, 0 | 0, 0 | | | | RTL | logic, CI 12 |
+| Routed logic: setup and hold slack at the slow and fast libraries (ns), violations | 0, 0, 0 | 0.241, 0.062, 0 | | | | OpenROAD flow | flow, CI 12 |
 
 `signoff run signoff/medrx.toml` ends SIGNOFF OPEN: everything that failed stands in
-`signoff/pending` with its reason, among it offset_trimmed (the offset bench runs outside sign-off),
-error_pairing, the operating-area rows, the CPU of the lane, wake, soa, ctle and offset benches, and
-the listed miss of the bias replica fault. `signoff/slicer.toml` ends SIGNOFF OPEN on the slicer's
-clock-to-output row, and `signoff/summer.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+`signoff/pending` with its reason, among it error_pairing, the operating-area rows, the listed miss
+of the bias replica fault, and the CPU of the wake, ctle and offset benches. `signoff/slicer.toml`
+ends SIGNOFF OPEN on the slicer's clock-to-output and decision-memory rows, and
+`signoff/summer.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 The project's own rows, the lane's and model's detail, the block, layout, wake and code-step
 figures, the planted faults and the CPU table are in the datasheet (`doc/datasheet.rst`).
 
