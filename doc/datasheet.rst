@@ -209,43 +209,42 @@ Results
 Every figure names its source: the model, the schematic (transistors with estimated wire loads) or
 the extracted layout. The even path's summer and data slicer cells are drawn, and every summer and
 slicer of the lane, the model bench and the block testbenches runs on their extracted netlists,
-while the other blocks are schematics. "CI 7" below is a clean-clone ``bash .ci/run`` of this design
-on 8 cores, before the CTLE's mute became an input short. The short moved the lane, CTLE, input and
-model rows by small amounts, and their figures from CI 10, a clean-clone run of the present circuits,
-are in the README's results table; the operating-area and CPU figures of CI 10 stand in
-``signoff/pending``. A run of 127 bits proves no low error rate.
+while the other blocks are schematics. "CI 12" below is a clean-clone ``bash .ci/run`` of this
+design on 8 cores (1,550 s of wall time). A run of 127 bits proves no low error rate.
 
 ===============================  ==============  ==============================  ==============  =====================================
 Row                              Limit           Figure (typical, slow, cold,    Source          Run
                                                  fast)
 ===============================  ==============  ==============================  ==============  =====================================
-prbs_typical, prbs_corners       0 errors        0, 0, 0, 0 in 127 bits          extracted       lane, CI 7
-prbs_bits                        >= 127          127 at every corner             extracted       lane, CI 7
-eye_height (slow, cold)          >= 50 mVppd     192.9, 189.3                    extracted       lane, CI 7
-eye_width (slow, cold)           >= 0.35 UI      0.87, 0.86                      extracted       lane, CI 7
-model_agreement                  <= 20 %         1.1, 6.7, 0.5, 0.9              model, extr.    lane, CI 7
-latency                          <= 400 UI       296, 318, 318, 292              extracted, RTL  lane, CI 7
-return_loss                      >= 9 dB         11.1, 9.8, 10.2, 11.0           schematic       input, CI 7
-boost_low                        <= 4 dB         2.93, 2.93, 2.80, 2.93          schematic       ctle, CI 7
-boost_high                       >= 12 dB        13.65, 13.28, 14.66, 12.89      schematic       ctle, CI 7
-offset_trimmed                   <= 5 mV         1.32 to 3.68, 30 samples        extracted       offset, signoff sim, typical
-offset_untrimmed (stretch)       reported        8.4 to 57.5, 30 samples         extracted       offset, signoff sim, typical
-wake                             <= 1000 ns      386.2, 386.3, 386.2, 386.1      extr. and RTL   wake, CI 7
-idle_power (stretch)             <= 5 %          5.94, 5.81, 5.39, 6.20          extracted       wake, CI 7
-margin_voltage                   >= 20 mV        61.8, 53.4, 57.6, 54.6          model, extr.    model, CI 7
-margin_timing                    >= 0.1 UI       0.201, 0.148, 0.194, 0.214      model, extr.    model, CI 7
-energy (stretch)                 <= 5 pJ/bit     9.93, 8.52, 8.24, 11.62         extracted       lane, CI 7
-logic_bench, logic_reset         0, 0            0, 0                            RTL             logic, CI 7
-flow_setup, flow_hold            >= 0 ns         0.241, 0.062 (worst of slow     flow            flow, CI 7
+prbs_typical, prbs_corners       0 errors        0, 0, 0, 0 in 127 bits          extracted       lane, CI 12
+prbs_bits                        >= 127          127 at every corner             extracted       lane, CI 12
+eye_height (slow, cold)          >= 50 mVppd     205.3, 193.0                    extracted       lane, CI 12
+eye_width (slow, cold)           >= 0.35 UI      0.87, 0.86                      extracted       lane, CI 12
+model_agreement                  <= 20 %         0.1, 2.2, 0.5, 0.8              model, extr.    lane, CI 12
+latency                          <= 400 UI       296, 319, 319, 291              extracted, RTL  lane, CI 12
+return_loss                      >= 9 dB         11.1, 9.7, 10.2, 11.0           schematic       input, CI 12
+boost_low                        <= 4 dB         2.90, 2.94, 2.76, 2.91          schematic       ctle, CI 12
+boost_high                       >= 12 dB        13.65, 13.47, 14.64, 12.86      schematic       ctle, CI 12
+offset_trimmed                   <= 5 mV         1.14 to 3.85, 30 samples        extracted       offset, CI 12, typical
+offset_untrimmed (stretch)       reported        11.2 to 41.4, 30 samples        extracted       offset, CI 12, typical
+wake                             <= 1000 ns      386.2, 386.3, 386.2, 386.1      extr. and RTL   wake, CI 12
+idle_power (stretch)             <= 5 %          1.58, 1.61, 1.29, 1.63          extracted       wake, CI 12
+margin_voltage                   >= 20 mV        66.7, 61.7, 60.4, 55.0          model, extr.    model, CI 12
+margin_timing                    >= 0.1 UI       0.211, 0.189, 0.197, 0.215      model, extr.    model, CI 12
+energy (stretch)                 <= 5 pJ/bit     10.60, 9.13, 8.80, 12.40        extracted       lane, CI 12
+logic_bench, logic_reset         0, 0            0, 0                            RTL             logic, CI 12
+flow_setup, flow_hold            >= 0 ns         0.241, 0.062 (worst of slow     flow            flow, CI 12
                                                  and fast)
-flow_route                       0               0                               flow            flow, CI 7
+flow_route                       0               0                               flow            flow, CI 12
 ===============================  ==============  ==============================  ==============  =====================================
 
 "extracted" means the slice with the extracted summer and slicer, and "model, extr." the model on
 block figures measured on that slice.
 
 The rows that are missed or not yet run on the final design stand in ``signoff/pending`` with their
-reasons. The figures of the project's own rows (error pairing, settling, DFE loop margin, CTLE step
+reasons. The sections below that name CI 7 give the figures of that run, before the CTLE's input
+short, the slicers' output buffers and the clocking's follower pull-downs, and are not refreshed
+yet; the table above and the README give CI 12. The figures of the project's own rows (error pairing, settling, DFE loop margin, CTLE step
 and gates, code steps, wake order, operating area) are below and in the design notes.
 
 Lane
@@ -491,10 +490,9 @@ Offset
 
 The offset bench (bench ``offset`` of ``signoff/medrx.toml``) mutes the CTLE by its input short
 with the driver idle, measures the four slicers on transistors, trims them with the logic's own
-calibration in Icarus and reads the offsets with ``mute`` released. On the extracted summer and
-slicer, the 30 mismatch samples at typical (``signoff sim signoff/medrx.toml offset --corner typical``) gave 8.4 to 57.5 mV before
-trim and 1.32 to 3.68 mV after, every calibration done after 3073 clk250 cycles. A sample takes 32
-to 48 CPU s (offset notes).
+calibration in Icarus and reads the offsets with ``mute`` released. On the extracted summer and the
+extracted slicer with its output buffer, the 30 mismatch samples at typical gave 11.2 to 41.4 mV
+before trim and 1.14 to 3.85 mV after (CI 12), at 37.7 to 63.5 CPU s a sample (offset notes).
 
 Operating area
 ~~~~~~~~~~~~~~

@@ -143,6 +143,11 @@ other path's data slicer changes its decision, whose master drives this path's t
 summer output at a data slicer's closing instant thus carries a component that follows the other
 path's decisions. That this is the cause of the larger data-slicer figures is not tested.
 
+The slicer's output buffer (slicer notes) landed after that run. On the buffered slicer the 30
+samples in a clean-clone CI run (CI 12) gave ``after_mv`` of 1.14 to 3.85 mV and ``before_mv`` of
+11.2 to 41.4 mV, at 37.7 to 63.5 CPU s a sample while the other benches shared the cores
+(1,414 CPU s for the 30).
+
 Cross-check of samples 1 to 4 (extracted summer and slicer, typical): the staircase bench that
 stood before on the same circuit, with its probe at the summer inputs and its thresholds read on a
 shared staircase, against this bench.
