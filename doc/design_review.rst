@@ -261,8 +261,10 @@ Review of the later work
        end. The last clean-clone CI run (CI 7) passed in 1,907 s of wall time on 8 cores, with
        11,634 CPU s in its table, within the plan of about 200 CPU minutes: the lane 1,303 to
        1,697 s a corner, wake 434 to 493 s, code_step 727 s, flow 639 s, the model 106 to 170 s and
-       the two model faults 217 s. CI 8 of the same circuits took 1,683 s and 10,321 CPU s. The
-       offset bench runs outside CI.
+       the two model faults 217 s. CI 8 of the same circuits took 1,683 s and 10,321 CPU s. CI 12,
+       with the offset bench's 30 samples in sign-off (1,414 CPU s), passed in 1,550 s and 8,789
+       CPU s: the lane 678 to 807 s a corner, wake 183 to 223 s, code_step 356 s, flow 606 s and
+       the model 84 to 115 s.
    * - L4
      - With one failure count for the whole logic bench, a listed miss keeps it failing and the
        logic fault can catch nothing.
@@ -351,14 +353,15 @@ Review of the closing work
        typical-only row, move the summers' tap decoders into the logic, cut the characterisation
        to what each bench needs, and time every changed bench before its figure enters the CPU
        table.
-     - the CPU table of CI 7 (datasheet, CPU of a CI run): 11,634 CPU s and 1,907 s of wall time on
-       8 cores, within the 200 CPU minutes. The summers' decoders are in the logic, both model
-       faults rerun one model bench at typical (109 and 108 CPU s), and the model bench takes 106 to
-       170 CPU s a corner. No operating point of the whole slice converged in the recorded attempts
-       (lane notes), so the lane still takes 1,303 to 1,697 CPU s a corner, and the wake, soa and
-       code-step benches stay over their shares (``lane-cpu``, ``wake-cpu``, ``soa-cpu`` and
-       ``code-step-cpu`` in ``signoff/pending``). The offset bench is in sign-off at 32 to 48 CPU s
-       a sample (``signoff sim signoff/medrx.toml offset --corner typical``, 30 samples, 3 min 5 s of wall time on 8 cores).
+     - the CPU table of CI 12 (``bash .ci/run`` on a clean clone, 8 cores): 8,789 CPU s and 1,550 s
+       of wall time, within the 200 CPU minutes, with the offset bench's 30 samples in sign-off. The
+       summers' decoders are in the logic, both model faults rerun one model bench at typical (106
+       and 127 CPU s), and the model bench takes 84 to 115 CPU s a corner. No operating point of the
+       whole slice converged in the recorded attempts (lane notes), but the lane takes 678 to 807
+       CPU s a corner, within its 15 minutes, and soa 65 to 77 s and code_step 356 s are within
+       their shares. The wake bench (183 to 223 s against 120) and the offset bench (37.7 to 63.5
+       CPU s a sample against 60) stay over (``wake-cpu`` and ``offset-cpu`` in
+       ``signoff/pending``).
    * - C5
      - The idle forward-bias figures read the simulator's node shunt, and a keep-alive current
        raises them.

@@ -80,7 +80,7 @@ crossed` (the block testbenches at the crossed corners).
 |---|---|
 | circuits/ | one SPICE subcircuit a block: leaf blocks and the parents that instantiate them |
 | layout/ | the drawing scripts of the summer and the slicer (KLayout PCells) |
-| benches/ | every testbench of `signoff/medrx.toml` by its bench name: the ngspice decks of the blocks and the Python command testbenches (lane, model, code_step, soa, wake, wake_order, logic, flow, offset), the lane testbench's load subcircuits, the configurations of the crossed corners and the offset bench, and the behavioural stand-ins used to bring the lane testbench up |
+| benches/ | every testbench of `signoff/medrx.toml` by its bench name: the ngspice decks of the blocks and the Python command testbenches (lane, model, code_step, soa, wake, wake_order, logic, flow, offset), the lane testbench's load subcircuits, the configuration of the crossed corners, and the behavioural stand-ins used to bring the lane testbench up |
 | medrx/ | the Python library that the testbenches share: channel, stimulus, measurements, characterisation, model, training, RTL latency count, CPU table |
 | rtl/, tb/ | SystemVerilog logic, its cocotb testbenches and Icarus tests, the model's figures at typical |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow |
