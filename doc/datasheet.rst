@@ -252,7 +252,7 @@ Lane
 
 The lane testbench (bench ``lane``, ``benches/lane.py``) characterises the blocks at each corner,
 trains the logic in Verilator on the model with those figures, and runs the transistor lane with
-the codes that the logic found. The figures are those of CI 7.
+the codes that the logic found. The figures are those of CI 12, with the slicers' output buffers.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +264,8 @@ the codes that the logic found. The figures are those of CI 7.
      - fast
    * - Codes trained on the model (boost, tap, ref)
      - 26, 0, 31
-     - 19, 1, 24
-     - 21, 0, 30
+     - 19, 1, 25
+     - 21, 0, 31
      - 30, 0, 34
    * - Errors in 127 PRBS7 bits at the converter outputs, and in the 1:8 words
      - 0, 0 of 4
@@ -273,59 +273,61 @@ the codes that the logic found. The figures are those of CI 7.
      - 0, 0 of 6
      - 0, 0 of 4
    * - Eye at the summer outputs, worse path (mVppd, UI)
-     - 206.8, 0.87
-     - 192.9, 0.87
-     - 189.3, 0.86
-     - 189.1, 0.88
+     - 211.2, 0.87
+     - 205.3, 0.87
+     - 193.0, 0.86
+     - 190.6, 0.88
    * - Model's eye over the same bits, difference (%)
-     - 1.1
-     - 6.7
+     - 0.1
+     - 2.2
      - 0.5
-     - 0.9
-   * - DFE loop margin after the slicer setup (ps), row dfe_loop_margin
-     - 35.4
-     - 16.5
-     - 37.8
-     - 43.6
+     - 0.8
+   * - Slicer setup of a 25 mV bit, from the lane's slicer run (ps)
+     - 19.25
+     - 25.25
+     - 21.25
+     - 15.25
+   * - DFE loop margin after that setup (ps), row dfe_loop_margin
+     - 37.0
+     - 14.5
+     - 30.7
+     - 46.9
    * - Latency, pad to word, worst bit, transistors plus 3 RTL cycles (UI)
      - 296
-     - 318
-     - 318
-     - 292
+     - 319
+     - 319
+     - 291
    * - Energy, both supplies (pJ/bit)
-     - 9.93
-     - 8.52
-     - 8.24
-     - 11.62
+     - 10.60
+     - 9.13
+     - 8.80
+     - 12.40
    * - vbt and the vcc current settled to 1 percent (ns)
-     - 5.45, 7.79
-     - 6.66, 9.29
-     - 6.00, 8.89
-     - 4.48, 6.91
+     - 5.42, 7.80
+     - 6.62, 9.34
+     - 5.97, 8.89
+     - 4.48, 6.94
    * - Margin from settling to the first compared bit (ns), row lane_settled
      - 2.22
-     - 0.72
+     - 0.68
      - 1.12
-     - 3.11
+     - 3.07
    * - Error-pairing decisive mismatches, of decisive pairs, row error_pairing
-     - 3 of 24
+     - 4 of 22
      - 0 of 16
-     - 0 of 17
-     - 0 of 29
+     - 0 of 16
+     - 2 of 29
    * - CPU of the bench: characterisation, training, transient, whole (s)
-     - 244, 40, 1,065, 1,352
-     - 281, 41, 978, 1,303
-     - 220, 42, 1,279, 1,544
-     - 272, 39, 1,383, 1,697
+     - 162, 43, 471, 678
+     - 159, 41, 477, 679
+     - 127, 41, 568, 739
+     - 140, 41, 625, 807
 
 The lane sends 56 warm-up bits, so that the first compared bit reaches the pads after vbt and the
 vcc current have settled at every corner (lane notes). The RTL part of the latency is 3 clk250
-cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. Against CI 5, before the summers'
-decoders moved into the logic, the figures agree within their resolution at typical, slow and fast.
-At cold the DFE loop margin moved from 35.4 to 37.8 ps and the decisive pairing mismatches from 2
-of 18 to 0 of 17, within the same codes and eye. The lane still takes more than its 900 CPU s a
-corner (``lane-cpu`` in ``signoff/pending``), because no operating point of the whole slice
-converged and the transient powers the slice up from zero (lane notes).
+cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. The DFE loop margin now subtracts the
+setup that the lane's own slicer run measures at the corner, in place of a fixed 21.4 ps from the
+schematic. The lane takes 678 to 807 CPU s a corner, within its 900.
 
 Model
 ~~~~~
