@@ -55,15 +55,14 @@ READ_AFTER = 10e-12               # decisions are read this long after c8 starts
 # staircase, with the decision before each turn a close one, as in calibration. For the first
 # FAST_CYCLES the step is FAST times larger, to reach the slicer's band from the code of its
 # transparent threshold, which lies up to about 17 mV from its clocked one. A turn counts when
-# the LEAD decisions before it, of the other kind, were taken on the fine step after
+# the PRIOR decisions before it, of the other kind, were taken on the fine step after
 # SETTLE_CYCLES, since the ladders move by about 3 mV when the clock starts and settle with a time
-# constant of 2 to 3 cycles. The
-# transient runs CYCLES cycles, and EXTRA more at a time while a slicer lacks a counted turn of
-# either kind.
+# constant of 2 to 3 cycles. The transient runs CYCLES cycles, and EXTRA more at a time while a
+# slicer lacks a counted turn of either kind.
 STEP = 1.4e-3                     # V a cycle at the slicer input, differential
 FAST, FAST_CYCLES = 3, 4
 SETTLE_CYCLES = 6
-LEAD = 1
+PRIOR = 1
 CYCLES, EXTRA, MORE_LIMIT = 30, 8, 3
 LOOP_CAPACITANCE = 1e-12
 LOOP_SCALE = 0.05                 # V of slave output over which the integrator current turns
@@ -147,7 +146,7 @@ def deck(nodesets=None, control=()):
     blocks that follow, and without them every sample would be drawn afresh."""
     current = stimulus.DRIVER_CURRENT / 2
     series = channel.R_DC * channel.LENGTH
-    ramp = float(stimulus.on_grid(stimulus.CLOCK_EDGE * stimulus.RAMP_PER_20_80))
+    ramp = clock_ramp()
     width = float(stimulus.on_grid(PERIOD / 2 - ramp))
     swing = (CLOCK_LOW - CLOCK_HIGH) / 2
     edge = f"{ramp * 1e12:.2f}p"
@@ -178,7 +177,7 @@ def deck(nodesets=None, control=()):
              # the clock's dc level holds one path's latches transparent for the code sweeps
              f"Vclock_cm clock_cm 0 DC {{vcc-{(CLOCK_HIGH + CLOCK_LOW) / 2:g}}}",
              f"Vckp ckp_src clock_cm DC {-swing:g} PULSE({-swing:g} {swing:g} 0 {edge} {edge} {width * 1e12:.2f}p {PERIOD * 1e12:.2f}p)",
-             f"Eckn ckn_src clock_cm ckp_src clock_cm -1",
+             "Eckn ckn_src clock_cm ckp_src clock_cm -1",
              f"Rckp ckp_src c8p {stimulus.CLOCK_RESISTANCE:g}", f"Rckn ckn_src c8n {stimulus.CLOCK_RESISTANCE:g}",
              "Vsweep sweep 0 DC 0"]
     lines += characterise.static_levels(fixed_levels())
@@ -412,11 +411,11 @@ def read_times(samples):
 def loop_turns(levels, decisions, first):
     """Thresholds after a zero and after a one (mV) of a slicer in its probe loop, from its input
     level (mV) at each decision and the decisions: the middle of the two levels around the last
-    change to one and the last change to zero whose LEAD decisions before it, all of the other
+    change to one and the last change to zero whose PRIOR decisions before it, all of the other
     kind, lie at index first or later. None where there is no such change."""
     up = down = None
-    for k in range(first + LEAD, len(decisions)):
-        before = [bool(value) for value in decisions[k - LEAD:k]]
+    for k in range(first + PRIOR, len(decisions)):
+        before = [bool(value) for value in decisions[k - PRIOR:k]]
         if decisions[k] and not any(before):
             up = (levels[k] + levels[k - 1]) / 2
         elif not decisions[k] and all(before):

@@ -92,7 +92,7 @@ let setup_rise = 40
 let setup_fall = 40
 let rise_right = 1
 let fall_right = 1
-let lead = 38
+let early = 38
 let k = 0
 while k < 45
   let fall_count = k + 1
@@ -122,7 +122,7 @@ while k < 45
     end
   end
   if k > 6
-    let margin = 1e12*tcross - (55 + 125*k - lead)
+    let margin = 1e12*tcross - (55 + 125*k - early)
     if k - 2*floor(k/2) = 1
       if qread > 0
         if rise_right > 0
@@ -139,7 +139,7 @@ while k < 45
       else
         let fall_right = 0
       end
-      let lead = lead - 2
+      let early = early - 2
     end
   end
   let k = k + 1

@@ -585,8 +585,8 @@ def slicer_pattern(sensitivity=True):
     SETUP_INPUT at the given offset.
 
     Without sensitivity two guard cycles stand in for the sensitivity cycles: the first one's input,
-    which the last timing cycle's tap and output windows reach into, and the last one's, which
-    sets the decision that the first aperture cycle starts from.
+    which follows the last timing cycle, and the last one's, which sets the decision that the first
+    aperture cycle starts from.
     """
     cycles = [("swing", 1, LARGE_INPUT, None), ("swing", -1, -LARGE_INPUT, None)]
     for _ in range(2):
@@ -668,13 +668,18 @@ def pwl_lines(name, plus, minus, times, values):
     return [f"{name} {plus} {minus} PWL({points})"]
 
 
+def decided(held, sense, swing):
+    """A held output decides its bit when it reaches half the swing with the bit's sign."""
+    return bool(np.sign(held) == np.sign(sense) and abs(held) >= swing / 2)
+
+
 def slicer_sensitivity(cycles, held, swing):
     """Smallest input, after a decision of the other sign, from which every larger one is held at
     half the swing, with the held output of each cycle."""
     passed = {}
     for n, (kind, amplitude, _, _) in enumerate(cycles):
         if kind == "sensitivity":
-            good = np.sign(held[n]) == np.sign(amplitude) and abs(held[n]) >= swing / 2
+            good = decided(held[n], amplitude, swing)
             passed[abs(amplitude)] = passed.get(abs(amplitude), True) and bool(good)
     if not passed:
         raise ValueError("no sensitivity cycles")
@@ -751,7 +756,7 @@ def slicer_figures(t, clock, q, tap, cycles, half, sensitivity=True):
     for n, (kind, sense, value, _) in enumerate(cycles):
         if kind != "timing":
             continue
-        if np.sign(held[n]) != np.sign(sense) or abs(held[n]) < swing / 2:
+        if not decided(held[n], sense, swing):
             raise ValueError(f"the slicer leaves a {1e3 * value:+.0f} mV bit after one of the other sign undecided: "
                              f"{1e3 * held[n]:.1f} mV held against a swing of {1e3 * swing:.1f} mV")
         delay, tap_delay, rise = decision_timing(t, q, tap, closings[n], held[n], half)
@@ -791,7 +796,7 @@ def slicer_setup(cycles, held, swing, edge=SLICER_EDGE):
             raise ValueError("no setup cycles")
         latest = None
         for offset, value in steps:
-            if np.sign(value) != sense or abs(value) < swing / 2:
+            if not decided(value, sense, swing):
                 break
             latest = offset
         if latest is None:

@@ -322,6 +322,17 @@ falling one, against 1 to 2 ps in the testbench. A 15 ps input edge, a 0.2 ps ti
 summer's loads, and the other path's bit arriving 31 instead of 21 ps after the closing edge each
 moved the slicer run's figure by 0.7 ps or less (slow), so the cause is not found yet.
 
+Slicer run at fast with the output buffer. The slicer run's operating point, which goes straight to
+gmin stepping because the direct solve at slow once turned NaN, failed at fast once the slicer had
+its output buffer (timestep too small at the bias block's XQ1). A direct Newton solve converged
+there, and at slow as well. The run now retries without going straight to gmin stepping when the
+first attempt fails.
+
+Timing bits after a bit of their own sign. When the timing bits were first made to alternate, the
+first one followed a swing bit of its own sign, so its output moved away and back within the track
+phase and its tap read 50.7 ps (slow). The swing bits now end with the sign opposite to the first
+timing bit.
+
 Slicer sensitivity. A latch held in one state needs a clearly larger input to overturn than its
 offset suggests. Its output starts the transparent phase at the full held swing and does not cross
 zero within the half period for a small input, so the latch regenerates back to the old decision.
