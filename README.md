@@ -24,7 +24,8 @@ The summers and slicers of every transistor run are the extracted layout and the
 schematics ("extracted" below). The margins are estimates of the peak-distortion model at an error
 rate of 1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on
 block figures that the model bench measures at the same corner. A run of 127 bits proves no low
-error rate, and ngspice's devices are silent in transient.
+error rate, and ngspice's devices are silent in transient. CI 13, a clean-clone run of the
+final commit after a code tidy, passed in 1,174 s and 6,464 CPU s with the same figures.
 
 | Row | Limit | typical | slow | cold | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
