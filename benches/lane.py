@@ -60,9 +60,9 @@ SUMMER_PLUS = ["xq2", "xq3", "xqs1"]
 SUMMER_MINUS = ["xq1", "xq4", "xqs2"]
 TAP_PAIR = ("xq3", "xq4")
 
-# fixed by the design: stream position of each output's sample within its group of 8 bits, and
-# for the 1:8 of lane e0 the ck1g sample that each word output presents, counted from the ck1g
-# rising edge that makes the ck250 rising edge presenting it
+# fixed by the design: stream position of each output's sample within its group of 8 bits (its
+# place in the word), and for the 1:8 of every lane the ck1g sample that each word output presents,
+# counted from the ck1g rising edge that makes the ck250 rising edge presenting it
 LANE_ORDER = {"e3": 0, "o3": 1, "e1": 2, "o1": 3, "e2": 4, "o2": 5, "e0": 6, "o0": 7}
 ERROR_ORDER = {"erre": 6, "erro": 7}
 WORD_SAMPLE = {f"w{index}": index - 14 for index in range(8)}
@@ -208,6 +208,33 @@ def word_anchors(t, ck1g, level, edges, words):
     return index
 
 
+def word_latency(words, anchors, shift, first_pad, sent_count, ui=UI, order=LANE_ORDER, sample=WORD_SAMPLE):
+    """Worst time in UI from a bit at the pad to the ck250 rising edge that presents it, over every
+    half-word of which all 64 bits were sent.
+
+    words are the ck250 rising edges read, anchors the index in the ck1g edges of the rising edge
+    that makes each, shift the alignment of the converter outputs and first_pad the time at which
+    sent bit 0 reaches the pad. The 1:8s of all eight lanes run on the same ck1g and ck250, so each
+    ck250 edge presents the samples of the same ck1g edges from every lane: output w of lane L
+    holds stream position 8 (anchor + sample[w]) + order[L] - shift. The worst bit is the one sent
+    first, the lane of place 0 at the earliest output, and it falls in the warm-up in this bench:
+    its timing, not its value, is read.
+    """
+    words = np.atleast_1d(np.asarray(words, dtype=float))
+    anchors = np.atleast_1d(np.asarray(anchors))
+    if words.size != anchors.size:
+        raise ValueError("words and anchors differ in length")
+    t_pad, t_out = [], []
+    for when, anchor in zip(words, anchors):
+        positions = [8 * (int(anchor) + sample[output]) + order[name] - shift for name in order for output in sample]
+        if min(positions) >= 0 and max(positions) < sent_count:
+            t_pad += [first_pad + position * ui for position in positions]
+            t_out += [when] * len(positions)
+    if not t_out:
+        raise ValueError("no ck250 edge read presents a half-word of sent bits")
+    return measure.latency_ui(t_pad, t_out, ui)
+
+
 def alignment(sent, lanes, edges, first=WARMUP_BITS):
     """(shift, errors, compared) of the converter outputs: stream position 8 n + order holds sent
     bit 8 n + order - shift, searched over every shift that compares all of the compared bits.
@@ -289,15 +316,14 @@ def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp, setup):
     words = words[(words > CMOS_RESET_RELEASE + 1e-9) & (words + WORD_READ < t[-1])]
     word_bits = received(waves, WORD, words + WORD_READ, vdd / 2)
     nearest = word_anchors(t, waves["v(ck1g)"], vdd / 2, edges, words)
-    word_errors, word_count, t_out, t_pad = 0, 0, [], []
+    word_errors, word_count = 0, 0
     for name in WORD:
         for m, n in enumerate(nearest):
             position = 8 * (n + WORD_SAMPLE[name]) + LANE_ORDER["e0"] - shift
             if WARMUP_BITS <= position < len(sent):
                 word_count += 1
                 word_errors += int(word_bits[name][m] != sent[position])
-                t_out.append(words[m])
-                t_pad.append(DATA_START + position * UI + pulse["t_pad"])
+    latency = word_latency(words, nearest, shift, DATA_START + pulse["t_pad"], len(sent))
 
     # error pairing against the summer output less each error slicer's threshold, at its data bit
     errors_at = received(waves, ERROR_LANES, edges, vdd / 2)
@@ -327,7 +353,6 @@ def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp, setup):
     eyes = [summer_eye(waves, sent, t_first, path_bits) for path_bits in ("even", "odd")]
     energy = measure.energy_pj({"vcc": -waves["i(vvcc)"][window], "vdd": -waves["i(vvdd)"][window]},
                                {"vcc": vcc, "vdd": vdd}, t[window], BITRATE)
-    latency = measure.latency_ui(t_pad, t_out, UI) if t_out else float("nan")
     return {
         "errors": lane_errors + word_errors,
         "bits": lane_bits,

@@ -90,3 +90,55 @@ def test_levels_of_trained_codes():
     assert [levels[f"ode{index}"] for index in range(6)] == [1] * 6
     assert [levels[f"oeo{index}"] for index in range(6)] == [1, 1, 1, 1, 1, 0]
     assert levels["mute"] == 0
+
+
+# ck1g edges every half period (8 UI) from 6.5 ns; the lane of place 0 holds at each edge a bit
+# that reached the pad PAD_TO_SAMPLE before it, and ck250 rises D250 after the ck1g edge that makes it
+EDGES = 6.5e-9 + 0.5e-9 * np.arange(29)
+SHIFT = 20
+PAD_TO_SAMPLE = 0.88e-9
+D250 = 0.61e-9
+FIRST_PAD = EDGES[0] - PAD_TO_SAMPLE + SHIFT * lane.UI
+SENT = lane.WARMUP_BITS + lane.COMPARED_BITS
+RTL_UI = 3 * 4e-9 / lane.UI
+
+
+def word_latency(anchors, delays=None, order=lane.LANE_ORDER):
+    anchors = np.array(anchors)
+    delays = np.full(anchors.size, D250) if delays is None else np.array(delays)
+    return lane.word_latency(EDGES[anchors] + delays, anchors, SHIFT, FIRST_PAD, SENT, order=order)
+
+
+def test_word_latency_is_the_earliest_bit_of_the_word():
+    # b0 is sampled 14 ck1g edges (7 ns) before the edge that makes ck250, and its bit is the one
+    # of place 0 (lane e3), 6 UI before lane e0's bit of the same edge
+    expected = (PAD_TO_SAMPLE + 7e-9 + D250) / lane.UI
+    assert word_latency([3, 11, 19]) == pytest.approx(expected, abs=0.01)
+    assert word_latency([3, 11, 19]) + RTL_UI >= 304
+
+
+def test_word_latency_in_either_lane_order():
+    expected = word_latency([19])
+    reversed_order = dict(reversed(list(lane.LANE_ORDER.items())))
+    assert word_latency([19], order=reversed_order) == pytest.approx(expected)
+    swapped = lane.LANE_ORDER | {"e0": lane.LANE_ORDER["e3"], "e3": lane.LANE_ORDER["e0"]}
+    assert word_latency([19], order=swapped) == pytest.approx(expected)
+
+
+def test_word_latency_takes_the_later_edge_in_either_order():
+    expected = (PAD_TO_SAMPLE + 7e-9 + 0.65e-9) / lane.UI
+    assert word_latency([19, 27], [0.61e-9, 0.65e-9]) == pytest.approx(expected, abs=0.01)
+    assert word_latency([27, 19], [0.65e-9, 0.61e-9]) == pytest.approx(expected, abs=0.01)
+
+
+def test_word_latency_without_a_whole_half_word_fails():
+    with pytest.raises(ValueError):
+        word_latency([3, 11])
+
+
+def test_word_latency_with_garbled_input_fails():
+    with pytest.raises(ValueError):
+        lane.word_latency(EDGES[[19, 27]] + D250, [19], SHIFT, FIRST_PAD, SENT)
+    with pytest.raises(ValueError):
+        # a pad time that puts the bits after the edges that present them
+        lane.word_latency(EDGES[[19]] + D250, [19], SHIFT, FIRST_PAD + 10e-9, SENT)
