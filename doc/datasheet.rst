@@ -210,7 +210,9 @@ Every figure names its source: the model, the schematic (transistors with estima
 the extracted layout. The even path's summer and data slicer cells are drawn, and every summer and
 slicer of the lane, the model bench and the block testbenches runs on their extracted netlists,
 while the other blocks are schematics. "CI 12" below is a clean-clone ``bash .ci/run`` of this
-design on 8 cores (1,550 s of wall time). A run of 127 bits proves no low error rate.
+design on 8 cores (1,550 s of wall time). "CI 14" is a clean-clone run of the final code on 8 cores
+(1,977 s of wall time and 11,669 CPU s on a slower machine); it gives the latency row and repeated
+the other figures of the lane. A run of 127 bits proves no low error rate.
 
 ===============================  ==============  ==============================  ==============  =====================================
 Row                              Limit           Figure (typical, slow, cold,    Source          Run
@@ -221,7 +223,7 @@ prbs_bits                        >= 127          127 at every corner            
 eye_height (slow, cold)          >= 50 mVppd     205.3, 193.0                    extracted       lane, CI 12
 eye_width (slow, cold)           >= 0.35 UI      0.87, 0.86                      extracted       lane, CI 12
 model_agreement                  <= 20 %         0.1, 2.2, 0.5, 0.8              model, extr.    lane, CI 12
-latency                          <= 400 UI       296, 319, 319, 291              extracted, RTL  lane, CI 12
+latency                          <= 400 UI       334, 341, 341, 329              extracted, RTL  lane, CI 14
 return_loss                      >= 9 dB         11.1, 9.7, 10.2, 11.0           schematic       input, CI 12
 boost_low                        <= 4 dB         2.90, 2.94, 2.76, 2.91          schematic       ctle, CI 12
 boost_high                       >= 12 dB        13.65, 13.47, 14.64, 12.86      schematic       ctle, CI 12
@@ -252,7 +254,9 @@ Lane
 
 The lane testbench (bench ``lane``, ``benches/lane.py``) characterises the blocks at each corner,
 trains the logic in Verilator on the model with those figures, and runs the transistor lane with
-the codes that the logic found. The figures are those of CI 12, with the slicers' output buffers.
+the codes that the logic found. The figures are those of CI 12, with the slicers' output buffers,
+but the latency, which is from CI 14; CI 14 gave every other figure of this table as CI 12 did, and
+its CPU is given below.
 
 .. list-table::
    :header-rows: 1
@@ -292,11 +296,11 @@ the codes that the logic found. The figures are those of CI 12, with the slicers
      - 14.5
      - 30.7
      - 46.9
-   * - Latency, pad to word, worst bit, transistors plus 3 RTL cycles (UI)
-     - 296
-     - 319
-     - 319
-     - 291
+   * - Latency, pad to word, worst bit, transistors plus 3 RTL cycles (UI), CI 14
+     - 334
+     - 341
+     - 341
+     - 329
    * - Energy, both supplies (pJ/bit)
      - 10.60
      - 9.13
@@ -324,10 +328,13 @@ the codes that the logic found. The figures are those of CI 12, with the slicers
      - 140, 41, 625, 807
 
 The lane sends 56 warm-up bits, so that the first compared bit reaches the pads after vbt and the
-vcc current have settled at every corner (lane notes). The RTL part of the latency is 3 clk250
-cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. The DFE loop margin now subtracts the
+vcc current have settled at every corner (lane notes). The latency runs from the pads to the ck250
+edge that presents the word's earliest bit, lane e3's at w0 (lane notes), plus the RTL part of 3
+clk250 cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. The DFE loop margin now subtracts the
 setup that the lane's own slicer run measures at the corner, in place of a fixed 21.4 ps from the
-schematic. The lane takes 678 to 807 CPU s a corner, within its 900.
+schematic. The lane took 678 to 807 CPU s a corner in CI 12, within its 900, and 947 to 1,203 s in
+CI 14 (typical 947, slow 953, cold 1,097, fast 1,203), over it, on a machine where the same lane at
+typical alone took 938 s (``lane-cpu`` in ``signoff/pending``).
 
 Model
 ~~~~~

@@ -361,6 +361,8 @@ Review of the closing work
        CPU s a corner, within its 15 minutes, and soa 65 to 77 s and code_step 356 s are within
        their shares. The wake bench (183 to 223 s against 120) and the offset bench (37.7 to 63.5
        CPU s a sample against 60) stay over (``wake-cpu`` and ``offset-cpu`` in
+       ``signoff/pending``). CI 14, on a slower machine, took 11,669 CPU s and 1,977 s, with the
+       lane at 947 to 1,203 CPU s a corner, over its 15 minutes (``lane-cpu`` in
        ``signoff/pending``).
    * - C5
      - The idle forward-bias figures read the simulator's node shunt, and a keep-alive current
@@ -370,3 +372,8 @@ Review of the closing work
        fast with them, and every idle figure shown unchanged when the shunt moves by a factor of
        100.
      - not yet run. The idle operating-area rows stand in ``signoff/pending``.
+   * - C6
+     - The lane's latency read only lane e0's compared word bits, not the word's earliest bit.
+     - medium
+     - Read lane e3's bit at w0 to its ck250 edge.
+     - ``tests/test_lane.py`` (known answer); lane bench, row ``latency``.

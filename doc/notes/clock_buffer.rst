@@ -206,7 +206,7 @@ Eye at the summer outputs (mVppd, UI)       209.5, 0.867 /    189.3, 0.86 /
 Model's eye against the transistors (%)     0.91 / 0.97       0.5 / 0.49
 DFE loop margin (ps)                        35.8 / 36.3       37.8 / 38.0
 Energy (pJ/bit)                             9.94 / 9.95       8.24 / 8.27
-Latency (UI)                                296.1 / 296.2     318 / 318.0
+Latency, e0's compared word bits (UI)       296.1 / 296.2     318 / 318.0
 vbt and vcc current settled (ns)            5.45, 7.79 /      6.00, 8.89 /
                                             5.44, 7.85        6.00, 8.93
 Settling margin, row lane_settled (ns)      2.22 / 2.17       1.12 / 1.08

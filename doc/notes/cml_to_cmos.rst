@@ -146,7 +146,7 @@ Figure at typical               before  after
 ==============================  ======  =====
 Errors in 127 PRBS7 bits        0       0
 Eye height (mVppd)              209.5   209.5
-Latency (UI)                    296     296
+Latency, e0's word bits (UI)    296     296
 Energy (pJ/bit)                 9.94    9.95
 ==============================  ======  =====
 

@@ -234,6 +234,14 @@ The full 1:8 presents, at each rising edge of ck250, the samples of e0 taken at 
 ck1g edges in order (w0 first). w0 holds the sample of the ck1g edge 14 edges before the ck1g
 rising edge that clocks that ck250 edge. Each word is read 1 ns after its ck250 edge.
 
+The 1:8s of all eight lanes run on the same ck1g and ck250, so one ck250 edge presents every lane's
+samples of the same ck1g edges. The latency row reads the word's earliest bit, the one of place 0
+(lane e3) at w0, from its arrival at the pads (the pulse's peak there) to the ck250 rising edge
+that presents it, worst over every half-word whose 64 bits were all sent, and adds the 3 clk250
+cycles that the RTL counts from a half-word to the word. In the 183-bit run that half-word's
+earliest bits fall in the warm-up, so their timing is read and their values are not; its later
+bits on e0 are among the compared word bits.
+
 Design failures
 ---------------
 

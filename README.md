@@ -24,8 +24,10 @@ The summers and slicers of every transistor run are the extracted layout and the
 schematics ("extracted" below). The margins are estimates of the peak-distortion model at an error
 rate of 1e-12, one-sided, with 1 mV rms of input-referred noise and 1 ps rms of clock jitter, on
 block figures that the model bench measures at the same corner. A run of 127 bits proves no low
-error rate, and ngspice's devices are silent in transient. CI 13, a clean-clone run of the
-final commit after a code tidy, passed in 1,174 s and 6,464 CPU s with the same figures.
+error rate, and ngspice's devices are silent in transient. CI 13, a clean-clone run after a code
+tidy, passed in 1,174 s and 6,464 CPU s with the same figures. The latency row is from CI 14, a
+clean-clone run of the final code (1,977 s and 11,669 CPU s on a slower machine), which repeated
+every other lane figure of CI 12.
 
 | Row | Limit | typical | slow | cold | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +37,7 @@ final commit after a code tidy, passed in 1,174 s and 6,464 CPU s with the same 
 | Differential return loss to 8 GHz (dB) | 9 | 11.1 | 9.7 | 10.2 | 11.0 | schematic | input, CI 12 |
 | CTLE boost at 8 GHz, lowest and highest code (dB) | 4, 12 | 2.90, 13.65 | 2.94, 13.47 | 2.76, 14.64 | 2.91, 12.86 | schematic | ctle, CI 12 |
 | Slicer offset after trim, before trim (mV) | 5, reported | 1.14 to 3.85, 11.2 to 41.4 (30 samples, read with mute released) | | | | extracted | offset, CI 12 |
-| Latency, pad to word, worst bit (UI) | 400 | 296 | 319 | 319 | 291 | extracted and RTL | lane, CI 12 |
+| Latency, pad to word, worst bit (UI) | 400 | 334 | 341 | 341 | 329 | extracted and RTL | lane, CI 14 |
 | Idle to the first error-free word (ns) | 1000 | 386.2 | 386.3 | 386.2 | 386.1 | extracted and RTL | wake, CI 12 |
 | Voltage and timing margin at 1e-12 (mV, UI) | 20, 0.1 | 66.7, 0.211 | 61.7, 0.189 | 60.4, 0.197 | 55.0, 0.215 | model | model, CI 12 |
 | Energy, both supplies (pJ/bit), stretch | 5 at typical | 10.60 | 9.13 | 8.80 | 12.40 | extracted | lane, CI 12, missed |
@@ -45,7 +47,7 @@ final commit after a code tidy, passed in 1,174 s and 6,464 CPU s with the same 
 
 `signoff run signoff/medrx.toml` ends SIGNOFF OPEN: everything that failed stands in
 `signoff/pending` with its reason, among it error_pairing, the operating-area rows, the listed miss
-of the bias replica fault, and the CPU of the wake, ctle and offset benches. `signoff/slicer.toml`
+of the bias replica fault, and the CPU of the lane, wake, ctle and offset benches. `signoff/slicer.toml`
 ends SIGNOFF OPEN on the slicer's clock-to-output and decision-memory rows, and
 `signoff/summer.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 The project's own rows, the lane's and model's detail, the block, layout, wake and code-step
