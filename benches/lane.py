@@ -208,6 +208,11 @@ def word_anchors(t, ck1g, level, edges, words):
     return index
 
 
+def sent_position(edge, place, shift):
+    """Index in the sent bits of the sample that ck1g edge number edge takes at place (0 to 7)."""
+    return 8 * edge + place - shift
+
+
 def word_latency(words, anchors, shift, first_pad, sent_count, ui=UI, order=LANE_ORDER, sample=WORD_SAMPLE):
     """Worst time in UI from a bit at the pad to the ck250 rising edge that presents it, over every
     half-word of which all 64 bits were sent.
@@ -226,7 +231,7 @@ def word_latency(words, anchors, shift, first_pad, sent_count, ui=UI, order=LANE
         raise ValueError("words and anchors differ in length")
     t_pad, t_out = [], []
     for when, anchor in zip(words, anchors):
-        positions = [8 * (int(anchor) + sample[output]) + order[name] - shift for name in order for output in sample]
+        positions = [sent_position(int(anchor) + sample[output], order[name], shift) for name in order for output in sample]
         if min(positions) >= 0 and max(positions) < sent_count:
             t_pad += [first_pad + position * ui for position in positions]
             t_out += [when] * len(positions)
@@ -319,7 +324,7 @@ def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp, setup):
     word_errors, word_count = 0, 0
     for name in WORD:
         for m, n in enumerate(nearest):
-            position = 8 * (n + WORD_SAMPLE[name]) + LANE_ORDER["e0"] - shift
+            position = sent_position(n + WORD_SAMPLE[name], LANE_ORDER["e0"], shift)
             if WARMUP_BITS <= position < len(sent):
                 word_count += 1
                 word_errors += int(word_bits[name][m] != sent[position])
@@ -333,7 +338,7 @@ def analyse(waves, sent, pulse, thresholds, vcc, vdd, temp, setup):
         threshold = thresholds[path_bits]
         data, error, summer = [], [], []
         for n in range(edges.size):
-            position = 8 * n + ERROR_ORDER[name] - shift
+            position = sent_position(n, ERROR_ORDER[name], shift)
             if WARMUP_BITS <= position < len(sent):
                 when = t_first + position * UI
                 data.append(sent[position])

@@ -100,7 +100,7 @@ PAD_TO_SAMPLE = 0.88e-9
 D250 = 0.61e-9
 FIRST_PAD = EDGES[0] - PAD_TO_SAMPLE + SHIFT * lane.UI
 SENT = lane.WARMUP_BITS + lane.COMPARED_BITS
-RTL_UI = 3 * 4e-9 / lane.UI
+RTL_UI = 3 * lane.latency.CLK250_PERIOD_NS * 1e-9 / lane.UI
 
 
 def word_latency(anchors, delays=None, order=lane.LANE_ORDER):
