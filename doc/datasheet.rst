@@ -334,7 +334,7 @@ clk250 cycles (192 UI), counted in Icarus by ``tb/latency_test.sv``. The DFE loo
 setup that the lane's own slicer run measures at the corner, in place of a fixed 21.4 ps from the
 schematic. The lane took 678 to 807 CPU s a corner in CI 12, within its 900, and 947 to 1,203 s in
 CI 14 (typical 947, slow 953, cold 1,097, fast 1,203), over it, on a machine where the same lane at
-typical alone took 938 s (``lane-cpu`` in ``signoff/pending``).
+typical alone took 938 s and the code of CI 12 924 s (``lane-cpu`` in ``signoff/pending``).
 
 Model
 ~~~~~
