@@ -426,6 +426,13 @@ for k in range(8):
     foot_drains.append(x + 0.66)
 for x in (FOOT_X - 1.0, FOOT_X + 8.0, FOOT_X + 17.0):
     ptap(x, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+# the rail's ties lie 22.4 um or more below the fingers' drain ends; a tie on each side
+# of the fingers, 12 um up and strapped to the rail, keeps every part of them within 11.5 um
+# of one (LU.b)
+FOOT_TIE_Y = SWITCH_Y + 12.0
+for x in (FOOT_X - 1.6, FOOT_X + 2.2 * 7 + 1.8):
+    ptap(x, FOOT_TIE_Y)
+    rect("Metal1", x - 0.15, VSS_RAIL[1] - 0.1, x + 0.15, FOOT_TIE_Y)
 foot_y = SWITCH_Y + FOOT_FINGER + 1.2
 foot_riser = FOOT_X - 2.0
 rect("Metal1", foot_riser - 0.5, foot_y - 0.5, foot_drains[-1] + 0.08, foot_y + 0.5)

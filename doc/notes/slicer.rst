@@ -123,9 +123,12 @@ The DAC fills the lower part as a row of 27 columns, each with its HBTs at the t
 resistor below them and its switch at the bottom. The set and clear cells of every bit stand side by
 side, and the cascode bias column is at the left end. The 24 code lines, vdd and the foot gate run
 in a channel under the switches, with the code inverters at its left. The tail foot (XMf, drawn as
-eight 20 um fingers) and its pull-up XRfu stand left of the DAC, and the two inverters that drive
-the foot gate from vbt sit left of the code inverters. XQfn stands in two columns of three devices,
-and the second shares the resistor and switch of the first. The idle pull-ups of ``emita``,
+eight 20 um fingers) and its pull-up XRfu stand left of the DAC, with substrate ties on the vss
+rail below the fingers and one on each side of them 12 um up, strapped to the rail. Measured on
+the drawn GDS, no part of a finger is more than 11.5 um from a tie (LU.b allows 20). The two
+inverters that drive the foot gate from vbt sit left of the code inverters. XQfn stands in two
+columns of three devices, and the second shares the resistor and switch of the first. The idle
+pull-ups of ``emita``,
 ``emitb`` and ``emitr`` (200 um of rhigh each, in four 50 um pieces) stand above the core. The latch
 core sits above the middle of the DAC and is mirrored about its centre line, so every device of one
 half has its counterpart at the same distance on the other side. Its rows are, from the top: loads,
@@ -211,6 +214,10 @@ Failures met in the drawing:
   (7.4 um pitch, now 7.5 um), Sal.b (0.42 um) between the pieces of the quarter and half cells
   (1.3 um pitch, now 1.4 um) and LU.a, a PMOS of the code inverters more than 20 um from a well tie.
   A second ntap1 at the right end of the inverters fixed the last.
+- The foot fingers' drain ends lay 22.4 um or more from the ties on the vss rail, against
+  LU.b's 20 um. The kit's deck passed it, since it accepts a finger of which any part is near a
+  tie; a check of every part found it. A tie on each side of the fingers, 12 um up, brings them
+  within 11.5 um.
 - The foot driver's well first reached over a substrate tie of the code inverters (NW.c, NW.f,
   pSD.c), and the well tie at the inverters' left end gave an nBuLay notch (NBL.b). The well now
   stops at the inverters' left edge, and that tie moved into the driver's part of the well. A
