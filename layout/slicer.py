@@ -417,9 +417,10 @@ core_tracks["vss"].append((vss_riser, INV_N - 1.7))
 # tail foot: eight 20 um fingers of XMf left of the dac, XRfu, and the two inverters of its gate
 FOOT_X = -32.0
 FOOT_FINGER = 20
+FOOT_PITCH = 2.2  # centre to centre of the fingers
 foot_drains = []
 for k in range(8):
-    x = FOOT_X + 2.2 * k
+    x = FOOT_X + FOOT_PITCH * k
     gates["footgate"].append(nmos_switch(x, SWITCH_Y, FOOT_FINGER))
     rect("Metal1", x - 0.6, VSS_RAIL[1] - 0.1, x - 0.4, SWITCH_Y + 0.2)
     rect("Metal1", x + 0.58, SWITCH_Y + FOOT_FINGER - 0.1, x + 0.74, SWITCH_Y + FOOT_FINGER + 1.2)
@@ -430,7 +431,7 @@ for x in (FOOT_X - 1.0, FOOT_X + 8.0, FOOT_X + 17.0):
 # of the fingers, 12 um up and strapped to the rail, keeps every part of them within 11.5 um
 # of one (LU.b)
 FOOT_TIE_Y = SWITCH_Y + 12.0
-for x in (FOOT_X - 1.6, FOOT_X + 2.2 * 7 + 1.8):
+for x in (FOOT_X - 1.6, FOOT_X + FOOT_PITCH * 7 + 1.8):
     ptap(x, FOOT_TIE_Y)
     rect("Metal1", x - 0.15, VSS_RAIL[1] - 0.1, x + 0.15, FOOT_TIE_Y)
 foot_y = SWITCH_Y + FOOT_FINGER + 1.2

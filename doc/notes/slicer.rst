@@ -124,8 +124,10 @@ resistor below them and its switch at the bottom. The set and clear cells of eve
 side, and the cascode bias column is at the left end. The 24 code lines, vdd and the foot gate run
 in a channel under the switches, with the code inverters at its left. The tail foot (XMf, drawn as
 eight 20 um fingers) and its pull-up XRfu stand left of the DAC, with substrate ties on the vss
-rail below the fingers and one on each side of them 12 um up, strapped to the rail. Measured on
-the drawn GDS, no part of a finger is more than 11.5 um from a tie (LU.b allows 20). The two
+rail below the fingers and one on each side of them 12 um up, strapped to the rail. No part of a
+finger is more than 11.5 um from a tie (LU.b allows 20): a reading of the drawn GDS of
+``make layout`` at commit 0f41750 that sampled each finger against the ties, made once and not
+kept in the project, since LU.b is a rule of the sign-off DRC. The two
 inverters that drive the foot gate from vbt sit left of the code inverters. XQfn stands in two
 columns of three devices, and the second shares the resistor and switch of the first. The idle
 pull-ups of ``emita``,
